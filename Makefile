@@ -1,0 +1,47 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
+
+.PHONY: all setup unit test demo blocks clean
+
+all: test
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 0 on PASS and OPEN, so a FAIL or ERROR stops here
+test: unit
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+demo: setup
+	$(SIGNOFF) sim signoff/disquad.toml demux --corner tt
+	$(PYTHON) -m disquad.plots demux $(DEMO_RUN)/record.txt build/demo/demux_tt.png
+	@echo "wrote build/demo/demux_tt.png"
+
+# block testbenches at typical, plain ngspice in their own folders
+BLOCK_DECKS := $(wildcard benches/blocks/*_tb.sp)
+
+blocks: $(BLOCK_DECKS:benches/blocks/%.sp=build/blocks/%.log)
+
+build/blocks/%.log: benches/blocks/%.sp spice/*.sp benches/blocks/kit_tt.inc
+	mkdir -p build/blocks/$*
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$*/
+	echo "set num_threads=1" >> build/blocks/$*/.spiceinit
+	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > log.txt 2>&1
+	grep -E '^[a-z_0-9]+ += ' build/blocks/$*/log.txt | tee $@
+
+clean:
+	rm -rf build

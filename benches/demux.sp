@@ -1,0 +1,22 @@
+Disquad demux testbench, 1 GHz at 400 mVppd
+.param fin=1e9
+.include $ROOT/benches/fixture.inc
+
+.control
+save v(inp) v(inn) v(vcc) i(VCC) v(adc0p) v(adc0n) v(adc1p) v(adc1n) v(adc2p) v(adc2n) v(adc3p) v(adc3n)
+tran 0.25p 1.6n 0 0.5p
+
+let vin = v(inp) - v(inn)
+let d0 = v(adc0p) - v(adc0n)
+let d1 = v(adc1p) - v(adc1n)
+let d2 = v(adc2p) - v(adc2n)
+let d3 = v(adc3p) - v(adc3n)
+wrdata record.txt vin d0 d1 d2 d3
+
+* supply power over the 16-sample record
+let supply = -v(vcc)*i(VCC)
+meas tran supply_w avg supply from=0.5625n to=1.5625n
+let power_mw = 1000*supply_w
+print power_mw
+.endc
+.end

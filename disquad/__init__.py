@@ -1,0 +1,1 @@
+"""Disquad measurement and post-processing for the SPICE testbenches."""

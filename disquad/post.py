@@ -1,0 +1,152 @@
+"""Post scripts of the Disquad benches, run as `python3 -m disquad.post BENCH ...` with $SIGNOFF_DIR set."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+
+def record_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder) / name
+
+
+def number_list(text):
+    try:
+        values = [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of numbers") from None
+    return values
+
+
+def name_list(text):
+    names = [item.strip() for item in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"'{text}' has an empty file name")
+    return names
+
+
+def positive_integer(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive integer")
+    return value
+
+
+# Benches
+
+def sampled(args, file_name, frequency, harmonics=1):
+    record = measure.read_record(record_path(file_name))
+    values, instants = measure.sample_channels(record, args.t0, args.read, args.samples)
+    channel_fits = measure.fit_channels(values, instants, frequency, harmonics)
+    return record, values, instants, channel_fits
+
+
+def demux(args):
+    record, values, instants, channel_fits = sampled(args, args.file, args.freq)
+    input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
+    gains = measure.channel_gains_db(channel_fits, input_fit)
+    errors = measure.instant_errors_ps(channel_fits, input_fit)
+
+    lines = [("sndr_db", measure.sndr_db(values, instants, args.freq))]
+    lines += [("gain_db", gain) for gain in gains]
+    lines += [("spread_gain_db", gains.max() - gains.min()), ("spread_instant_ps", measure.skew_ps(errors))]
+    return lines
+
+
+def bandwidth(args):
+    if len(args.freqs) != len(args.files):
+        raise ValueError(f"{len(args.freqs)} tones but {len(args.files)} record files")
+
+    gains = []
+    for frequency, file_name in zip(args.freqs, args.files):
+        record, _, _, channel_fits = sampled(args, file_name, frequency)
+        input_fit = measure.fit_input(record, frequency, args.t0, args.samples)
+        gains.append(measure.channel_gains_db(channel_fits, input_fit))
+    gains = np.array(gains)
+
+    lines = []
+    for channel in range(measure.CHANNELS):
+        frequency, lower_bound = measure.bandwidth(args.freqs, gains[:, channel])
+        lines.append(("bw_ghz", frequency / 1e9))
+        if lower_bound:
+            lines.append(f"note: channel {channel} above -3 dB at the top tone, bandwidth is a lower bound")
+    return lines
+
+
+def hd3(args):
+    _, _, _, channel_fits = sampled(args, args.file, args.freq, harmonics=3)
+    return [("hd3_dbc", measure.hd3_dbc(fit)) for fit in channel_fits]
+
+
+def mismatch(args):
+    record, _, _, channel_fits = sampled(args, args.file, args.freq)
+    input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
+    errors = measure.instant_errors_ps(channel_fits, input_fit)
+    return [
+        ("gain_mismatch_db", measure.gain_mismatch_db(channel_fits)),
+        ("skew_ps", measure.skew_ps(errors)),
+        ("offset_spread_mv", measure.offset_spread_mv(channel_fits)),
+    ]
+
+
+def feedthrough(args):
+    record = measure.read_record(record_path(args.file))
+    return [("feedthrough_db", measure.feedthrough_db(record, args.freq, args.t0, args.read, args.samples))]
+
+
+BENCHES = {
+    "demux": demux,
+    "bandwidth": bandwidth,
+    "hd3": hd3,
+    "mismatch": mismatch,
+    "feedthrough": feedthrough,
+}
+
+
+# Command line
+
+def parser():
+    main = argparse.ArgumentParser(prog="python3 -m disquad.post", allow_abbrev=False)
+    benches = main.add_subparsers(dest="bench", required=True)
+    for name in BENCHES:
+        bench = benches.add_parser(name, allow_abbrev=False)
+        if name == "bandwidth":
+            bench.add_argument("--freqs", type=number_list, required=True, help="tones in Hz, the lowest is the gain reference")
+            bench.add_argument("--files", type=name_list, required=True, help="one record per tone, in $SIGNOFF_DIR")
+        else:
+            bench.add_argument("--freq", type=float, required=True, help="input tone in Hz")
+            bench.add_argument("--file", required=True, help="record in $SIGNOFF_DIR")
+        bench.add_argument("--t0", type=float, required=True, help="centre of channel 0's first window in s")
+        bench.add_argument("--read", type=float, required=True, help="read delay after each window centre in s")
+        bench.add_argument("--samples", type=positive_integer, required=True, help="samples per channel")
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+
+    # Every figure is computed before any is printed, so a garbled record prints none.
+    try:
+        lines = BENCHES[args.bench](args)
+        for line in lines:
+            if not isinstance(line, str) and not math.isfinite(line[1]):
+                raise ValueError(f"{line[0]} is not finite")
+    except (ValueError, np.linalg.LinAlgError) as error:
+        print(f"{args.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for line in lines:
+        print(line if isinstance(line, str) else f"{line[0]} = {float(line[1]):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+"""Rated-voltage margins of every kit device in a transient run."""
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# npn13G2 from the process specification (BVCEO target, BVEBO minimum), sg13_lv MOS at 1.2 V + 10 %
+HBT_VCE_MAX = 1.6
+HBT_VEB_MAX = 1.0
+MOS_MAX = 1.32
+
+HBT_MODELS = {"npn13g2"}
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: tuple
+
+
+def read_raw(path):
+    """Names and values (points x variables) of an ngspice binary raw file with real data."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no raw file")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: no 'Binary:' section, not an ngspice binary raw file")
+    header = blob[:marker].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+                continue
+            in_variables = False
+        if line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip().lower()] = value.strip()
+    if "complex" in fields.get("flags", ""):
+        raise ValueError(f"{path}: complex data, expected a transient")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: header lacks the variable or point count") from None
+    if count != len(names) or count == 0 or points == 0:
+        raise ValueError(f"{path}: header lists {len(names)} of {count} variables and {points} points")
+    data = np.frombuffer(blob[marker + 8:], dtype="<f8")
+    if data.size != count * points:
+        raise ValueError(f"{path}: {data.size} values where the header promises {count * points} (truncated)")
+    values = data.reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: NaN or inf in the data")
+    return names, values
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[;$]", raw, maxsplit=1)[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def parse_netlist(text):
+    """Subcircuit definitions and top-level instance lines of a SPICE deck, lower case, control blocks left out."""
+    subcircuits = {}
+    top = []
+    current = None
+    in_control = False
+    for line in _logical_lines(text.lower()):
+        word = line.split()[0]
+        if word == ".control":
+            in_control = True
+        elif word == ".endc":
+            in_control = False
+        elif in_control:
+            continue
+        elif word == ".subckt":
+            parts = line.split()
+            ports = [token for token in parts[2:] if "=" not in token]
+            current = (parts[1], ports, [])
+        elif word == ".ends":
+            if current is None:
+                raise ValueError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif word.startswith("x"):
+            (current[2] if current else top).append(line)
+    if current is not None:
+        raise ValueError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def flatten(subcircuits, lines, prefix="", nets=None):
+    """Kit HBTs and MOS below the given instance lines, with nets named as ngspice names them."""
+    nets = nets or {}
+    devices = []
+    for line in lines:
+        tokens = [token for token in line.split() if "=" not in token]
+        name, model, nodes = tokens[0], tokens[-1], tokens[1:-1]
+        path = prefix + name
+        mapped = tuple(_net(node, prefix, nets) for node in nodes)
+        if model in subcircuits:
+            ports, body = subcircuits[model]
+            if len(ports) != len(nodes):
+                raise ValueError(f"{path}: {len(nodes)} nodes for {model}, which has {len(ports)} ports")
+            devices += flatten(subcircuits, body, path + ".", dict(zip(ports, mapped)))
+        elif model in HBT_MODELS or model in MOS_MODELS:
+            devices.append(Device(path, model, mapped))
+    return devices
+
+
+def _net(node, prefix, nets):
+    if node in nets:
+        return nets[node]
+    if node in ("0", "gnd"):
+        return "0"
+    return prefix + node
+
+
+def margins(devices, names, values):
+    """Smallest margin to each rating per device over the whole run, worst first."""
+    index = {}
+    for column, name in enumerate(names):
+        index[name] = column
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match:
+            index[match.group(1)] = column
+
+    def wave(net):
+        if net == "0":
+            return np.zeros(values.shape[0])
+        if net not in index:
+            raise ValueError(f"net {net} is not in the raw file")
+        return values[:, index[net]]
+
+    results = []
+    for device in devices:
+        if device.model in HBT_MODELS:
+            collector, base, emitter = (wave(net) for net in device.nets[:3])
+            checks = {"Vce": (collector - emitter, HBT_VCE_MAX), "Veb": (emitter - base, HBT_VEB_MAX)}
+        else:
+            drain, gate, source = (wave(net) for net in device.nets[:3])
+            checks = {"Vgs": (np.abs(gate - source), MOS_MAX), "Vgd": (np.abs(gate - drain), MOS_MAX),
+                      "Vds": (np.abs(drain - source), MOS_MAX)}
+        for label, (voltage, limit) in checks.items():
+            results.append((limit - float(np.max(voltage)), device.name, label, float(np.max(voltage))))
+    if not results:
+        raise ValueError("no kit HBT or MOS found in the netlist")
+    return sorted(results)
+
+
+def main(folder, pins):
+    folder = Path(folder)
+    text = ""
+    for name in ("cells.spice", "run.sp"):
+        if not (folder / name).is_file():
+            raise ValueError(f"{folder / name}: missing")
+        text += (folder / name).read_text() + "\n"
+    subcircuits, top = parse_netlist(text)
+    devices = flatten(subcircuits, top)
+    names, values = read_raw(folder / "stress.raw")
+    results = margins(devices, names, values)
+    worst = results[0]
+    peaks = [float(np.max(values[:, names.index(pin)])) for pin in pins if pin in names]
+    if len(peaks) != len(pins):
+        raise ValueError("an output pin is missing from the raw file")
+    print(f"note: {len(devices)} devices, worst {worst[1]} {worst[2]} = {worst[3]:.3f} V")
+    print(f"stress_margin_v = {worst[0]:.4f}")
+    print(f"output_peak_v = {max(peaks):.4f}")
+
+
+if __name__ == "__main__":
+    import os
+    output_pins = [f"out{channel}{side}" for channel in range(4) for side in "pn"]
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."), output_pins)
+    except ValueError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        sys.exit(1)

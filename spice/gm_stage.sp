@@ -1,0 +1,20 @@
+* Disquad input transconductor
+.subckt gm_stage inp inn vicm xp xn vbn vss
+
+* input terminations, 50 ohm each to VICM
+XRtp inp vicm vss rppd w=4u l=0.5u
+XRtn inn vicm vss rppd w=4u l=0.5u
+
+* Gm pair
+* INP steers into XN so that a rising INP discharges the N hold node and the held output is non-inverting.
+* Nx=4 keeps the 4 mA peak well inside the model range and re plus RE near 16 ohm.
+XQp xn inp ep vss npn13G2 Nx=4
+XQn xp inn en vss npn13G2 Nx=4
+
+* degeneration, about 140 ohm, carries signal current only
+XRdeg ep en vss rppd w=2u l=0.8u
+
+* emitter sinks, 2.8 mA each (ten 0.28 mA units of the bias mirror's reference device)
+XMsp ep vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10
+XMsn en vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10
+.ends gm_stage
