@@ -11,7 +11,7 @@ CLOCK_PERIOD = 62.5e-12
 CHANNELS = 4
 SAMPLE_SPACING = CLOCK_PERIOD / CHANNELS
 VECTORS = 1 + CHANNELS
-HOLD_GUARD = 3e-12
+HOLD_SPAN = 12e-12
 HOLD_STEP = SAMPLE_SPACING / 64
 CONDITION_LIMIT = 1e3
 BANDWIDTH_DROP_DB = -3.0
@@ -323,14 +323,17 @@ def bandwidth(frequencies, gains_db):
 
 
 def hold_segments(t0, read_delay, samples):
-    """Hold intervals of every channel, from the end of its window plus a guard to its read instant."""
+    """Hold intervals of every channel, the last HOLD_SPAN before each read instant.
+
+    The span ends at the read instant rather than starting at the window edge because the
+    clock buffer delays the real window by some 16 ps from the clock pins, and a span that
+    reached back into the soft window edge would count the sampled step as feedthrough.
+    """
     _check_timing(read_delay, samples)
-    instants = nominal_instants(t0, samples)
-    start = instants + SAMPLE_SPACING / 2 + HOLD_GUARD
-    end = instants + read_delay
-    if np.any(end - start < 4 * HOLD_STEP):
-        raise ValueError(f"read delay {read_delay * 1e12:.3f} ps leaves no hold interval after the window")
-    return start, end
+    if read_delay - HOLD_SPAN < SAMPLE_SPACING / 2:
+        raise ValueError(f"read delay {read_delay * 1e12:.3f} ps leaves no {HOLD_SPAN * 1e12:g} ps hold interval after the window")
+    end = nominal_instants(t0, samples) + read_delay
+    return end - HOLD_SPAN, end
 
 
 def feedthrough_amplitudes(record, frequency, t0, read_delay, samples):

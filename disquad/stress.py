@@ -134,14 +134,20 @@ def _net(node, prefix, nets):
     return prefix + node
 
 
-def margins(devices, names, values):
-    """Smallest margin to each rating per device over the whole run, worst first."""
+def columns(names):
+    """Column of each vector, voltages also under their bare net name."""
     index = {}
     for column, name in enumerate(names):
         index[name] = column
         match = re.fullmatch(r"v\((.+)\)", name)
         if match:
             index[match.group(1)] = column
+    return index
+
+
+def margins(devices, names, values):
+    """Smallest margin to each rating per device over the whole run, worst first."""
+    index = columns(names)
 
     def wave(net):
         if net == "0":
@@ -178,9 +184,11 @@ def main(folder, pins):
     names, values = read_raw(folder / "stress.raw")
     results = margins(devices, names, values)
     worst = results[0]
-    peaks = [float(np.max(values[:, names.index(pin)])) for pin in pins if pin in names]
-    if len(peaks) != len(pins):
-        raise ValueError("an output pin is missing from the raw file")
+    index = columns(names)
+    missing = [pin for pin in pins if pin not in index]
+    if missing:
+        raise ValueError(f"output pins {' '.join(missing)} are missing from the raw file")
+    peaks = [float(np.max(values[:, index[pin]])) for pin in pins]
     print(f"note: {len(devices)} devices, worst {worst[1]} {worst[2]} = {worst[3]:.3f} V")
     print(f"stress_margin_v = {worst[0]:.4f}")
     print(f"output_peak_v = {max(peaks):.4f}")

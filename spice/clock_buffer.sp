@@ -110,8 +110,8 @@ XRs2_4 steertop s2 vss rppd w=1u l=1.19u
 
 * I reset driver
 * A common tail is used here because the split tail's emitters would follow the base
-* troughs below the sink's Vbc limit at slow_cold. The 112 ohm loads are the largest that
-* keep this pair's forward Vbc under 0.4 V at the trough of the collector swing.
+* troughs below the sink's Vbc limit at slow_cold. 11 mA into 122 ohm per side is the
+* largest swing that keeps this pair's forward Vbc under 0.4 V at the collector trough.
 XQirs_a1 irs_p ibuf_n irs_e vss npn13G2 Nx=1
 XQirs_a2 irs_p ibuf_n irs_e vss npn13G2 Nx=1
 XQirs_a3 irs_p ibuf_n irs_e vss npn13G2 Nx=1
@@ -144,17 +144,17 @@ XQirs_b13 irs_n ibuf_p irs_e vss npn13G2 Nx=1
 XQirs_b14 irs_n ibuf_p irs_e vss npn13G2 Nx=1
 XQirs_b15 irs_n ibuf_p irs_e vss npn13G2 Nx=1
 XQirs_b16 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_t irs_e vbt irs_u vss npn13G2 Nx=1 m=12
-XRirs_t irs_u vss vss rppd w=1u l=0.5u m=12
-* loads, four units of about 450 ohm per side
-XRirs_p1 vcc irs_p vss rppd w=1u l=1.45u
-XRirs_p2 vcc irs_p vss rppd w=1u l=1.45u
-XRirs_p3 vcc irs_p vss rppd w=1u l=1.45u
-XRirs_p4 vcc irs_p vss rppd w=1u l=1.45u
-XRirs_n1 vcc irs_n vss rppd w=1u l=1.45u
-XRirs_n2 vcc irs_n vss rppd w=1u l=1.45u
-XRirs_n3 vcc irs_n vss rppd w=1u l=1.45u
-XRirs_n4 vcc irs_n vss rppd w=1u l=1.45u
+XQirs_t irs_e vbt irs_u vss npn13G2 Nx=1 m=11
+XRirs_t irs_u vss vss rppd w=1u l=0.5u m=11
+* loads, four units of about 490 ohm per side
+XRirs_p1 vcc irs_p vss rppd w=1u l=1.62u
+XRirs_p2 vcc irs_p vss rppd w=1u l=1.62u
+XRirs_p3 vcc irs_p vss rppd w=1u l=1.62u
+XRirs_p4 vcc irs_p vss rppd w=1u l=1.62u
+XRirs_n1 vcc irs_n vss rppd w=1u l=1.62u
+XRirs_n2 vcc irs_n vss rppd w=1u l=1.62u
+XRirs_n3 vcc irs_n vss rppd w=1u l=1.62u
+XRirs_n4 vcc irs_n vss rppd w=1u l=1.62u
 * coupling to the follower bases, which rest at VCC through 2 kohm
 XCr1 irs_p r1 cap_cmim w=18.26u l=18.26u
 XRr1_bias r1 vcc vss rppd w=0.5u l=3.6u
@@ -264,8 +264,8 @@ XRs3_4 steertop s3 vss rppd w=1u l=1.19u
 
 * Q reset driver
 * A common tail is used here because the split tail's emitters would follow the base
-* troughs below the sink's Vbc limit at slow_cold. The 112 ohm loads are the largest that
-* keep this pair's forward Vbc under 0.4 V at the trough of the collector swing.
+* troughs below the sink's Vbc limit at slow_cold. 11 mA into 122 ohm per side is the
+* largest swing that keeps this pair's forward Vbc under 0.4 V at the collector trough.
 XQqrs_a1 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
 XQqrs_a2 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
 XQqrs_a3 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
@@ -298,17 +298,17 @@ XQqrs_b13 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
 XQqrs_b14 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
 XQqrs_b15 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
 XQqrs_b16 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_t qrs_e vbt qrs_u vss npn13G2 Nx=1 m=12
-XRqrs_t qrs_u vss vss rppd w=1u l=0.5u m=12
-* loads, four units of about 450 ohm per side
-XRqrs_p1 vcc qrs_p vss rppd w=1u l=1.45u
-XRqrs_p2 vcc qrs_p vss rppd w=1u l=1.45u
-XRqrs_p3 vcc qrs_p vss rppd w=1u l=1.45u
-XRqrs_p4 vcc qrs_p vss rppd w=1u l=1.45u
-XRqrs_n1 vcc qrs_n vss rppd w=1u l=1.45u
-XRqrs_n2 vcc qrs_n vss rppd w=1u l=1.45u
-XRqrs_n3 vcc qrs_n vss rppd w=1u l=1.45u
-XRqrs_n4 vcc qrs_n vss rppd w=1u l=1.45u
+XQqrs_t qrs_e vbt qrs_u vss npn13G2 Nx=1 m=11
+XRqrs_t qrs_u vss vss rppd w=1u l=0.5u m=11
+* loads, four units of about 490 ohm per side
+XRqrs_p1 vcc qrs_p vss rppd w=1u l=1.62u
+XRqrs_p2 vcc qrs_p vss rppd w=1u l=1.62u
+XRqrs_p3 vcc qrs_p vss rppd w=1u l=1.62u
+XRqrs_p4 vcc qrs_p vss rppd w=1u l=1.62u
+XRqrs_n1 vcc qrs_n vss rppd w=1u l=1.62u
+XRqrs_n2 vcc qrs_n vss rppd w=1u l=1.62u
+XRqrs_n3 vcc qrs_n vss rppd w=1u l=1.62u
+XRqrs_n4 vcc qrs_n vss rppd w=1u l=1.62u
 * coupling to the follower bases, which rest at VCC through 2 kohm
 XCr2 qrs_p r2 cap_cmim w=18.26u l=18.26u
 XRr2_bias r2 vcc vss rppd w=0.5u l=3.6u
