@@ -24,7 +24,7 @@ the plan before design work started. A second reading of the plan later added ca
      - 16 separate instances per side in every clock pair, four per quad device, multi-unit
        loads, one shared common-mode resistor for the four steering lines, 600 mVppd clocks.
      - gain_mismatch and skew rows, 16 samples
-     - built; figures in the results table of the README
+     - built; the worst gain mismatch is still 0.94 dB, from the clock drivers' tails (open, see the design notes)
    * - 2
      - The sub-ADC capacitor had not settled at a mid-hold read, costing 0.4 dB at tt and 0.8 dB
        at slow_cold, and a Gm·Δt/C model without the read-out loss fails model_gain.
@@ -32,7 +32,7 @@ the plan before design work started. A second reading of the plan later added ca
      - Read late in the hold (about +160°) at one fixed delay from the clock pins, at least 5 ps
        before the next reset. The model takes k_read from a block simulation.
      - gain_1g at every corner, model_gain
-     - read delay built into every bench; the model is not built yet
+     - read at 48 ps from the clock pins in every bench; the model is not built yet
    * - 3
      - The output follower's Vce is two VBE less the reset lift whatever VCC is, 1.75 to 1.88 V
        with the clocks stopped, over 1.6 V.
@@ -48,14 +48,14 @@ the plan before design work started. A second reading of the plan later added ca
      - Every source sits at its mean for the operating point and ramps in over 0.25 ns. The demux
        bench prints the nominal spread between channels (under 0.05 dB and 0.1 ps).
      - demux bench spread figures, every corner
-     - built
+     - built; under 0.001 dB and 0.001 ps at every corner
    * - 5
      - A reset follower that does not finish recharging leaves about 4 % of the last sample,
        which ripples the gain by ±0.36 dB and costs 0.45 dB at 20 GHz.
      - serious
      - Followers for 5 mA peaks (four Nx=1 instances per node), a memory term in the model.
      - bandwidth row, the model's block run
-     - followers built; the model is not built yet
+     - followers built, bandwidth above 29 GHz at every corner; the model is not built yet
    * - 6
      - With the HBT's own emitter resistance, the bias following rppd and the read-out loss, the
        first sizing gave −5.5 to −6.0 dB at slow_cold.
@@ -76,7 +76,7 @@ the plan before design work started. A second reading of the plan later added ca
      - 1.6 ns records, five tones, 40 minutes for the bandwidth bench, and the rate measured on
        the first circuit.
      - CI time in the README
-     - rate and CI time recorded in the README
+     - 0.22 minutes per simulated ns on the schematic, recorded in the README with CI's time
    * - 9
      - With Q leading instead of lagging, every channel resets inside its own window.
      - minor
@@ -97,13 +97,13 @@ the plan before design work started. A second reading of the plan later added ca
      - Four separate instances in every reset and output follower. The mismatch bench prints the
        channel offset spread, which the model's SNDR must take.
      - mismatch bench (offset_spread_mv), model_sndr
-     - followers built and the spread printed; the model is not built yet
+     - followers built; the spread is still up to 18.9 mV, mostly from the core and clock path (open, own row offset_spread); the model is not built yet
    * - 12
      - The output pins follow VCC − 2 VBE plus the reset lift. At fast_hot with VCC at 2.625 V the
        pin peaks near 1.5 V, over the 1.32 V a 1.2 V CMOS sampling switch can take, and its held
        common mode moves by about 0.5 V over the corners.
      - serious
-     - The held common-mode range and peak pin voltage are stated in the datasheet. The stress
-       bench prints the output peak (output_peak_v).
+     - None yet. A fixed level shift was tried and failed (see the design notes). The stress bench
+       prints the pin peak (output_peak_v), and the datasheet must state the held common mode.
      - stress bench (output_peak_v), own row output_peak
      - open, listed in signoff/pending

@@ -1,0 +1,43 @@
+# Design notes
+
+Failures met while building the first cut, with their cause and fix. Figures name the run that showed them.
+
+## Hold node too small for the gain range
+
+With four 50 fF MIM units per hold node, a DC test of the core with ideal clocks held 0.084 V for 0.1 V of input at tt, so about −1.5 dB at the hold node. The bcs corner (MIM and rppd 10 % low) would then have taken the gain at the sub-ADC above 0 dB. The units were made 60 fF (6.28 µm square), which brings the node to about 260 fF with its junctions and wiring. `signoff run` then gave −3.63 dB at tt, −4.92 dB at slow_cold and −2.18 dB at fast_hot.
+
+## Read instant on the settling edge
+
+The first benches read each channel 40 ps after its window centre at the clock pins. The clock buffer delays the windows by 16.7 ps at tt (17.5 ps at slow_cold), so that read came only 23 ps after the real window centre, while the sub-ADC capacitor was still settling (τ about 7 ps). The held value rose by another 1.5 % between 46 and 52 ps. The read moved to 48 ps. At tt the reset reaches the output some 62 ps after the window centre at the pins, so the read keeps about 14 ps of margin.
+
+## Feedthrough that was really settling
+
+The first feedthrough figure was −12.8 dB at tt. The fit took the sub-ADC capacitor from the nominal window edge plus 3 ps, which, with the clock buffer's delay, still lay inside the window and on the settling tail of the held step. The tail's size follows the sampled value, so it looked like 20 GHz content. The bench now records the output pins, which follow the hold node within a few picoseconds, and fits only the last 12 ps before each read. It gives −40.4 dB at tt and −38.5 dB at slow_cold.
+
+## Power over the limit
+
+The first whole circuit drew 242 mW at tt against 240 mW. The clock buffer took 58 mA. Its reset drivers went from 12 mA to 11 mA with loads raised from about 450 Ω to 490 Ω a unit, which keeps their collector swing and forward Vbc. The macro now draws 237 mW at tt, and the reset lines reach 0.385 V at the follower bases (0.394 V before).
+
+## Reset lines short of 0.4 V
+
+The reset drivers reach about 0.39 V at the follower bases at every corner, against a first-cut target of 0.4 V. A larger load swing puts the reset pair over 0.4 V of forward Vbc at the collector trough, and the tail sinks are already at 0.396 V at slow_cold. The hold nodes still reset fully (the demux spread between channels is under 0.001 dB), so this stays as it is.
+
+## VCKCM from a follower
+
+A follower cannot sit only 0.6 V under VCC, so VCKCM is tapped 0.7 of the way from VCC to the emitter of a follower whose base is on VCC. The tap has about 420 Ω of source resistance, which moves VCKCM by about 20 mV with the clock pairs' base currents.
+
+## Stress post script and raw names
+
+The first stress run failed in its post script: ngspice names voltages in the raw file `v(out0p)`, and the pin lookup used the bare net name. The lookup now goes through the same table as the device nets.
+
+## Channel gain mismatch (open)
+
+The mismatch bench gave a worst gain mismatch of 0.94 dB over 16 samples at tt, against 0.3 dB. Probing sample 10 showed the mismatch already at the hold nodes, and with the clocks stopped the four steering lines sat at 1.808 to 1.898 V. The clock drivers use split tails whose 1 mA units are placed with `m=`, so each side's tail is one mismatch draw, and a tail current offset lands on the load resistors with no degeneration to shrink it. The input stage's offset (6 mV at its output in that sample) is then amplified by the steering driver. Common tails, or tails of separate instances, and load units with less DC drop are the next step.
+
+## Channel offsets (open)
+
+The same runs put the held DC of the four channels up to 18.9 mV apart. In sample 10 the hold nodes alone were 0.3 to 8.2 mV, and the output followers changed them by under 3.5 mV, so most of the spread is made in the core and the clock path rather than in the four-instance followers.
+
+## Output pin above a 1.2 V switch's rating (open)
+
+The output pins sit two VBE under the reset peak and so follow VCC. With VCC at 2.625 V they reach 1.38 V at tt and 1.50 V at fast_hot, over the 1.32 V that a 1.2 V CMOS sampling switch can take. A 70 Ω rppd between the follower and the pin, bypassed by a MIM capacitor, was tried in a block bench. It brought the fast_hot peak to 1.31 V, but the bypass capacitor left 3.4 % of each step (2 pF) to 1 % (8 pF) for later samples, and at slow_cold the pin fell to 0.56 V and saturated the sink. A fixed shift does not work, so the shift has to shrink toward slow_cold.
