@@ -44,7 +44,7 @@ Two commands set everything up on a fresh machine and run it:
 | `make demo` | installs the Python packages, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input) |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
+`make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. Each block worked there before the whole circuit was joined. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
 
 The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the project's sign-off: it runs the benches at every corner and mismatch sample and holds each figure to the specification's limits in `signoff/disquad.limits.toml`, a locked copy that is never edited here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -65,7 +65,7 @@ The nominal spread between channels in the demux bench (below 0.001 dB and 0.001
 
 ## Simulation time
 
-On the schematic, ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit (demux, 1.6 ns in 21 s, and bandwidth, 8 ns in 107 s, both at slow_cold). The plan assumed 1 minute per nanosecond. The whole sign-off simulates about 70 ns per netlist view (three corners of demux, bandwidth, hd3, stress and feedthrough, and 16 mismatch samples), which is about 16 core-minutes. On this 8-core machine the spec check took 158 s and the planted fault 23 s, and CI's whole run took about 4 minutes. With an extracted core at twice the cost, the budget comes to about 35 core-minutes, so a 2-core machine would need about 20 minutes. The longest single run is one bandwidth corner, about 2 minutes on the schematic, against the bench's 40-minute limit.
+On the schematic, ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit (demux, 1.6 ns in 21 s, and bandwidth, 8 ns in 107 s, both at slow_cold). The plan assumed 1 minute per nanosecond. The whole sign-off simulates about 70 ns per netlist view (three corners of demux, bandwidth, hd3, stress and feedthrough, and 16 mismatch samples), which is about 16 core-minutes. On this 8-core machine, in a fresh clone with an empty HOME, `.ci/run` took 170 s in all (the spec check 145 s and the planted fault 18 s). With an extracted core at twice the cost, the budget comes to about 35 core-minutes, so a 2-core machine would need about 20 minutes. The longest single run is one bandwidth corner, about 2 minutes on the schematic, against the bench's 40-minute limit.
 
 ## Layout
 
