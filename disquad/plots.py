@@ -1,6 +1,8 @@
 """Plots of testbench records, run as `python3 -m disquad.plots demux RECORD PNG`."""
 
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -8,17 +10,25 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import measure, post  # noqa: E402
 
-T0 = 562.5e-12
-READ_DELAY = 48e-12
-SAMPLES = 16
+CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff" / "disquad.toml"
+
+
+def bench_timing(bench):
+    """Record start, read delay and samples from the bench's own post line, so they are set once."""
+    with open(CONFIGURATION, "rb") as handle:
+        benches = {entry["name"]: entry for entry in tomllib.load(handle)["bench"]}
+    words = shlex.split(benches[bench]["post"])
+    args = post.parser().parse_args(words[words.index("disquad.post") + 1:])
+    return args.t0, args.read, args.samples
 
 
 def demux(record_path, png_path):
+    t0, read_delay, samples = bench_timing("demux")
     record = measure.read_record(record_path)
-    values, instants = measure.sample_channels(record, T0, READ_DELAY, SAMPLES)
-    start, end = T0 - measure.CLOCK_PERIOD, T0 + SAMPLES * measure.CLOCK_PERIOD + READ_DELAY
+    values, instants = measure.sample_channels(record, t0, read_delay, samples)
+    start, end = t0 - measure.CLOCK_PERIOD, t0 + samples * measure.CLOCK_PERIOD + read_delay
     shown = (record.time >= start) & (record.time <= end)
     time_ns = record.time[shown] * 1e9
 
@@ -26,7 +36,7 @@ def demux(record_path, png_path):
     axes.plot(time_ns, record.vin[shown] * 1e3, color="black", linewidth=1.5, label="input at the pins")
     for channel in range(measure.CHANNELS):
         line, = axes.plot(time_ns, record.outputs[channel][shown] * 1e3, linewidth=0.9, label=f"channel {channel}")
-        axes.plot((instants[channel] + READ_DELAY) * 1e9, values[channel] * 1e3, "o", markersize=3,
+        axes.plot((instants[channel] + read_delay) * 1e9, values[channel] * 1e3, "o", markersize=3,
                   color=line.get_color())
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential voltage (mV)")

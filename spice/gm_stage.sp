@@ -15,7 +15,8 @@ XQn xp inn en vss npn13G2 Nx=4
 XRdeg ep en vss rppd w=2u l=0.8u
 
 * emitter sinks, 2.8 mA each (ten 0.28 mA units of the bias mirror's reference device)
-* m=10 shares one mismatch draw per side. That only offsets the input, which all four channels share.
+* m=10 shares one mismatch draw per side. The offset current it makes reaches all four channels,
+* scaled only by each channel's window width.
 XMsp ep vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10
 XMsn en vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=10
 .ends gm_stage
