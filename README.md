@@ -65,7 +65,7 @@ The nominal spread between channels in the demux bench (below 0.001 dB and 0.001
 
 ## Simulation time
 
-On the schematic, ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit (demux, 1.6 ns in 21 s, and bandwidth, 8 ns in 107 s, both at slow_cold). The plan assumed 1 minute per nanosecond. The whole sign-off simulates about 70 ns per netlist view (three corners of demux, bandwidth, hd3, stress and feedthrough, and 16 mismatch samples), which is about 16 core-minutes. On this 8-core machine, in a fresh clone with an empty HOME, `.ci/run` took 170 s in all (the spec check 145 s and the planted fault 18 s). With an extracted core at twice the cost, the budget comes to about 35 core-minutes, so a 2-core machine would need about 20 minutes. The longest single run is one bandwidth corner, about 2 minutes on the schematic, against the bench's 40-minute limit.
+On the schematic, ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit (demux, 1.6 ns in 21 s, and bandwidth, 8 ns in 107 s, both at slow_cold). The plan assumed 1 minute per nanosecond. The whole sign-off simulates about 70 ns per netlist view (three corners of demux, bandwidth, hd3, stress and feedthrough, and 16 mismatch samples), which is about 16 core-minutes. On this 8-core machine, in a fresh clone with an empty HOME, `.ci/run` took 183 s in all (the spec check 152 s and the planted fault 24 s). With an extracted core at twice the cost, the budget comes to about 35 core-minutes, so a 2-core machine would need about 20 minutes. The longest single run is one bandwidth corner, about 2 minutes on the schematic, against the bench's 40-minute limit.
 
 ## Layout
 
