@@ -1,5 +1,5 @@
 * Disquad bias generator
-.subckt bias_mirror vicm vckcm vbn vbt vcc vss
+.subckt bias_mirror vicm vs vrb vckcm vbn vbt vcc vss
 
 * vbt shunt regulator
 * A VBE multiplier holds vbt at about 1.25 VBE, so a unit sink (npn13G2 Nx=1 over
@@ -24,14 +24,30 @@ XMref vbn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 * 1 pF holds vbn against drain coupling through twenty gates
 XCbn vbn vss cap_cmim w=25.8u l=25.8u
 
-* vicm follower
-* 1k over 24k puts the base 0.1 V under VCC for 0.1 mA
-XRit vcc bicm vss rppd w=0.5u l=1.65u
-XRib bicm vss vss rppd w=0.5u l=46u
-XQicm vcc bicm vicm vss npn13G2 Nx=1
-* 3.1k sink, 0.5 mA, so the follower sits near the VBE the Gm pair sees; a resistor
-* rather than an HBT unit, whose Vce would reach 1.6 V at fast_hot
-XRicm vicm vss vss rppd w=0.5u l=5.7u
+* stacked levels
+* VICM, VS and VRB are multiples of one VBE measured from ground, so the hold nodes, the
+* steering lines and the input common mode move with the devices below them and not with VCC.
+* The upper multiplier sits on VICM, so neither shunt sees more than about 1.3 V.
+* 200 ohm feed: about 0.7 mA at tt, and at slow_cold, where the stack asks for more than VCC,
+* only the 0.2 mA of the dividers flows, so VRB meets VCC about 45 mV down.
+XRfeed_rb vcc vrb vss rppd w=2u l=1.3u
+
+* upper multiplier, VRB = VICM + 1.25 VBE with VS tapped at VICM + 0.5 VBE
+XQup1 vrb bup vicm vss npn13G2 Nx=1
+XQup2 vrb bup vicm vss npn13G2 Nx=1
+XRup_top vrb bup vss rppd w=0.5u l=1.3u
+XRup_mid bup vs vss rppd w=0.5u l=2.87u
+XRup_bot vs vicm vss rppd w=0.5u l=2.87u
+
+* lower multiplier, VICM = 1.6 VBE
+XQlo1 vicm blo vss vss npn13G2 Nx=1
+XQlo2 vicm blo vss vss npn13G2 Nx=1
+XRlo_top vicm blo vss rppd w=0.5u l=5.63u
+XRlo_bot blo vss vss rppd w=0.5u l=9.57u
+
+* decoupling against the lines' 16 GHz return currents
+XCrb vrb vss cap_cmim w=36.5u l=36.5u
+XCs vs vss cap_cmim w=36.5u l=36.5u
 XCicm vicm vss cap_cmim w=25.8u l=25.8u
 
 * vckcm follower and tap

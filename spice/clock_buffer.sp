@@ -1,5 +1,5 @@
 * Disquad clock buffer
-.subckt clock_buffer ckip ckin ckqp ckqn vckcm s0 s1 s2 s3 r0 r1 r2 r3 vbt vcc vss
+.subckt clock_buffer ckip ckin ckqp ckqn vckcm s0 s1 s2 s3 r0 r1 r2 r3 vs vrb vbt vcc vss
 
 * clock terminations, 50 ohm each to VCKCM
 XRt_ckip ckip vckcm vss rppd w=4u l=0.5u
@@ -44,69 +44,97 @@ XQiin_b14 ibuf_p ckin iin_eb vss npn13G2 Nx=1
 XQiin_b15 ibuf_p ckin iin_eb vss npn13G2 Nx=1
 XQiin_b16 ibuf_p ckin iin_eb vss npn13G2 Nx=1
 XRiin_deg iin_ea iin_eb vss rppd w=6u l=0.42u
-XQiin_ta iin_ea vbt iin_ua vss npn13G2 Nx=1 m=4
-XRiin_ta iin_ua vss vss rppd w=1u l=0.5u m=4
-XQiin_tb iin_eb vbt iin_ub vss npn13G2 Nx=1 m=4
-XRiin_tb iin_ub vss vss rppd w=1u l=0.5u m=4
-* loads, four 180 ohm units per side
-XRibuf_p1 intop ibuf_p vss rppd w=1u l=0.42u
-XRibuf_p2 intop ibuf_p vss rppd w=1u l=0.42u
-XRibuf_p3 intop ibuf_p vss rppd w=1u l=0.42u
-XRibuf_p4 intop ibuf_p vss rppd w=1u l=0.42u
-XRibuf_n1 intop ibuf_n vss rppd w=1u l=0.42u
-XRibuf_n2 intop ibuf_n vss rppd w=1u l=0.42u
-XRibuf_n3 intop ibuf_n vss rppd w=1u l=0.42u
-XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.42u
+XQiin_ta1 iin_ea vbt iin_ua1 vss npn13G2 Nx=1
+XRiin_ta1 iin_ua1 vss vss rppd w=1u l=0.5u
+XQiin_ta2 iin_ea vbt iin_ua2 vss npn13G2 Nx=1
+XRiin_ta2 iin_ua2 vss vss rppd w=1u l=0.5u
+XQiin_ta3 iin_ea vbt iin_ua3 vss npn13G2 Nx=1
+XRiin_ta3 iin_ua3 vss vss rppd w=1u l=0.5u
+XQiin_tb1 iin_eb vbt iin_ub1 vss npn13G2 Nx=1
+XRiin_tb1 iin_ub1 vss vss rppd w=1u l=0.5u
+XQiin_tb2 iin_eb vbt iin_ub2 vss npn13G2 Nx=1
+XRiin_tb2 iin_ub2 vss vss rppd w=1u l=0.5u
+XQiin_tb3 iin_eb vbt iin_ub3 vss npn13G2 Nx=1
+XRiin_tb3 iin_ub3 vss vss rppd w=1u l=0.5u
+* loads, four 240 ohm units per side
+XRibuf_p1 intop ibuf_p vss rppd w=1u l=0.66u
+XRibuf_p2 intop ibuf_p vss rppd w=1u l=0.66u
+XRibuf_p3 intop ibuf_p vss rppd w=1u l=0.66u
+XRibuf_p4 intop ibuf_p vss rppd w=1u l=0.66u
+XRibuf_n1 intop ibuf_n vss rppd w=1u l=0.66u
+XRibuf_n2 intop ibuf_n vss rppd w=1u l=0.66u
+XRibuf_n3 intop ibuf_n vss rppd w=1u l=0.66u
+XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.66u
 
 * I steering driver
 * 6 mA per side drives about 120 fF per line (quad bases, wiring, own collectors)
 * to 0.32 V. The light 8 ohm degeneration keeps the crossings on the straight part.
-XQist_a1 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a2 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a3 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a4 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a5 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a6 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a7 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a8 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a9 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a10 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a11 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a12 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a13 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a14 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a15 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_a16 s0 ibuf_n ist_ea vss npn13G2 Nx=1
-XQist_b1 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b2 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b3 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b4 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b5 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b6 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b7 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b8 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b9 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b10 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b11 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b12 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b13 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b14 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b15 s2 ibuf_p ist_eb vss npn13G2 Nx=1
-XQist_b16 s2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_a1 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a2 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a3 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a4 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a5 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a6 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a7 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a8 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a9 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a10 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a11 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a12 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a13 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a14 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a15 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_a16 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
+XQist_b1 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b2 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b3 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b4 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b5 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b6 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b7 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b8 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b9 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b10 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b11 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b12 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b13 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b14 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b15 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
+XQist_b16 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
 XRist_deg ist_ea ist_eb vss rppd w=25u l=0.5u
-XQist_ta ist_ea vbt ist_ua vss npn13G2 Nx=1 m=6
-XRist_ta ist_ua vss vss rppd w=1u l=0.5u m=6
-XQist_tb ist_eb vbt ist_ub vss npn13G2 Nx=1 m=6
-XRist_tb ist_ub vss vss rppd w=1u l=0.5u m=6
-* loads, four 380 ohm units per line
-XRs0_1 steertop s0 vss rppd w=1u l=1.19u
-XRs0_2 steertop s0 vss rppd w=1u l=1.19u
-XRs0_3 steertop s0 vss rppd w=1u l=1.19u
-XRs0_4 steertop s0 vss rppd w=1u l=1.19u
-XRs2_1 steertop s2 vss rppd w=1u l=1.19u
-XRs2_2 steertop s2 vss rppd w=1u l=1.19u
-XRs2_3 steertop s2 vss rppd w=1u l=1.19u
-XRs2_4 steertop s2 vss rppd w=1u l=1.19u
+XQist_ta1 ist_ea vbt ist_ua1 vss npn13G2 Nx=1
+XRist_ta1 ist_ua1 vss vss rppd w=1u l=0.5u
+XQist_ta2 ist_ea vbt ist_ua2 vss npn13G2 Nx=1
+XRist_ta2 ist_ua2 vss vss rppd w=1u l=0.5u
+XQist_ta3 ist_ea vbt ist_ua3 vss npn13G2 Nx=1
+XRist_ta3 ist_ua3 vss vss rppd w=1u l=0.5u
+XQist_ta4 ist_ea vbt ist_ua4 vss npn13G2 Nx=1
+XRist_ta4 ist_ua4 vss vss rppd w=1u l=0.5u
+XQist_ta5 ist_ea vbt ist_ua5 vss npn13G2 Nx=1
+XRist_ta5 ist_ua5 vss vss rppd w=1u l=0.5u
+XQist_ta6 ist_ea vbt ist_ua6 vss npn13G2 Nx=1
+XRist_ta6 ist_ua6 vss vss rppd w=1u l=0.5u
+XQist_tb1 ist_eb vbt ist_ub1 vss npn13G2 Nx=1
+XRist_tb1 ist_ub1 vss vss rppd w=1u l=0.5u
+XQist_tb2 ist_eb vbt ist_ub2 vss npn13G2 Nx=1
+XRist_tb2 ist_ub2 vss vss rppd w=1u l=0.5u
+XQist_tb3 ist_eb vbt ist_ub3 vss npn13G2 Nx=1
+XRist_tb3 ist_ub3 vss vss rppd w=1u l=0.5u
+XQist_tb4 ist_eb vbt ist_ub4 vss npn13G2 Nx=1
+XRist_tb4 ist_ub4 vss vss rppd w=1u l=0.5u
+XQist_tb5 ist_eb vbt ist_ub5 vss npn13G2 Nx=1
+XRist_tb5 ist_ub5 vss vss rppd w=1u l=0.5u
+XQist_tb6 ist_eb vbt ist_ub6 vss npn13G2 Nx=1
+XRist_tb6 ist_ub6 vss vss rppd w=1u l=0.5u
+* loads, four 430 ohm units per line
+XRs0_1 vcc ds0 vss rppd w=1u l=1.41u
+XRs0_2 vcc ds0 vss rppd w=1u l=1.41u
+XRs0_3 vcc ds0 vss rppd w=1u l=1.41u
+XRs0_4 vcc ds0 vss rppd w=1u l=1.41u
+XRs2_1 vcc ds2 vss rppd w=1u l=1.41u
+XRs2_2 vcc ds2 vss rppd w=1u l=1.41u
+XRs2_3 vcc ds2 vss rppd w=1u l=1.41u
+XRs2_4 vcc ds2 vss rppd w=1u l=1.41u
 
 * I reset driver
 * A common tail is used here because the split tail's emitters would follow the base
@@ -144,8 +172,28 @@ XQirs_b13 irs_n ibuf_p irs_e vss npn13G2 Nx=1
 XQirs_b14 irs_n ibuf_p irs_e vss npn13G2 Nx=1
 XQirs_b15 irs_n ibuf_p irs_e vss npn13G2 Nx=1
 XQirs_b16 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_t irs_e vbt irs_u vss npn13G2 Nx=1 m=11
-XRirs_t irs_u vss vss rppd w=1u l=0.5u m=11
+XQirs_t1 irs_e vbt irs_u1 vss npn13G2 Nx=1
+XRirs_t1 irs_u1 vss vss rppd w=1u l=0.5u
+XQirs_t2 irs_e vbt irs_u2 vss npn13G2 Nx=1
+XRirs_t2 irs_u2 vss vss rppd w=1u l=0.5u
+XQirs_t3 irs_e vbt irs_u3 vss npn13G2 Nx=1
+XRirs_t3 irs_u3 vss vss rppd w=1u l=0.5u
+XQirs_t4 irs_e vbt irs_u4 vss npn13G2 Nx=1
+XRirs_t4 irs_u4 vss vss rppd w=1u l=0.5u
+XQirs_t5 irs_e vbt irs_u5 vss npn13G2 Nx=1
+XRirs_t5 irs_u5 vss vss rppd w=1u l=0.5u
+XQirs_t6 irs_e vbt irs_u6 vss npn13G2 Nx=1
+XRirs_t6 irs_u6 vss vss rppd w=1u l=0.5u
+XQirs_t7 irs_e vbt irs_u7 vss npn13G2 Nx=1
+XRirs_t7 irs_u7 vss vss rppd w=1u l=0.5u
+XQirs_t8 irs_e vbt irs_u8 vss npn13G2 Nx=1
+XRirs_t8 irs_u8 vss vss rppd w=1u l=0.5u
+XQirs_t9 irs_e vbt irs_u9 vss npn13G2 Nx=1
+XRirs_t9 irs_u9 vss vss rppd w=1u l=0.5u
+XQirs_t10 irs_e vbt irs_u10 vss npn13G2 Nx=1
+XRirs_t10 irs_u10 vss vss rppd w=1u l=0.5u
+XQirs_t11 irs_e vbt irs_u11 vss npn13G2 Nx=1
+XRirs_t11 irs_u11 vss vss rppd w=1u l=0.5u
 * loads, four units of about 490 ohm per side
 XRirs_p1 vcc irs_p vss rppd w=1u l=1.62u
 XRirs_p2 vcc irs_p vss rppd w=1u l=1.62u
@@ -155,11 +203,11 @@ XRirs_n1 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n2 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n3 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n4 vcc irs_n vss rppd w=1u l=1.62u
-* coupling to the follower bases, which rest at VCC through 2 kohm
+* coupling to the follower bases, which rest on VRB through 2k
 XCr1 irs_p r1 cap_cmim w=18.26u l=18.26u
-XRr1_bias r1 vcc vss rppd w=0.5u l=3.6u
+XRr1_bias r1 vrb vss rppd w=0.5u l=3.6u
 XCr3 irs_n r3 cap_cmim w=18.26u l=18.26u
-XRr3_bias r3 vcc vss rppd w=0.5u l=3.6u
+XRr3_bias r3 vrb vss rppd w=0.5u l=3.6u
 
 * Q input stage
 * Split tails keep the degeneration free of bias current. 30 ohm between the emitters
@@ -198,69 +246,97 @@ XQqin_b14 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
 XQqin_b15 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
 XQqin_b16 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
 XRqin_deg qin_ea qin_eb vss rppd w=6u l=0.42u
-XQqin_ta qin_ea vbt qin_ua vss npn13G2 Nx=1 m=4
-XRqin_ta qin_ua vss vss rppd w=1u l=0.5u m=4
-XQqin_tb qin_eb vbt qin_ub vss npn13G2 Nx=1 m=4
-XRqin_tb qin_ub vss vss rppd w=1u l=0.5u m=4
-* loads, four 180 ohm units per side
-XRqbuf_p1 intop qbuf_p vss rppd w=1u l=0.42u
-XRqbuf_p2 intop qbuf_p vss rppd w=1u l=0.42u
-XRqbuf_p3 intop qbuf_p vss rppd w=1u l=0.42u
-XRqbuf_p4 intop qbuf_p vss rppd w=1u l=0.42u
-XRqbuf_n1 intop qbuf_n vss rppd w=1u l=0.42u
-XRqbuf_n2 intop qbuf_n vss rppd w=1u l=0.42u
-XRqbuf_n3 intop qbuf_n vss rppd w=1u l=0.42u
-XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.42u
+XQqin_ta1 qin_ea vbt qin_ua1 vss npn13G2 Nx=1
+XRqin_ta1 qin_ua1 vss vss rppd w=1u l=0.5u
+XQqin_ta2 qin_ea vbt qin_ua2 vss npn13G2 Nx=1
+XRqin_ta2 qin_ua2 vss vss rppd w=1u l=0.5u
+XQqin_ta3 qin_ea vbt qin_ua3 vss npn13G2 Nx=1
+XRqin_ta3 qin_ua3 vss vss rppd w=1u l=0.5u
+XQqin_tb1 qin_eb vbt qin_ub1 vss npn13G2 Nx=1
+XRqin_tb1 qin_ub1 vss vss rppd w=1u l=0.5u
+XQqin_tb2 qin_eb vbt qin_ub2 vss npn13G2 Nx=1
+XRqin_tb2 qin_ub2 vss vss rppd w=1u l=0.5u
+XQqin_tb3 qin_eb vbt qin_ub3 vss npn13G2 Nx=1
+XRqin_tb3 qin_ub3 vss vss rppd w=1u l=0.5u
+* loads, four 240 ohm units per side
+XRqbuf_p1 intop qbuf_p vss rppd w=1u l=0.66u
+XRqbuf_p2 intop qbuf_p vss rppd w=1u l=0.66u
+XRqbuf_p3 intop qbuf_p vss rppd w=1u l=0.66u
+XRqbuf_p4 intop qbuf_p vss rppd w=1u l=0.66u
+XRqbuf_n1 intop qbuf_n vss rppd w=1u l=0.66u
+XRqbuf_n2 intop qbuf_n vss rppd w=1u l=0.66u
+XRqbuf_n3 intop qbuf_n vss rppd w=1u l=0.66u
+XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.66u
 
 * Q steering driver
 * 6 mA per side drives about 120 fF per line (quad bases, wiring, own collectors)
 * to 0.32 V. The light 8 ohm degeneration keeps the crossings on the straight part.
-XQqst_a1 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a2 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a3 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a4 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a5 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a6 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a7 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a8 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a9 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a10 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a11 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a12 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a13 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a14 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a15 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_a16 s1 qbuf_n qst_ea vss npn13G2 Nx=1
-XQqst_b1 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b2 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b3 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b4 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b5 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b6 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b7 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b8 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b9 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b10 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b11 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b12 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b13 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b14 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b15 s3 qbuf_p qst_eb vss npn13G2 Nx=1
-XQqst_b16 s3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_a1 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a2 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a3 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a4 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a5 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a6 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a7 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a8 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a9 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a10 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a11 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a12 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a13 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a14 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a15 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_a16 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
+XQqst_b1 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b2 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b3 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b4 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b5 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b6 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b7 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b8 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b9 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b10 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b11 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b12 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b13 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b14 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b15 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
+XQqst_b16 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
 XRqst_deg qst_ea qst_eb vss rppd w=25u l=0.5u
-XQqst_ta qst_ea vbt qst_ua vss npn13G2 Nx=1 m=6
-XRqst_ta qst_ua vss vss rppd w=1u l=0.5u m=6
-XQqst_tb qst_eb vbt qst_ub vss npn13G2 Nx=1 m=6
-XRqst_tb qst_ub vss vss rppd w=1u l=0.5u m=6
-* loads, four 380 ohm units per line
-XRs1_1 steertop s1 vss rppd w=1u l=1.19u
-XRs1_2 steertop s1 vss rppd w=1u l=1.19u
-XRs1_3 steertop s1 vss rppd w=1u l=1.19u
-XRs1_4 steertop s1 vss rppd w=1u l=1.19u
-XRs3_1 steertop s3 vss rppd w=1u l=1.19u
-XRs3_2 steertop s3 vss rppd w=1u l=1.19u
-XRs3_3 steertop s3 vss rppd w=1u l=1.19u
-XRs3_4 steertop s3 vss rppd w=1u l=1.19u
+XQqst_ta1 qst_ea vbt qst_ua1 vss npn13G2 Nx=1
+XRqst_ta1 qst_ua1 vss vss rppd w=1u l=0.5u
+XQqst_ta2 qst_ea vbt qst_ua2 vss npn13G2 Nx=1
+XRqst_ta2 qst_ua2 vss vss rppd w=1u l=0.5u
+XQqst_ta3 qst_ea vbt qst_ua3 vss npn13G2 Nx=1
+XRqst_ta3 qst_ua3 vss vss rppd w=1u l=0.5u
+XQqst_ta4 qst_ea vbt qst_ua4 vss npn13G2 Nx=1
+XRqst_ta4 qst_ua4 vss vss rppd w=1u l=0.5u
+XQqst_ta5 qst_ea vbt qst_ua5 vss npn13G2 Nx=1
+XRqst_ta5 qst_ua5 vss vss rppd w=1u l=0.5u
+XQqst_ta6 qst_ea vbt qst_ua6 vss npn13G2 Nx=1
+XRqst_ta6 qst_ua6 vss vss rppd w=1u l=0.5u
+XQqst_tb1 qst_eb vbt qst_ub1 vss npn13G2 Nx=1
+XRqst_tb1 qst_ub1 vss vss rppd w=1u l=0.5u
+XQqst_tb2 qst_eb vbt qst_ub2 vss npn13G2 Nx=1
+XRqst_tb2 qst_ub2 vss vss rppd w=1u l=0.5u
+XQqst_tb3 qst_eb vbt qst_ub3 vss npn13G2 Nx=1
+XRqst_tb3 qst_ub3 vss vss rppd w=1u l=0.5u
+XQqst_tb4 qst_eb vbt qst_ub4 vss npn13G2 Nx=1
+XRqst_tb4 qst_ub4 vss vss rppd w=1u l=0.5u
+XQqst_tb5 qst_eb vbt qst_ub5 vss npn13G2 Nx=1
+XRqst_tb5 qst_ub5 vss vss rppd w=1u l=0.5u
+XQqst_tb6 qst_eb vbt qst_ub6 vss npn13G2 Nx=1
+XRqst_tb6 qst_ub6 vss vss rppd w=1u l=0.5u
+* loads, four 430 ohm units per line
+XRs1_1 vcc ds1 vss rppd w=1u l=1.41u
+XRs1_2 vcc ds1 vss rppd w=1u l=1.41u
+XRs1_3 vcc ds1 vss rppd w=1u l=1.41u
+XRs1_4 vcc ds1 vss rppd w=1u l=1.41u
+XRs3_1 vcc ds3 vss rppd w=1u l=1.41u
+XRs3_2 vcc ds3 vss rppd w=1u l=1.41u
+XRs3_3 vcc ds3 vss rppd w=1u l=1.41u
+XRs3_4 vcc ds3 vss rppd w=1u l=1.41u
 
 * Q reset driver
 * A common tail is used here because the split tail's emitters would follow the base
@@ -298,8 +374,28 @@ XQqrs_b13 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
 XQqrs_b14 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
 XQqrs_b15 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
 XQqrs_b16 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_t qrs_e vbt qrs_u vss npn13G2 Nx=1 m=11
-XRqrs_t qrs_u vss vss rppd w=1u l=0.5u m=11
+XQqrs_t1 qrs_e vbt qrs_u1 vss npn13G2 Nx=1
+XRqrs_t1 qrs_u1 vss vss rppd w=1u l=0.5u
+XQqrs_t2 qrs_e vbt qrs_u2 vss npn13G2 Nx=1
+XRqrs_t2 qrs_u2 vss vss rppd w=1u l=0.5u
+XQqrs_t3 qrs_e vbt qrs_u3 vss npn13G2 Nx=1
+XRqrs_t3 qrs_u3 vss vss rppd w=1u l=0.5u
+XQqrs_t4 qrs_e vbt qrs_u4 vss npn13G2 Nx=1
+XRqrs_t4 qrs_u4 vss vss rppd w=1u l=0.5u
+XQqrs_t5 qrs_e vbt qrs_u5 vss npn13G2 Nx=1
+XRqrs_t5 qrs_u5 vss vss rppd w=1u l=0.5u
+XQqrs_t6 qrs_e vbt qrs_u6 vss npn13G2 Nx=1
+XRqrs_t6 qrs_u6 vss vss rppd w=1u l=0.5u
+XQqrs_t7 qrs_e vbt qrs_u7 vss npn13G2 Nx=1
+XRqrs_t7 qrs_u7 vss vss rppd w=1u l=0.5u
+XQqrs_t8 qrs_e vbt qrs_u8 vss npn13G2 Nx=1
+XRqrs_t8 qrs_u8 vss vss rppd w=1u l=0.5u
+XQqrs_t9 qrs_e vbt qrs_u9 vss npn13G2 Nx=1
+XRqrs_t9 qrs_u9 vss vss rppd w=1u l=0.5u
+XQqrs_t10 qrs_e vbt qrs_u10 vss npn13G2 Nx=1
+XRqrs_t10 qrs_u10 vss vss rppd w=1u l=0.5u
+XQqrs_t11 qrs_e vbt qrs_u11 vss npn13G2 Nx=1
+XRqrs_t11 qrs_u11 vss vss rppd w=1u l=0.5u
 * loads, four units of about 490 ohm per side
 XRqrs_p1 vcc qrs_p vss rppd w=1u l=1.62u
 XRqrs_p2 vcc qrs_p vss rppd w=1u l=1.62u
@@ -309,15 +405,26 @@ XRqrs_n1 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n2 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n3 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n4 vcc qrs_n vss rppd w=1u l=1.62u
-* coupling to the follower bases, which rest at VCC through 2 kohm
+* coupling to the follower bases, which rest on VRB through 2k
 XCr2 qrs_p r2 cap_cmim w=18.26u l=18.26u
-XRr2_bias r2 vcc vss rppd w=0.5u l=3.6u
+XRr2_bias r2 vrb vss rppd w=0.5u l=3.6u
 XCr0 qrs_n r0 cap_cmim w=18.26u l=18.26u
-XRr0_bias r0 vcc vss rppd w=0.5u l=3.6u
+XRr0_bias r0 vrb vss rppd w=0.5u l=3.6u
 
-* shared level resistors
-* One resistor sets the common mode of all four steering lines, about VCC - 0.6 V.
-XRsteer_top vcc steertop vss rppd w=60u l=0.54u
+* steering line coupling
+* Each driver reaches its quad bases through 1 pF, nine times the bases and wiring, and the
+* four base nets rest on VS through equal 2k units. Every line then has the same mean, whatever
+* the drivers' tails, loads and offsets do, and only amplitude and phase can move a crossing.
+XCs0 s0 ds0 cap_cmim w=25.8u l=25.8u
+XCs1 s1 ds1 cap_cmim w=25.8u l=25.8u
+XCs2 s2 ds2 cap_cmim w=25.8u l=25.8u
+XCs3 s3 ds3 cap_cmim w=25.8u l=25.8u
+XRs0_bias s0 vs vss rppd w=0.5u l=3.6u
+XRs1_bias s1 vs vss rppd w=0.5u l=3.6u
+XRs2_bias s2 vs vss rppd w=0.5u l=3.6u
+XRs3_bias s3 vs vss rppd w=0.5u l=3.6u
+
+* shared level resistor
 * One resistor drops both input stages to the driver bias, about VCC - 0.7 V.
-XRin_top vcc intop vss rppd w=7u l=0.74u
+XRin_top vcc intop vss rppd w=7u l=1.09u
 .ends clock_buffer

@@ -1,7 +1,7 @@
 * Disquad top level
 .subckt disquad inp inn ckip ckin ckqp ckqn out0p out0n out1p out1n out2p out2n out3p out3n vicm vckcm vcc vss
-Xbias vicm vckcm vbn vbt vcc vss bias_mirror
-Xclock ckip ckin ckqp ckqn vckcm s0 s1 s2 s3 r0 r1 r2 r3 vbt vcc vss clock_buffer
+Xbias vicm vs vrb vckcm vbn vbt vcc vss bias_mirror
+Xclock ckip ckin ckqp ckqn vckcm s0 s1 s2 s3 r0 r1 r2 r3 vs vrb vbt vcc vss clock_buffer
 Xcore inp inn vicm vbn s0 s1 s2 s3 r0 r1 r2 r3 h0p h0n h1p h1n h2p h2n h3p h3n vcc vss core
 
 * output followers

@@ -1,10 +1,12 @@
 * Disquad output follower, one per hold node
 .subckt output_buffer in out vbt vcc vss
 
-* collector resistor, 150 ohm
-* It drops about 0.45 V at 3 mA, which keeps the follower's Vce under 1.6 V with the
-* clocks stopped, when the hold node sits only a small VBE under VCC.
-XRc vcc col vss rppd w=4u l=2.04u
+* collector resistor, 200 ohm
+* The pin follows the stacked levels while the collector follows VCC, so Vce is largest at
+* fast_hot with the clocks stopped. 0.6 V of drop keeps it under 1.6 V there. The 1 pF
+* bypass holds the collector up while a reset edge recharges the sub-ADC capacitor.
+XRc vcc col vss rppd w=4u l=2.87u
+XCc vcc col cap_cmim w=25.8u l=25.8u
 
 * follower
 * Four separate Nx=1 instances average the per-instance VBE draw into the offset.
