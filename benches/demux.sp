@@ -4,6 +4,7 @@ Disquad demux testbench, 1 GHz at 400 mVppd
 
 .control
 save v(inp) v(inn) v(vcc) i(VCC) v(adc0p) v(adc0n) v(adc1p) v(adc1n) v(adc2p) v(adc2n) v(adc3p) v(adc3n)
+save v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 tran 0.25p 1.6n 0 0.5p
 
 let vin = v(inp) - v(inn)
@@ -12,6 +13,9 @@ let d1 = v(adc1p) - v(adc1n)
 let d2 = v(adc2p) - v(adc2n)
 let d3 = v(adc3p) - v(adc3n)
 wrdata record.txt vin d0 d1 d2 d3
+
+* output pins at the DUT, for the held common mode
+wrdata pins.txt v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 
 * supply power over the 16-sample record
 let supply = -v(vcc)*i(VCC)

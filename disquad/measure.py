@@ -11,6 +11,8 @@ CLOCK_PERIOD = 62.5e-12
 CHANNELS = 4
 SAMPLE_SPACING = CLOCK_PERIOD / CHANNELS
 VECTORS = 1 + CHANNELS
+LINES = 4
+PINS = 2 * CHANNELS
 HOLD_SPAN = 12e-12
 HOLD_STEP = SAMPLE_SPACING / 64
 CONDITION_LIMIT = 1e3
@@ -25,6 +27,13 @@ class Record:
     time: np.ndarray
     vin: np.ndarray
     outputs: np.ndarray
+
+
+@dataclass
+class Traces:
+    path: str
+    time: np.ndarray
+    vectors: np.ndarray
 
 
 @dataclass
@@ -69,8 +78,8 @@ def _parse_field(field, where):
     return value
 
 
-def read_record(path):
-    """Read a `wrdata FILE vin d0 d1 d2 d3` record."""
+def read_traces(path, count, names):
+    """Read a wrdata file of `count` vectors on one time base, named `names` in messages."""
     path = Path(path)
     name = str(path)
     try:
@@ -95,8 +104,8 @@ def read_record(path):
         if number == 1 and _is_header(fields):
             continue
         where = f"{name}, line {number}"
-        if len(fields) != 2 * VECTORS:
-            raise ValueError(f"{where}: {len(fields)} columns, expected {2 * VECTORS} (time and value for vin, d0..d3)")
+        if len(fields) != 2 * count:
+            raise ValueError(f"{where}: {len(fields)} columns, expected {2 * count} (time and value for {names})")
         rows.append([_parse_field(field, where) for field in fields])
         line_numbers.append(number)
     if len(rows) < 2:
@@ -118,7 +127,23 @@ def read_record(path):
             f"(previous row {time[row - 1]:.9e} s)"
         )
 
-    return Record(path=name, time=time, vin=data[:, 1], outputs=data[:, 3::2].T.copy())
+    return Traces(path=name, time=time, vectors=data[:, 1::2].T.copy())
+
+
+def read_record(path):
+    """Read a `wrdata FILE vin d0 d1 d2 d3` record."""
+    traces = read_traces(path, VECTORS, "vin, d0..d3")
+    return Record(path=traces.path, time=traces.time, vin=traces.vectors[0], outputs=traces.vectors[1:].copy())
+
+
+def read_lines(path):
+    """Read a `wrdata FILE v(xdut.s0) .. v(xdut.s3)` record of the steering lines."""
+    return read_traces(path, LINES, "s0..s3")
+
+
+def read_pins(path):
+    """Read a `wrdata FILE v(out0p) v(out0n) .. v(out3p) v(out3n)` record of the output pins."""
+    return read_traces(path, PINS, "out0p, out0n .. out3p, out3n")
 
 
 def require_span(record, start, end):
@@ -127,6 +152,25 @@ def require_span(record, start, end):
             f"{record.path}: record is truncated, it covers {record.time[0] * 1e12:.3f} to "
             f"{record.time[-1] * 1e12:.3f} ps but the measurement needs {start * 1e12:.3f} to {end * 1e12:.3f} ps"
         )
+
+
+def record_window(t0, samples):
+    """Whole clock periods from the opening of channel 0's first window."""
+    start = t0 - SAMPLE_SPACING / 2
+    return start, start + samples * CLOCK_PERIOD
+
+
+def window_means(traces, t0, samples):
+    """Time average of every vector over the record window, on the record's own linear interpolation."""
+    if samples < 1:
+        raise ValueError(f"{samples} samples per channel, need at least one")
+    start, end = record_window(t0, samples)
+    require_span(traces, start, end)
+    inside = (traces.time > start) & (traces.time < end)
+    times = np.concatenate(([start], traces.time[inside], [end]))
+    return np.array([
+        np.trapezoid(np.interp(times, traces.time, vector), times) / (end - start) for vector in traces.vectors
+    ])
 
 
 # Sampling
@@ -225,8 +269,7 @@ def fit_sine(times, values, frequency, harmonics=1, weights=None):
 
 def fit_input(record, frequency, t0, samples):
     """Fit vin at the pins over the windows of the record, t0 - Ts/2 to t0 + samples*T - Ts/2."""
-    start = t0 - SAMPLE_SPACING / 2
-    end = start + samples * CLOCK_PERIOD
+    start, end = record_window(t0, samples)
     require_span(record, start, end)
 
     # Simulator steps are uneven, so each point is weighted by its share of the span.
@@ -284,6 +327,25 @@ def offset_spread_mv(channel_fits):
     return (max(offsets) - min(offsets)) * 1e3
 
 
+def line_spread_mv(lines, t0, samples):
+    """Largest difference between the steering lines' means over the record window."""
+    means = window_means(lines, t0, samples)
+    return (means.max() - means.min()) * 1e3
+
+
+def output_common_modes(pins, t0, read_delay, samples):
+    """Each channel's pin common mode (p + n)/2, averaged over its read instants."""
+    _check_timing(read_delay, samples)
+    reads = nominal_instants(t0, samples) + read_delay
+    require_span(pins, t0 - SAMPLE_SPACING / 2, reads.max())
+    levels = []
+    for channel in range(CHANNELS):
+        positive = np.interp(reads[channel], pins.time, pins.vectors[2 * channel])
+        negative = np.interp(reads[channel], pins.time, pins.vectors[2 * channel + 1])
+        levels.append(np.mean((positive + negative) / 2))
+    return np.array(levels)
+
+
 def sndr_db(values, instants, frequency):
     """SNDR of the recombined stream, fitted at the nominal instants."""
     stream, times = recombine(values, instants)
@@ -300,19 +362,24 @@ def hd3_dbc(channel_fit):
 
 
 def bandwidth(frequencies, gains_db):
-    """-3 dB point of one channel's gain table, and whether it is only a lower bound."""
+    """First -3 dB crossing of one channel's gain table, and whether it is only a lower bound.
+
+    The lowest tone is the reference. The gain can dip below -3 dB and rise again (a one-sample
+    memory ripples it with a 16 GHz period), so the first tone at or below -3 dB ends the search.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     gains_db = np.asarray(gains_db, dtype=float)
     if frequencies.shape != gains_db.shape or frequencies.ndim != 1:
         raise ValueError(f"{frequencies.size} tones but {gains_db.size} gains")
     if frequencies.size < 2:
         raise ValueError("bandwidth needs at least two tones")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains_db))):
+        raise ValueError("bandwidth tones and gains must be finite")
 
-    order = np.argsort(frequencies)
-    frequencies = frequencies[order]
-    relative = gains_db[order] - gains_db[order][0]
+    # Tones must rise in the order given because that order pairs them with their records.
     if np.any(np.diff(frequencies) <= 0):
-        raise ValueError("bandwidth tones must be distinct")
+        raise ValueError("bandwidth tones must be distinct and in rising order")
+    relative = gains_db - gains_db[0]
 
     for upper in range(1, frequencies.size):
         if relative[upper] <= BANDWIDTH_DROP_DB:

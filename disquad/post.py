@@ -55,9 +55,13 @@ def demux(args):
     gains = measure.channel_gains_db(channel_fits, input_fit)
     errors = measure.instant_errors_ps(channel_fits, input_fit)
 
+    pins = measure.read_pins(record_path(args.pins))
+    levels = measure.output_common_modes(pins, args.t0, args.read, args.samples)
+
     lines = [("sndr_db", measure.sndr_db(values, instants, args.freq))]
     lines += [("gain_db", gain) for gain in gains]
     lines += [("spread_gain_db", gains.max() - gains.min()), ("spread_instant_ps", measure.skew_ps(errors))]
+    lines += [("output_cm_v", levels.min()), ("output_cm_v", levels.max())]
     return lines
 
 
@@ -90,10 +94,12 @@ def mismatch(args):
     record, _, _, channel_fits = sampled(args, args.file, args.freq)
     input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
     errors = measure.instant_errors_ps(channel_fits, input_fit)
+    steering = measure.read_lines(record_path(args.lines))
     return [
         ("gain_mismatch_db", measure.gain_mismatch_db(channel_fits)),
         ("skew_ps", measure.skew_ps(errors)),
         ("offset_spread_mv", measure.offset_spread_mv(channel_fits)),
+        ("line_spread_mv", measure.line_spread_mv(steering, args.t0, args.samples)),
     ]
 
 
@@ -124,6 +130,10 @@ def parser():
         else:
             bench.add_argument("--freq", type=float, required=True, help="input tone in Hz")
             bench.add_argument("--file", required=True, help="record in $SIGNOFF_DIR")
+        if name == "demux":
+            bench.add_argument("--pins", required=True, help="output pin record in $SIGNOFF_DIR")
+        if name == "mismatch":
+            bench.add_argument("--lines", required=True, help="steering line record in $SIGNOFF_DIR")
         bench.add_argument("--t0", type=float, required=True, help="centre of channel 0's first window in s")
         bench.add_argument("--read", type=float, required=True, help="read delay after each window centre in s")
         bench.add_argument("--samples", type=positive_integer, required=True, help="samples per channel")

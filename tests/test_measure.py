@@ -66,6 +66,15 @@ def write_record(path, vin, samples, ripples=None, stop=None, header=True, seed=
     return path
 
 
+def write_traces(path, vectors, stop=None, seed=1):
+    """A wrdata file with no header, each vector a function of time."""
+    stop = T0 + (SAMPLES + 1) * PERIOD if stop is None else stop
+    time = time_grid(stop, seed)
+    columns = [column for vector in vectors for column in (time, vector(time))]
+    np.savetxt(path, np.column_stack(columns), fmt=" %.8e ", delimiter="", comments="")
+    return path
+
+
 def channel_samples(vin, gains=(GAIN,) * 4, skews=(0,) * 4, offsets=(0,) * 4, shape=None):
     shape = shape or (lambda value, t: value)
     return [
@@ -90,6 +99,57 @@ def run_post(monkeypatch, capsys, folder, arguments):
 
 def timing(file_name, frequency):
     return ["--freq", str(frequency), "--file", file_name, "--t0", str(T0), "--read", str(READ), "--samples", str(SAMPLES)]
+
+
+def demux_options(file_name, frequency, pins="pins.txt"):
+    return ["demux"] + timing(file_name, frequency) + ["--pins", pins]
+
+
+def mismatch_options(file_name, frequency, lines="lines.txt"):
+    return ["mismatch"] + timing(file_name, frequency) + ["--lines", lines]
+
+
+# Steering lines and output pins
+
+LINE_FREQUENCY = 16e9
+RESET_LEVEL = 1.3
+
+
+def steering_line(mean, phase, inside_only=False):
+    """A limited 16 GHz steering line: fundamental and some third harmonic on its mean."""
+    start, end = measure.record_window(T0, SAMPLES)
+
+    def line(t):
+        angle = 2 * np.pi * LINE_FREQUENCY * t + phase
+        value = mean + 0.3 * np.cos(angle) - 0.04 * np.cos(3 * angle)
+        if inside_only:
+            value = np.where((t < start - 10e-12) | (t > end + 10e-12), mean + 0.2, value)
+        return value
+    return line
+
+
+def write_lines(path, means, stop=None, inside_only=False):
+    lines = [steering_line(mean, 0.9 + index * np.pi / 2, inside_only) for index, mean in enumerate(means)]
+    return write_traces(path, lines, stop=stop)
+
+
+def write_pins(path, levels, vin, offset=0.02, stop=None, count=measure.PINS):
+    """Pins whose common mode holds `levels` and falls back to RESET_LEVEL outside the hold.
+
+    The held level moves from sample to sample by a 1 GHz cosine, which averages out over 16 reads.
+    """
+    def common_mode(channel):
+        swing = lambda centre: levels[channel] - RESET_LEVEL + 0.01 * np.cos(2 * np.pi * 1e9 * centre)
+        return lambda t: RESET_LEVEL + held_output(t, channel, swing)
+
+    def differential(channel):
+        return lambda t: held_output(t, channel, lambda centre: offset + GAIN * vin(centre))
+
+    pins = []
+    for channel in range(measure.CHANNELS):
+        pins.append(lambda t, m=channel: common_mode(m)(t) + differential(m)(t) / 2)
+        pins.append(lambda t, m=channel: common_mode(m)(t) - differential(m)(t) / 2)
+    return write_traces(path, pins[:count], stop=stop)
 
 
 # Reader and sampling
@@ -165,9 +225,12 @@ def test_clean_record(tmp_path, monkeypatch, capsys):
     assert measure.channel_gains_db(fits, input_fit) == pytest.approx([-3.098] * 4, abs=0.01)
     assert np.all(np.abs(measure.instant_errors_ps(fits, input_fit)) < 0.01)
 
-    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, ["demux"] + timing("record.txt", 1e9))
+    write_pins(tmp_path / "pins.txt", (1.0,) * 4, vin)
+    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, demux_options("record.txt", 1e9))
     assert code == 0
-    assert [name for name, _ in figures] == ["sndr_db"] + ["gain_db"] * 4 + ["spread_gain_db", "spread_instant_ps"]
+    assert [name for name, _ in figures] == (
+        ["sndr_db"] + ["gain_db"] * 4 + ["spread_gain_db", "spread_instant_ps"] + ["output_cm_v"] * 2
+    )
     assert figures[0][1] > 60
     assert [value for _, value in figures[1:5]] == pytest.approx([-3.098] * 4, abs=0.01)
     assert figures[5][1] < 0.01 and figures[6][1] < 0.01
@@ -206,7 +269,8 @@ def test_skew_of_one_channel(tmp_path, monkeypatch, capsys, channel, skew):
     assert np.sign(errors[channel]) == np.sign(skew)
     assert measure.skew_ps(errors) == pytest.approx(1.5, abs=0.05)
 
-    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, ["mismatch"] + timing("record.txt", frequency))
+    write_lines(tmp_path / "lines.txt", (1.85,) * 4)
+    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, mismatch_options("record.txt", frequency))
     assert code == 0
     assert dict(figures)["skew_ps"] == pytest.approx(1.5, abs=0.05)
     assert dict(figures)["gain_mismatch_db"] == pytest.approx(0, abs=0.01)
@@ -238,9 +302,10 @@ def test_gain_mismatch_in_either_order(tmp_path, monkeypatch, capsys, gains):
     assert (channel_gains[0] > channel_gains[3]) == (gains[0] > gains[3])
     assert channel_gains[3] - channel_gains[0] == pytest.approx(20 * math.log10(gains[3] / gains[0]), abs=0.01)
 
-    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, ["mismatch"] + timing("record.txt", frequency))
+    write_lines(tmp_path / "lines.txt", (1.85,) * 4)
+    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, mismatch_options("record.txt", frequency))
     assert code == 0
-    assert [name for name, _ in figures] == ["gain_mismatch_db", "skew_ps", "offset_spread_mv"]
+    assert [name for name, _ in figures] == ["gain_mismatch_db", "skew_ps", "offset_spread_mv", "line_spread_mv"]
     assert dict(figures)["gain_mismatch_db"] == pytest.approx(expected, abs=0.01)
     assert dict(figures)["offset_spread_mv"] == pytest.approx(3.0, abs=0.01)
 
@@ -305,16 +370,81 @@ def test_bandwidth_takes_first_crossing():
     assert value / GHZ == pytest.approx(1 + 3 / 3.5 * 4, abs=1e-9)
 
 
-def test_bandwidth_tone_order():
-    frequencies = np.array([1, 5, 10, 15, 20, 25, 30]) * GHZ
-    gains = np.array([-3.0, -3.2, -3.8, -4.6, -5.5, -6.6, -8.0])
-    order = [3, 0, 6, 1, 5, 2, 4]
+BENCH_TONES = np.array([1, 13.125, 21.125, 25.125, 29.125, 33.125, 37.125]) * GHZ
 
-    assert measure.bandwidth(frequencies[order], gains[order]) == measure.bandwidth(frequencies, gains)
-    with pytest.raises(ValueError, match="distinct"):
-        measure.bandwidth(np.array([1, 5, 5]) * GHZ, [0, -1, -2])
-    with pytest.raises(ValueError, match="tones"):
-        measure.bandwidth(np.array([1, 5, 10]) * GHZ, [0, -1])
+
+def test_bandwidth_between_two_bench_tones():
+    gains = np.array([0.0, -0.5, -1.5, -2.2, -3.4, -5.0, -7.0]) - 2.7
+    value, lower_bound = measure.bandwidth(BENCH_TONES, gains)
+
+    assert value / GHZ == pytest.approx(25.125 + 0.8 / 1.2 * 4, abs=1e-9)
+    assert not lower_bound
+
+
+def test_bandwidth_dip_that_recovers():
+    # slow_hot's schematic gains of the first cut, with a made-up tail that dips twice
+    gains = np.array([0.0, -0.89, -2.34, -3.30, -3.05, -2.9, -4.5]) - 4.9
+    value, lower_bound = measure.bandwidth(BENCH_TONES, gains)
+
+    assert value / GHZ == pytest.approx(21.125 + 0.66 / 0.96 * 4, abs=1e-9)
+    assert not lower_bound
+
+
+def test_bandwidth_never_crossing_is_a_lower_bound():
+    gains = np.array([0.0, -0.3, -1.0, -1.4, -2.07, -2.5, -2.99]) + 1.5
+    value, lower_bound = measure.bandwidth(BENCH_TONES, gains)
+
+    assert value == BENCH_TONES[-1]
+    assert lower_bound
+
+
+@pytest.mark.parametrize("frequencies, gains, message", [
+    (BENCH_TONES, [0.0, -0.5, math.nan, -2.2, -3.4, -5.0, -7.0], "finite"),
+    (np.where(BENCH_TONES == 25.125 * GHZ, math.nan, BENCH_TONES), [0.0, -0.5, -1.5, -2.2, -3.4, -5.0, -7.0], "finite"),
+    (BENCH_TONES[[0, 1, 2, 4, 3, 5, 6]], [0.0, -0.5, -1.5, -3.4, -2.2, -5.0, -7.0], "rising order"),
+    (BENCH_TONES[[3, 0, 1, 2, 4, 5, 6]], [-2.2, 0.0, -0.5, -1.5, -3.4, -5.0, -7.0], "rising order"),
+    (np.array([1, 5, 5]) * GHZ, [0, -1, -2], "distinct"),
+    (BENCH_TONES, [0.0, -0.5, -1.5, -2.2, -3.4, -5.0], "7 tones but 6 gains"),
+    (BENCH_TONES[:1], [0.0], "two tones"),
+])
+def test_bandwidth_refuses_garbled_tables(frequencies, gains, message):
+    with pytest.raises(ValueError, match=message):
+        measure.bandwidth(frequencies, gains)
+
+
+def write_tone_records(folder, frequencies, tables):
+    """One record per tone, channel m's held gain at tone i being tables[m][i]."""
+    names = []
+    for index, frequency in enumerate(frequencies):
+        vin = tone(frequency)
+        gains = [table[index] for table in tables]
+        write_record(folder / f"record{index}.txt", vin, channel_samples(vin, gains=gains), seed=index)
+        names.append(f"record{index}.txt")
+    return [
+        "bandwidth", "--freqs", ",".join(str(value) for value in frequencies), "--files", ",".join(names),
+        "--t0", str(T0), "--read", str(READ), "--samples", str(SAMPLES),
+    ]
+
+
+def table_from_db(reference, relative_db):
+    return tuple(reference * 10 ** (np.array(relative_db) / 20))
+
+
+@pytest.mark.parametrize("slow_channel", [0, 3])
+def test_bandwidth_bench_with_unequal_channels(tmp_path, monkeypatch, capsys, slow_channel):
+    slow = table_from_db(0.5, [0.0, -1.0, -2.5, -3.5, -4.5, -6.0, -8.0])
+    fast = table_from_db(0.7, [0.0, -0.4, -1.0, -1.6, -2.4, -3.6, -5.0])
+    tables = [fast] * 4
+    tables[slow_channel] = slow
+    arguments = write_tone_records(tmp_path, BENCH_TONES, tables)
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, arguments)
+
+    expected = [29.125 + 0.6 / 1.2 * 4] * 4
+    expected[slow_channel] = 21.125 + 0.5 / 1.0 * 4
+    assert code == 0, output.err
+    assert [name for name, _ in figures] == ["bw_ghz"] * 4
+    assert [value for _, value in figures] == pytest.approx(expected, abs=0.01)
+    assert output.out.count("note:") == 0
 
 
 def test_bandwidth_bench(tmp_path, monkeypatch, capsys):
@@ -345,6 +475,143 @@ def test_bandwidth_bench(tmp_path, monkeypatch, capsys):
     assert [value for _, value in figures] == pytest.approx(expected, abs=0.01)
     notes = [line for line in output.out.splitlines() if not FIGURE.match(line)]
     assert len(notes) == 1 and "channel 1" in notes[0] and "lower bound" in notes[0]
+
+
+def test_bandwidth_bench_refuses_a_record_per_tone_mismatch(tmp_path, monkeypatch, capsys):
+    arguments = write_tone_records(tmp_path, [1e9, 13.125e9], [(0.7, 0.6)] * 4)
+    place = arguments.index("--files")
+    arguments[place + 1] = "record0.txt"
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, arguments)
+
+    assert code != 0
+    assert figures == []
+    assert "2 tones but 1 record files" in output.err
+
+
+# Steering line spread
+
+REVIEW_MEANS = (1.824, 1.841, 1.856, 1.886)
+
+
+@pytest.mark.parametrize("means", [REVIEW_MEANS, REVIEW_MEANS[::-1], (1.85, 1.9, 1.8, 1.85)])
+def test_line_spread_of_known_means(tmp_path, means):
+    lines = measure.read_lines(write_lines(tmp_path / "lines.txt", means))
+
+    assert measure.window_means(lines, T0, SAMPLES) == pytest.approx(means, abs=2e-6)
+    assert measure.line_spread_mv(lines, T0, SAMPLES) == pytest.approx((max(means) - min(means)) * 1e3, abs=0.005)
+
+
+def test_line_spread_counts_the_record_window_alone(tmp_path):
+    lines = measure.read_lines(write_lines(tmp_path / "lines.txt", REVIEW_MEANS, inside_only=True))
+    start, end = measure.record_window(T0, SAMPLES)
+
+    assert start == pytest.approx(T0 - SPACING / 2, abs=1e-18)
+    assert end - start == pytest.approx(SAMPLES * PERIOD, abs=1e-18)
+    assert measure.line_spread_mv(lines, T0, SAMPLES) == pytest.approx(62.0, abs=0.005)
+
+
+def test_line_spread_sees_one_millivolt(tmp_path):
+    lines = measure.read_lines(write_lines(tmp_path / "lines.txt", (1.85, 1.85, 1.851, 1.85)))
+    assert measure.line_spread_mv(lines, T0, SAMPLES) == pytest.approx(1.0, abs=0.005)
+
+
+@pytest.mark.parametrize("stop", [T0 + 15 * PERIOD, T0 + 16 * PERIOD - SPACING / 2 - 1e-12])
+def test_line_spread_refuses_a_short_record(tmp_path, stop):
+    lines = measure.read_lines(write_lines(tmp_path / "lines.txt", REVIEW_MEANS, stop=stop))
+    with pytest.raises(ValueError, match="lines.txt: record is truncated"):
+        measure.line_spread_mv(lines, T0, SAMPLES)
+
+
+def test_line_record_with_a_missing_column_is_refused(tmp_path):
+    write_traces(tmp_path / "lines.txt", [steering_line(mean, 0.0) for mean in REVIEW_MEANS[:3]])
+    with pytest.raises(ValueError, match=r"lines\.txt, line 1: 6 columns, expected 8 \(time and value for s0..s3\)"):
+        measure.read_lines(tmp_path / "lines.txt")
+
+
+def test_mismatch_bench_prints_the_line_spread(tmp_path, monkeypatch, capsys):
+    frequency = 15.125e9
+    vin = tone(frequency)
+    write_record(tmp_path / "record.txt", vin, channel_samples(vin))
+    write_lines(tmp_path / "lines.txt", REVIEW_MEANS[::-1])
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, mismatch_options("record.txt", frequency))
+
+    assert code == 0, output.err
+    assert figures[-1] == ("line_spread_mv", pytest.approx(62.0, abs=0.005))
+
+
+@pytest.mark.parametrize("lines", ["absent.txt", "three.txt"])
+def test_mismatch_bench_prints_nothing_without_its_lines(tmp_path, monkeypatch, capsys, lines):
+    frequency = 15.125e9
+    vin = tone(frequency)
+    write_record(tmp_path / "record.txt", vin, channel_samples(vin))
+    write_traces(tmp_path / "three.txt", [steering_line(mean, 0.0) for mean in REVIEW_MEANS[:3]])
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, mismatch_options("record.txt", frequency, lines))
+
+    assert code != 0
+    assert figures == []
+    assert lines in output.err
+
+
+# Output common mode
+
+PIN_LEVELS = (0.95, 1.02, 0.91, 0.99)
+
+
+@pytest.mark.parametrize("levels", [PIN_LEVELS, PIN_LEVELS[::-1], (1.1, 0.8, 0.8, 0.8)])
+def test_output_common_modes_of_known_levels(tmp_path, levels):
+    pins = measure.read_pins(write_pins(tmp_path / "pins.txt", levels, tone(1e9)))
+    common_modes = measure.output_common_modes(pins, T0, READ, SAMPLES)
+
+    # The held level is read, not the time average that the resets at 1.3 V would lift.
+    assert common_modes == pytest.approx(levels, abs=1e-6)
+
+
+def test_output_common_mode_is_the_mean_of_both_pins(tmp_path):
+    pins = measure.read_pins(write_pins(tmp_path / "pins.txt", PIN_LEVELS, tone(1e9), offset=0.1))
+    positive = pins.vectors[0::2]
+    pins.vectors[1::2] = 0.0
+    half = measure.output_common_modes(pins, T0, READ, SAMPLES)
+
+    # With the n pins zeroed the figure must halve the p level, not take it whole.
+    reads = measure.nominal_instants(T0, SAMPLES) + READ
+    expected = [np.mean(np.interp(reads[m], pins.time, positive[m])) / 2 for m in range(4)]
+    assert half == pytest.approx(expected, abs=1e-9)
+    assert half == pytest.approx((np.array(PIN_LEVELS) + 0.05) / 2, abs=1e-5)
+
+
+def test_output_common_mode_refuses_a_short_record(tmp_path):
+    pins = measure.read_pins(write_pins(tmp_path / "pins.txt", PIN_LEVELS, tone(1e9), stop=T0 + 15 * PERIOD))
+    with pytest.raises(ValueError, match="pins.txt: record is truncated"):
+        measure.output_common_modes(pins, T0, READ, SAMPLES)
+
+
+def test_pin_record_with_a_missing_column_is_refused(tmp_path):
+    write_pins(tmp_path / "pins.txt", PIN_LEVELS, tone(1e9), count=7)
+    with pytest.raises(ValueError, match=r"pins\.txt, line 1: 14 columns, expected 16"):
+        measure.read_pins(tmp_path / "pins.txt")
+
+
+@pytest.mark.parametrize("levels", [PIN_LEVELS, PIN_LEVELS[::-1]])
+def test_demux_bench_prints_lowest_then_highest_common_mode(tmp_path, monkeypatch, capsys, levels):
+    vin = tone(1e9)
+    write_record(tmp_path / "record.txt", vin, channel_samples(vin))
+    write_pins(tmp_path / "pins.txt", levels, vin)
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, demux_options("record.txt", 1e9))
+
+    assert code == 0, output.err
+    assert figures[-2:] == [("output_cm_v", pytest.approx(0.91, abs=1e-6)), ("output_cm_v", pytest.approx(1.02, abs=1e-6))]
+
+
+@pytest.mark.parametrize("pins", ["absent.txt", "seven.txt"])
+def test_demux_bench_prints_nothing_without_its_pins(tmp_path, monkeypatch, capsys, pins):
+    vin = tone(1e9)
+    write_record(tmp_path / "record.txt", vin, channel_samples(vin))
+    write_pins(tmp_path / "seven.txt", PIN_LEVELS, vin, count=7)
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, demux_options("record.txt", 1e9, pins))
+
+    assert code != 0
+    assert figures == []
+    assert pins in output.err
 
 
 # Feedthrough
@@ -415,7 +682,7 @@ def test_truncated_record_is_refused(tmp_path, start, stop):
 
 @pytest.mark.parametrize("file_name", [name for name, _ in FAULTS] + ["absent.txt"])
 def test_post_prints_nothing_for_a_garbled_record(monkeypatch, capsys, file_name):
-    code, figures, output = run_post(monkeypatch, capsys, CASES, ["demux"] + timing(file_name, 1e9))
+    code, figures, output = run_post(monkeypatch, capsys, CASES, demux_options(file_name, 1e9))
 
     assert code != 0
     assert figures == []
@@ -425,14 +692,17 @@ def test_post_prints_nothing_for_a_garbled_record(monkeypatch, capsys, file_name
 def test_post_needs_every_option_and_the_run_folder(tmp_path, monkeypatch, capsys):
     vin = tone(1e9)
     write_record(tmp_path / "record.txt", vin, channel_samples(vin))
-    arguments = timing("record.txt", 1e9)
+    write_pins(tmp_path / "pins.txt", (1.0,) * 4, vin)
+    arguments = demux_options("record.txt", 1e9)
 
-    with pytest.raises(SystemExit) as exit_status:
-        run_post(monkeypatch, capsys, tmp_path, ["demux"] + arguments[:-2])
-    assert exit_status.value.code != 0
+    for option in ("--samples", "--pins"):
+        place = arguments.index(option)
+        with pytest.raises(SystemExit) as exit_status:
+            run_post(monkeypatch, capsys, tmp_path, arguments[:place] + arguments[place + 2:])
+        assert exit_status.value.code != 0
 
     monkeypatch.delenv("SIGNOFF_DIR")
-    assert post.main(["demux"] + arguments) != 0
+    assert post.main(arguments) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
@@ -440,18 +710,19 @@ def test_post_as_a_command(tmp_path):
     vin = tone(1e9)
     write_record(tmp_path / "record.txt", vin, channel_samples(vin))
     write_record(tmp_path / "short.txt", vin, channel_samples(vin), stop=T0 + 10 * PERIOD)
+    write_pins(tmp_path / "pins.txt", (1.0,) * 4, vin)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
 
     def command(file_name):
         return subprocess.run(
-            [sys.executable, "-m", "disquad.post", "demux"] + timing(file_name, 1e9),
+            [sys.executable, "-m", "disquad.post"] + demux_options(file_name, 1e9),
             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
         )
 
     good = command("record.txt")
     assert good.returncode == 0, good.stderr
     assert all(FIGURE.match(line) for line in good.stdout.splitlines())
-    assert len(good.stdout.splitlines()) == 7
+    assert len(good.stdout.splitlines()) == 9
 
     bad = command("short.txt")
     assert bad.returncode != 0
