@@ -67,8 +67,10 @@ XRibuf_n3 intop ibuf_n vss rppd w=1u l=0.66u
 XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.66u
 
 * I steering driver
-* 6 mA per side drives about 120 fF per line (quad bases, wiring, own collectors)
-* to 0.32 V. The light 8 ohm degeneration keeps the crossings on the straight part.
+* 6 mA per side drives the line through its coupling capacitor to about 0.3 V.
+* The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
+* tail's whether the clock runs or not. A resistor there turned the input stage's offset
+* into a DC step at start-up that the 2 ns line coupling could not forget within the record.
 XQist_a1 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
 XQist_a2 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
 XQist_a3 ds0 ibuf_n ist_ea vss npn13G2 Nx=1
@@ -101,7 +103,7 @@ XQist_b13 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
 XQist_b14 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
 XQist_b15 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
 XQist_b16 ds2 ibuf_p ist_eb vss npn13G2 Nx=1
-XRist_deg ist_ea ist_eb vss rppd w=25u l=0.5u
+XCist_deg ist_ea ist_eb cap_cmim w=36.5u l=36.5u
 XQist_ta1 ist_ea vbt ist_ua1 vss npn13G2 Nx=1
 XRist_ta1 ist_ua1 vss vss rppd w=1u l=0.5u
 XQist_ta2 ist_ea vbt ist_ua2 vss npn13G2 Nx=1
@@ -269,8 +271,10 @@ XRqbuf_n3 intop qbuf_n vss rppd w=1u l=0.66u
 XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.66u
 
 * Q steering driver
-* 6 mA per side drives about 120 fF per line (quad bases, wiring, own collectors)
-* to 0.32 V. The light 8 ohm degeneration keeps the crossings on the straight part.
+* 6 mA per side drives the line through its coupling capacitor to about 0.3 V.
+* The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
+* tail's whether the clock runs or not. A resistor there turned the input stage's offset
+* into a DC step at start-up that the 2 ns line coupling could not forget within the record.
 XQqst_a1 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
 XQqst_a2 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
 XQqst_a3 ds1 qbuf_n qst_ea vss npn13G2 Nx=1
@@ -303,7 +307,7 @@ XQqst_b13 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
 XQqst_b14 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
 XQqst_b15 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
 XQqst_b16 ds3 qbuf_p qst_eb vss npn13G2 Nx=1
-XRqst_deg qst_ea qst_eb vss rppd w=25u l=0.5u
+XCqst_deg qst_ea qst_eb cap_cmim w=36.5u l=36.5u
 XQqst_ta1 qst_ea vbt qst_ua1 vss npn13G2 Nx=1
 XRqst_ta1 qst_ua1 vss vss rppd w=1u l=0.5u
 XQqst_ta2 qst_ea vbt qst_ua2 vss npn13G2 Nx=1
