@@ -32,10 +32,10 @@ XCbn vbn vss cap_cmim w=25.8u l=25.8u
 * only the 0.2 mA of the dividers flows, so VRB meets VCC about 45 mV down.
 XRfeed_rb vcc vrb vss rppd w=2u l=1.3u
 
-* upper multiplier, VRB = VICM + 1.25 VBE with VS tapped at VICM + 0.5 VBE
+* upper multiplier, VRB = VICM + 1.32 VBE with VS tapped at VICM + 0.5 VBE
 XQup1 vrb bup vicm vss npn13G2 Nx=1
 XQup2 vrb bup vicm vss npn13G2 Nx=1
-XRup_top vrb bup vss rppd w=0.5u l=1.3u
+XRup_top vrb bup vss rppd w=0.5u l=1.74u
 XRup_mid bup vs vss rppd w=0.5u l=2.87u
 XRup_bot vs vicm vss rppd w=0.5u l=2.87u
 

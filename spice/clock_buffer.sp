@@ -206,9 +206,9 @@ XRirs_n2 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n3 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n4 vcc irs_n vss rppd w=1u l=1.62u
 * coupling to the follower bases, which rest on VRB through 2k
-XCr1 irs_p r1 cap_cmim w=18.26u l=18.26u
+XCr1 irs_p r1 cap_cmim w=25.8u l=25.8u
 XRr1_bias r1 vrb vss rppd w=0.5u l=3.6u
-XCr3 irs_n r3 cap_cmim w=18.26u l=18.26u
+XCr3 irs_n r3 cap_cmim w=25.8u l=25.8u
 XRr3_bias r3 vrb vss rppd w=0.5u l=3.6u
 
 * Q input stage
@@ -410,9 +410,9 @@ XRqrs_n2 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n3 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n4 vcc qrs_n vss rppd w=1u l=1.62u
 * coupling to the follower bases, which rest on VRB through 2k
-XCr2 qrs_p r2 cap_cmim w=18.26u l=18.26u
+XCr2 qrs_p r2 cap_cmim w=25.8u l=25.8u
 XRr2_bias r2 vrb vss rppd w=0.5u l=3.6u
-XCr0 qrs_n r0 cap_cmim w=18.26u l=18.26u
+XCr0 qrs_n r0 cap_cmim w=25.8u l=25.8u
 XRr0_bias r0 vrb vss rppd w=0.5u l=3.6u
 
 * steering line coupling
