@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks clean
+.PHONY: all setup unit test demo blocks offsets clean
 
 all: test
 
@@ -42,6 +42,13 @@ build/blocks/%.log: benches/blocks/%.sp spice/*.sp benches/blocks/kit_tt.inc
 	echo "set num_threads=1" >> build/blocks/$*/.spiceinit
 	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > log.txt 2>&1
 	grep -E '^[a-z_0-9]+ += ' build/blocks/$*/log.txt | tee $@
+
+# each device group's share of the held channel offsets, in the worst mismatch sample and in sample 3
+OFFSET_RUNS := build/offsets/signoff
+
+offsets: setup
+	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 -j 2 --out $(OFFSET_RUNS)
+	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
 
 clean:
 	rm -rf build
