@@ -1,6 +1,7 @@
 """Share of each device group in the held channel offsets of one mismatch sample."""
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -153,11 +154,20 @@ def edit_deck(text, keep, models):
     libraries = [i for i, line in enumerate(lines) if line.lower().startswith(".lib ")]
     if not any("_mismatch" in lines[i] for i in libraries):
         raise DeckError("the deck loads no _mismatch kit section, so it is no mismatch sample")
+    kit_folders = set()
     for i in libraries:
         words = lines[i].split()
         if len(words) != 3:
             raise DeckError(f"line {i + 1}: unexpected .lib line '{lines[i]}'")
+        kit_folders.add(Path(words[1]).parent)
         lines[i] = f".lib {Path(models) / Path(words[1]).name} {words[2]}"
+
+    # An .include from the kit's own folder makes ngspice resolve the libraries' nested
+    # includes there too, so such includes are moved to the copy as well.
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and Path(words[1]).parent in kit_folders:
+            lines[i] = f".include {Path(models) / Path(words[1]).name}"
 
     # input off
     found = 0
@@ -208,15 +218,56 @@ def patch_models(source, target):
     return patched
 
 
+# Draw check
+
+def draw_deck(deck):
+    """The deck with its control block replaced by a listing of every HBT's drawn area."""
+    lines = deck.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+    end = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
+    lines[start:end + 1] = [".control", "show q : area", "quit", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def read_areas(text):
+    """(device, area) pairs in the order of the tables that ngspice's show prints."""
+    areas = []
+    devices = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["device"]:
+            devices = words[1:]
+        elif words[:1] == ["area"]:
+            if devices is None or len(words) - 1 != len(devices):
+                raise DeckError("an area row does not match its device row")
+            areas += list(zip(devices, (float(word) for word in words[1:])))
+            devices = None
+    if not areas:
+        raise DeckError("ngspice listed no HBT area")
+    return areas
+
+
+def check_draws(reference, variant, name):
+    """Each HBT keeps its own draw or is nominal, so no draw moved to another device."""
+    # show cuts names to 21 characters, so devices are matched by position
+    if [device for device, _ in reference] != [device for device, _ in variant]:
+        raise DeckError(f"{name}: the HBTs differ from the all-groups run")
+    moved = [device for (device, drawn), (_, area) in zip(reference, variant)
+             if not (math.isclose(area, drawn, rel_tol=1e-5) or math.isclose(area, 1.0, rel_tol=1e-9))]
+    if moved:
+        raise DeckError(f"{name}: {len(moved)} HBTs took another draw, for example {moved[0]}")
+    return sum(math.isclose(area, 1.0, rel_tol=1e-9) for _, area in variant)
+
+
 # Runs
 
-def run_variant(folder, spiceinit):
+def run_variant(folder, spiceinit, deck="deck.sp", log_name="log.txt"):
     shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / "log.txt", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / log_name, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}), see log.txt")
-    return folder
+        raise RuntimeError(f"ngspice failed in {folder} on {deck} (exit {result.returncode}), see {log_name}")
+    return folder / log_name
 
 
 def held_offsets(folder, t0, read, samples):
@@ -327,8 +378,18 @@ def main(argv=None):
                 keep = set(GROUPS) if variant == "all" else set() if variant == "none" else {variant}
                 folder = out / f"sample_{number}" / variant
                 folder.mkdir(parents=True, exist_ok=True)
-                (folder / "deck.sp").write_text(edit_deck(text, keep, used))
+                deck = edit_deck(text, keep, used)
+                (folder / "deck.sp").write_text(deck)
+                (folder / "draws.sp").write_text(draw_deck(deck))
                 folders.append(folder)
+
+        # draw check first, it only parses
+        with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
+            logs = list(pool.map(lambda folder: run_variant(folder, spiceinit, "draws.sp", "draws.txt"), folders))
+        areas = {folder: read_areas(log.read_text()) for folder, log in zip(folders, logs)}
+        for folder in folders:
+            nominal = check_draws(areas[folder.parent / "all"], areas[folder], f"{folder.parent.name}/{folder.name}")
+            print(f"{folder.parent.name}/{folder.name}: {len(areas[folder])} HBTs keep their draws, {nominal} nominal")
 
         with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
             list(pool.map(lambda folder: run_variant(folder, spiceinit), folders))

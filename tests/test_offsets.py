@@ -187,3 +187,47 @@ def test_absent_sample_fails(tmp_path):
     spread_folders(tmp_path, {1: 3.0})
     with pytest.raises(offsets.DeckError, match="not under"):
         offsets.choose_samples(tmp_path, ["4"])
+
+
+# Draw check
+
+SHOW = """ VBIC: Vertical Bipolar Inter-Company Model
+     device q.xdut.xbias.xqsh1.qn q.xdut.xbias.xqsh2.qn
+      model xdut.xbias.xqsh1:npn1 xdut.xbias.xqsh2:npn1
+       area               {0}               {1}
+
+     device q.xdut.xout0p.xqf1.qn
+      model xdut.xout0p.xqf1:npn1
+       area               {2}
+"""
+
+
+def test_areas_are_read_in_order():
+    areas = offsets.read_areas(SHOW.format(1.05052, 0.93, 1.2))
+    assert areas == [("q.xdut.xbias.xqsh1.qn", 1.05052), ("q.xdut.xbias.xqsh2.qn", 0.93), ("q.xdut.xout0p.xqf1.qn", 1.2)]
+
+
+def test_kept_and_nominal_draws_pass():
+    reference = offsets.read_areas(SHOW.format(1.05052, 0.93, 1.2))
+    variant = offsets.read_areas(SHOW.format(1, 0.93, 1))
+    assert offsets.check_draws(reference, variant, "bias") == 2
+
+
+def test_moved_draw_fails():
+    reference = offsets.read_areas(SHOW.format(1.05052, 0.93, 1.2))
+    variant = offsets.read_areas(SHOW.format(1, 1.05052, 0.93))
+    with pytest.raises(offsets.DeckError, match="2 HBTs took another draw"):
+        offsets.check_draws(reference, variant, "bias")
+
+
+def test_show_without_areas_fails():
+    with pytest.raises(offsets.DeckError, match="no HBT area"):
+        offsets.read_areas("Error: incomplete or empty netlist\n")
+    with pytest.raises(offsets.DeckError, match="does not match"):
+        offsets.read_areas(SHOW.format(1.0, 1.0, 1.0).replace("               1.0\n", "\n", 1))
+
+
+def test_draw_deck_lists_areas_and_quits():
+    deck = offsets.draw_deck(offsets.edit_deck(known_deck(), {"gm"}, "/patched"))
+    assert ".control\nshow q : area\nquit\n.endc\n" in deck
+    assert "tran" not in deck

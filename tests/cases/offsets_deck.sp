@@ -1,6 +1,7 @@
 * Disquad offsets probe test deck
 .lib /kit/models/cornerHBT.lib hbt_typ_mismatch
 .lib /kit/models/cornerCAP.lib cap_typ_mismatch
+.include /kit/models/sg13g2_bondpad.lib
 .option seed=7
 .include cells.spice
 .subckt disquad inp inn out0p out0n vcc vss

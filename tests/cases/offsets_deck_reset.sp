@@ -1,6 +1,7 @@
 * Disquad offsets probe test deck
 .lib /patched/cornerHBT.lib hbt_typ_mismatch
 .lib /patched/cornerCAP.lib cap_typ_mismatch
+.include /patched/sg13g2_bondpad.lib
 .option seed=7
 * cells of the offsets probe test deck
 .subckt bias_mirror vbt vcc vss
