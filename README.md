@@ -44,6 +44,8 @@ Two commands set everything up on a fresh machine and run it:
 | `make demo` | installs the Python packages, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input) |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
+`make offsets` finds how much of the channel offsets each device group makes. It runs the 16 mismatch samples at tt, then `python3 -m disquad.offsets` repeats the worst sample and sample 3 with no input, ten times each: all groups' mismatch on, one group on at a time, and none. The table goes to `build/offsets/table.txt`, and `doc/notes.md` explains it.
+
 `make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. Each block worked there before the whole circuit was joined. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
 
 The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the project's sign-off: it runs the benches at every corner and mismatch sample and holds each figure to the specification's limits in `signoff/disquad.limits.toml`, a locked copy that is never edited here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.

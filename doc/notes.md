@@ -36,7 +36,38 @@ The mismatch bench gave a worst gain mismatch of 0.94 dB over 16 samples at tt, 
 
 ## Channel offsets (open)
 
-The same runs put the held DC of the four channels up to 18.9 mV apart. In sample 10 the hold nodes alone were 0.3 to 8.2 mV, and the output followers changed them by under 3.5 mV, so most of the spread is made in the core and the clock path rather than in the four-instance followers.
+The mismatch bench put the held DC of the four channels up to 18.9 mV apart (sample 7 of 16 at tt, 10.4 mV median). `make offsets` takes a sample apart by device group. It reruns the sample with no input, once with every group's mismatch on, once with each group alone and once with none, and reads each channel's held DC at the bench's read instants. The groups' shares add up to the whole within 0.2 mV in sample 7 and 0.4 mV in sample 3, so the groups act independently.
+
+| Group | Spread at the hold nodes, mV (sample 7, 3) | Spread at the pins, mV (sample 7, 3) |
+|---|---|---|
+| all groups | 8.50, 10.79 | 19.59, 15.61 |
+| output followers | 1.91, 1.17 | 13.16, 8.38 |
+| steering quad | 8.03, 5.23 | 7.98, 5.15 |
+| reset followers | 4.61, 5.92 | 4.33, 5.54 |
+| hold MIM units | 0.37, 0.22 | 0.37, 0.23 |
+| sub-ADC loads | 0.06, 0.05 | 0.04, 0.04 |
+| Gm stage | 0 (1.81 and 2.71 on every channel) | 0 |
+| clock buffer, bias mirror | 0 | 0 |
+
+With no input the clock buffer and the bias mirror only move the common mode. The Gm stage's pair and sinks unbalance the two sides' currents, which offsets every channel by the same amount and so adds no spread.
+
+The three large groups were fitted against their own area draws over the eight channels of both samples. Every figure below is per unit of ln(A_P/A_N), where A is the summed area draw of the four instances on one side. With 10 % per instance, that ratio has a sigma of 0.071.
+
+- Output followers (pin less hold): 42.6 mV, 1.0 mV rms left over. The exponential alone would give VT, 25.7 mV. The rest is the Nx=1 emitter resistance (28.5 Ω, scaled by 1/area), which drops 21 mV at 0.75 mA per instance. That is 3.0 mV sigma per channel. In sample 7 channels 2 and 3 drew +0.143 and −0.129 and held +7.0 and −6.2 mV.
+- Reset followers: 35.7 mV, 0.08 mV rms left over, so 2.5 mV sigma per channel. The reset level is the reset line's peak less the followers' VBE, again with the emitter resistance adding to VT.
+- Steering quad: a channel's share follows its own ratio less the next channel's, −20.7 mV (0.8 mV rms left over), plus +6.4 mV for its own ratio less the previous channel's (0.26 mV rms left over with both). That is about 2.2 mV sigma per channel. The VBE offset moves the end of the window, where XP's current passes from channel m to m+1. The start of the window falls in the reset overlap, where the charge is absorbed, which is why the previous channel counts far less. Runs with one channel's quad devices alone showed the same thing: in sample 7 channel 1's devices moved channel 0 by −3.2 mV and channel 1 by +2.4 mV. The slope of S2 − S3 at the hand-over is 49.5 mV/ps, and the hold node falls by 11 to 15 mV/ps there.
+
+Four channels with a sigma of 4.4 mV each span about 9 mV on average, which matches the 11 mV mean of the 16 samples. Meeting 5 mV in every one of 16 samples needs about 1.5 mV per channel, so all three groups have to come down. More separate instances at a lower current per instance help twice, by averaging and by a smaller emitter resistance drop. The output followers are the cheapest place because they sit outside the drawn core. The table below gives the bench's offset_spread_mv over the same 16 seeds. The core's draws are unchanged by a change in the followers, so the samples can be compared one by one.
+
+| Output follower | Worst, mV | Median, mV | Gain at 1 GHz, tt |
+|---|---|---|---|
+| 4 × Nx=1 at 0.75 mA (now) | 18.9 | 10.4 | −3.63 dB |
+| 8 × Nx=1 at 0.375 mA | 14.2 | 8.1 | −3.94 dB |
+| 16 × Nx=1 at 0.19 mA | 14.2 | 6.8 | −4.42 dB |
+
+The extra followers load the hold node, which costs the gain shown. The quad's share scales with its effective VBE over the line slope at the hand-over, so steeper crossings or more quad instances would lower it, at the cost of collector capacitance on the hold node.
+
+The kit switches a device's mismatch off with `mm_ok=0`, which sets the sigma of its `agauss` to zero. ngspice then skips that device's random draw, and every later device takes the draw meant for the one before it. A small deck showed it: with the first of three HBTs switched off, the second took the first's draw and the third the second's. `disquad.offsets` therefore runs a copy of the kit's models in `build/offsets/models`, in which a switched-off draw is still taken and scaled by 1e-12. Before the runs it lists every HBT's area in every variant and stops unless each one has either its own draw or exactly 1. The deck's `.include` of the kit's bondpad file made ngspice take the libraries' nested includes from the kit's folder instead of the copy, so that include is moved to the copy as well.
 
 ## Output pin above a 1.2 V switch's rating (open)
 
