@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -353,8 +354,6 @@ def parser():
 
 
 def main(argv=None):
-    import os
-
     args = parser().parse_args(argv)
     runs = Path(args.runs)
     out = Path(args.out)

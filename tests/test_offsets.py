@@ -231,3 +231,13 @@ def test_draw_deck_lists_areas_and_quits():
     deck = offsets.draw_deck(offsets.edit_deck(known_deck(), {"gm"}, "/patched"))
     assert ".control\nshow q : area\nquit\n.endc\n" in deck
     assert "tran" not in deck
+
+
+# Command line
+
+def test_missing_runs_fail(tmp_path, capsys):
+    (tmp_path / "models").mkdir()
+    status = offsets.main(["--runs", str(tmp_path / "runs"), "--sample", "worst", "--out", str(tmp_path / "out"),
+                           "--models", str(tmp_path / "models")])
+    assert status == 1
+    assert "offsets: error:" in capsys.readouterr().err

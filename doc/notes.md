@@ -55,7 +55,7 @@ The three large groups were fitted against their own area draws over the eight c
 
 - Output followers (pin less hold): 42.6 mV, 1.0 mV rms left over. The exponential alone would give VT, 25.7 mV. The rest is the Nx=1 emitter resistance (28.5 Ω, scaled by 1/area), which drops 21 mV at 0.75 mA per instance. That is 3.0 mV sigma per channel. In sample 7 channels 2 and 3 drew +0.143 and −0.129 and held +7.0 and −6.2 mV.
 - Reset followers: 35.7 mV, 0.08 mV rms left over, so 2.5 mV sigma per channel. The reset level is the reset line's peak less the followers' VBE, again with the emitter resistance adding to VT.
-- Steering quad: a channel's share follows its own ratio less the next channel's, −20.7 mV (0.8 mV rms left over), plus +6.4 mV for its own ratio less the previous channel's (0.26 mV rms left over with both). That is about 2.2 mV sigma per channel. The VBE offset moves the end of the window, where XP's current passes from channel m to m+1. The start of the window falls in the reset overlap, where the charge is absorbed, which is why the previous channel counts far less. Runs with one channel's quad devices alone showed the same thing: in sample 7 channel 1's devices moved channel 0 by −3.2 mV and channel 1 by +2.4 mV. The slope of S2 − S3 at the hand-over is 49.5 mV/ps, and the hold node falls by 11 to 15 mV/ps there.
+- Steering quad: a channel's share follows its own ratio less the next channel's, −20.7 mV (0.8 mV rms left over), plus +6.4 mV for its own ratio less the previous channel's (0.26 mV rms left over with both). That is about 2.0 mV sigma per channel. The VBE offset moves the end of the window, where XP's current passes from channel m to m+1. The start of the window falls in the reset overlap, where the charge is absorbed, which is why the previous channel counts far less. Runs with one channel's quad devices alone showed the same thing: in sample 7 channel 1's devices moved channel 0 by −3.2 mV and channel 1 by +2.4 mV. The slope of S2 − S3 at the hand-over is 49.5 mV/ps, and the hold node falls by 11 to 15 mV/ps there.
 
 Four channels with a sigma of 4.4 mV each span about 9 mV on average, which matches the 11 mV mean of the 16 samples. Meeting 5 mV in every one of 16 samples needs about 1.5 mV per channel, so all three groups have to come down. More separate instances at a lower current per instance help twice, by averaging and by a smaller emitter resistance drop. The output followers are the cheapest place because they sit outside the drawn core. The table below gives the bench's offset_spread_mv over the same 16 seeds. The core's draws are unchanged by a change in the followers, so the samples can be compared one by one.
 
