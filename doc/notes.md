@@ -64,8 +64,9 @@ Four channels with a sigma of 4.4 mV each span about 9 mV on average, which matc
 | 4 × Nx=1 at 0.75 mA (now) | 18.9 | 10.4 | −3.63 dB |
 | 8 × Nx=1 at 0.375 mA | 14.2 | 8.1 | −3.94 dB |
 | 16 × Nx=1 at 0.19 mA | 14.2 | 6.8 | −4.42 dB |
+| 8 × Nx=1, and 8 reset followers per node | 11.6 | 5.6 | −4.46 dB |
 
-The extra followers load the hold node, which costs the gain shown. The quad's share scales with its effective VBE over the line slope at the hand-over, so steeper crossings or more quad instances would lower it, at the cost of collector capacitance on the hold node.
+The extra followers load the hold node, which costs the gain shown. The last row also doubles the reset followers in the core, whose draws then differ from the first rows' from the reset followers on, while the Gm stage and the quad keep theirs. The quad's share scales with its effective VBE over the line slope at the hand-over, so steeper crossings or more quad instances would lower it, at the cost of collector capacitance on the hold node.
 
 The kit switches a device's mismatch off with `mm_ok=0`, which sets the sigma of its `agauss` to zero. ngspice then skips that device's random draw, and every later device takes the draw meant for the one before it. A small deck showed it: with the first of three HBTs switched off, the second took the first's draw and the third the second's. `disquad.offsets` therefore runs a copy of the kit's models in `build/offsets/models`, in which a switched-off draw is still taken and scaled by 1e-12. Before the runs it lists every HBT's area in every variant and stops unless each one has either its own draw or exactly 1. The deck's `.include` of the kit's bondpad file made ngspice take the libraries' nested includes from the kit's folder instead of the copy, so that include is moved to the copy as well.
 
