@@ -59,7 +59,7 @@ The three large groups were fitted against their own area draws over the eight c
 
 Four channels with a sigma of 4.4 mV each span about 9 mV on average, which matches the 11 mV mean of the 16 samples. Meeting 5 mV in every one of 16 samples needs about 1.5 mV per channel, so all three groups have to come down. More separate instances at a lower current per instance help twice, by averaging and by a smaller emitter resistance drop. The output followers are the cheapest place because they sit outside the drawn core. The table below gives the bench's offset_spread_mv over the same 16 seeds. The core's draws are unchanged by a change in the followers, so the samples can be compared one by one.
 
-| Output follower | Worst, mV | Median, mV | Gain at 1 GHz, tt |
+| Output followers per pin | Worst, mV | Median, mV | Gain at 1 GHz, tt |
 |---|---|---|---|
 | 4 × Nx=1 at 0.75 mA (now) | 18.9 | 10.4 | −3.63 dB |
 | 8 × Nx=1 at 0.375 mA | 14.2 | 8.1 | −3.94 dB |
@@ -68,7 +68,7 @@ Four channels with a sigma of 4.4 mV each span about 9 mV on average, which matc
 
 The extra followers load the hold node, which costs the gain shown. The last row also doubles the reset followers in the core, whose draws then differ from the first rows' from the reset followers on, while the Gm stage and the quad keep theirs. The quad's share scales with its effective VBE over the line slope at the hand-over, so steeper crossings or more quad instances would lower it, at the cost of collector capacitance on the hold node.
 
-The kit switches a device's mismatch off with `mm_ok=0`, which sets the sigma of its `agauss` to zero. ngspice then skips that device's random draw, and every later device takes the draw meant for the one before it. A small deck showed it: with the first of three HBTs switched off, the second took the first's draw and the third the second's. `disquad.offsets` therefore runs a copy of the kit's models in `build/offsets/models`, in which a switched-off draw is still taken and scaled by 1e-12. Before the runs it lists every HBT's area in every variant and stops unless each one has either its own draw or exactly 1. The deck's `.include` of the kit's bondpad file made ngspice take the libraries' nested includes from the kit's folder instead of the copy, so that include is moved to the copy as well.
+The kit switches a device's mismatch off with `mm_ok=0`, which sets the sigma of its `agauss` to zero. ngspice then skips that device's random draw, and every later device takes the draw meant for the one before it. A small deck showed it: with the first of three HBTs switched off, the second took the first's draw and the third the second's. `disquad.offsets` therefore runs a copy of the kit's models in `build/offsets/models`, in which a switched-off draw is still taken and scaled by 1e-12. Before the runs it lists every HBT's area in every variant and stops unless each one has either its own draw or exactly 1. The deck's `.include` of the kit's bondpad file made ngspice take the libraries' nested includes from the kit's folder instead of the copy, so that include is moved to the copy as well. Run with `--kit-draws` on the kit's own models, the check stops at the clock buffer's variant, where all 202 HBTs left on had taken another draw.
 
 ## Output pin above a 1.2 V switch's rating (open)
 
