@@ -46,8 +46,9 @@ build/blocks/%.log: benches/blocks/%.sp spice/*.sp benches/blocks/kit_tt.inc
 # each device group's share of the held channel offsets, in the worst mismatch sample and in sample 3
 OFFSET_RUNS := build/offsets/signoff
 
+# signoff sim exits 1 while offset_spread is missed, so only a higher status stops here
 offsets: setup
-	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 -j 2 --out $(OFFSET_RUNS)
+	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 -j 2 --out $(OFFSET_RUNS); test $$? -le 1
 	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
 
 clean:
