@@ -48,7 +48,7 @@ OFFSET_RUNS := build/offsets/signoff
 
 # signoff sim exits 1 while offset_spread is missed, so only a higher status stops here
 offsets: setup
-	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 -j 2 --out $(OFFSET_RUNS); test $$? -le 1
+	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 --schematic -j 2 --out $(OFFSET_RUNS); test $$? -le 1
 	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
 
 clean:
