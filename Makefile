@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks clean
+.PHONY: all setup unit test demo blocks layout layout-png clean
 
 all: test
 
@@ -18,7 +18,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 0 on PASS and OPEN, so a FAIL or ERROR stops here
-test: unit
+test: unit layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -42,6 +42,19 @@ build/blocks/%.log: benches/blocks/%.sp spice/*.sp benches/blocks/kit_tt.inc
 	echo "set num_threads=1" >> build/blocks/$*/.spiceinit
 	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > log.txt 2>&1
 	grep -E '^[a-z_0-9]+ += ' build/blocks/$*/log.txt | tee $@
+
+# drawn core, from the kit's PCells
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	mkdir -p build/layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+
+layout-png: build/layout/core.gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,469 @@
+# Disquad core layout, run as `klayout -zz -r layout/core.py` (see `make layout`).
+#
+# The quad and the reset followers sit in slot columns on both sides of the XP/XN axis, the
+# N half being the P half mirrored. The Gm pair and its sinks take the centre column, and the
+# hold capacitors form one common-centroid array to the right. Every wire is a straight strip:
+# Metal4 runs along the core, Metal3 across it, Metal5 over the axis.
+
+import os
+import pya
+
+# sizes that may still change
+R_DEG_LENGTH = 0.8
+R_DEG_WIDTH = 2.0
+MIM_SIDE = 6.28
+FOLLOWERS_PER_NODE = 4
+QUAD_INSTANCES = 4
+
+OUTPUT = os.environ.get("CORE_GDS", "build/layout/core.gds")
+
+CHANNELS = 4
+SINKS_PER_SIDE = 10
+
+# hold units of the array, top row first; each row is mirrored with p and n swapped below the axis
+MIM_ROWS = [
+    ["0p", "1p", "2p", "3p", "3n", "2n", "1n", "0n"],
+    ["0n", "1n", "2n", "3n", "3p", "2p", "1p", "0p"],
+    ["0p", "1p", "2p", "3p", "3n", "2n", "1n", "0n"],
+    ["0n", "1n", "2n", "3n", "3p", "2p", "1p", "0p"],
+]
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("core")
+
+ACTIV, GATPOLY, CONT = ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0)
+METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0), 6: ly.layer(126, 0)}
+LABEL = {1: ly.layer(8, 25), 2: ly.layer(10, 25), 3: ly.layer(30, 25), 4: ly.layer(50, 25), 5: ly.layer(67, 25), 6: ly.layer(126, 25)}
+VIA = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0), 4: ly.layer(66, 0), 5: ly.layer(125, 0)}
+
+
+# Drawing primitives
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(metal, y, x1, x2, width):
+    box(METAL[metal], x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(metal, x, y1, y2, width):
+    box(METAL[metal], x - width / 2, y1, x + width / 2, y2)
+
+
+def via(level, x, y):
+    """One cut between Metal(level) and Metal(level+1), with 0.39 um pads on both."""
+    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (level, level + 1):
+        box(METAL[metal], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(level, x, y)
+
+
+def label(metal, text, x, y):
+    top.shapes(LABEL[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def place(cell, x, y, mirror=False):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirror, x, y)))
+
+
+def pcell(name, **params):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    return cell
+
+
+def pin_boxes(cell, layer, datatype=2):
+    boxes = [shape.dbox for shape in cell.each_shape(ly.layer(layer, datatype)) if shape.is_box()]
+    return sorted(boxes, key=lambda b: b.center().y)
+
+
+# Kit cells
+
+NPN = pcell("npn13G2", Nx=1)
+NPN_GM = pcell("npn13G2", Nx=4)
+MIM = pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
+R_DEG = pcell("rppd", w=f"{R_DEG_WIDTH}u", l=f"{R_DEG_LENGTH}u")
+R_TERM = pcell("rppd", w="4u", l="0.5u")
+SINK = pcell("nmos", w="10u", l="0.5u", ng=2)
+TAP = pcell("ptap1", w="0.78u", l="0.78u")
+GATE_CONTACT = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+
+# npn13G2 bars: base below the emitter, collector above (device coordinates)
+BASE_Y = pin_boxes(NPN, 8)[0].center().y
+COLLECTOR_Y = pin_boxes(NPN, 8)[1].center().y
+GM_BASE = pin_boxes(NPN_GM, 8)[0]
+GM_COLLECTOR = pin_boxes(NPN_GM, 8)[1]
+GM_EMITTER = pin_boxes(NPN_GM, 10)[0]
+GM_CENTRE = (GM_EMITTER.left + GM_EMITTER.right) / 2
+TERM_BARS = pin_boxes(R_TERM, 8)
+DEG_BARS = pin_boxes(R_DEG, 8)
+
+
+# Floorplan
+
+RING_PITCH = 6.3          # npn13G2 rings abut
+Y_QUAD = 3.33             # quad rows' pSD meet on the axis
+Y_FOLLOWER = 10.89        # follower rings abut the quad rings
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.35
+STUB_WIDTH = 0.3
+XP_WIDTH = 1.2
+BAR_REACH = 0.5           # bars are lengthened away from the emitter to clear its Metal2
+S_TRACK0 = -2.8
+HOLD_TRACK0 = 5.3
+RESET_TRACK0 = 11.6
+Y_SINK = 18.5
+Y_RESISTOR = 25.5
+Y_RAIL = 28.6
+CENTRE_WIDTH = 32.0
+
+slots_per_half = max(QUAD_INSTANCES, FOLLOWERS_PER_NODE) // 2
+assert QUAD_INSTANCES % 2 == 0 and FOLLOWERS_PER_NODE % 2 == 0
+left_channels = [channel for channel in range(CHANNELS) for _ in range(slots_per_half)]
+slot_channels = left_channels + left_channels[::-1]
+half_width = len(left_channels) * RING_PITCH
+x_centre = half_width + CENTRE_WIDTH / 2
+slot_x = [RING_PITCH / 2 + RING_PITCH * k for k in range(len(left_channels))]
+slot_x += [half_width + CENTRE_WIDTH + RING_PITCH / 2 + RING_PITCH * k for k in range(len(left_channels))]
+slots_end = 2 * half_width + CENTRE_WIDTH
+
+
+def track_y(first, index):
+    return first + TRACK_PITCH * index
+
+
+# shields on the even tracks, lines on the odd ones
+def s_track(channel):
+    return track_y(S_TRACK0, 2 * channel + 1)
+
+
+def hold_track(channel):
+    return track_y(HOLD_TRACK0, 2 * channel + 1)
+
+
+def reset_track(channel):
+    return track_y(RESET_TRACK0, 2 * channel + 1)
+
+
+SHIELDS = [track_y(first, 2 * k) for first in (HOLD_TRACK0, RESET_TRACK0) for k in range(CHANNELS + 1)]
+S_SHIELDS = [track_y(S_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
+
+# left end: vss and vcc verticals, then the reset joins nested so that the four lines are equally long
+x_vss_left = -1.5
+x_vcc_left = -2.9
+x_reset_join = {channel: -4.3 - (reset_track(CHANNELS - 1) - reset_track(channel)) for channel in range(CHANNELS)}
+x_vss_right = slots_end + 1.5
+
+# hold-capacitor array to the right, with a ring of dummies
+MIM_PITCH_X = MIM_SIDE + 4.32
+MIM_PITCH_Y = MIM_SIDE + 1.92
+array_columns = len(MIM_ROWS[0]) + 2
+array_rows = len(MIM_ROWS) + 2
+x_array = x_vss_right + 6.0 - (-3.0)
+
+
+# Slot columns: quad and follower pairs of one channel
+
+def slot(x, channel, side, quad, follower):
+    """Draw one side (side=+1 for P, -1 for N) of a slot column."""
+    y_quad, y_follower = side * Y_QUAD, side * Y_FOLLOWER
+    x_base, x_collector = x - 0.45, x + 0.45
+
+    if quad:
+        place(NPN, x, y_quad, mirror=side < 0)
+        y_cbar, y_bbar = y_quad + side * COLLECTOR_Y, y_quad + side * BASE_Y
+        box(METAL[1], x - 0.925, y_cbar, x + 0.925, y_cbar + side * (0.12 + BAR_REACH))
+        box(METAL[1], x - 0.975, y_bbar, x + 0.975, y_bbar - side * (0.12 + BAR_REACH))
+        y_cvia, y_bvia = y_cbar + side * 0.27, y_bbar - side * 0.36
+
+        # collector up to the follower emitter, tapping the hold track
+        stack(x_collector, y_cvia, 1, 3)
+        vwire(3, x_collector, y_cvia, y_follower, STUB_WIDTH)
+        via(2, x_collector, y_follower)
+        via(3, x_collector, side * hold_track(channel))
+
+        # base down across the axis to the steering track (the P side draws the strip for both)
+        stack(x_base, y_bvia, 1, 3)
+        if side > 0:
+            y_s = s_track(channel)
+            vwire(3, x_base, min(-y_bvia, y_s - 0.195), max(y_bvia, y_s + 0.195), STUB_WIDTH)
+            via(3, x_base, y_s)
+
+        # emitter onto XP or XN
+        for dx in (-0.6, 0.0, 0.6):
+            via(2, x + dx, y_quad)
+
+    if follower:
+        place(NPN, x, y_follower, mirror=side > 0)
+        y_bbar = y_follower - side * BASE_Y
+        box(METAL[1], x - 0.975, y_bbar, x + 0.975, y_bbar + side * (0.12 + BAR_REACH))
+        y_bvia = y_bbar + side * 0.36
+        stack(x_base, y_bvia, 1, 3)
+        y_r = side * reset_track(channel)
+        vwire(3, x_base, min(y_bvia, y_r) - 0.195, max(y_bvia, y_r) + 0.195, STUB_WIDTH)
+        via(3, x_base, y_r)
+
+
+for index, (x, channel) in enumerate(zip(slot_x, slot_channels)):
+    position = index % len(left_channels)
+    if index >= len(left_channels):
+        position = len(left_channels) - 1 - position
+    rank = position - channel * slots_per_half
+    for side in (1, -1):
+        slot(x, channel, side, quad=rank < QUAD_INSTANCES // 2, follower=rank < FOLLOWERS_PER_NODE // 2)
+
+
+# XP and XN: Metal2 through the quad emitters with Metal3 on top, bridged over the Gm pair
+x_first = slot_x[0] - 1.0
+x_last = slot_x[-1] + 1.0
+bridge_left = half_width + 1.5
+bridge_right = half_width + CENTRE_WIDTH - 1.5
+gm_collector_via = Y_QUAD - (GM_COLLECTOR.center().y + 0.5)
+for side in (1, -1):
+    y = side * Y_QUAD
+    for x1, x2 in ((x_first, bridge_left), (bridge_right, x_last)):
+        hwire(2, y, x1, x2, XP_WIDTH)
+        hwire(3, y, x1, x2, XP_WIDTH)
+    y_bridge = side * (gm_collector_via - 0.1)
+    hwire(3, y_bridge, bridge_left - 0.6, bridge_right + 0.6, 0.4)
+    for x in (bridge_left - 0.3, bridge_right + 0.3):
+        vwire(3, x, min(y, y_bridge) - 0.2, max(y, y_bridge) + 0.2, 0.6)
+
+
+# Steering, hold and reset tracks with their shields
+s_left, s_right = x_vss_left - 0.3, x_vss_right + 0.3
+for channel in range(CHANNELS):
+    hwire(4, s_track(channel), s_left, s_right, TRACK_WIDTH)
+    label(4, f"s{channel}", s_left + 0.3, s_track(channel))
+for y in S_SHIELDS:
+    hwire(4, y, s_left, s_right, TRACK_WIDTH)
+    via(3, x_vss_left, y)
+    via(3, x_vss_right, y)
+
+
+# Gm stage in the centre column, one half per side
+
+def gm_half(side):
+    suffix, other = ("n", "p") if side > 0 else ("p", "n")
+    y_dev = side * Y_QUAD
+    x_dev = x_centre - GM_CENTRE
+    place(NPN_GM, x_dev, y_dev, mirror=side > 0)
+
+    # collector onto the bridge of its own X line (XQn drives XP on the P side)
+    y_cbar = y_dev - side * GM_COLLECTOR.center().y
+    box(METAL[1], x_dev + GM_COLLECTOR.left, y_cbar, x_dev + GM_COLLECTOR.right, y_cbar - side * (0.22 + BAR_REACH))
+    for k in range(6):
+        stack(x_centre - 3.0 + 1.2 * k, side * gm_collector_via, 1, 3)
+
+    # base out to the termination
+    y_bbar = y_dev - side * GM_BASE.center().y
+    box(METAL[1], x_dev + GM_BASE.left, y_bbar, x_dev + GM_BASE.right, y_bbar + side * (0.12 + BAR_REACH))
+    y_bvia = y_bbar + side * 0.36
+    x_in = x_centre - 3.2
+    stack(x_in, y_bvia, 1, 3)
+    y_term = side * (Y_RESISTOR + TERM_BARS[0].center().y)
+    vwire(3, x_in, y_bvia, y_term, STUB_WIDTH)
+    label(3, "in" + suffix, x_in, side * (Y_SINK - 1.0))
+
+    # emitter up to the near sink line and the degeneration
+    x_e = x_centre + 2.5
+    for dy in (-0.45, 0.0, 0.45):
+        via(2, x_e, y_dev + dy)
+    y_near = side * (Y_SINK + 1.5)
+    y_far = side * (Y_SINK + 3.5)
+    y_deg = side * (Y_RESISTOR + DEG_BARS[0].center().y)
+    vwire(3, x_e, y_dev - side * 0.65, y_deg if side > 0 else y_near, 0.6)
+    via(2, x_e, y_near)
+
+    # sinks, a checkerboard of the two emitters across both rows
+    row_left = x_centre - 1.5 * SINKS_PER_SIDE
+    for k in range(SINKS_PER_SIDE):
+        x0 = row_left + 3.0 * k + 0.47
+        y0 = side * Y_SINK
+        place(SINK, x0, y0, mirror=side < 0)
+        # gates strapped above the channel, sources below
+        box(GATPOLY, x0 + 0.34, y0 + side * 5.1, x0 + 1.72, y0 + side * 5.6)
+        place(GATE_CONTACT, x0 + 1.03, y0 + side * 5.45)
+        for xs in (0.07, 1.83):
+            box(METAL[1], x0 + xs, y0, x0 + xs + 0.16, y0 - side * 0.6)
+        drain_x = x0 + 1.03
+        near = (k % 2 == 0)
+        y_drain = y_near if near else y_far
+        box(METAL[1], drain_x - 0.105, y_drain - 0.2, drain_x + 0.105, y_drain + 0.2)
+        box(VIA[1], drain_x - 0.095, y_drain - 0.095, drain_x + 0.095, y_drain + 0.095)
+        # substrate ties under the source bar
+        if k % 3 == 0:
+            y_tap = y0 - side * 1.6
+            place(TAP, x0 + 0.6, y_tap if side > 0 else y_tap - 0.78)
+            box(METAL[1], x0 + 0.74, y0 - side * 0.5, x0 + 1.24, y0 - side * 1.2)
+    row_right = row_left + 3.0 * SINKS_PER_SIDE
+    hwire(2, y_near, row_left, row_right, 0.3)
+    hwire(2, y_far, row_left, row_right, 0.3)
+    hwire(1, side * (Y_SINK - 0.475), row_left - 0.7, row_right + 0.7, 0.25)
+    hwire(1, side * (Y_SINK + 5.475), row_left, row_right, 0.25)
+    label(1, "vbn", row_left + 0.5, side * (Y_SINK + 5.475))
+
+    # source bar to the rail at both ends
+    for x in (row_left - 0.5, row_right + 0.5):
+        hwire(1, side * (Y_SINK - 0.475), x - 0.2, x + 0.2, 0.39)
+        stack(x, side * (Y_SINK - 0.475), 1, 5)
+        vwire(5, x, side * (Y_SINK - 0.475), side * Y_RAIL, 0.6)
+
+    # termination to VICM
+    x_term = x_centre - 5.2
+    place(R_TERM, x_term, side * Y_RESISTOR, mirror=side < 0)
+    stack(x_in, y_term, 1, 3)
+    y_vicm = side * (Y_RESISTOR + TERM_BARS[1].center().y)
+    stack(x_centre - 4.5, y_vicm, 1, 5)
+
+    return row_left, row_right, y_near, y_far
+
+
+rows = {}
+for side in (1, -1):
+    rows[side] = gm_half(side)
+row_left, row_right = rows[1][0], rows[1][1]
+
+# degeneration between the emitters, on the P side
+x_deg = x_centre + 1.5
+place(R_DEG, x_deg, Y_RESISTOR)
+stack(x_centre + 2.5, Y_RESISTOR + DEG_BARS[0].center().y, 1, 3)
+y_deg_top = Y_RESISTOR + DEG_BARS[1].center().y
+stack(x_centre + 2.5, y_deg_top, 1, 5)
+
+# emitters cross the axis on Metal5: XQn's far line meets XQp's near line and the reverse
+x_cross_p, x_cross_n = x_centre + 6.0, x_centre - 6.0
+near_p, far_p = rows[1][2], rows[1][3]
+near_n, far_n = rows[-1][2], rows[-1][3]
+stack(x_cross_p, far_p, 2, 5)
+stack(x_cross_p, near_n, 2, 5)
+vwire(5, x_cross_p, near_n, y_deg_top + 0.3, 0.6)
+hwire(5, y_deg_top, x_centre + 2.5, x_cross_p, 0.6)
+stack(x_cross_n, far_n, 2, 5)
+stack(x_cross_n, near_p, 2, 5)
+vwire(5, x_cross_n, far_n, near_p, 0.6)
+
+# VICM and VBN join across the axis on Metal5
+vwire(5, x_centre - 4.5, -(Y_RESISTOR + TERM_BARS[1].center().y), Y_RESISTOR + TERM_BARS[1].center().y, 0.6)
+label(5, "vicm", x_centre - 4.5, 0.0)
+x_vbn = x_centre - 10.0
+for side in (1, -1):
+    stack(x_vbn, side * (Y_SINK + 5.475), 1, 5)
+vwire(5, x_vbn, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
+
+
+# Hold and reset tracks
+
+x_hold_end = x_array + (array_columns - 1) * MIM_PITCH_X
+for side in (1, -1):
+    suffix = "p" if side > 0 else "n"
+    for channel in range(CHANNELS):
+        hwire(4, side * hold_track(channel), x_vss_left - 0.3, x_hold_end, TRACK_WIDTH)
+        label(4, f"h{channel}{suffix}", x_vss_left, side * hold_track(channel))
+        y = side * reset_track(channel)
+        hwire(4, y, x_reset_join[channel] - 0.2, x_vss_right + 0.3, TRACK_WIDTH)
+        via(3, x_reset_join[channel], y)
+    for y in SHIELDS:
+        hwire(4, side * y, x_vss_left - 0.3, x_vss_right + 0.3 if y >= RESET_TRACK0 else x_hold_end, TRACK_WIDTH)
+        via(3, x_vss_left, side * y)
+        via(3, x_vss_right, side * y)
+for channel in range(CHANNELS):
+    vwire(3, x_reset_join[channel], -reset_track(channel) - 0.195, reset_track(channel) + 0.195, STUB_WIDTH)
+    label(4, f"r{channel}", x_reset_join[channel], reset_track(channel))
+
+
+# Supplies
+
+# follower collectors share one Metal1 strip per side, joined at the left end
+y_vcc = Y_FOLLOWER - COLLECTOR_Y - 0.3
+for side in (1, -1):
+    hwire(1, side * y_vcc, x_vcc_left - 0.3, slots_end, 0.59)
+    stack(x_vcc_left, side * y_vcc, 1, 3)
+vwire(3, x_vcc_left, -y_vcc, y_vcc, 0.6)
+label(1, "vcc", x_vcc_left, y_vcc)
+
+# substrate ties at both ends of the slot rows, on the vss verticals
+for x in (x_vss_left, x_vss_right):
+    for y in (Y_QUAD, -Y_QUAD, Y_FOLLOWER + 2.0, -Y_FOLLOWER - 2.0):
+        place(TAP, x - 0.39, y - 0.39)
+        stack(x, y, 1, 3)
+    vwire(3, x, -Y_RAIL, Y_RAIL, 0.6)
+    for side in (1, -1):
+        stack(x, side * Y_RAIL, 3, 5)
+
+# Metal5 rails along both long edges
+x_array_right = x_array + (array_columns - 1) * MIM_PITCH_X + MIM_SIDE / 2 + 0.6
+for side in (1, -1):
+    hwire(5, side * Y_RAIL, x_vss_left - 0.5, x_array_right, 1.0)
+label(5, "vss", x_vss_left, Y_RAIL)
+
+
+# Hold-capacitor array
+
+def unit(column, row, node):
+    """One cmim unit centred at its grid point; node None makes a dummy tied to vss."""
+    cx = x_array + column * MIM_PITCH_X
+    cy = (array_rows - 1 - row - (array_rows - 1) / 2) * MIM_PITCH_Y
+    ox, oy = cx - MIM_SIDE / 2, cy - MIM_SIDE / 2
+    place(MIM, ox, oy)
+
+    # top plate tab, towards the axis on the inner rows
+    iy = cy + (2.0 if abs(cy) > MIM_PITCH_Y else -2.0) * (1 if cy > 0 else -1)
+    box(METAL[6], ox - 2.53, iy - 0.82, ox + 0.5, iy + 0.82)
+    box(VIA[5], ox - 2.11, iy - 0.21, ox - 1.69, iy + 0.21)
+    box(METAL[5], ox - 2.21, iy - 0.31, ox - 1.59, iy + 0.31)
+
+    # bottom plate joins its left neighbour on the side away from the tab
+    strap_y = cy - (iy - cy)
+    box(METAL[5], ox - MIM_PITCH_X + MIM_SIDE + 0.6, strap_y - 0.3, ox - 0.6, strap_y + 0.3)
+
+    if node is None:
+        box(METAL[5], ox - 2.21, iy - 0.31, ox - 0.6, iy + 0.31)
+        return
+
+    # tab down to the node's line under the plate
+    via(4, ox - 1.9, iy)
+    line_x = ox + (1.5 if node.endswith("p") else 4.5)
+    hwire(4, iy, ox - 1.9, line_x, 0.4)
+    via(3, line_x, iy)
+    return line_x, iy
+
+
+lines = {}
+for row in range(array_rows):
+    for column in range(array_columns):
+        inner = 0 < row < array_rows - 1 and 0 < column < array_columns - 1
+        node = MIM_ROWS[row - 1][column - 1] if inner else None
+        found = unit(column, row, node)
+        if found:
+            lines.setdefault((found[0], node), []).append(found[1])
+
+for (x, node), ys in lines.items():
+    channel, suffix = int(node[0]), node[1]
+    y_track = hold_track(channel) * (1 if suffix == "p" else -1)
+    vwire(3, x, min(ys + [y_track]) - 0.195, max(ys + [y_track]) + 0.195, STUB_WIDTH)
+    via(3, x, y_track)
+
+# array's Metal5 joined top to bottom at both sides
+for x in (x_array - MIM_SIDE / 2 - 3.2, x_array_right - 0.3):
+    vwire(5, x, -Y_RAIL, Y_RAIL, 0.6)
+for row in range(array_rows):
+    cy = (array_rows - 1 - row - (array_rows - 1) / 2) * MIM_PITCH_Y
+    iy = cy + (2.0 if abs(cy) > MIM_PITCH_Y else -2.0) * (1 if cy > 0 else -1)
+    strap_y = cy - (iy - cy)
+    box(METAL[5], x_array - MIM_SIDE / 2 - 3.5, strap_y - 0.3, x_array - MIM_SIDE / 2 - 0.6, strap_y + 0.3)
+    box(METAL[5], x_array_right - 0.6, strap_y - 0.3, x_array_right, strap_y + 0.3)
+
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+ly.write(OUTPUT)
+bbox = top.dbbox()
+print(f"core: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2, {OUTPUT}")
