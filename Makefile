@@ -47,13 +47,12 @@ build/blocks/%.log: benches/blocks/%.sp spice/*.sp benches/blocks/kit_tt.inc
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/layout/core.gds
-
-build/layout/core.gds: layout/core.py
+# always redrawn (2 s), so that a patched script is never hidden by an older GDS
+layout:
 	mkdir -p build/layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
 
-layout-png: build/layout/core.gds
+layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 clean:

@@ -102,12 +102,19 @@ def feedthrough(args):
     return [("feedthrough_db", measure.feedthrough_db(record, args.freq, args.t0, args.read, args.samples))]
 
 
+def core(args):
+    record, _, _, channel_fits = sampled(args, args.file, args.freq)
+    input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
+    return [("core_gain_db", gain) for gain in measure.channel_gains_db(channel_fits, input_fit)]
+
+
 BENCHES = {
     "demux": demux,
     "bandwidth": bandwidth,
     "hd3": hd3,
     "mismatch": mismatch,
     "feedthrough": feedthrough,
+    "core": core,
 }
 
 

@@ -1,9 +1,10 @@
 # Disquad core layout, run as `klayout -zz -r layout/core.py` (see `make layout`).
 #
 # The quad and the reset followers sit in slot columns on both sides of the XP/XN axis, the
-# N half being the P half mirrored. The Gm pair and its sinks take the centre column, and the
-# hold capacitors form one common-centroid array to the right. Every wire is a straight strip:
-# Metal4 runs along the core, Metal3 across it, Metal5 over the axis.
+# N half being the P half mirrored. The Gm pair and its sinks take the centre column. The hold
+# capacitors lie over the slots of their own channel, so a hold node is one Metal4 track with
+# short drops. Every wire is a straight strip: Metal4 along the core, Metal3 across it, Metal5
+# over the axis in the centre column.
 
 import os
 import pya
@@ -19,14 +20,6 @@ OUTPUT = os.environ.get("CORE_GDS", "build/layout/core.gds")
 
 CHANNELS = 4
 SINKS_PER_SIDE = 10
-
-# hold units of the array, top row first; each row is mirrored with p and n swapped below the axis
-MIM_ROWS = [
-    ["0p", "1p", "2p", "3p", "3n", "2n", "1n", "0n"],
-    ["0n", "1n", "2n", "3n", "3p", "2p", "1p", "0p"],
-    ["0p", "1p", "2p", "3p", "3n", "2n", "1n", "0n"],
-    ["0n", "1n", "2n", "3n", "3p", "2p", "1p", "0p"],
-]
 
 ly = pya.Layout()
 ly.technology_name = "sg13g2"
@@ -114,11 +107,11 @@ Y_QUAD = 3.33             # quad rows' pSD meet on the axis
 Y_FOLLOWER = 10.89        # follower rings abut the quad rings
 TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.35
-STUB_WIDTH = 0.3
+STUB_WIDTH = 0.39
 XP_WIDTH = 1.2
 BAR_REACH = 0.5           # bars are lengthened away from the emitter to clear its Metal2
 S_TRACK0 = -2.8
-HOLD_TRACK0 = 5.3
+HOLD_PITCH = 1.0
 RESET_TRACK0 = 11.6
 Y_SINK = 18.5
 Y_RESISTOR = 25.5
@@ -145,15 +138,17 @@ def s_track(channel):
     return track_y(S_TRACK0, 2 * channel + 1)
 
 
+# hold tracks between vss tracks at one pitch, the top one shared with the reset band
 def hold_track(channel):
-    return track_y(HOLD_TRACK0, 2 * channel + 1)
+    return RESET_TRACK0 - HOLD_PITCH * (2 * (CHANNELS - channel) - 1)
 
 
 def reset_track(channel):
     return track_y(RESET_TRACK0, 2 * channel + 1)
 
 
-SHIELDS = [track_y(first, 2 * k) for first in (HOLD_TRACK0, RESET_TRACK0) for k in range(CHANNELS + 1)]
+SHIELDS = [track_y(RESET_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
+SHIELDS += [RESET_TRACK0 - HOLD_PITCH * 2 * k for k in range(1, CHANNELS + 1)]
 S_SHIELDS = [track_y(S_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
 
 # left end: vss and vcc verticals, then the reset joins nested so that the four lines are equally long
@@ -162,12 +157,26 @@ x_vcc_left = -2.9
 x_reset_join = {channel: -4.3 - (reset_track(CHANNELS - 1) - reset_track(channel)) for channel in range(CHANNELS)}
 x_vss_right = slots_end + 1.5
 
-# hold-capacitor array to the right, with a ring of dummies
-MIM_PITCH_X = MIM_SIDE + 4.32
+# hold capacitors: one column per channel over its slots in each half, a ring of dummies round each half
 MIM_PITCH_Y = MIM_SIDE + 1.92
-array_columns = len(MIM_ROWS[0]) + 2
-array_rows = len(MIM_ROWS) + 2
-x_array = x_vss_right + 6.0 - (-3.0)
+GROUP_WIDTH = slots_per_half * RING_PITCH
+TAB_REACH = 1.76
+
+
+# capacitor columns over the slot groups, left to right
+MIM_CHANNELS = [0, 1, 2, 3, 3, 2, 1, 0]
+
+group_x = [sum(slot_x[k:k + slots_per_half]) / slots_per_half for k in range(0, len(slot_x), slots_per_half)]
+half_groups = len(group_x) // 2
+mim_columns = []
+for groups, channels, right_half in ((group_x[:half_groups], MIM_CHANNELS[:half_groups], False),
+                                     (group_x[half_groups:], MIM_CHANNELS[half_groups:], True)):
+    mim_columns.append((groups[0] - GROUP_WIDTH, None, right_half))
+    mim_columns += [(x, channel, right_half) for x, channel in zip(groups, channels)]
+    mim_columns.append((groups[-1] + GROUP_WIDTH, None, right_half))
+drops = [x + (1 if right else -1) * (MIM_SIDE / 2 + TAB_REACH) for x, channel, right in mim_columns if channel is not None]
+x_hold_left = min(drops + slot_x) - 0.5
+x_hold_right = max(drops + slot_x) + 0.75
 
 
 # Slot columns: quad and follower pairs of one channel
@@ -322,7 +331,7 @@ def gm_half(side):
     place(R_TERM, x_term, side * Y_RESISTOR, mirror=side < 0)
     stack(x_in, y_term, 1, 3)
     y_vicm = side * (Y_RESISTOR + TERM_BARS[1].center().y)
-    stack(x_centre - 4.5, y_vicm, 1, 5)
+    stack(x_centre - 3.5, y_vicm, 1, 5)
 
     return row_left, row_right, y_near, y_far
 
@@ -340,7 +349,7 @@ y_deg_top = Y_RESISTOR + DEG_BARS[1].center().y
 stack(x_centre + 2.5, y_deg_top, 1, 5)
 
 # emitters cross the axis on Metal5: XQn's far line meets XQp's near line and the reverse
-x_cross_p, x_cross_n = x_centre + 6.0, x_centre - 6.0
+x_cross_p, x_cross_n = x_centre + 5.0, x_centre - 5.0
 near_p, far_p = rows[1][2], rows[1][3]
 near_n, far_n = rows[-1][2], rows[-1][3]
 stack(x_cross_p, far_p, 2, 5)
@@ -352,9 +361,9 @@ stack(x_cross_n, near_p, 2, 5)
 vwire(5, x_cross_n, far_n, near_p, 0.6)
 
 # VICM and VBN join across the axis on Metal5
-vwire(5, x_centre - 4.5, -(Y_RESISTOR + TERM_BARS[1].center().y), Y_RESISTOR + TERM_BARS[1].center().y, 0.6)
-label(5, "vicm", x_centre - 4.5, 0.0)
-x_vbn = x_centre - 10.0
+vwire(5, x_centre - 3.5, -(Y_RESISTOR + TERM_BARS[1].center().y), Y_RESISTOR + TERM_BARS[1].center().y, 0.6)
+label(5, "vicm", x_centre - 3.5, 0.0)
+x_vbn = x_centre - 2.0
 for side in (1, -1):
     stack(x_vbn, side * (Y_SINK + 5.475), 1, 5)
 vwire(5, x_vbn, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
@@ -362,17 +371,16 @@ vwire(5, x_vbn, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
 
 # Hold and reset tracks
 
-x_hold_end = x_array + (array_columns - 1) * MIM_PITCH_X
 for side in (1, -1):
     suffix = "p" if side > 0 else "n"
     for channel in range(CHANNELS):
-        hwire(4, side * hold_track(channel), x_vss_left - 0.3, x_hold_end, TRACK_WIDTH)
-        label(4, f"h{channel}{suffix}", x_vss_left, side * hold_track(channel))
+        hwire(4, side * hold_track(channel), x_hold_left, x_hold_right, TRACK_WIDTH)
+        label(4, f"h{channel}{suffix}", x_hold_left + 0.2, side * hold_track(channel))
         y = side * reset_track(channel)
         hwire(4, y, x_reset_join[channel] - 0.2, x_vss_right + 0.3, TRACK_WIDTH)
         via(3, x_reset_join[channel], y)
     for y in SHIELDS:
-        hwire(4, side * y, x_vss_left - 0.3, x_vss_right + 0.3 if y >= RESET_TRACK0 else x_hold_end, TRACK_WIDTH)
+        hwire(4, side * y, x_vss_left - 0.3, x_vss_right + 0.3, TRACK_WIDTH)
         via(3, x_vss_left, side * y)
         via(3, x_vss_right, side * y)
 for channel in range(CHANNELS):
@@ -399,68 +407,59 @@ for x in (x_vss_left, x_vss_right):
     for side in (1, -1):
         stack(x, side * Y_RAIL, 3, 5)
 
-# Metal5 rails along both long edges
-x_array_right = x_array + (array_columns - 1) * MIM_PITCH_X + MIM_SIDE / 2 + 0.6
+# Metal5 rails along both long edges, joined at the ends by the capacitors' outer bars
+x_rail_left = mim_columns[0][0] - MIM_SIDE / 2 - 0.6 - (GROUP_WIDTH - MIM_SIDE - 1.2) - 0.6
+x_rail_right = mim_columns[-1][0] + MIM_SIDE / 2 + 0.6
 for side in (1, -1):
-    hwire(5, side * Y_RAIL, x_vss_left - 0.5, x_array_right, 1.0)
+    hwire(5, side * Y_RAIL, x_rail_left, x_rail_right, 1.0)
+for x in (x_rail_left + 0.3, x_rail_right - 0.3):
+    vwire(5, x, -Y_RAIL, Y_RAIL, 0.6)
 label(5, "vss", x_vss_left, Y_RAIL)
 
 
-# Hold-capacitor array
+# Hold capacitors
 
-def unit(column, row, node):
-    """One cmim unit centred at its grid point; node None makes a dummy tied to vss."""
-    cx = x_array + column * MIM_PITCH_X
-    cy = (array_rows - 1 - row - (array_rows - 1) / 2) * MIM_PITCH_Y
-    ox, oy = cx - MIM_SIDE / 2, cy - MIM_SIDE / 2
-    place(MIM, ox, oy)
-
-    # top plate tab, towards the axis on the inner rows
-    iy = cy + (2.0 if abs(cy) > MIM_PITCH_Y else -2.0) * (1 if cy > 0 else -1)
-    box(METAL[6], ox - 2.53, iy - 0.82, ox + 0.5, iy + 0.82)
-    box(VIA[5], ox - 2.11, iy - 0.21, ox - 1.69, iy + 0.21)
-    box(METAL[5], ox - 2.21, iy - 0.31, ox - 1.59, iy + 0.31)
-
-    # bottom plate joins its left neighbour on the side away from the tab
-    strap_y = cy - (iy - cy)
-    box(METAL[5], ox - MIM_PITCH_X + MIM_SIDE + 0.6, strap_y - 0.3, ox - 0.6, strap_y + 0.3)
-
-    if node is None:
-        box(METAL[5], ox - 2.21, iy - 0.31, ox - 0.6, iy + 0.31)
-        return
-
-    # tab down to the node's line under the plate
-    via(4, ox - 1.9, iy)
-    line_x = ox + (1.5 if node.endswith("p") else 4.5)
-    hwire(4, iy, ox - 1.9, line_x, 0.4)
-    via(3, line_x, iy)
-    return line_x, iy
+def mim_unit(x, y, first):
+    """One cmim unit centred at (x, y); its bottom plate joins the plate to its left."""
+    place(MIM, x - MIM_SIDE / 2, y - MIM_SIDE / 2)
+    edge = MIM_SIDE / 2 + 0.6
+    inner = abs(y) < MIM_PITCH_Y
+    outer = abs(y) > 2 * MIM_PITCH_Y
+    strap_y = y if outer else y + (-1 if (y > 0) == inner else 1) * (MIM_SIDE / 2 - 1.0)
+    if not first:
+        box(METAL[5], x - GROUP_WIDTH + edge, strap_y - 0.3, x - edge, strap_y + 0.3)
 
 
-lines = {}
-for row in range(array_rows):
-    for column in range(array_columns):
-        inner = 0 < row < array_rows - 1 and 0 < column < array_columns - 1
-        node = MIM_ROWS[row - 1][column - 1] if inner else None
-        found = unit(column, row, node)
-        if found:
-            lines.setdefault((found[0], node), []).append(found[1])
+def top_plate_drop(x, hand, y1, y2, y_via):
+    """Top-plate bar beside the column (hand -1 left, +1 right) with a TopVia1 onto Metal5 at y_via."""
+    x_via = x + hand * (MIM_SIDE / 2 + TAB_REACH)
+    box(METAL[6], x_via + hand * 0.9, y1, x + hand * (MIM_SIDE / 2 - 0.3), y2)
+    box(VIA[5], x_via - 0.21, y_via - 0.21, x_via + 0.21, y_via + 0.21)
+    return x_via
 
-for (x, node), ys in lines.items():
-    channel, suffix = int(node[0]), node[1]
-    y_track = hold_track(channel) * (1 if suffix == "p" else -1)
-    vwire(3, x, min(ys + [y_track]) - 0.195, max(ys + [y_track]) + 0.195, STUB_WIDTH)
-    via(3, x, y_track)
 
-# array's Metal5 joined top to bottom at both sides
-for x in (x_array - MIM_SIDE / 2 - 3.2, x_array_right - 0.3):
-    vwire(5, x, -Y_RAIL, Y_RAIL, 0.6)
-for row in range(array_rows):
-    cy = (array_rows - 1 - row - (array_rows - 1) / 2) * MIM_PITCH_Y
-    iy = cy + (2.0 if abs(cy) > MIM_PITCH_Y else -2.0) * (1 if cy > 0 else -1)
-    strap_y = cy - (iy - cy)
-    box(METAL[5], x_array - MIM_SIDE / 2 - 3.5, strap_y - 0.3, x_array - MIM_SIDE / 2 - 0.6, strap_y + 0.3)
-    box(METAL[5], x_array_right - 0.6, strap_y - 0.3, x_array_right, strap_y + 0.3)
+rows = [(k + 0.5) * MIM_PITCH_Y for k in range(3)]
+for index, (x, channel, right_half) in enumerate(mim_columns):
+    first = index == len(mim_columns) // 2 and right_half
+    hand = 1 if right_half else -1
+    for side in (1, -1):
+        for row, y in enumerate(rows):
+            mim_unit(x, side * y, first)
+
+            # dummies: top plate onto its own bottom plate
+            if channel is None or row == 2:
+                x_via = top_plate_drop(x, hand, side * y - 0.82, side * y + 0.82, side * y)
+                box(METAL[5], x_via + hand * 0.31, side * y - 0.31, x + hand * (MIM_SIDE / 2 + 0.5), side * y + 0.31)
+        box(METAL[5], x - MIM_SIDE / 2 - 0.6, side * (rows[0] + MIM_SIDE / 2), x + MIM_SIDE / 2 + 0.6, side * (rows[1] - MIM_SIDE / 2))
+        if channel is None:
+            continue
+
+        # both units of the column share one top-plate bar and drop onto their hold track
+        y_low, y_high = sorted((side * (rows[0] - MIM_SIDE / 2 - 0.01), side * (rows[1] + MIM_SIDE / 2 + 0.01)))
+        y_track = side * hold_track(channel)
+        x_via = top_plate_drop(x, hand, y_low, y_high, y_track)
+        box(METAL[5], x_via - 0.31, y_track - 0.31, x_via + 0.31, y_track + 0.31)
+        via(4, x_via, y_track)
 
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
