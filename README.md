@@ -14,7 +14,7 @@ Channel m takes the current while its steering line S_m is the highest of the fo
 
 ## Results
 
-Every figure below is from `signoff run signoff/disquad.toml` on the schematic with estimated wire loads (no layout is drawn yet), at the corners tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs) and fast_hot (ff, 2.625 V, 85 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt. The specification's binding rows must also hold extracted, which is not done yet.
+Every figure below is from `signoff run signoff/disquad.toml` on the schematic with the estimated wire loads that `spice/core.sp` held before the core was drawn, at the corners tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs) and fast_hot (ff, 2.625 V, 85 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt. The specification's binding rows must also hold extracted. So far only the core alone has been simulated extracted (see Layout).
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -69,4 +69,34 @@ On the schematic, ngspice on one thread takes about 0.22 minutes per simulated n
 
 ## Layout
 
-The core is not drawn yet. It will be drawn by a KLayout script from the kit's PCells, checked, extracted and simulated through the rows above.
+The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py`, one KLayout script that places the kit's PCells (npn13G2, nmos, rppd, cmim, ptap1) and wires them with straight strips and vias of its own. `make layout` writes `build/layout/core.gds`, and `make layout-png` redraws `doc/core_layout.png` from it. The GDS is never committed. `signoff/core.toml` runs the kit's DRC deck, LVS, capacitance extraction and one row on the extracted core alone.
+
+![Drawn core](doc/core_layout.png)
+
+Each quad and reset follower instance sits in a slot column, with the P half of the core above the XP/XN axis and the N half its mirror image below. Reading outwards from the axis, a half has the four steering tracks, a quad row with XP (or XN) running through its emitters, the hold tracks, a follower row and the four reset tracks. The Gm pair sits in the centre column between two sets of eight slots, with its collectors bridged onto XP and XN and its twenty sinks in a checkerboard above and below. Every channel has two slots on each side of the Gm pair, placed in mirror image about the core's centre, so each quad device and each follower group has its centroid on the centre. Each channel's hold capacitors lie over its own slots, one column of two units per half and side, and a ring of dummies surrounds each half of the array. A hold node is then one Metal4 track with short drops to its collectors, emitters and top plates.
+
+| Lines | Drawn as | Neighbours |
+|---|---|---|
+| s0 to s3 | Metal4 tracks over the axis, 136 µm each | vss on both sides |
+| r0 to r3 | Metal4 tracks along both halves, joined at the left end with nested returns so that all four are 311 µm long | vss on both sides |
+| h0p to h3n | Metal4 tracks, 131 µm each | vss on both sides, Metal5 above |
+| XP, XN | Metal2 and Metal3 strips, 1.2 µm wide and 128 µm long, through the quad emitters | quad bases and collectors |
+
+Extraction gives these wiring capacitances. The four hold nodes agree within 0.5 %, and the largest coupling between two hold nodes is 1.8 fF.
+
+| Net | Wiring (fF) |
+|---|---|
+| each hold node | 47 to 49 |
+| XP, XN | 45 |
+| each steering line | 50 to 52 |
+| each reset line | 99 to 102 |
+
+The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the extracted core alone. The steering and reset lines come from 50 Ω sources at their clock-buffer levels, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives a four-instance output follower. Every hold node is read 28 ps after its window, ahead of the next reset.
+
+| Corner | core_gain_db (4 channels) | Schematic, for comparison |
+|---|---|---|
+| tt | −4.39 to −4.43 dB | −3.17 dB |
+| slow_cold | −5.42 to −5.46 dB | −4.35 dB |
+| fast_hot | −3.25 to −3.29 dB | −1.85 dB |
+
+The wiring costs 1.1 to 1.4 dB of gain, and the whole circuit still simulates the core's schematic. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.

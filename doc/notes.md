@@ -41,3 +41,7 @@ The same runs put the held DC of the four channels up to 18.9 mV apart. In sampl
 ## Output pin above a 1.2 V switch's rating (open)
 
 The output pins sit two VBE under the reset peak and so follow VCC. With VCC at 2.625 V they reach 1.38 V at tt and 1.50 V at fast_hot, over the 1.32 V that a 1.2 V CMOS sampling switch can take. A 70 Ω rppd between the follower and the pin, bypassed by a MIM capacitor, was tried in a block bench. It brought the fast_hot peak to 1.31 V, but the bypass capacitor left 3.4 % of each step (2 pF) to 1 % (8 pF) for later samples, and at slow_cold the pin fell to 0.56 V and saturated the sink. A fixed shift does not work, so the shift has to shrink toward slow_cold.
+
+## Hold-node wiring of the first floorplan
+
+The first drawing put the 32 hold capacitors in one array beside the quad, with the hold tracks running from the far end of the slots to the array under its bottom plates. Extracted, every hold node carried about 100 fF of wiring, where the schematic had assumed 4 fF. The core bench gave −5.46 dB at tt against −3.17 dB on the schematic, which would have put slow_cold near −7.3 dB. The capacitors were moved over the slots of their own channel, and each column of two units drops straight onto its hold track. With a vss track between every pair of hold tracks, each node now carries 47 to 49 fF and couples to another node by at most 1.8 fF. Without those shields the nodes came to 37 to 46 fF, but neighbours coupled by 7 fF, and channel m's held value sees channel m+1 integrate before it is read. The core alone then gives −4.39 to −4.43 dB at tt and −5.42 to −5.46 dB at slow_cold.
