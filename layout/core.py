@@ -100,6 +100,16 @@ TERM_BARS = pin_boxes(R_TERM, 8)
 DEG_BARS = pin_boxes(R_DEG, 8)
 
 
+def outline(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(ly.layer(layer, 0)))
+    return region.bbox().to_dtype(ly.dbu).moved(pya.DVector(-MIM_SIDE / 2, -MIM_SIDE / 2))
+
+
+# cmim plates about the unit's centre; the top plate's inset depends on the size
+MIM_TOP = outline(MIM, 126)
+MIM_BOTTOM = outline(MIM, 67)
+
+
 # Floorplan
 
 RING_PITCH = 6.3          # npn13G2 rings abut
@@ -158,9 +168,10 @@ x_reset_join = {channel: -4.3 - (reset_track(CHANNELS - 1) - reset_track(channel
 x_vss_right = slots_end + 1.5
 
 # hold capacitors: one column per channel over its slots in each half, a ring of dummies round each half
-MIM_PITCH_Y = MIM_SIDE + 1.92
+MIM_PITCH_Y = max(MIM_TOP.height() + 1.64, MIM_BOTTOM.height() + 0.3)
 GROUP_WIDTH = slots_per_half * RING_PITCH
-TAB_REACH = 1.76
+TAB_REACH = 1.16                       # bottom-plate edge to the top-plate via
+INNER_DUMMY = MIM_BOTTOM.right + 6.0   # keeps the centre column's Metal5 clear
 
 
 # capacitor columns over the slot groups, left to right
@@ -171,10 +182,12 @@ half_groups = len(group_x) // 2
 mim_columns = []
 for groups, channels, right_half in ((group_x[:half_groups], MIM_CHANNELS[:half_groups], False),
                                      (group_x[half_groups:], MIM_CHANNELS[half_groups:], True)):
-    mim_columns.append((groups[0] - GROUP_WIDTH, None, right_half))
+    outer = groups[0] - GROUP_WIDTH if not right_half else x_centre + INNER_DUMMY
+    inner = x_centre - INNER_DUMMY if not right_half else groups[-1] + GROUP_WIDTH
+    mim_columns.append((outer, None, right_half))
     mim_columns += [(x, channel, right_half) for x, channel in zip(groups, channels)]
-    mim_columns.append((groups[-1] + GROUP_WIDTH, None, right_half))
-drops = [x + (1 if right else -1) * (MIM_SIDE / 2 + TAB_REACH) for x, channel, right in mim_columns if channel is not None]
+    mim_columns.append((inner, None, right_half))
+drops = [x + (1 if right else -1) * (MIM_BOTTOM.right + TAB_REACH) for x, channel, right in mim_columns if channel is not None]
 x_hold_left = min(drops + slot_x) - 0.5
 x_hold_right = max(drops + slot_x) + 0.75
 
@@ -184,6 +197,7 @@ x_hold_right = max(drops + slot_x) + 0.75
 def slot(x, channel, side, quad, follower):
     """Draw one side (side=+1 for P, -1 for N) of a slot column."""
     y_quad, y_follower = side * Y_QUAD, side * Y_FOLLOWER
+    y_hold = side * hold_track(channel)
     x_base, x_collector = x - 0.45, x + 0.45
 
     if quad:
@@ -193,11 +207,10 @@ def slot(x, channel, side, quad, follower):
         box(METAL[1], x - 0.975, y_bbar, x + 0.975, y_bbar - side * (0.12 + BAR_REACH))
         y_cvia, y_bvia = y_cbar + side * 0.27, y_bbar - side * 0.36
 
-        # collector up to the follower emitter, tapping the hold track
+        # collector onto the hold track
         stack(x_collector, y_cvia, 1, 3)
-        vwire(3, x_collector, y_cvia, y_follower, STUB_WIDTH)
-        via(2, x_collector, y_follower)
-        via(3, x_collector, side * hold_track(channel))
+        vwire(3, x_collector, min(y_cvia, y_hold), max(y_cvia, y_hold), STUB_WIDTH)
+        via(3, x_collector, y_hold)
 
         # base down across the axis to the steering track (the P side draws the strip for both)
         stack(x_base, y_bvia, 1, 3)
@@ -212,6 +225,13 @@ def slot(x, channel, side, quad, follower):
 
     if follower:
         place(NPN, x, y_follower, mirror=side > 0)
+
+        # emitter onto the hold track
+        via(2, x_collector, y_follower)
+        vwire(3, x_collector, min(y_follower, y_hold), max(y_follower, y_hold), STUB_WIDTH)
+        via(3, x_collector, y_hold)
+
+        # base up to the reset track
         y_bbar = y_follower - side * BASE_Y
         box(METAL[1], x - 0.975, y_bbar, x + 0.975, y_bbar + side * (0.12 + BAR_REACH))
         y_bvia = y_bbar + side * 0.36
@@ -408,8 +428,8 @@ for x in (x_vss_left, x_vss_right):
         stack(x, side * Y_RAIL, 3, 5)
 
 # Metal5 rails along both long edges, joined at the ends by the capacitors' outer bars
-x_rail_left = mim_columns[0][0] - MIM_SIDE / 2 - 0.6 - (GROUP_WIDTH - MIM_SIDE - 1.2) - 0.6
-x_rail_right = mim_columns[-1][0] + MIM_SIDE / 2 + 0.6
+x_rail_left = mim_columns[0][0] + MIM_BOTTOM.left - 5.7
+x_rail_right = mim_columns[-1][0] + MIM_BOTTOM.right
 for side in (1, -1):
     hwire(5, side * Y_RAIL, x_rail_left, x_rail_right, 1.0)
 for x in (x_rail_left + 0.3, x_rail_right - 0.3):
@@ -419,43 +439,48 @@ label(5, "vss", x_vss_left, Y_RAIL)
 
 # Hold capacitors
 
-def mim_unit(x, y, first):
-    """One cmim unit centred at (x, y); its bottom plate joins the plate to its left."""
+def mim_unit(x, y, x_left):
+    """One cmim unit centred at (x, y); its bottom plate joins the plate or bar that ends at x_left."""
     place(MIM, x - MIM_SIDE / 2, y - MIM_SIDE / 2)
-    edge = MIM_SIDE / 2 + 0.6
     inner = abs(y) < MIM_PITCH_Y
     outer = abs(y) > 2 * MIM_PITCH_Y
-    strap_y = y if outer else y + (-1 if (y > 0) == inner else 1) * (MIM_SIDE / 2 - 1.0)
-    if not first:
-        box(METAL[5], x - GROUP_WIDTH + edge, strap_y - 0.3, x - edge, strap_y + 0.3)
+    strap_y = y if outer else y + (-1 if (y > 0) == inner else 1) * (MIM_TOP.top - 1.0)
+    if x_left is not None:
+        box(METAL[5], x_left, strap_y - 0.3, x + MIM_BOTTOM.left, strap_y + 0.3)
 
 
 def top_plate_drop(x, hand, y1, y2, y_via):
     """Top-plate bar beside the column (hand -1 left, +1 right) with a TopVia1 onto Metal5 at y_via."""
-    x_via = x + hand * (MIM_SIDE / 2 + TAB_REACH)
-    box(METAL[6], x_via + hand * 0.9, y1, x + hand * (MIM_SIDE / 2 - 0.3), y2)
+    x_via = x + hand * (MIM_BOTTOM.right + TAB_REACH)
+    box(METAL[6], x_via + hand * 0.9, y1, x + hand * (MIM_TOP.right - 0.3), y2)
     box(VIA[5], x_via - 0.21, y_via - 0.21, x_via + 0.21, y_via + 0.21)
     return x_via
 
 
 rows = [(k + 0.5) * MIM_PITCH_Y for k in range(3)]
 for index, (x, channel, right_half) in enumerate(mim_columns):
-    first = index == len(mim_columns) // 2 and right_half
+    # each plate joins its left neighbour in the same half; the left half's first joins the rail bar
+    if index == 0:
+        x_left = x_rail_left + 0.6
+    elif mim_columns[index - 1][2] == right_half:
+        x_left = mim_columns[index - 1][0] + MIM_BOTTOM.right
+    else:
+        x_left = None
     hand = 1 if right_half else -1
     for side in (1, -1):
         for row, y in enumerate(rows):
-            mim_unit(x, side * y, first)
+            mim_unit(x, side * y, x_left)
 
             # dummies: top plate onto its own bottom plate
             if channel is None or row == 2:
                 x_via = top_plate_drop(x, hand, side * y - 0.82, side * y + 0.82, side * y)
-                box(METAL[5], x_via + hand * 0.31, side * y - 0.31, x + hand * (MIM_SIDE / 2 + 0.5), side * y + 0.31)
-        box(METAL[5], x - MIM_SIDE / 2 - 0.6, side * (rows[0] + MIM_SIDE / 2), x + MIM_SIDE / 2 + 0.6, side * (rows[1] - MIM_SIDE / 2))
+                box(METAL[5], x_via + hand * 0.31, side * y - 0.31, x + hand * (MIM_BOTTOM.right - 0.1), side * y + 0.31)
+        box(METAL[5], x + MIM_BOTTOM.left, side * (rows[0] + MIM_BOTTOM.top), x + MIM_BOTTOM.right, side * (rows[1] + MIM_BOTTOM.bottom))
         if channel is None:
             continue
 
         # both units of the column share one top-plate bar and drop onto their hold track
-        y_low, y_high = sorted((side * (rows[0] - MIM_SIDE / 2 - 0.01), side * (rows[1] + MIM_SIDE / 2 + 0.01)))
+        y_low, y_high = sorted((side * (rows[0] + MIM_TOP.bottom), side * (rows[1] + MIM_TOP.top)))
         y_track = side * hold_track(channel)
         x_via = top_plate_drop(x, hand, y_low, y_high, y_track)
         box(METAL[5], x_via - 0.31, y_track - 0.31, x_via + 0.31, y_track + 0.31)
