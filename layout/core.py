@@ -1,10 +1,4 @@
-# Disquad core layout, run as `klayout -zz -r layout/core.py` (see `make layout`).
-#
-# The quad and the reset followers sit in slot columns on both sides of the XP/XN axis, the
-# N half being the P half mirrored. The Gm pair and its sinks take the centre column. The hold
-# capacitors lie over the slots of their own channel, so a hold node is one Metal4 track with
-# short drops. Every wire is a straight strip: Metal4 along the core, Metal3 across it, Metal5
-# over the axis in the centre column.
+# Disquad core from the kit's PCells, run by `make layout` into build/layout/core.gds
 
 import os
 import pya
@@ -26,7 +20,7 @@ ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 top = ly.create_cell("core")
 
-ACTIV, GATPOLY, CONT = ly.layer(1, 0), ly.layer(5, 0), ly.layer(6, 0)
+GATPOLY = ly.layer(5, 0)
 METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0), 6: ly.layer(126, 0)}
 LABEL = {1: ly.layer(8, 25), 2: ly.layer(10, 25), 3: ly.layer(30, 25), 4: ly.layer(50, 25), 5: ly.layer(67, 25), 6: ly.layer(126, 25)}
 VIA = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0), 4: ly.layer(66, 0), 5: ly.layer(125, 0)}
@@ -112,6 +106,8 @@ MIM_BOTTOM = outline(MIM, 67)
 
 # Floorplan
 
+# The N half is the P half mirrored about the XP/XN axis. Metal4 tracks run along the core and
+# Metal3 straps cross them. Only the centre column crosses the axis on Metal5.
 RING_PITCH = 6.3          # npn13G2 rings abut
 Y_QUAD = 3.33             # quad rows' pSD meet on the axis
 Y_FOLLOWER = 10.89        # follower rings abut the quad rings
@@ -182,11 +178,11 @@ half_groups = len(group_x) // 2
 mim_columns = []
 for groups, channels, right_half in ((group_x[:half_groups], MIM_CHANNELS[:half_groups], False),
                                      (group_x[half_groups:], MIM_CHANNELS[half_groups:], True)):
-    outer = groups[0] - GROUP_WIDTH if not right_half else x_centre + INNER_DUMMY
-    inner = x_centre - INNER_DUMMY if not right_half else groups[-1] + GROUP_WIDTH
-    mim_columns.append((outer, None, right_half))
+    first_dummy = x_centre + INNER_DUMMY if right_half else groups[0] - GROUP_WIDTH
+    last_dummy = groups[-1] + GROUP_WIDTH if right_half else x_centre - INNER_DUMMY
+    mim_columns.append((first_dummy, None, right_half))
     mim_columns += [(x, channel, right_half) for x, channel in zip(groups, channels)]
-    mim_columns.append((inner, None, right_half))
+    mim_columns.append((last_dummy, None, right_half))
 drops = [x + (1 if right else -1) * (MIM_BOTTOM.right + TAB_REACH) for x, channel, right in mim_columns if channel is not None]
 x_hold_left = min(drops + slot_x) - 0.5
 x_hold_right = max(drops + slot_x) + 0.75
@@ -281,7 +277,7 @@ for y in S_SHIELDS:
 # Gm stage in the centre column, one half per side
 
 def gm_half(side):
-    suffix, other = ("n", "p") if side > 0 else ("p", "n")
+    suffix = "n" if side > 0 else "p"
     y_dev = side * Y_QUAD
     x_dev = x_centre - GM_CENTRE
     place(NPN_GM, x_dev, y_dev, mirror=side > 0)
@@ -356,10 +352,7 @@ def gm_half(side):
     return row_left, row_right, y_near, y_far
 
 
-rows = {}
-for side in (1, -1):
-    rows[side] = gm_half(side)
-row_left, row_right = rows[1][0], rows[1][1]
+sink_rows = {side: gm_half(side) for side in (1, -1)}
 
 # degeneration between the emitters, on the P side
 x_deg = x_centre + 1.5
@@ -370,8 +363,8 @@ stack(x_centre + 2.5, y_deg_top, 1, 5)
 
 # emitters cross the axis on Metal5: XQn's far line meets XQp's near line and the reverse
 x_cross_p, x_cross_n = x_centre + 5.0, x_centre - 5.0
-near_p, far_p = rows[1][2], rows[1][3]
-near_n, far_n = rows[-1][2], rows[-1][3]
+near_p, far_p = sink_rows[1][2:]
+near_n, far_n = sink_rows[-1][2:]
 stack(x_cross_p, far_p, 2, 5)
 stack(x_cross_p, near_n, 2, 5)
 vwire(5, x_cross_p, near_n, y_deg_top + 0.3, 0.6)
