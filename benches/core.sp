@@ -35,7 +35,7 @@ Rr1 er1 r1 50
 Rr2 er2 r2 50
 Rr3 er3 r3 50
 
-* each hold node drives an output follower's base: four Nx=1 instances at 3 mA in all into 80 fF
+* each hold node drives an output follower's base: four Nx=1 instances, 3 mA in all, into the sub-ADC load
 .subckt follower_load in vcc vss
 XRc vcc col vss rppd w=4u l=2.04u
 XQ1 col in out vss npn13G2 Nx=1
@@ -43,7 +43,9 @@ XQ2 col in out vss npn13G2 Nx=1
 XQ3 col in out vss npn13G2 Nx=1
 XQ4 col in out vss npn13G2 Nx=1
 Isink out vss 3m
-Cload out vss 80f
+XCpin out vss cap_cmim w=4.4u l=4.4u
+XRsw out adc vss rppd w=2u l=0.5u
+XCs adc vss cap_cmim w=5.72u l=5.72u
 .ends follower_load
 Xl0p h0p vcc 0 follower_load
 Xl0n h0n vcc 0 follower_load

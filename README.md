@@ -91,12 +91,12 @@ Extraction gives these wiring capacitances. The four hold nodes agree within 0.5
 | each steering line | 50 to 52 |
 | each reset line | 99 to 102 |
 
-The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the extracted core alone. The steering and reset lines come from 50 Ω sources at their clock-buffer levels, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives a four-instance output follower. Every hold node is read 28 ps after its window, ahead of the next reset.
+The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the extracted core alone. The steering and reset lines come from 50 Ω sources at their clock-buffer levels, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives a four-instance output follower with the sub-ADC load. Every hold node is read 28 ps after its window, ahead of the next reset.
 
 | Corner | core_gain_db (4 channels) | Schematic, for comparison |
 |---|---|---|
-| tt | −4.39 to −4.43 dB | −3.17 dB |
-| slow_cold | −5.42 to −5.46 dB | −4.35 dB |
-| fast_hot | −3.25 to −3.29 dB | −1.85 dB |
+| tt | −4.40 to −4.45 dB | −3.17 dB |
+| slow_cold | −5.44 to −5.49 dB | −4.35 dB |
+| fast_hot | −3.26 to −3.30 dB | −1.83 dB |
 
-The wiring costs 1.1 to 1.4 dB of gain, and the whole circuit still simulates the core's schematic. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.
+The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.

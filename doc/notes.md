@@ -44,4 +44,4 @@ The output pins sit two VBE under the reset peak and so follow VCC. With VCC at 
 
 ## Hold-node wiring of the first floorplan
 
-The first drawing put the 32 hold capacitors in one array beside the quad, with the hold tracks running from the far end of the slots to the array under its bottom plates. Extracted, every hold node carried about 100 fF of wiring, where the schematic had assumed 4 fF. The core bench gave −5.46 dB at tt against −3.17 dB on the schematic, which would have put slow_cold near −7.3 dB. The capacitors were moved over the slots of their own channel, and each column of two units drops straight onto its hold track. With a vss track between every pair of hold tracks, each node now carries 47 to 49 fF and couples to another node by at most 1.8 fF. Without those shields the nodes came to 37 to 46 fF, but neighbours coupled by 7 fF, and channel m's held value sees channel m+1 integrate before it is read. The core alone then gives −4.39 to −4.43 dB at tt and −5.42 to −5.46 dB at slow_cold.
+The first drawing put the 32 hold capacitors in one array beside the quad, with the hold tracks running from the far end of the slots to the array under its bottom plates. Extracted, every hold node carried about 100 fF of wiring, where the schematic had assumed 4 fF. The core bench gave −5.46 dB at tt against −3.17 dB on the schematic, which would have put slow_cold near −7.3 dB. The capacitors were moved over the slots of their own channel, and each column of two units drops straight onto its hold track. With a vss track between every pair of hold tracks, each node now carries 47 to 49 fF and couples to another node by at most 1.8 fF. Without those shields the nodes came to 37 to 46 fF, but neighbours coupled by 7 fF, and channel m's held value sees channel m+1 integrate before it is read. The core alone then gives −4.40 to −4.45 dB at tt and −5.44 to −5.49 dB at slow_cold.
