@@ -82,6 +82,17 @@ Each quad and reset follower instance sits in a slot column, with the P half of 
 | h0p to h3n | Metal4 tracks, 131 µm each | vss on both sides, Metal5 above |
 | XP, XN | Metal2 and Metal3 strips, 1.2 µm wide and 128 µm long, through the quad emitters | quad bases and collectors |
 
+The ports are labelled on metal in the top cell, not on the cell's edge.
+
+| Ports | Label layer | Where |
+|---|---|---|
+| inp, inn | Metal3 | straps from the Gm bases to the terminations, centre column |
+| vicm | Metal5 | strap joining the two terminations across the axis |
+| vbn | Metal1 | gate straps of the sink rows |
+| s0 to s3, r0 to r3, h0p to h3n | Metal4 | their tracks, at the left end |
+| vcc | Metal1 | follower collector strips |
+| vss | Metal5 | rails along both long edges |
+
 Extraction gives these wiring capacitances. The four hold nodes agree within 0.5 %, and the largest coupling between two hold nodes is 1.8 fF.
 
 | Net | Wiring (fF) |
