@@ -162,6 +162,7 @@ x_vss_left = -1.5
 x_vcc_left = -2.9
 x_reset_join = {channel: -4.3 - (reset_track(CHANNELS - 1) - reset_track(channel)) for channel in range(CHANNELS)}
 x_vss_right = slots_end + 1.5
+x_twist = x_centre
 
 # hold capacitors: one column per channel over its slots in each half, a ring of dummies round each half
 MIM_PITCH_Y = max(MIM_TOP.height() + 1.64, MIM_BOTTOM.height() + 0.3)
@@ -211,7 +212,7 @@ def slot(x, channel, side, quad, follower):
         # base down across the axis to the steering track (the P side draws the strip for both)
         stack(x_base, y_bvia, 1, 3)
         if side > 0:
-            y_s = s_track(channel)
+            y_s = s_track(channel if x < x_twist else CHANNELS - 1 - channel)
             vwire(3, x_base, min(-y_bvia, y_s - 0.195), max(y_bvia, y_s + 0.195), STUB_WIDTH)
             via(3, x_base, y_s)
 
@@ -263,10 +264,33 @@ for side in (1, -1):
         vwire(3, x, min(y, y_bridge) - 0.2, max(y, y_bridge) + 0.2, 0.6)
 
 
-# Steering, hold and reset tracks with their shields
+# Steering tracks, their order reversed once in the centre column
+
+# Each channel's window takes in the swing of its neighbours' lines through their coupling to XP
+# and XN. We reverse the order halfway so that XP and XN couple to every line alike, which keeps
+# that charge out of the differential hold voltage (it gave up to 2.7 mV of channel offset).
 s_left, s_right = x_vss_left - 0.3, x_vss_right + 0.3
+for pair in range(CHANNELS // 2):
+    low, high = pair, CHANNELS - 1 - pair
+    y_low, y_high = s_track(low), s_track(high)
+    x0 = x_twist - 1.4 + 2.1 * pair
+    x1, x2 = x0 + 0.7, x0 + 1.4
+
+    # the lower line steps up on Metal5
+    hwire(4, y_low, s_left, x1, TRACK_WIDTH)
+    hwire(4, y_high, x1, s_right, TRACK_WIDTH)
+    via(4, x1, y_low)
+    via(4, x1, y_high)
+    vwire(5, x1, y_low, y_high, 0.3)
+
+    # the upper line steps down on Metal2 and passes under the step
+    hwire(4, y_high, s_left, x0, TRACK_WIDTH)
+    hwire(4, y_low, x2, s_right, TRACK_WIDTH)
+    stack(x0, y_high, 2, 4)
+    vwire(2, x0, y_low, y_high, 0.3)
+    hwire(2, y_low, x0, x2, 0.3)
+    stack(x2, y_low, 2, 4)
 for channel in range(CHANNELS):
-    hwire(4, s_track(channel), s_left, s_right, TRACK_WIDTH)
     label(4, f"s{channel}", s_left + 0.3, s_track(channel))
 for y in S_SHIELDS:
     hwire(4, y, s_left, s_right, TRACK_WIDTH)
@@ -285,8 +309,8 @@ def gm_half(side):
     # collector onto the bridge of its own X line (XQn drives XP on the P side)
     y_cbar = y_dev - side * GM_COLLECTOR.center().y
     box(METAL[1], x_dev + GM_COLLECTOR.left, y_cbar, x_dev + GM_COLLECTOR.right, y_cbar - side * (0.22 + BAR_REACH))
-    for k in range(6):
-        stack(x_centre - 3.0 + 1.2 * k, side * gm_collector_via, 1, 3)
+    for dx in (-3.1, -2.4, 2.4, 3.1):
+        stack(x_centre + dx, side * gm_collector_via, 1, 3)
 
     # base out to the termination
     y_bbar = y_dev - side * GM_BASE.center().y

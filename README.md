@@ -77,7 +77,7 @@ Each quad and reset follower instance sits in a slot column, with the P half of 
 
 | Lines | Drawn as | Neighbours |
 |---|---|---|
-| s0 to s3 | Metal4 tracks over the axis, 136 µm each | vss on both sides |
+| s0 to s3 | Metal4 tracks over the axis, their order reversed once at the centre, 138 to 141 µm | vss on both sides |
 | r0 to r3 | Metal4 tracks along both halves, joined at the left end with nested returns so that all four are 311 µm long | vss on both sides |
 | h0p to h3n | Metal4 tracks, 131 µm each | vss on both sides, Metal5 above |
 | XP, XN | Metal2 and Metal3 strips, 1.2 µm wide and 128 µm long, through the quad emitters | quad bases and collectors |
@@ -93,21 +93,21 @@ The ports are labelled on metal in the top cell, not on the cell's edge.
 | vcc | Metal1 | follower collector strips |
 | vss | Metal5 | rails along both long edges |
 
-Extraction gives these wiring capacitances. The four hold nodes agree within 0.5 %, and the largest coupling between two hold nodes is 1.8 fF.
+Extraction gives these wiring capacitances. The four hold nodes agree within 2.5 %, P and N sides exactly, and the largest coupling between two hold nodes is 1.8 fF. XP and XN couple to each steering line alike within 0.11 fF.
 
 | Net | Wiring (fF) |
 |---|---|
 | each hold node | 47 to 49 |
 | XP, XN | 45 |
-| each steering line | 50 to 52 |
+| each steering line | 51 to 54 |
 | each reset line | 99 to 102 |
 
 The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the extracted core alone. The steering and reset lines come from 50 Ω sources at their clock-buffer levels, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives a four-instance output follower with the sub-ADC load. Every hold node is read 28 ps after its window, ahead of the next reset.
 
 | Corner | core_gain_db (4 channels) | Schematic, for comparison |
 |---|---|---|
-| tt | −4.40 to −4.45 dB | −3.17 dB |
-| slow_cold | −5.44 to −5.49 dB | −4.35 dB |
-| fast_hot | −3.26 to −3.30 dB | −1.83 dB |
+| tt | −4.40 to −4.46 dB | −3.17 dB |
+| slow_cold | −5.43 to −5.50 dB | −4.35 dB |
+| fast_hot | −3.25 to −3.31 dB | −1.83 dB |
 
 The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.

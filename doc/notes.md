@@ -44,4 +44,8 @@ The output pins sit two VBE under the reset peak and so follow VCC. With VCC at 
 
 ## Hold-node wiring of the first floorplan
 
-The first drawing put the 32 hold capacitors in one array beside the quad, with the hold tracks running from the far end of the slots to the array under its bottom plates. Extracted, every hold node carried about 100 fF of wiring, where the schematic had assumed 4 fF. The core bench gave −5.46 dB at tt against −3.17 dB on the schematic, which would have put slow_cold near −7.3 dB. The capacitors were moved over the slots of their own channel, and each column of two units drops straight onto its hold track. With a vss track between every pair of hold tracks, each node now carries 47 to 49 fF and couples to another node by at most 1.8 fF. Without those shields the nodes came to 37 to 46 fF, but neighbours coupled by 7 fF, and channel m's held value sees channel m+1 integrate before it is read. The core alone then gives −4.40 to −4.45 dB at tt and −5.44 to −5.49 dB at slow_cold.
+The first drawing put the 32 hold capacitors in one array beside the quad, with the hold tracks running from the far end of the slots to the array under its bottom plates. Extracted, every hold node carried about 100 fF of wiring, where the schematic had assumed 4 fF. The core bench gave −5.46 dB at tt against −3.17 dB on the schematic, which would have put slow_cold near −7.3 dB. The capacitors were moved over the slots of their own channel, and each column of two units drops straight onto its hold track. With a vss track between every pair of hold tracks, each node now carries 47 to 49 fF and couples to another node by at most 1.8 fF. Without those shields the nodes came to 37 to 46 fF, but neighbours coupled by 7 fF, and channel m's held value sees channel m+1 integrate before it is read. The core alone then gives −4.40 to −4.46 dB at tt and −5.43 to −5.50 dB at slow_cold.
+
+## Channel offsets from the steering tracks
+
+With the extracted core in the whole circuit (a local copy of the models configuration, not committed), slow_cold gave a recombined SNDR of 30.2 dB against 47.6 dB on the schematic. The channels held −2.7, +1.7, +2.7 and −1.7 mV with no input. The steering tracks ran in the order s0 to s3 across the axis, so XP lay next to s3 and XN next to s0, and each coupled 1.5 fF more to its neighbour than the other did. During window k the lines m = k ± 1 swing by 1.41 times their amplitude. Channel k's offset follows the difference between those two lines' couplings to XP and XN, which gave exactly that pattern. The order of the four tracks is now reversed at the core's centre, with Metal5 and Metal2 steps between the Gm collector vias. The couplings agree within 0.11 fF, the offsets are under 0.3 mV and the SNDR at slow_cold is 44.3 dB. The held gain there is −5.96 to −6.03 dB, which misses gain_1g by 0.03 dB until the core gains back some of what its wiring costs.
