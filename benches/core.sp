@@ -35,7 +35,7 @@ Rr1 er1 r1 50
 Rr2 er2 r2 50
 Rr3 er3 r3 50
 
-* each hold node drives an output follower's base: four Nx=1 instances, 3 mA in all, into the sub-ADC load
+* each hold node drives an output follower's base, four Nx=1 instances at 3 mA in all into the sub-ADC load
 .subckt follower_load in vcc vss
 XRc vcc col vss rppd w=4u l=2.04u
 XQ1 col in out vss npn13G2 Nx=1

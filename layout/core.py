@@ -83,7 +83,7 @@ SINK = pcell("nmos", w="10u", l="0.5u", ng=2)
 TAP = pcell("ptap1", w="0.78u", l="0.78u")
 GATE_CONTACT = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
-# npn13G2 bars: base below the emitter, collector above (device coordinates)
+# npn13G2 bars, base below the emitter and collector above (device coordinates)
 BASE_Y = pin_boxes(NPN, 8)[0].center().y
 COLLECTOR_Y = pin_boxes(NPN, 8)[1].center().y
 GM_BASE = pin_boxes(NPN_GM, 8)[0]
@@ -99,7 +99,7 @@ def outline(cell, layer):
     return region.bbox().to_dtype(ly.dbu).moved(pya.DVector(-MIM_SIDE / 2, -MIM_SIDE / 2))
 
 
-# cmim plates about the unit's centre; the top plate's inset depends on the size
+# cmim plates about the unit's centre (the top plate's inset depends on the size)
 MIM_TOP = outline(MIM, 126)
 MIM_BOTTOM = outline(MIM, 67)
 
@@ -157,14 +157,14 @@ SHIELDS = [track_y(RESET_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
 SHIELDS += [RESET_TRACK0 - HOLD_PITCH * 2 * k for k in range(1, CHANNELS + 1)]
 S_SHIELDS = [track_y(S_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
 
-# left end: vss and vcc verticals, then the reset joins nested so that the four lines are equally long
+# left end, vss and vcc verticals and the reset joins, nested so that the four lines are equally long
 x_vss_left = -1.5
 x_vcc_left = -2.9
 x_reset_join = {channel: -4.3 - (reset_track(CHANNELS - 1) - reset_track(channel)) for channel in range(CHANNELS)}
 x_vss_right = slots_end + 1.5
 x_twist = x_centre
 
-# hold capacitors: one column per channel over its slots in each half, a ring of dummies round each half
+# hold capacitors, one column per channel over its slots in each half and a ring of dummies round each half
 MIM_PITCH_Y = max(MIM_TOP.height() + 1.64, MIM_BOTTOM.height() + 0.3)
 GROUP_WIDTH = slots_per_half * RING_PITCH
 TAB_REACH = 1.16                       # bottom-plate edge to the top-plate via
@@ -189,7 +189,7 @@ x_hold_left = min(drops + slot_x) - 0.5
 x_hold_right = max(drops + slot_x) + 0.75
 
 
-# Slot columns: quad and follower pairs of one channel
+# Slot columns, the quad and follower instances of one channel
 
 def slot(x, channel, side, quad, follower):
     """Draw one side (side=+1 for P, -1 for N) of a slot column."""
@@ -247,7 +247,7 @@ for index, (x, channel) in enumerate(zip(slot_x, slot_channels)):
         slot(x, channel, side, quad=rank < QUAD_INSTANCES // 2, follower=rank < FOLLOWERS_PER_NODE // 2)
 
 
-# XP and XN: Metal2 through the quad emitters with Metal3 on top, bridged over the Gm pair
+# XP and XN, Metal2 through the quad emitters with Metal3 on top, bridged over the Gm pair
 x_first = slot_x[0] - 1.0
 x_last = slot_x[-1] + 1.0
 bridge_left = half_width + 1.5
@@ -385,7 +385,7 @@ stack(x_centre + 2.5, Y_RESISTOR + DEG_BARS[0].center().y, 1, 3)
 y_deg_top = Y_RESISTOR + DEG_BARS[1].center().y
 stack(x_centre + 2.5, y_deg_top, 1, 5)
 
-# emitters cross the axis on Metal5: XQn's far line meets XQp's near line and the reverse
+# emitters cross the axis on Metal5, each far sink line to the other side's near line
 x_cross_p, x_cross_n = x_centre + 5.0, x_centre - 5.0
 near_p, far_p = sink_rows[1][2:]
 near_n, far_n = sink_rows[-1][2:]
@@ -476,7 +476,7 @@ def top_plate_drop(x, hand, y1, y2, y_via):
 
 rows = [(k + 0.5) * MIM_PITCH_Y for k in range(3)]
 for index, (x, channel, right_half) in enumerate(mim_columns):
-    # each plate joins its left neighbour in the same half; the left half's first joins the rail bar
+    # each plate joins its left neighbour in the same half, and the left half's first joins the rail bar
     if index == 0:
         x_left = x_rail_left + 0.6
     elif mim_columns[index - 1][2] == right_half:
@@ -488,7 +488,7 @@ for index, (x, channel, right_half) in enumerate(mim_columns):
         for row, y in enumerate(rows):
             mim_unit(x, side * y, x_left)
 
-            # dummies: top plate onto its own bottom plate
+            # a dummy's top plate onto its own bottom plate
             if channel is None or row == 2:
                 x_via = top_plate_drop(x, hand, side * y - 0.82, side * y + 0.82, side * y)
                 box(METAL[5], x_via + hand * 0.31, side * y - 0.31, x + hand * (MIM_BOTTOM.right - 0.1), side * y + 0.31)

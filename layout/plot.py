@@ -1,4 +1,4 @@
-# Draws build/layout/core.gds into doc/core_layout.png, run as `klayout -zz -r layout/plot.py` (see `make layout-png`).
+# Plot of build/layout/core.gds for doc/core_layout.png, run by `make layout-png`
 
 import os
 import pya
@@ -7,7 +7,7 @@ GDS = os.environ.get("CORE_GDS", "build/layout/core.gds")
 PNG = os.environ.get("CORE_PNG", "doc/core_layout.png")
 TECH = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
-# device layers, the metals and the MIM; text and markers stay off so that the plot reads at this size
+# device layers, metals and MIM only, so that the plot reads at this size
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0)}
 
 view = pya.LayoutView()

@@ -110,4 +110,4 @@ The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the e
 | slow_cold | −5.43 to −5.50 dB | −4.35 dB |
 | fast_hot | −3.25 to −3.31 dB | −1.83 dB |
 
-The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.
+The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. A trial of the whole circuit with the extracted core is in `doc/notes.md`. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.

@@ -49,3 +49,17 @@ The first drawing put the 32 hold capacitors in one array beside the quad, with 
 ## Channel offsets from the steering tracks
 
 With the extracted core in the whole circuit (a local copy of the models configuration, not committed), slow_cold gave a recombined SNDR of 30.2 dB against 47.6 dB on the schematic. The channels held −2.7, +1.7, +2.7 and −1.7 mV with no input. The steering tracks ran in the order s0 to s3 across the axis, so XP lay next to s3 and XN next to s0, and each coupled 1.5 fF more to its neighbour than the other did. During window k the lines m = k ± 1 swing by 1.41 times their amplitude. Channel k's offset follows the difference between those two lines' couplings to XP and XN, which gave exactly that pattern. The order of the four tracks is now reversed at the core's centre, with Metal5 and Metal2 steps between the Gm collector vias. The couplings agree within 0.11 fF, the offsets are under 0.3 mV and the SNDR at slow_cold is 44.3 dB. The held gain there is −5.96 to −6.03 dB, which misses gain_1g by 0.03 dB until the core gains back some of what its wiring costs.
+
+## Whole circuit with the extracted core
+
+The models configuration still simulates the core's schematic. A local copy that gave the core its layout key (not committed) ran the demux bench once per corner, with the reversed steering tracks.
+
+| Corner | gain_1g (dB) | demux SNDR (dB) |
+|---|---|---|
+| tt | −4.78 to −4.83 | 46.1 |
+| slow_cold | −5.96 to −6.03 | 44.3 |
+| fast_hot | −3.48 to −3.53 | 47.1 |
+| slow_hot | −6.34 to −6.42 | 42.0 |
+| fast_cold | −3.08 to −3.12 | 48.2 |
+
+slow_hot and slow_cold miss the −6 dB floor, because the hold nodes carry about 48 fF of wiring where the schematic had none. With 5.9 µm MIM units (MIM_SIDE in the layout script and the cap_cmim size in `spice/reset_hold.sp`), the same run gave −5.76 to −5.82 dB at slow_hot and −2.24 to −2.26 dB at fast_cold, and the layout still passed DRC and LVS. A shorter R_deg would buy the gain back too, at some cost in HD3.
