@@ -73,7 +73,7 @@ The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py
 
 ![Drawn core](doc/core_layout.png)
 
-Each quad and reset follower instance sits in a slot column, with the P half of the core above the XP/XN axis and the N half its mirror image below. Reading outwards from the axis, a half has the four steering tracks, a quad row with XP (or XN) running through its emitters, the hold tracks, a follower row and the four reset tracks. The Gm pair sits in the centre column between two sets of eight slots, with its collectors bridged onto XP and XN and its twenty sinks in a checkerboard above and below. Every channel has two slots on each side of the Gm pair, placed in mirror image about the core's centre, so each quad device and each follower group has its centroid on the centre. Each channel's hold capacitors lie over its own slots, one column of two units per half and side, and a ring of dummies surrounds each half of the array. A hold node is then one Metal4 track with short drops to its collectors, emitters and top plates.
+Each quad and reset follower instance sits in a slot column, with the P half of the core above the XP/XN axis and the N half its mirror image below. The four steering tracks run over the axis. Reading outwards, each half then has a quad row with XP (or XN) running through its emitters, the hold tracks, a follower row and the four reset tracks. The Gm pair sits in the centre column between two sets of eight slots, with its collectors bridged onto XP and XN and its twenty sinks in a checkerboard above and below, which puts both sinks' centroids on the same point. The schematic draws each Gm device as one Nx=4 instance, so the pair itself is mirrored about the axis rather than common-centroid. Every channel has two slots on each side of the Gm pair, placed in mirror image about the core's centre line, so each quad device and each follower group has its centroid on that line. Each channel's hold capacitors lie over its own slots, one column of two units per half and side, and a ring of dummies surrounds each half of the array. A hold node is then one Metal4 track with short drops to its collectors, emitters and top plates.
 
 | Lines | Drawn as | Neighbours |
 |---|---|---|
@@ -110,4 +110,4 @@ The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the e
 | slow_cold | −5.43 to −5.50 dB | −4.35 dB |
 | fast_hot | −3.25 to −3.31 dB | −1.83 dB |
 
-The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. A trial of the whole circuit with the extracted core is in `doc/notes.md`. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp` and `spice/reset_hold.sp`, or LVS fails.
+The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. A trial of the whole circuit with the extracted core is in `doc/notes.md`. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails. The instance counts must be even, since each half of the core takes half of them.
