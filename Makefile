@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks layout layout-png clean
+.PHONY: all setup unit test demo blocks layout layout-png offsets clean
 
 all: test
 
@@ -54,6 +54,14 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+
+# each device group's share of the held channel offsets, in the worst mismatch sample and in sample 3
+OFFSET_RUNS := build/offsets/signoff
+
+# signoff sim exits 1 while offset_spread is missed, so only a higher status stops here
+offsets: setup
+	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 -j 2 --out $(OFFSET_RUNS); test $$? -le 1
+	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
 
 clean:
 	rm -rf build
