@@ -6,8 +6,8 @@ import pya
 # sizes that may still change
 R_DEG_LENGTH = 0.8
 R_DEG_WIDTH = 2.0
-MIM_SIDE = 6.28
-FOLLOWERS_PER_NODE = 4
+MIM_SIDE = 6.0
+FOLLOWERS_PER_NODE = 8
 QUAD_INSTANCES = 4
 
 OUTPUT = os.environ.get("CORE_GDS", "build/layout/core.gds")

@@ -7,9 +7,12 @@ XRtn inn vicm vss rppd w=4u l=0.5u
 
 * Gm pair
 * INP steers into XN so that a rising INP discharges the N hold node and the held output is non-inverting.
-* Nx=4 keeps the 4 mA peak well inside the model range and re plus RE near 16 ohm.
-XQp xn inp ep vss npn13G2 Nx=4
-XQn xp inn en vss npn13G2 Nx=4
+* Two Nx=2 instances per side keep the 4 mA peak well inside the model range, put re plus
+* RE near 16 ohm and let the pair be drawn common-centroid.
+XQp1 xn inp ep vss npn13G2 Nx=2
+XQp2 xn inp ep vss npn13G2 Nx=2
+XQn1 xp inn en vss npn13G2 Nx=2
+XQn2 xp inn en vss npn13G2 Nx=2
 
 * degeneration, about 140 ohm, carries signal current only
 XRdeg ep en vss rppd w=2u l=0.8u
