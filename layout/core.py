@@ -52,6 +52,12 @@ def stack(x, y, low, high):
         via(level, x, y)
 
 
+def top_via(x, y):
+    """TopVia1 from TopMetal1 onto a Metal5 pad."""
+    box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+
+
 def label(metal, text, x, y):
     top.shapes(LABEL[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
 
@@ -75,7 +81,7 @@ def pin_boxes(cell, layer, datatype=2):
 # Kit cells
 
 NPN = pcell("npn13G2", Nx=1)
-NPN_GM = pcell("npn13G2", Nx=4)
+NPN_GM = pcell("npn13G2", Nx=2)
 MIM = pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
 R_DEG = pcell("rppd", w=f"{R_DEG_WIDTH}u", l=f"{R_DEG_LENGTH}u")
 R_TERM = pcell("rppd", w="4u", l="0.5u")
@@ -84,12 +90,8 @@ TAP = pcell("ptap1", w="0.78u", l="0.78u")
 GATE_CONTACT = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
 # npn13G2 bars, base below the emitter and collector above (device coordinates)
-BASE_Y = pin_boxes(NPN, 8)[0].center().y
-COLLECTOR_Y = pin_boxes(NPN, 8)[1].center().y
-GM_BASE = pin_boxes(NPN_GM, 8)[0]
-GM_COLLECTOR = pin_boxes(NPN_GM, 8)[1]
-GM_EMITTER = pin_boxes(NPN_GM, 10)[0]
-GM_CENTRE = (GM_EMITTER.left + GM_EMITTER.right) / 2
+BASE_BAR, COLLECTOR_BAR = pin_boxes(NPN, 8)
+GM_BASE, GM_COLLECTOR = pin_boxes(NPN_GM, 8)
 TERM_BARS = pin_boxes(R_TERM, 8)
 DEG_BARS = pin_boxes(R_DEG, 8)
 
@@ -106,234 +108,204 @@ MIM_BOTTOM = outline(MIM, 67)
 
 # Floorplan
 
-# The N half is the P half mirrored about the XP/XN axis. Metal4 tracks run along the core and
-# Metal3 straps cross them. Only the centre column crosses the axis on Metal5.
-RING_PITCH = 6.3          # npn13G2 rings abut
-Y_QUAD = 3.33             # quad rows' pSD meet on the axis
-Y_FOLLOWER = 10.89        # follower rings abut the quad rings
-TRACK_PITCH = 0.7
-TRACK_WIDTH = 0.35
+# One column per channel, with the Gm stage in a centre column. The P half of a column sits
+# above the XP/XN axis, with the quad row on XP, the reset followers above it and the hold
+# capacitors over the followers. The N half is its mirror image. Every wire of a channel stays
+# inside its own column, and its steering and reset lines leave at the top edge.
+SLOTS = QUAD_INSTANCES
+FOLLOWER_ROWS = FOLLOWERS_PER_NODE // SLOTS
+assert FOLLOWER_ROWS * SLOTS == FOLLOWERS_PER_NODE and FOLLOWER_ROWS in (1, 2)
+assert SLOTS % 2 == 0
+
+RING_PITCH = 6.3                          # npn13G2 rings abut
+ROW_HEIGHT = NPN.dbbox().height()         # pSD outlines abut
+Y_QUAD = -NPN.dbbox().bottom              # quad rows' pSD meet on the axis
+# the first follower row is mirrored so that both rows turn their bases to the reset strap
+FOLLOWER_ROW_Y = [ROW_HEIGHT + NPN.dbbox().top, 2 * ROW_HEIGHT - NPN.dbbox().bottom][:FOLLOWER_ROWS]
+FOLLOWER_MIRRORED = [True, False]
+Y_RESET = 2 * ROW_HEIGHT
+Y_STEER = 1.2
+Y_JOIN = ROW_HEIGHT
+Y_HOLD_VIA = Y_QUAD + COLLECTOR_BAR.center().y + 0.27
+VCC_GAP = 0.86                            # collector bar to the vcc strap's centre
+BAR_REACH = 0.62
 STUB_WIDTH = 0.39
 XP_WIDTH = 1.2
-BAR_REACH = 0.5           # bars are lengthened away from the emitter to clear its Metal2
-S_TRACK0 = -2.8
-HOLD_PITCH = 1.0
-RESET_TRACK0 = 11.6
-Y_SINK = 18.5
-Y_RESISTOR = 25.5
-Y_RAIL = 28.6
-CENTRE_WIDTH = 32.0
+BRIDGE_Y = 0.75
 
-slots_per_half = max(QUAD_INSTANCES, FOLLOWERS_PER_NODE) // 2
-assert QUAD_INSTANCES % 2 == 0 and FOLLOWERS_PER_NODE % 2 == 0
-left_channels = [channel for channel in range(CHANNELS) for _ in range(slots_per_half)]
-slot_channels = left_channels + left_channels[::-1]
-half_width = len(left_channels) * RING_PITCH
-x_centre = half_width + CENTRE_WIDTH / 2
-slot_x = [RING_PITCH / 2 + RING_PITCH * k for k in range(len(left_channels))]
-slot_x += [half_width + CENTRE_WIDTH + RING_PITCH / 2 + RING_PITCH * k for k in range(len(left_channels))]
-slots_end = 2 * half_width + CENTRE_WIDTH
+COLUMN_WIDTH = SLOTS * RING_PITCH
+MIM_PITCH_X = COLUMN_WIDTH / 2
+MIM_PITCH_Y = MIM_BOTTOM.height() + 0.3
+CENTRE_WIDTH = 3 * MIM_PITCH_X
 
+# steering and reset lines with vss on both sides, between the first two hold stubs
+LINE_PITCH = 0.8
+LINE_WIDTH = 0.35
+LINE_X = {name: RING_PITCH + LINE_PITCH * (k - 2) for k, name in enumerate(("vss", "s", "vss", "r", "vss"))}
+SHIELD_X = [RING_PITCH + LINE_PITCH * (k - 2) for k in (0, 2, 4)]
 
-def track_y(first, index):
-    return first + TRACK_PITCH * index
+# hold capacitor rows over the followers, and a row of dummies outside them
+MIM_ROWS = [Y_RESET - MIM_PITCH_Y / 2, Y_RESET + MIM_PITCH_Y / 2, Y_RESET + 1.5 * MIM_PITCH_Y]
+Y_RAIL = MIM_ROWS[2] + MIM_BOTTOM.top + 1.15
+Y_TOP = Y_RAIL + 0.9
+Y_VCC_RAIL = -(Y_RAIL + 1.6)
 
+# Columns side by side couple their hold nodes slightly, so we pair channels half a period
+# apart (0 with 2, 1 with 3) and every channel sees the same kind of neighbour.
+COLUMN_CHANNELS = [0, 2, 1, 3]
+half = CHANNELS // 2
+column_x = [-CENTRE_WIDTH / 2 - COLUMN_WIDTH * (half - k) for k in range(half)]
+column_x += [CENTRE_WIDTH / 2 + COLUMN_WIDTH * k for k in range(half)]
+slot_offsets = [RING_PITCH * (k + 0.5) for k in range(SLOTS)]
+hold_offsets = [x + (0.45 if k % 2 == 0 else -0.45) for k, x in enumerate(slot_offsets)]
 
-# shields on the even tracks, lines on the odd ones
-def s_track(channel):
-    return track_y(S_TRACK0, 2 * channel + 1)
-
-
-# hold tracks between vss tracks at one pitch, the top one shared with the reset band
-def hold_track(channel):
-    return RESET_TRACK0 - HOLD_PITCH * (2 * (CHANNELS - channel) - 1)
-
-
-def reset_track(channel):
-    return track_y(RESET_TRACK0, 2 * channel + 1)
+x_outer = column_x[-1] + COLUMN_WIDTH + MIM_PITCH_X / 2
+x_vss_end = x_outer + MIM_BOTTOM.right + 1.3
+x_vcc_end = x_vss_end + 1.4
 
 
-SHIELDS = [track_y(RESET_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
-SHIELDS += [RESET_TRACK0 - HOLD_PITCH * 2 * k for k in range(1, CHANNELS + 1)]
-S_SHIELDS = [track_y(S_TRACK0, 2 * k) for k in range(CHANNELS + 1)]
+# Channel columns
 
-# left end, vss and vcc verticals and the reset joins, nested so that the four lines are equally long
-x_vss_left = -1.5
-x_vcc_left = -2.9
-x_reset_join = {channel: -4.3 - (reset_track(CHANNELS - 1) - reset_track(channel)) for channel in range(CHANNELS)}
-x_vss_right = slots_end + 1.5
-x_twist = x_centre
+def channel_half(x0, channel, side):
+    """Quad and followers of one channel on one side (side=+1 for P, -1 for N)."""
+    suffix = "p" if side > 0 else "n"
+    y_last = FOLLOWER_ROW_Y[-1]
+    for x_offset, hold_offset in zip(slot_offsets, hold_offsets):
+        x, x_hold = x0 + x_offset, x0 + hold_offset
 
-# hold capacitors, one column per channel over its slots in each half and a ring of dummies round each half
-MIM_PITCH_Y = max(MIM_TOP.height() + 1.64, MIM_BOTTOM.height() + 0.3)
-GROUP_WIDTH = slots_per_half * RING_PITCH
-TAB_REACH = 1.16                       # bottom-plate edge to the top-plate via
-INNER_DUMMY = MIM_BOTTOM.right + 6.0   # keeps the centre column's Metal5 clear
+        # quad, emitter on the X bus, base down to the steering strap, collector up to the hold stub
+        place(NPN, x, side * Y_QUAD, mirror=side < 0)
+        box(METAL[1], x + BASE_BAR.left, side * (Y_QUAD + BASE_BAR.top), x + BASE_BAR.right, side * Y_STEER)
+        box(METAL[1], x + COLLECTOR_BAR.left, side * (Y_QUAD + COLLECTOR_BAR.bottom),
+            x + COLLECTOR_BAR.right, side * (Y_QUAD + COLLECTOR_BAR.top + BAR_REACH))
+        stack(x_hold, side * Y_HOLD_VIA, 1, 3)
 
+        # followers, bases on the reset strap, collectors on the vcc straps
+        for y_row, mirrored in zip(FOLLOWER_ROW_Y, FOLLOWER_MIRRORED):
+            place(NPN, x, side * y_row, mirror=(side > 0) == mirrored)
+            flip = -1 if mirrored else 1
+            y_base = y_row + flip * BASE_BAR.center().y
+            vwire(1, x, side * y_base, side * Y_RESET, 0.6)
+            y_collector = y_row + flip * COLLECTOR_BAR.center().y
+            box(METAL[1], x + COLLECTOR_BAR.left, side * y_collector, x + COLLECTOR_BAR.right,
+                side * (y_collector + flip * VCC_GAP))
+            via(2, x_hold, side * y_row)
 
-# capacitor columns over the slot groups, left to right
-MIM_CHANNELS = [0, 1, 2, 3, 3, 2, 1, 0]
+        # hold stub from the quad collector through the follower emitters
+        vwire(3, x_hold, side * (Y_HOLD_VIA - 0.195), side * (y_last + 0.195), STUB_WIDTH)
+        via(2, x_hold, side * Y_JOIN)
 
-group_x = [sum(slot_x[k:k + slots_per_half]) / slots_per_half for k in range(0, len(slot_x), slots_per_half)]
-half_groups = len(group_x) // 2
-mim_columns = []
-for groups, channels, right_half in ((group_x[:half_groups], MIM_CHANNELS[:half_groups], False),
-                                     (group_x[half_groups:], MIM_CHANNELS[half_groups:], True)):
-    first_dummy = x_centre + INNER_DUMMY if right_half else groups[0] - GROUP_WIDTH
-    last_dummy = groups[-1] + GROUP_WIDTH if right_half else x_centre - INNER_DUMMY
-    mim_columns.append((first_dummy, None, right_half))
-    mim_columns += [(x, channel, right_half) for x, channel in zip(groups, channels)]
-    mim_columns.append((last_dummy, None, right_half))
-drops = [x + (1 if right else -1) * (MIM_BOTTOM.right + TAB_REACH) for x, channel, right in mim_columns if channel is not None]
-x_hold_left = min(drops + slot_x) - 0.5
-x_hold_right = max(drops + slot_x) + 0.75
+    # straps across the column
+    x_first, x_last = x0 + slot_offsets[0], x0 + slot_offsets[-1]
+    hwire(2, side * Y_JOIN, x0 + hold_offsets[0], x0 + hold_offsets[-1], 0.4)
+    hwire(1, side * Y_STEER, x_first + BASE_BAR.left, x_last + BASE_BAR.right, 0.5)
+    hwire(1, side * Y_RESET, x_first - 0.3, x_last + 0.3, 0.5)
+    stack(x0 + LINE_X["s"], side * Y_STEER, 1, 4)
+    stack(x0 + LINE_X["r"], side * Y_RESET, 1, 4)
+    label(2, f"h{channel}{suffix}", x0 + COLUMN_WIDTH / 2, side * Y_JOIN)
 
-
-# Slot columns, the quad and follower instances of one channel
-
-def slot(x, channel, side, quad, follower):
-    """Draw one side (side=+1 for P, -1 for N) of a slot column."""
-    y_quad, y_follower = side * Y_QUAD, side * Y_FOLLOWER
-    y_hold = side * hold_track(channel)
-    x_base, x_collector = x - 0.45, x + 0.45
-
-    if quad:
-        place(NPN, x, y_quad, mirror=side < 0)
-        y_cbar, y_bbar = y_quad + side * COLLECTOR_Y, y_quad + side * BASE_Y
-        box(METAL[1], x - 0.925, y_cbar, x + 0.925, y_cbar + side * (0.12 + BAR_REACH))
-        box(METAL[1], x - 0.975, y_bbar, x + 0.975, y_bbar - side * (0.12 + BAR_REACH))
-        y_cvia, y_bvia = y_cbar + side * 0.27, y_bbar - side * 0.36
-
-        # collector onto the hold track
-        stack(x_collector, y_cvia, 1, 3)
-        vwire(3, x_collector, min(y_cvia, y_hold), max(y_cvia, y_hold), STUB_WIDTH)
-        via(3, x_collector, y_hold)
-
-        # base down across the axis to the steering track (the P side draws the strip for both)
-        stack(x_base, y_bvia, 1, 3)
-        if side > 0:
-            y_s = s_track(channel if x < x_twist else CHANNELS - 1 - channel)
-            vwire(3, x_base, min(-y_bvia, y_s - 0.195), max(y_bvia, y_s + 0.195), STUB_WIDTH)
-            via(3, x_base, y_s)
-
-        # emitter onto XP or XN
-        for dx in (-0.6, 0.0, 0.6):
-            via(2, x + dx, y_quad)
-
-    if follower:
-        place(NPN, x, y_follower, mirror=side > 0)
-
-        # emitter onto the hold track
-        via(2, x_collector, y_follower)
-        vwire(3, x_collector, min(y_follower, y_hold), max(y_follower, y_hold), STUB_WIDTH)
-        via(3, x_collector, y_hold)
-
-        # base up to the reset track
-        y_bbar = y_follower - side * BASE_Y
-        box(METAL[1], x - 0.975, y_bbar, x + 0.975, y_bbar + side * (0.12 + BAR_REACH))
-        y_bvia = y_bbar + side * 0.36
-        stack(x_base, y_bvia, 1, 3)
-        y_r = side * reset_track(channel)
-        vwire(3, x_base, min(y_bvia, y_r) - 0.195, max(y_bvia, y_r) + 0.195, STUB_WIDTH)
-        via(3, x_base, y_r)
+    # hold capacitor block, four units on one top-plate bar with its drop in the column's middle
+    x_left, x_right = x0 + MIM_PITCH_X / 2, x0 + 1.5 * MIM_PITCH_X
+    y_low, y_high = sorted((side * (MIM_ROWS[0] + MIM_TOP.bottom), side * (MIM_ROWS[1] + MIM_TOP.top)))
+    box(METAL[6], x_left + MIM_TOP.right - 0.3, y_low, x_right + MIM_TOP.left + 0.3, y_high)
+    x_drop = x0 + COLUMN_WIDTH / 2
+    top_via(x_drop, side * Y_RESET)
+    stack(x_drop, side * Y_RESET, 3, 5)
+    vwire(3, x_drop, side * Y_JOIN, side * Y_RESET, STUB_WIDTH)
+    via(2, x_drop, side * Y_JOIN)
 
 
-for index, (x, channel) in enumerate(zip(slot_x, slot_channels)):
-    position = index % len(left_channels)
-    if index >= len(left_channels):
-        position = len(left_channels) - 1 - position
-    rank = position - channel * slots_per_half
+for x0, channel in zip(column_x, COLUMN_CHANNELS):
     for side in (1, -1):
-        slot(x, channel, side, quad=rank < QUAD_INSTANCES // 2, follower=rank < FOLLOWERS_PER_NODE // 2)
+        channel_half(x0, channel, side)
+
+    # steering and reset lines run down the column from the top edge, between vss shields
+    vwire(4, x0 + LINE_X["s"], -Y_STEER - 0.195, Y_TOP, LINE_WIDTH)
+    vwire(4, x0 + LINE_X["r"], -Y_RESET - 0.195, Y_TOP, LINE_WIDTH)
+    label(4, f"s{channel}", x0 + LINE_X["s"], Y_TOP - 0.1)
+    label(4, f"r{channel}", x0 + LINE_X["r"], Y_TOP - 0.1)
+    for x in SHIELD_X:
+        vwire(4, x0 + x, -Y_RAIL, Y_TOP, LINE_WIDTH)
+        for side in (1, -1):
+            via(4, x0 + x, side * Y_RAIL)
 
 
-# XP and XN, Metal2 through the quad emitters with Metal3 on top, bridged over the Gm pair
-x_first = slot_x[0] - 1.0
-x_last = slot_x[-1] + 1.0
-bridge_left = half_width + 1.5
-bridge_right = half_width + CENTRE_WIDTH - 1.5
-gm_collector_via = Y_QUAD - (GM_COLLECTOR.center().y + 0.5)
+# XP and XN, Metal2 through the quad emitters, bridged on Metal3 under the Gm stage
+x_join = CENTRE_WIDTH / 2 + 1.5
 for side in (1, -1):
     y = side * Y_QUAD
-    for x1, x2 in ((x_first, bridge_left), (bridge_right, x_last)):
-        hwire(2, y, x1, x2, XP_WIDTH)
-        hwire(3, y, x1, x2, XP_WIDTH)
-    y_bridge = side * (gm_collector_via - 0.1)
-    hwire(3, y_bridge, bridge_left - 0.6, bridge_right + 0.6, 0.4)
-    for x in (bridge_left - 0.3, bridge_right + 0.3):
-        vwire(3, x, min(y, y_bridge) - 0.2, max(y, y_bridge) + 0.2, 0.6)
+    first = column_x[0] + slot_offsets[0] - 1.2
+    last = column_x[-1] + slot_offsets[-1] + 1.2
+    hwire(2, y, first, -x_join + 0.3, XP_WIDTH)
+    hwire(2, y, x_join - 0.3, last, XP_WIDTH)
+    hwire(3, side * BRIDGE_Y, -x_join - 0.3, x_join + 0.3, 0.5)
+    for x in (-x_join, x_join):
+        via(2, x, y)
+        vwire(3, x, side * BRIDGE_Y, y, 0.6)
 
 
-# Steering tracks, their order reversed once in the centre column
+# Gm stage, a cross-quad of four Nx=2 instances
 
-# Each channel's window takes in the swing of its neighbours' lines through their coupling to XP
-# and XN. We reverse the order halfway so that XP and XN couple to every line alike, which keeps
-# that charge out of the differential hold voltage (it gave up to 2.7 mV of channel offset).
-s_left, s_right = x_vss_left - 0.3, x_vss_right + 0.3
-for pair in range(CHANNELS // 2):
-    low, high = pair, CHANNELS - 1 - pair
-    y_low, y_high = s_track(low), s_track(high)
-    x0 = x_twist - 1.4 + 2.1 * pair
-    x1, x2 = x0 + 0.7, x0 + 1.4
+# The top row holds XQn1 (left) and XQp1 (right), the bottom row XQp2 and XQn2. The left device
+# of each row serves its own side, and the right one crosses the axis for base and collector.
+GM_ACTIVE = GM_COLLECTOR.center().x
+GM_X = (-4.075 - GM_ACTIVE, 4.075 - GM_ACTIVE)
+X_IN = -3.2
+X_EMITTER = 5.0
+Y_SINK = 18.5
+Y_RESISTOR = 25.5
+Y_NEAR = Y_SINK + 1.5
+Y_FAR = Y_SINK + 3.5
+Y_COLLECTOR_VIA = 1.6
+Y_BASE_VIA = 4.95
+Y_BASE_CROSS = 5.75
+X_CROSS = 6.5
 
-    # the lower line steps up on Metal5
-    hwire(4, y_low, s_left, x1, TRACK_WIDTH)
-    hwire(4, y_high, x1, s_right, TRACK_WIDTH)
-    via(4, x1, y_low)
-    via(4, x1, y_high)
-    vwire(5, x1, y_low, y_high, 0.3)
-
-    # the upper line steps down on Metal2 and passes under the step
-    hwire(4, y_high, s_left, x0, TRACK_WIDTH)
-    hwire(4, y_low, x2, s_right, TRACK_WIDTH)
-    stack(x0, y_high, 2, 4)
-    vwire(2, x0, y_low, y_high, 0.3)
-    hwire(2, y_low, x0, x2, 0.3)
-    stack(x2, y_low, 2, 4)
-for channel in range(CHANNELS):
-    label(4, f"s{channel}", s_left + 0.3, s_track(channel))
-for y in S_SHIELDS:
-    hwire(4, y, s_left, s_right, TRACK_WIDTH)
-    via(3, x_vss_left, y)
-    via(3, x_vss_right, y)
-
-
-# Gm stage in the centre column, one half per side
-
-def gm_half(side):
-    suffix = "n" if side > 0 else "p"
+for side in (1, -1):
     y_dev = side * Y_QUAD
-    x_dev = x_centre - GM_CENTRE
-    place(NPN_GM, x_dev, y_dev, mirror=side > 0)
+    for x_dev in GM_X:
+        place(NPN_GM, x_dev, y_dev, mirror=side > 0)
+        box(METAL[1], x_dev + GM_COLLECTOR.left, side * (Y_QUAD - GM_COLLECTOR.bottom),
+            x_dev + GM_COLLECTOR.right, side * (Y_QUAD - GM_COLLECTOR.top - 0.5))
+        box(METAL[1], x_dev + GM_BASE.left, side * (Y_QUAD - GM_BASE.top),
+            x_dev + GM_BASE.right, side * (Y_QUAD - GM_BASE.bottom + BAR_REACH))
+        for dy in (-0.45, 0.0, 0.45):
+            via(2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev + dy)
 
-    # collector onto the bridge of its own X line (XQn drives XP on the P side)
-    y_cbar = y_dev - side * GM_COLLECTOR.center().y
-    box(METAL[1], x_dev + GM_COLLECTOR.left, y_cbar, x_dev + GM_COLLECTOR.right, y_cbar - side * (0.22 + BAR_REACH))
-    for dx in (-3.1, -2.4, 2.4, 3.1):
-        stack(x_centre + dx, side * gm_collector_via, 1, 3)
+    # own side: collector to its bridge, base to its termination, emitter to the near sink line
+    stack(-5.6, side * Y_COLLECTOR_VIA, 1, 3)
+    vwire(3, -5.6, side * BRIDGE_Y, side * Y_COLLECTOR_VIA, STUB_WIDTH)
+    stack(X_IN, side * Y_BASE_VIA, 1, 3)
+    vwire(3, -X_EMITTER, side * (Y_QUAD - 0.65), side * (Y_NEAR + 0.3), 0.6)
+    via(2, -X_EMITTER, side * Y_NEAR)
 
-    # base out to the termination
-    y_bbar = y_dev - side * GM_BASE.center().y
-    box(METAL[1], x_dev + GM_BASE.left, y_bbar, x_dev + GM_BASE.right, y_bbar + side * (0.12 + BAR_REACH))
-    y_bvia = y_bbar + side * 0.36
-    x_in = x_centre - 3.2
-    stack(x_in, y_bvia, 1, 3)
+    # across the axis: collector to the other bridge, base to the other termination line
+    x_collector = 5.6 if side > 0 else 4.7
+    stack(x_collector, side * Y_COLLECTOR_VIA, 1, 4)
+    vwire(4, x_collector, side * Y_COLLECTOR_VIA, -side * BRIDGE_Y, STUB_WIDTH)
+    via(3, x_collector, -side * BRIDGE_Y)
+    x_base = 2.6 if side > 0 else 3.6
+    stack(x_base, side * Y_BASE_VIA, 1, 4)
+    vwire(4, x_base, side * Y_BASE_VIA, -side * (Y_BASE_CROSS + 0.195), STUB_WIDTH)
+    hwire(4, -side * Y_BASE_CROSS, X_IN - 0.195, x_base + 0.195, STUB_WIDTH)
+    via(3, X_IN, -side * Y_BASE_CROSS)
+
+    # its emitter stays on this side, on the far sink line
+    vwire(3, X_EMITTER, side * (Y_QUAD - 0.65), side * (Y_FAR + 0.3), 0.6)
+    via(2, X_EMITTER, side * Y_FAR)
+
+
+def sinks(side):
+    suffix = "n" if side > 0 else "p"
+
+    # base line up to the termination
     y_term = side * (Y_RESISTOR + TERM_BARS[0].center().y)
-    vwire(3, x_in, y_bvia, y_term, STUB_WIDTH)
-    label(3, "in" + suffix, x_in, side * (Y_SINK - 1.0))
-
-    # emitter up to the near sink line and the degeneration
-    x_e = x_centre + 2.5
-    for dy in (-0.45, 0.0, 0.45):
-        via(2, x_e, y_dev + dy)
-    y_near = side * (Y_SINK + 1.5)
-    y_far = side * (Y_SINK + 3.5)
-    y_deg = side * (Y_RESISTOR + DEG_BARS[0].center().y)
-    vwire(3, x_e, y_dev - side * 0.65, y_deg if side > 0 else y_near, 0.6)
-    via(2, x_e, y_near)
+    vwire(3, X_IN, side * Y_BASE_VIA, y_term, STUB_WIDTH)
+    label(3, "in" + suffix, X_IN, side * (Y_SINK - 1.0))
 
     # sinks, a checkerboard of the two emitters across both rows
-    row_left = x_centre - 1.5 * SINKS_PER_SIDE
+    y_near, y_far = side * Y_NEAR, side * Y_FAR
+    row_left = -1.5 * SINKS_PER_SIDE
     for k in range(SINKS_PER_SIDE):
         x0 = row_left + 3.0 * k + 0.47
         y0 = side * Y_SINK
@@ -344,8 +316,7 @@ def gm_half(side):
         for xs in (0.07, 1.83):
             box(METAL[1], x0 + xs, y0, x0 + xs + 0.16, y0 - side * 0.6)
         drain_x = x0 + 1.03
-        near = (k % 2 == 0)
-        y_drain = y_near if near else y_far
+        y_drain = y_near if k % 2 == 0 else y_far
         box(METAL[1], drain_x - 0.105, y_drain - 0.2, drain_x + 0.105, y_drain + 0.2)
         box(VIA[1], drain_x - 0.095, y_drain - 0.095, drain_x + 0.095, y_drain + 0.095)
         # substrate ties under the source bar
@@ -360,148 +331,104 @@ def gm_half(side):
     hwire(1, side * (Y_SINK + 5.475), row_left, row_right, 0.25)
     label(1, "vbn", row_left + 0.5, side * (Y_SINK + 5.475))
 
-    # source bar to the rail at both ends
+    # source bar to the rail at both ends, on Metal4 under the dummy capacitors
     for x in (row_left - 0.5, row_right + 0.5):
         hwire(1, side * (Y_SINK - 0.475), x - 0.2, x + 0.2, 0.39)
-        stack(x, side * (Y_SINK - 0.475), 1, 5)
-        vwire(5, x, side * (Y_SINK - 0.475), side * Y_RAIL, 0.6)
+        stack(x, side * (Y_SINK - 0.475), 1, 4)
+        vwire(4, x, side * (Y_SINK - 0.475), side * Y_RAIL, 0.6)
+        via(4, x, side * Y_RAIL)
 
     # termination to VICM
-    x_term = x_centre - 5.2
-    place(R_TERM, x_term, side * Y_RESISTOR, mirror=side < 0)
-    stack(x_in, y_term, 1, 3)
+    place(R_TERM, -5.2, side * Y_RESISTOR, mirror=side < 0)
+    stack(X_IN, y_term, 1, 3)
     y_vicm = side * (Y_RESISTOR + TERM_BARS[1].center().y)
-    stack(x_centre - 3.5, y_vicm, 1, 5)
-
-    return row_left, row_right, y_near, y_far
+    stack(-3.5, y_vicm, 1, 5)
 
 
-sink_rows = {side: gm_half(side) for side in (1, -1)}
+for side in (1, -1):
+    sinks(side)
 
-# degeneration between the emitters, on the P side
-x_deg = x_centre + 1.5
-place(R_DEG, x_deg, Y_RESISTOR)
-stack(x_centre + 2.5, Y_RESISTOR + DEG_BARS[0].center().y, 1, 3)
+# degeneration on the P side, from the near line (en) to the far line (ep) through the crossing
+place(R_DEG, 1.5, Y_RESISTOR)
+y_deg_low = Y_RESISTOR + DEG_BARS[0].center().y
 y_deg_top = Y_RESISTOR + DEG_BARS[1].center().y
-stack(x_centre + 2.5, y_deg_top, 1, 5)
+stack(2.5, y_deg_low, 1, 3)
+vwire(3, 2.5, Y_NEAR - 0.195, y_deg_low, STUB_WIDTH)
+via(2, 2.5, Y_NEAR)
+stack(2.5, y_deg_top, 1, 5)
+hwire(5, y_deg_top, 2.5, X_CROSS, 0.6)
 
 # emitters cross the axis on Metal5, each far sink line to the other side's near line
-x_cross_p, x_cross_n = x_centre + 5.0, x_centre - 5.0
-near_p, far_p = sink_rows[1][2:]
-near_n, far_n = sink_rows[-1][2:]
-stack(x_cross_p, far_p, 2, 5)
-stack(x_cross_p, near_n, 2, 5)
-vwire(5, x_cross_p, near_n, y_deg_top + 0.3, 0.6)
-hwire(5, y_deg_top, x_centre + 2.5, x_cross_p, 0.6)
-stack(x_cross_n, far_n, 2, 5)
-stack(x_cross_n, near_p, 2, 5)
-vwire(5, x_cross_n, far_n, near_p, 0.6)
+stack(X_CROSS, Y_FAR, 2, 5)
+stack(X_CROSS, -Y_NEAR, 2, 5)
+vwire(5, X_CROSS, -Y_NEAR, y_deg_top + 0.3, 0.6)
+stack(-X_CROSS, -Y_FAR, 2, 5)
+stack(-X_CROSS, Y_NEAR, 2, 5)
+vwire(5, -X_CROSS, -Y_FAR, Y_NEAR, 0.6)
 
 # VICM and VBN join across the axis on Metal5
-vwire(5, x_centre - 3.5, -(Y_RESISTOR + TERM_BARS[1].center().y), Y_RESISTOR + TERM_BARS[1].center().y, 0.6)
-label(5, "vicm", x_centre - 3.5, 0.0)
-x_vbn = x_centre - 2.0
+vwire(5, -3.5, -(Y_RESISTOR + TERM_BARS[1].center().y), Y_RESISTOR + TERM_BARS[1].center().y, 0.6)
+label(5, "vicm", -3.5, 0.0)
 for side in (1, -1):
-    stack(x_vbn, side * (Y_SINK + 5.475), 1, 5)
-vwire(5, x_vbn, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
+    stack(-2.0, side * (Y_SINK + 5.475), 1, 5)
+vwire(5, -2.0, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
 
 
-# Hold and reset tracks
+# Hold capacitor array
 
-for side in (1, -1):
-    suffix = "p" if side > 0 else "n"
-    for channel in range(CHANNELS):
-        hwire(4, side * hold_track(channel), x_hold_left, x_hold_right, TRACK_WIDTH)
-        label(4, f"h{channel}{suffix}", x_hold_left + 0.2, side * hold_track(channel))
-        y = side * reset_track(channel)
-        hwire(4, y, x_reset_join[channel] - 0.2, x_vss_right + 0.3, TRACK_WIDTH)
-        via(3, x_reset_join[channel], y)
-    for y in SHIELDS:
-        hwire(4, side * y, x_vss_left - 0.3, x_vss_right + 0.3, TRACK_WIDTH)
-        via(3, x_vss_left, side * y)
-        via(3, x_vss_right, side * y)
-for channel in range(CHANNELS):
-    vwire(3, x_reset_join[channel], -reset_track(channel) - 0.195, reset_track(channel) + 0.195, STUB_WIDTH)
-    label(4, f"r{channel}", x_reset_join[channel], reset_track(channel))
+# All 32 units form one array at the slot-pair pitch, with dummies in the outer rows and in a
+# column at each end of each half, so that every block has the same neighbours. A cross-channel
+# common-centroid arrangement is not used because it would spread every hold node over the array.
+grid = []
+for k in range(half):
+    grid += [(column_x[k] + MIM_PITCH_X * (j + 0.5), True) for j in range(2)]
+grid = [(column_x[0] - MIM_PITCH_X / 2, False)] + grid + [(-CENTRE_WIDTH / 2 + MIM_PITCH_X / 2, False)]
+grid += [(-x, used) for x, used in reversed(grid)]
+
+for x, used in grid:
+    for side in (1, -1):
+        for y in MIM_ROWS:
+            place(MIM, x - MIM_SIDE / 2, side * y - MIM_SIDE / 2)
+
+        # bottom plates joined down the column and onto the vss rail
+        for y_low, y_high in zip(MIM_ROWS, MIM_ROWS[1:]):
+            box(METAL[5], x + MIM_BOTTOM.left, side * (y_low + MIM_BOTTOM.top), x + MIM_BOTTOM.right, side * (y_high + MIM_BOTTOM.bottom))
+        box(METAL[5], x + MIM_BOTTOM.left, side * (MIM_ROWS[-1] + MIM_BOTTOM.top), x + MIM_BOTTOM.right, side * Y_RAIL)
+
+        # dummy top plates onto the rail
+        y_first = MIM_ROWS[2] if used else MIM_ROWS[0]
+        box(METAL[6], x - 0.82, side * y_first, x + 0.82, side * (Y_RAIL + 0.9))
+        box(VIA[5], x - 0.21, side * Y_RAIL - 0.21, x + 0.21, side * Y_RAIL + 0.21)
 
 
 # Supplies
 
-# follower collectors share one Metal1 strip per side, joined at the left end
-y_vcc = Y_FOLLOWER - COLLECTOR_Y - 0.3
+# vss rails along both long edges, vcc along the bottom, joined by the verticals at both ends
 for side in (1, -1):
-    hwire(1, side * y_vcc, x_vcc_left - 0.3, slots_end, 0.59)
-    stack(x_vcc_left, side * y_vcc, 1, 3)
-vwire(3, x_vcc_left, -y_vcc, y_vcc, 0.6)
-label(1, "vcc", x_vcc_left, y_vcc)
+    hwire(5, side * Y_RAIL, -x_vss_end - 0.3, x_vss_end + 0.3, 1.0)
+hwire(5, Y_VCC_RAIL, -x_vcc_end - 0.3, x_vcc_end + 0.3, 1.0)
+label(5, "vss", 0.0, Y_RAIL)
+label(5, "vcc", 0.0, Y_VCC_RAIL)
 
-# substrate ties at both ends of the slot rows, on the vss verticals
-for x in (x_vss_left, x_vss_right):
-    for y in (Y_QUAD, -Y_QUAD, Y_FOLLOWER + 2.0, -Y_FOLLOWER - 2.0):
-        place(TAP, x - 0.39, y - 0.39)
-        stack(x, y, 1, 3)
-    vwire(3, x, -Y_RAIL, Y_RAIL, 0.6)
+vcc_straps = []
+for y_row, mirrored in zip(FOLLOWER_ROW_Y, FOLLOWER_MIRRORED):
+    flip = -1 if mirrored else 1
+    vcc_straps.append(y_row + flip * (COLLECTOR_BAR.center().y + VCC_GAP))
+for hand in (-1, 1):
+    x_vss, x_vcc = hand * x_vss_end, hand * x_vcc_end
+    x_inner = hand * CENTRE_WIDTH / 2
     for side in (1, -1):
-        stack(x, side * Y_RAIL, 3, 5)
-
-# Metal5 rails along both long edges, joined at the ends by the capacitors' outer bars
-x_rail_left = mim_columns[0][0] + MIM_BOTTOM.left - 5.7
-x_rail_right = mim_columns[-1][0] + MIM_BOTTOM.right
-for side in (1, -1):
-    hwire(5, side * Y_RAIL, x_rail_left, x_rail_right, 1.0)
-for x in (x_rail_left + 0.3, x_rail_right - 0.3):
-    vwire(5, x, -Y_RAIL, Y_RAIL, 0.6)
-label(5, "vss", x_vss_left, Y_RAIL)
-
-
-# Hold capacitors
-
-def mim_unit(x, y, x_left):
-    """One cmim unit centred at (x, y); its bottom plate joins the plate or bar that ends at x_left."""
-    place(MIM, x - MIM_SIDE / 2, y - MIM_SIDE / 2)
-    inner = abs(y) < MIM_PITCH_Y
-    outer = abs(y) > 2 * MIM_PITCH_Y
-    strap_y = y if outer else y + (-1 if (y > 0) == inner else 1) * (MIM_TOP.top - 1.0)
-    if x_left is not None:
-        box(METAL[5], x_left, strap_y - 0.3, x + MIM_BOTTOM.left, strap_y + 0.3)
-
-
-def top_plate_drop(x, hand, y1, y2, y_via):
-    """Top-plate bar beside the column (hand -1 left, +1 right) with a TopVia1 onto Metal5 at y_via."""
-    x_via = x + hand * (MIM_BOTTOM.right + TAB_REACH)
-    box(METAL[6], x_via + hand * 0.9, y1, x + hand * (MIM_TOP.right - 0.3), y2)
-    box(VIA[5], x_via - 0.21, y_via - 0.21, x_via + 0.21, y_via + 0.21)
-    return x_via
-
-
-rows = [(k + 0.5) * MIM_PITCH_Y for k in range(3)]
-for index, (x, channel, right_half) in enumerate(mim_columns):
-    # each plate joins its left neighbour in the same half, and the left half's first joins the rail bar
-    if index == 0:
-        x_left = x_rail_left + 0.6
-    elif mim_columns[index - 1][2] == right_half:
-        x_left = mim_columns[index - 1][0] + MIM_BOTTOM.right
-    else:
-        x_left = None
-    hand = 1 if right_half else -1
-    for side in (1, -1):
-        for row, y in enumerate(rows):
-            mim_unit(x, side * y, x_left)
-
-            # a dummy's top plate onto its own bottom plate
-            if channel is None or row == 2:
-                x_via = top_plate_drop(x, hand, side * y - 0.82, side * y + 0.82, side * y)
-                box(METAL[5], x_via + hand * 0.31, side * y - 0.31, x + hand * (MIM_BOTTOM.right - 0.1), side * y + 0.31)
-        box(METAL[5], x + MIM_BOTTOM.left, side * (rows[0] + MIM_BOTTOM.top), x + MIM_BOTTOM.right, side * (rows[1] + MIM_BOTTOM.bottom))
-        if channel is None:
-            continue
-
-        # both units of the column share one top-plate bar and drop onto their hold track
-        y_low, y_high = sorted((side * (rows[0] + MIM_TOP.bottom), side * (rows[1] + MIM_TOP.top)))
-        y_track = side * hold_track(channel)
-        x_via = top_plate_drop(x, hand, y_low, y_high, y_track)
-        box(METAL[5], x_via - 0.31, y_track - 0.31, x_via + 0.31, y_track + 0.31)
-        via(4, x_via, y_track)
+        for y in vcc_straps:
+            hwire(1, side * y, x_vcc, x_inner, 0.5)
+            stack(x_vcc, side * y, 1, 3)
+        # substrate ties at the ends of the rows
+        for y in [Y_QUAD] + FOLLOWER_ROW_Y:
+            place(TAP, x_vss - 0.39, side * y - 0.39)
+            stack(x_vss, side * y, 1, 3)
+        stack(x_vss, side * Y_RAIL, 3, 5)
+    vwire(3, x_vss, -Y_RAIL, Y_RAIL, 0.6)
+    vwire(3, x_vcc, Y_VCC_RAIL, max(vcc_straps), 0.6)
+    stack(x_vcc, Y_VCC_RAIL, 3, 5)
 
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
