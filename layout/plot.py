@@ -27,5 +27,5 @@ while not layer.at_end():
 
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
-view.save_image(PNG, 1400, 510)
+view.save_image(PNG, 1400, 560)
 print(f"wrote {PNG}")
