@@ -6,7 +6,7 @@ import pya
 # sizes that may still change
 R_DEG_LENGTH = 0.8
 R_DEG_WIDTH = 2.0
-MIM_SIDE = 6.0
+MIM_SIDE = 5.4
 FOLLOWERS_PER_NODE = 8
 QUAD_INSTANCES = 4
 
