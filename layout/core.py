@@ -1,0 +1,437 @@
+# Disquad core from the kit's PCells, run by `make layout` into build/layout/core.gds
+
+import os
+import pya
+
+# sizes that may still change
+R_DEG_LENGTH = 0.8
+R_DEG_WIDTH = 2.0
+MIM_SIDE = 5.4
+FOLLOWERS_PER_NODE = 8
+QUAD_INSTANCES = 4
+
+OUTPUT = os.environ.get("CORE_GDS", "build/layout/core.gds")
+
+CHANNELS = 4
+SINKS_PER_SIDE = 10
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("core")
+
+GATPOLY = ly.layer(5, 0)
+METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0), 6: ly.layer(126, 0)}
+LABEL = {1: ly.layer(8, 25), 2: ly.layer(10, 25), 3: ly.layer(30, 25), 4: ly.layer(50, 25), 5: ly.layer(67, 25), 6: ly.layer(126, 25)}
+VIA = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0), 4: ly.layer(66, 0), 5: ly.layer(125, 0)}
+
+
+# Drawing primitives
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(metal, y, x1, x2, width):
+    box(METAL[metal], x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(metal, x, y1, y2, width):
+    box(METAL[metal], x - width / 2, y1, x + width / 2, y2)
+
+
+def via(level, x, y):
+    """One cut between Metal(level) and Metal(level+1), with 0.39 um pads on both."""
+    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (level, level + 1):
+        box(METAL[metal], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
+
+
+def stack(x, y, low, high):
+    for level in range(low, high):
+        via(level, x, y)
+
+
+def top_via(x, y):
+    """TopVia1 from TopMetal1 onto a Metal5 pad."""
+    box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    box(METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+
+
+def label(metal, text, x, y):
+    top.shapes(LABEL[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def place(cell, x, y, mirror=False):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirror, x, y)))
+
+
+def pcell(name, **params):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"the kit has no PCell {name}")
+    return cell
+
+
+def pin_boxes(cell, layer, datatype=2):
+    boxes = [shape.dbox for shape in cell.each_shape(ly.layer(layer, datatype)) if shape.is_box()]
+    return sorted(boxes, key=lambda b: b.center().y)
+
+
+# Kit cells
+
+NPN = pcell("npn13G2", Nx=1)
+NPN_GM = pcell("npn13G2", Nx=2)
+MIM = pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
+R_DEG = pcell("rppd", w=f"{R_DEG_WIDTH}u", l=f"{R_DEG_LENGTH}u")
+R_TERM = pcell("rppd", w="4u", l="0.5u")
+SINK = pcell("nmos", w="10u", l="0.5u", ng=2)
+TAP = pcell("ptap1", w="0.78u", l="0.78u")
+GATE_CONTACT = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
+
+# npn13G2 bars, base below the emitter and collector above (device coordinates)
+BASE_BAR, COLLECTOR_BAR = pin_boxes(NPN, 8)
+GM_BASE, GM_COLLECTOR = pin_boxes(NPN_GM, 8)
+TERM_BARS = pin_boxes(R_TERM, 8)
+DEG_BARS = pin_boxes(R_DEG, 8)
+
+
+def outline(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(ly.layer(layer, 0)))
+    return region.bbox().to_dtype(ly.dbu).moved(pya.DVector(-MIM_SIDE / 2, -MIM_SIDE / 2))
+
+
+# cmim plates about the unit's centre (the top plate's inset depends on the size)
+MIM_TOP = outline(MIM, 126)
+MIM_BOTTOM = outline(MIM, 67)
+
+
+# Floorplan
+
+# One column per channel, with the Gm stage in a centre column. The P half of a column sits
+# above the XP/XN axis, with the quad row on XP, the reset followers above it and the hold
+# capacitors over the followers. The N half is its mirror image. Every wire of a channel stays
+# inside its own column, and its steering and reset lines leave at the top edge.
+SLOTS = QUAD_INSTANCES
+FOLLOWER_ROWS = FOLLOWERS_PER_NODE // SLOTS
+assert FOLLOWER_ROWS * SLOTS == FOLLOWERS_PER_NODE and FOLLOWER_ROWS in (1, 2)
+assert SLOTS % 2 == 0
+
+RING_PITCH = 6.3                          # npn13G2 rings abut
+ROW_HEIGHT = NPN.dbbox().height()         # pSD outlines abut
+Y_QUAD = -NPN.dbbox().bottom              # quad rows' pSD meet on the axis
+# the first follower row is mirrored so that both rows turn their bases to the reset strap
+FOLLOWER_ROW_Y = [ROW_HEIGHT + NPN.dbbox().top, 2 * ROW_HEIGHT - NPN.dbbox().bottom][:FOLLOWER_ROWS]
+FOLLOWER_MIRRORED = [True, False]
+Y_RESET = 2 * ROW_HEIGHT
+Y_STEER = 1.2
+Y_JOIN = ROW_HEIGHT
+Y_HOLD_VIA = Y_QUAD + COLLECTOR_BAR.center().y + 0.27
+VCC_GAP = 0.86                            # collector bar to the vcc strap's centre
+BAR_REACH = 0.62
+STUB_WIDTH = 0.39
+XP_WIDTH = 1.2
+BRIDGE_Y = 0.75
+
+COLUMN_WIDTH = SLOTS * RING_PITCH
+MIM_PITCH_X = COLUMN_WIDTH / 2
+MIM_PITCH_Y = MIM_BOTTOM.height() + 0.3
+CENTRE_WIDTH = 3 * MIM_PITCH_X
+
+# steering and reset lines with vss on both sides, between the first two hold stubs
+LINE_PITCH = 0.8
+LINE_WIDTH = 0.35
+LINE_X = {name: RING_PITCH + LINE_PITCH * (k - 2) for k, name in enumerate(("vss", "s", "vss", "r", "vss"))}
+SHIELD_X = [RING_PITCH + LINE_PITCH * (k - 2) for k in (0, 2, 4)]
+
+# hold capacitor rows over the followers, and a row of dummies outside them
+MIM_ROWS = [Y_RESET - MIM_PITCH_Y / 2, Y_RESET + MIM_PITCH_Y / 2, Y_RESET + 1.5 * MIM_PITCH_Y]
+Y_RAIL = MIM_ROWS[2] + MIM_BOTTOM.top + 1.15
+Y_TOP = Y_RAIL + 0.9
+Y_VCC_RAIL = -(Y_RAIL + 1.6)
+
+# Columns side by side couple their hold nodes slightly, so we pair channels half a period
+# apart (0 with 2, 1 with 3) and every channel sees the same kind of neighbour.
+COLUMN_CHANNELS = [0, 2, 1, 3]
+half = CHANNELS // 2
+column_x = [-CENTRE_WIDTH / 2 - COLUMN_WIDTH * (half - k) for k in range(half)]
+column_x += [CENTRE_WIDTH / 2 + COLUMN_WIDTH * k for k in range(half)]
+slot_offsets = [RING_PITCH * (k + 0.5) for k in range(SLOTS)]
+hold_offsets = [x + (0.45 if k % 2 == 0 else -0.45) for k, x in enumerate(slot_offsets)]
+
+x_outer = column_x[-1] + COLUMN_WIDTH + MIM_PITCH_X / 2
+x_vss_end = x_outer + MIM_BOTTOM.right + 1.3
+x_vcc_end = x_vss_end + 1.4
+
+
+# Channel columns
+
+def channel_half(x0, channel, side):
+    """Quad and followers of one channel on one side (side=+1 for P, -1 for N)."""
+    suffix = "p" if side > 0 else "n"
+    y_last = FOLLOWER_ROW_Y[-1]
+    for x_offset, hold_offset in zip(slot_offsets, hold_offsets):
+        x, x_hold = x0 + x_offset, x0 + hold_offset
+
+        # quad, emitter on the X bus, base down to the steering strap, collector up to the hold stub
+        place(NPN, x, side * Y_QUAD, mirror=side < 0)
+        box(METAL[1], x + BASE_BAR.left, side * (Y_QUAD + BASE_BAR.top), x + BASE_BAR.right, side * Y_STEER)
+        box(METAL[1], x + COLLECTOR_BAR.left, side * (Y_QUAD + COLLECTOR_BAR.bottom),
+            x + COLLECTOR_BAR.right, side * (Y_QUAD + COLLECTOR_BAR.top + BAR_REACH))
+        stack(x_hold, side * Y_HOLD_VIA, 1, 3)
+
+        # followers, bases on the reset strap, collectors on the vcc straps
+        for y_row, mirrored in zip(FOLLOWER_ROW_Y, FOLLOWER_MIRRORED):
+            place(NPN, x, side * y_row, mirror=(side > 0) == mirrored)
+            flip = -1 if mirrored else 1
+            y_base = y_row + flip * BASE_BAR.center().y
+            vwire(1, x, side * y_base, side * Y_RESET, 0.6)
+            y_collector = y_row + flip * COLLECTOR_BAR.center().y
+            box(METAL[1], x + COLLECTOR_BAR.left, side * y_collector, x + COLLECTOR_BAR.right,
+                side * (y_collector + flip * VCC_GAP))
+            via(2, x_hold, side * y_row)
+
+        # hold stub from the quad collector through the follower emitters
+        vwire(3, x_hold, side * (Y_HOLD_VIA - 0.195), side * (y_last + 0.195), STUB_WIDTH)
+        via(2, x_hold, side * Y_JOIN)
+
+    # straps across the column
+    x_first, x_last = x0 + slot_offsets[0], x0 + slot_offsets[-1]
+    hwire(2, side * Y_JOIN, x0 + hold_offsets[0], x0 + hold_offsets[-1], 0.4)
+    hwire(1, side * Y_STEER, x_first + BASE_BAR.left, x_last + BASE_BAR.right, 0.5)
+    hwire(1, side * Y_RESET, x_first - 0.3, x_last + 0.3, 0.5)
+    stack(x0 + LINE_X["s"], side * Y_STEER, 1, 4)
+    stack(x0 + LINE_X["r"], side * Y_RESET, 1, 4)
+    label(2, f"h{channel}{suffix}", x0 + COLUMN_WIDTH / 2, side * Y_JOIN)
+
+    # hold capacitor block, four units on one top-plate bar with its drop in the column's middle
+    x_left, x_right = x0 + MIM_PITCH_X / 2, x0 + 1.5 * MIM_PITCH_X
+    y_low, y_high = sorted((side * (MIM_ROWS[0] + MIM_TOP.bottom), side * (MIM_ROWS[1] + MIM_TOP.top)))
+    box(METAL[6], x_left + MIM_TOP.right - 0.3, y_low, x_right + MIM_TOP.left + 0.3, y_high)
+    x_drop = x0 + COLUMN_WIDTH / 2
+    top_via(x_drop, side * Y_RESET)
+    stack(x_drop, side * Y_RESET, 3, 5)
+    vwire(3, x_drop, side * Y_JOIN, side * Y_RESET, STUB_WIDTH)
+    via(2, x_drop, side * Y_JOIN)
+
+
+for x0, channel in zip(column_x, COLUMN_CHANNELS):
+    for side in (1, -1):
+        channel_half(x0, channel, side)
+
+    # steering and reset lines run down the column from the top edge, between vss shields
+    vwire(4, x0 + LINE_X["s"], -Y_STEER - 0.195, Y_TOP, LINE_WIDTH)
+    vwire(4, x0 + LINE_X["r"], -Y_RESET - 0.195, Y_TOP, LINE_WIDTH)
+    label(4, f"s{channel}", x0 + LINE_X["s"], Y_TOP - 0.1)
+    label(4, f"r{channel}", x0 + LINE_X["r"], Y_TOP - 0.1)
+    for x in SHIELD_X:
+        vwire(4, x0 + x, -Y_RAIL, Y_TOP, LINE_WIDTH)
+        for side in (1, -1):
+            via(4, x0 + x, side * Y_RAIL)
+
+
+# XP and XN, Metal2 through the quad emitters, bridged on Metal3 under the Gm stage
+x_join = CENTRE_WIDTH / 2 + 1.5
+for side in (1, -1):
+    y = side * Y_QUAD
+    first = column_x[0] + slot_offsets[0] - 1.2
+    last = column_x[-1] + slot_offsets[-1] + 1.2
+    hwire(2, y, first, -x_join + 0.3, XP_WIDTH)
+    hwire(2, y, x_join - 0.3, last, XP_WIDTH)
+    hwire(3, side * BRIDGE_Y, -x_join - 0.3, x_join + 0.3, 0.5)
+    for x in (-x_join, x_join):
+        via(2, x, y)
+        vwire(3, x, side * BRIDGE_Y, y, 0.6)
+
+
+# Gm stage, a cross-quad of four Nx=2 instances
+
+# The top row holds XQn1 (left) and XQp1 (right), the bottom row XQp2 and XQn2. The left device
+# of each row serves its own side, and the right one crosses the axis for base and collector.
+GM_ACTIVE = GM_COLLECTOR.center().x
+GM_X = (-4.075 - GM_ACTIVE, 4.075 - GM_ACTIVE)
+X_IN = -3.2
+X_EMITTER = 5.0
+Y_SINK = 18.5
+Y_RESISTOR = 25.5
+Y_NEAR = Y_SINK + 1.5
+Y_FAR = Y_SINK + 3.5
+Y_COLLECTOR_VIA = 1.6
+Y_BASE_VIA = 4.95
+Y_BASE_CROSS = 5.75
+X_CROSS = 6.5
+
+for side in (1, -1):
+    y_dev = side * Y_QUAD
+    for x_dev in GM_X:
+        place(NPN_GM, x_dev, y_dev, mirror=side > 0)
+        box(METAL[1], x_dev + GM_COLLECTOR.left, side * (Y_QUAD - GM_COLLECTOR.bottom),
+            x_dev + GM_COLLECTOR.right, side * (Y_QUAD - GM_COLLECTOR.top - 0.5))
+        box(METAL[1], x_dev + GM_BASE.left, side * (Y_QUAD - GM_BASE.top),
+            x_dev + GM_BASE.right, side * (Y_QUAD - GM_BASE.bottom + BAR_REACH))
+        for dy in (-0.45, 0.0, 0.45):
+            via(2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev + dy)
+
+    # own side: collector to its bridge, base to its termination, emitter to the near sink line
+    stack(-5.6, side * Y_COLLECTOR_VIA, 1, 3)
+    vwire(3, -5.6, side * BRIDGE_Y, side * Y_COLLECTOR_VIA, STUB_WIDTH)
+    stack(X_IN, side * Y_BASE_VIA, 1, 3)
+    vwire(3, -X_EMITTER, side * (Y_QUAD - 0.65), side * (Y_NEAR + 0.3), 0.6)
+    via(2, -X_EMITTER, side * Y_NEAR)
+
+    # across the axis: collector to the other bridge, base to the other termination line
+    x_collector = 5.6 if side > 0 else 4.7
+    stack(x_collector, side * Y_COLLECTOR_VIA, 1, 4)
+    vwire(4, x_collector, side * Y_COLLECTOR_VIA, -side * BRIDGE_Y, STUB_WIDTH)
+    via(3, x_collector, -side * BRIDGE_Y)
+    x_base = 2.6 if side > 0 else 3.6
+    stack(x_base, side * Y_BASE_VIA, 1, 4)
+    vwire(4, x_base, side * Y_BASE_VIA, -side * (Y_BASE_CROSS + 0.195), STUB_WIDTH)
+    hwire(4, -side * Y_BASE_CROSS, X_IN - 0.195, x_base + 0.195, STUB_WIDTH)
+    via(3, X_IN, -side * Y_BASE_CROSS)
+
+    # its emitter stays on this side, on the far sink line
+    vwire(3, X_EMITTER, side * (Y_QUAD - 0.65), side * (Y_FAR + 0.3), 0.6)
+    via(2, X_EMITTER, side * Y_FAR)
+
+
+def sinks(side):
+    suffix = "n" if side > 0 else "p"
+
+    # base line up to the termination
+    y_term = side * (Y_RESISTOR + TERM_BARS[0].center().y)
+    vwire(3, X_IN, side * Y_BASE_VIA, y_term, STUB_WIDTH)
+    label(3, "in" + suffix, X_IN, side * (Y_SINK - 1.0))
+
+    # sinks, a checkerboard of the two emitters across both rows
+    y_near, y_far = side * Y_NEAR, side * Y_FAR
+    row_left = -1.5 * SINKS_PER_SIDE
+    for k in range(SINKS_PER_SIDE):
+        x0 = row_left + 3.0 * k + 0.47
+        y0 = side * Y_SINK
+        place(SINK, x0, y0, mirror=side < 0)
+        # gates strapped above the channel, sources below
+        box(GATPOLY, x0 + 0.34, y0 + side * 5.1, x0 + 1.72, y0 + side * 5.6)
+        place(GATE_CONTACT, x0 + 1.03, y0 + side * 5.45)
+        for xs in (0.07, 1.83):
+            box(METAL[1], x0 + xs, y0, x0 + xs + 0.16, y0 - side * 0.6)
+        drain_x = x0 + 1.03
+        y_drain = y_near if k % 2 == 0 else y_far
+        box(METAL[1], drain_x - 0.105, y_drain - 0.2, drain_x + 0.105, y_drain + 0.2)
+        box(VIA[1], drain_x - 0.095, y_drain - 0.095, drain_x + 0.095, y_drain + 0.095)
+        # substrate ties under the source bar
+        if k % 3 == 0:
+            y_tap = y0 - side * 1.6
+            place(TAP, x0 + 0.6, y_tap if side > 0 else y_tap - 0.78)
+            box(METAL[1], x0 + 0.74, y0 - side * 0.5, x0 + 1.24, y0 - side * 1.2)
+    row_right = row_left + 3.0 * SINKS_PER_SIDE
+    hwire(2, y_near, row_left, row_right, 0.3)
+    hwire(2, y_far, row_left, row_right, 0.3)
+    hwire(1, side * (Y_SINK - 0.475), row_left - 0.7, row_right + 0.7, 0.25)
+    hwire(1, side * (Y_SINK + 5.475), row_left, row_right, 0.25)
+    label(1, "vbn", row_left + 0.5, side * (Y_SINK + 5.475))
+
+    # source bar to the rail at both ends, on Metal4 under the dummy capacitors
+    for x in (row_left - 0.5, row_right + 0.5):
+        hwire(1, side * (Y_SINK - 0.475), x - 0.2, x + 0.2, 0.39)
+        stack(x, side * (Y_SINK - 0.475), 1, 4)
+        vwire(4, x, side * (Y_SINK - 0.475), side * Y_RAIL, 0.6)
+        via(4, x, side * Y_RAIL)
+
+    # termination to VICM
+    place(R_TERM, -5.2, side * Y_RESISTOR, mirror=side < 0)
+    stack(X_IN, y_term, 1, 3)
+    y_vicm = side * (Y_RESISTOR + TERM_BARS[1].center().y)
+    stack(-3.5, y_vicm, 1, 5)
+
+
+for side in (1, -1):
+    sinks(side)
+
+# degeneration on the P side, from the near line (en) to the far line (ep) through the crossing
+place(R_DEG, 1.5, Y_RESISTOR)
+y_deg_low = Y_RESISTOR + DEG_BARS[0].center().y
+y_deg_top = Y_RESISTOR + DEG_BARS[1].center().y
+stack(2.5, y_deg_low, 1, 3)
+vwire(3, 2.5, Y_NEAR - 0.195, y_deg_low, STUB_WIDTH)
+via(2, 2.5, Y_NEAR)
+stack(2.5, y_deg_top, 1, 5)
+hwire(5, y_deg_top, 2.5, X_CROSS, 0.6)
+
+# emitters cross the axis on Metal5, each far sink line to the other side's near line
+stack(X_CROSS, Y_FAR, 2, 5)
+stack(X_CROSS, -Y_NEAR, 2, 5)
+vwire(5, X_CROSS, -Y_NEAR, y_deg_top + 0.3, 0.6)
+stack(-X_CROSS, -Y_FAR, 2, 5)
+stack(-X_CROSS, Y_NEAR, 2, 5)
+vwire(5, -X_CROSS, -Y_FAR, Y_NEAR, 0.6)
+
+# VICM and VBN join across the axis on Metal5
+vwire(5, -3.5, -(Y_RESISTOR + TERM_BARS[1].center().y), Y_RESISTOR + TERM_BARS[1].center().y, 0.6)
+label(5, "vicm", -3.5, 0.0)
+for side in (1, -1):
+    stack(-2.0, side * (Y_SINK + 5.475), 1, 5)
+vwire(5, -2.0, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
+
+
+# Hold capacitor array
+
+# All 32 units form one array at the slot-pair pitch, with dummies in the outer rows and in a
+# column at each end of each half, so that every block has the same neighbours. A cross-channel
+# common-centroid arrangement is not used because it would spread every hold node over the array.
+grid = []
+for k in range(half):
+    grid += [(column_x[k] + MIM_PITCH_X * (j + 0.5), True) for j in range(2)]
+grid = [(column_x[0] - MIM_PITCH_X / 2, False)] + grid + [(-CENTRE_WIDTH / 2 + MIM_PITCH_X / 2, False)]
+grid += [(-x, used) for x, used in reversed(grid)]
+
+for x, used in grid:
+    for side in (1, -1):
+        for y in MIM_ROWS:
+            place(MIM, x - MIM_SIDE / 2, side * y - MIM_SIDE / 2)
+
+        # bottom plates joined down the column and onto the vss rail
+        for y_low, y_high in zip(MIM_ROWS, MIM_ROWS[1:]):
+            box(METAL[5], x + MIM_BOTTOM.left, side * (y_low + MIM_BOTTOM.top), x + MIM_BOTTOM.right, side * (y_high + MIM_BOTTOM.bottom))
+        box(METAL[5], x + MIM_BOTTOM.left, side * (MIM_ROWS[-1] + MIM_BOTTOM.top), x + MIM_BOTTOM.right, side * Y_RAIL)
+
+        # dummy top plates onto the rail
+        y_first = MIM_ROWS[2] if used else MIM_ROWS[0]
+        box(METAL[6], x - 0.82, side * y_first, x + 0.82, side * (Y_RAIL + 0.9))
+        box(VIA[5], x - 0.21, side * Y_RAIL - 0.21, x + 0.21, side * Y_RAIL + 0.21)
+
+
+# Supplies
+
+# vss rails along both long edges, vcc along the bottom, joined by the verticals at both ends
+for side in (1, -1):
+    hwire(5, side * Y_RAIL, -x_vss_end - 0.3, x_vss_end + 0.3, 1.0)
+hwire(5, Y_VCC_RAIL, -x_vcc_end - 0.3, x_vcc_end + 0.3, 1.0)
+label(5, "vss", 0.0, Y_RAIL)
+label(5, "vcc", 0.0, Y_VCC_RAIL)
+
+vcc_straps = []
+for y_row, mirrored in zip(FOLLOWER_ROW_Y, FOLLOWER_MIRRORED):
+    flip = -1 if mirrored else 1
+    vcc_straps.append(y_row + flip * (COLLECTOR_BAR.center().y + VCC_GAP))
+for hand in (-1, 1):
+    x_vss, x_vcc = hand * x_vss_end, hand * x_vcc_end
+    x_inner = hand * CENTRE_WIDTH / 2
+    for side in (1, -1):
+        for y in vcc_straps:
+            hwire(1, side * y, x_vcc, x_inner, 0.5)
+            stack(x_vcc, side * y, 1, 3)
+        # substrate ties at the ends of the rows
+        for y in [Y_QUAD] + FOLLOWER_ROW_Y:
+            place(TAP, x_vss - 0.39, side * y - 0.39)
+            stack(x_vss, side * y, 1, 3)
+        stack(x_vss, side * Y_RAIL, 3, 5)
+    vwire(3, x_vss, -Y_RAIL, Y_RAIL, 0.6)
+    vwire(3, x_vcc, Y_VCC_RAIL, max(vcc_straps), 0.6)
+    stack(x_vcc, Y_VCC_RAIL, 3, 5)
+
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+ly.write(OUTPUT)
+bbox = top.dbbox()
+print(f"core: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2, {OUTPUT}")

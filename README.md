@@ -14,7 +14,7 @@ Channel m takes the current while its steering line S_m is the highest of the fo
 
 ## Results
 
-Every figure below is from `signoff run signoff/disquad.toml` on the schematic with estimated wire loads (no layout is drawn yet), at the corners tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs) and fast_hot (ff, 2.625 V, 85 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt. The specification's binding rows must also hold extracted, which is not done yet.
+Every figure below is from `signoff run signoff/disquad.toml` on the schematic with the estimated wire loads that `spice/core.sp` held before the core was drawn, at the corners tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs) and fast_hot (ff, 2.625 V, 85 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt. The specification's binding rows must also hold extracted. So far only the core alone has been simulated extracted (see Layout).
 
 | Row | Limit | Worst (corner) | Status |
 |---|---|---|---|
@@ -71,4 +71,45 @@ On the schematic, ngspice on one thread takes about 0.22 minutes per simulated n
 
 ## Layout
 
-The core is not drawn yet. It will be drawn by a KLayout script from the kit's PCells, checked, extracted and simulated through the rows above.
+The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py`, one KLayout script that places the kit's PCells (npn13G2, nmos, rppd, cmim, ptap1) and wires them with straight strips and vias of its own. `make layout` writes `build/layout/core.gds`, and `make layout-png` redraws `doc/core_layout.png` from it. The GDS is never committed. `signoff/core.toml` runs the kit's DRC deck, LVS, capacitance extraction and one row on the extracted core alone.
+
+![Drawn core](doc/core_layout.png)
+
+Each quad and reset follower instance sits in a slot column, with the P half of the core above the XP/XN axis and the N half its mirror image below. The four steering tracks run over the axis. Reading outwards, each half then has a quad row with XP (or XN) running through its emitters, the hold tracks, a follower row and the four reset tracks. The Gm pair sits in the centre column between two sets of eight slots, with its collectors bridged onto XP and XN and its twenty sinks in a checkerboard above and below, which puts both sinks' centroids on the same point. The schematic draws each Gm device as one Nx=4 instance, so the pair itself is mirrored about the axis rather than common-centroid. Every channel has two slots on each side of the Gm pair, placed in mirror image about the core's centre line, so each quad device and each follower group has its centroid on that line. Each channel's hold capacitors lie over its own slots, one column of two units per half and side, and a ring of dummies surrounds each half of the array. A hold node is then one Metal4 track with short drops to its collectors, emitters and top plates.
+
+| Lines | Drawn as | Neighbours |
+|---|---|---|
+| s0 to s3 | Metal4 tracks over the axis, their order reversed once at the centre, 138 to 141 µm | vss on both sides |
+| r0 to r3 | Metal4 tracks along both halves, joined at the left end with nested returns so that all four are 311 µm long | vss on both sides |
+| h0p to h3n | Metal4 tracks, 131 µm each | vss on both sides, Metal5 above |
+| XP, XN | Metal2 and Metal3 strips, 1.2 µm wide and 128 µm long, through the quad emitters | quad bases and collectors |
+
+The ports are labelled on metal in the top cell, not on the cell's edge.
+
+| Ports | Label layer | Where |
+|---|---|---|
+| inp, inn | Metal3 | straps from the Gm bases to the terminations, centre column |
+| vicm | Metal5 | strap joining the two terminations across the axis |
+| vbn | Metal1 | gate straps of the sink rows |
+| s0 to s3, r0 to r3, h0p to h3n | Metal4 | their tracks, at the left end |
+| vcc | Metal1 | follower collector strips |
+| vss | Metal5 | rails along both long edges |
+
+Extraction gives these wiring capacitances. The four hold nodes agree within 2.5 %, P and N sides exactly, and the largest coupling between two hold nodes is 1.8 fF. XP and XN couple to each steering line alike within 0.11 fF.
+
+| Net | Wiring (fF) |
+|---|---|
+| each hold node | 47 to 49 |
+| XP, XN | 45 |
+| each steering line | 51 to 54 |
+| each reset line | 99 to 102 |
+
+The core measures 160.7 × 58.2 µm (9350 µm²). `benches/core.sp` drives the extracted core alone. The steering and reset lines come from 50 Ω sources at their clock-buffer levels, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives a four-instance output follower with the sub-ADC load. Every hold node is read 28 ps after its window, ahead of the next reset.
+
+| Corner | core_gain_db (4 channels) | Schematic, for comparison |
+|---|---|---|
+| tt | −4.40 to −4.46 dB | −3.17 dB |
+| slow_cold | −5.43 to −5.50 dB | −4.35 dB |
+| fast_hot | −3.25 to −3.31 dB | −1.83 dB |
+
+The wiring costs 1.1 to 1.5 dB of gain, and the whole circuit still simulates the core's schematic. A trial of the whole circuit with the extracted core is in `doc/notes.md`. The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES). They must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails. The instance counts must be even, since each half of the core takes half of them.
