@@ -1,9 +1,11 @@
 * Disquad reset followers and hold capacitors
 .subckt reset_hold r0 r1 r2 r3 h0p h0n h1p h1n h2p h2n h3p h3n vcc vss
 
-* Four Nx=1 followers per node average the per-instance VBE draw and share the 5 mA reset peak.
-* Each hold capacitor is four 60 fF MIM units for the common-centroid array. With the junctions
-* and wiring the node comes to about 260 fF, which puts the typical gain near -3 dB.
+* Eight Nx=1 followers per node share the reset peak. The held offset per unit of area draw is
+* VT plus the emitter resistance drop, so eight at half the current each beat four.
+* Each hold capacitor is four 45 fF MIM units (5.4 um), placed as a 2x2 block over its own
+* column. With the junctions and the drawn wiring (19 fF) the node comes to about 260 fF,
+* which puts the extracted gain near -3 dB at tt and -5.2 dB at slow_hot.
 
 * channel 0
 XQr0p1 vcc r0 h0p vss npn13G2 Nx=1
