@@ -4,7 +4,7 @@
 * Eight Nx=1 followers per node share the reset peak. The held offset per unit of area draw is
 * VT plus the emitter resistance drop, so eight at half the current each beat four.
 * Each hold capacitor is four 45 fF MIM units (5.4 um), placed as a 2x2 block over its own
-* column. With the junctions and the drawn wiring (19 fF) the node comes to about 260 fF,
+* column. With the junctions and the drawn wiring (19 fF) the node comes to about 250 fF,
 * which puts the extracted gain near -3 dB at tt and -5.2 dB at slow_hot.
 
 * channel 0
