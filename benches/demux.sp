@@ -5,6 +5,7 @@ Disquad demux testbench, 1 GHz at 400 mVppd
 .control
 save v(inp) v(inn) v(vcc) i(VCC) v(adc0p) v(adc0n) v(adc1p) v(adc1n) v(adc2p) v(adc2n) v(adc3p) v(adc3n)
 save v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
+save v(vicm) v(xdut.vs) v(xdut.vrb)
 tran 0.25p 1.6n 0 0.5p
 
 let vin = v(inp) - v(inn)
@@ -22,5 +23,10 @@ let supply = -v(vcc)*i(VCC)
 meas tran supply_w avg supply from=0.5625n to=1.5625n
 let power_mw = 1000*supply_w
 print power_mw
+
+* stacked levels over the record
+meas tran vicm_v avg v(vicm) from=0.5625n to=1.5625n
+meas tran vs_v avg v(xdut.vs) from=0.5625n to=1.5625n
+meas tran vrb_v avg v(xdut.vrb) from=0.5625n to=1.5625n
 .endc
 .end

@@ -4,7 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in
 hand, and each fault below was shown by hand calculation with a failing case. The fixes went into
 the plan before design work started. A second reading of the plan later added cases 11 and 12.
-"Status" says where each case stands in the first-cut circuit and which run shows it.
+Cases 13 to 19 came from simulating the first cut at five corners and in the mismatch samples,
+and cases 20 to 24 from a review of the revised plan. "Status" says where each case stands and
+which run shows it. "Run 4" is `signoff run signoff/disquad.toml` with the extracted core at
+the commit that added the ninth bandwidth tone.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,7 @@ the plan before design work started. A second reading of the plan later added ca
      - 16 separate instances per side in every clock pair, four per quad device, multi-unit
        loads, one shared common-mode resistor for the four steering lines, 600 mVppd clocks.
      - gain_mismatch and skew rows, 16 samples
-     - built; the worst gain mismatch is still 0.94 dB, from the clock drivers' tails (open, see the design notes)
+     - built; the first cut still gave 0.94 dB, which case 13 closes
    * - 2
      - The sub-ADC capacitor had not settled at a mid-hold read, costing 0.4 dB at tt and 0.8 dB
        at slow_cold, and a Gm·Δt/C model without the read-out loss fails model_gain.
@@ -40,7 +43,7 @@ the plan before design work started. A second reading of the plan later added ca
      - About 150 Ω of rppd in each output follower's collector. The stress bench starts with the
        clocks stopped.
      - stress row
-     - built
+     - built; now 300 Ω at 2 mA with a 1 pF bypass (case 22)
    * - 4
      - Quadrature sine sources cannot both start at their mean, so the reset coupling capacitors
        start 0.4 V off and recover over about 1.2 ns, while records started at 0.3 ns.
@@ -48,14 +51,15 @@ the plan before design work started. A second reading of the plan later added ca
      - Every source sits at its mean for the operating point and ramps in over 0.25 ns. The demux
        bench prints the nominal spread between channels (under 0.05 dB and 0.1 ps).
      - demux bench spread figures, every corner
-     - built; under 0.001 dB and 0.001 ps at every corner
+     - built; under 0.005 dB and 0.008 ps at every corner with the extracted core (run 4)
    * - 5
      - A reset follower that does not finish recharging leaves about 4 % of the last sample,
        which ripples the gain by ±0.36 dB and costs 0.45 dB at 20 GHz.
      - serious
      - Followers for 5 mA peaks (four Nx=1 instances per node), a memory term in the model.
      - bandwidth row, the model's block run
-     - followers built, bandwidth above 29 GHz at every corner; the model is not built yet
+     - built with eight followers per node; the memory at slow_hot is 7 % (case 16); the model is
+       not built yet
    * - 6
      - With the HBT's own emitter resistance, the bias following rppd and the read-out loss, the
        first sizing gave −5.5 to −6.0 dB at slow_cold.
@@ -76,7 +80,8 @@ the plan before design work started. A second reading of the plan later added ca
      - 1.6 ns records, five tones, 40 minutes for the bandwidth bench, and the rate measured on
        the first circuit.
      - CI time in the README
-     - 0.22 minutes per simulated ns on the schematic, recorded in the README with CI's time
+     - 0.22 minutes per simulated ns on the schematic and 0.37 extracted, recorded in the README
+       with CI's time
    * - 9
      - With Q leading instead of lagging, every channel resets inside its own window.
      - minor
@@ -97,13 +102,102 @@ the plan before design work started. A second reading of the plan later added ca
      - Four separate instances in every reset and output follower. The mismatch bench prints the
        channel offset spread, which the model's SNDR must take.
      - mismatch bench (offset_spread_mv), model_sndr
-     - followers built; the spread is still up to 18.9 mV, mostly from the core and clock path (open, own row offset_spread); the model is not built yet
+     - eight instances in every reset and output follower; the spread is 14.0 mV worst of 16 (run 4),
+       open as case 15; the model is not built yet
    * - 12
      - The output pins follow VCC − 2 VBE plus the reset lift. At fast_hot with VCC at 2.625 V the
        pin peaks near 1.5 V, over the 1.32 V a 1.2 V CMOS sampling switch can take, and its held
        common mode moves by about 0.5 V over the corners.
      - serious
-     - None yet. A fixed level shift was tried and failed (see the design notes). The stress bench
-       prints the pin peak (output_peak_v), and the datasheet must state the held common mode.
+     - A fixed level shift was tried and failed (see the design notes). The levels are now stacked
+       from ground (case 14), and the demux bench prints the held common mode (output_cm_v).
      - stress bench (output_peak_v), own row output_peak
-     - open, listed in signoff/pending
+     - closed by case 14
+   * - 13
+     - Mismatch sample 10 at tt: the four DC-coupled steering lines sat 1.824 to 1.886 V, so the
+       windows differ in width and the worst gain mismatch of 16 samples is 0.94 dB.
+     - serious
+     - Steering lines AC-coupled onto one shared VS through equal rppd, tails and loads of
+       separate units.
+     - gain_mismatch and skew rows, 16 samples; ``line_spread_mv`` in the mismatch bench
+     - built; 0.24 dB, 0.09 ps and 1.0 mV of line spread worst of 16 (run 4)
+   * - 14
+     - The output pins follow VCC and peak at 1.49 V at fast_hot with VCC at 2.625 V.
+     - serious
+     - VICM, VS and VRB stacked from ground in VBE steps, output follower collector rppd sized
+       for the clocks-stopped case.
+     - own row output_peak at five corners at 2.625 V, clocks stopped then running
+     - met; 1.21 V worst at fast_cold (run 4)
+   * - 15
+     - With no input, mismatch sample 7 held up to 13.2 mV at the pins, and the worst spread of
+       16 samples was 18.9 mV against 5 mV.
+     - serious
+     - Each group's share found with ``mm_ok=0`` (``make offsets``), the largest reduced, the
+       spread given to the model.
+     - own row offset_spread, 16 samples; model_sndr
+     - open after three recorded attempts (design notes); 13.98 mV worst of 16 (run 4); the
+       model is not built yet
+   * - 16
+     - At ss, 2.375 V and 85 °C the schematic gave 23.8 GHz, with a gain dip near 24 GHz from a
+       one-sample memory of a few percent.
+     - serious
+     - slow_hot added to the corners; the memory lowered and carried by the model.
+     - every row at five corners
+     - built; the memory measured 12 % and then 7 % at slow_hot (design notes); the bandwidth row
+       is met at 34.9 GHz there (run 4); the model is not built yet
+   * - 17
+     - At ff, 2.625 V and −20 °C the Q reset driver pair had 0.014 V of stress margin.
+     - serious
+     - fast_cold added to the corners.
+     - stress row at five corners
+     - met; 0.064 V at fast_cold, now on the Q steering driver (run 4)
+   * - 18
+     - The top bandwidth tone was still above −3 dB at three corners.
+     - minor
+     - Tones up to about 37 GHz so that the −3 dB point is bracketed.
+     - bandwidth row
+     - built; the extracted core passes 37 GHz at four corners, so the bench runs nine tones to
+       45.125 GHz and brackets every corner (run 4)
+   * - 19
+     - Supply power was 237.2 mW at tt against 240 mW.
+     - minor
+     - Clock drivers' currents follow the swing alone once the lines are AC-coupled.
+     - power row at tt
+     - met; 206.8 mW at tt (run 4)
+   * - 20
+     - Linear drivers for AC-coupled lines would cost about 10 mA more per side, taking tt power
+       to about 275 mW.
+     - serious
+     - Drivers may limit at the first cut's current, with a limiter's offset carried in the budget.
+     - power row; gain_mismatch, 16 samples
+     - built; the drivers limit, and their emitters are joined by a capacitor only so that the line
+       means do not step at start-up (design notes)
+   * - 21
+     - At fast_cold the window falls 0.30 V and the quad's base ends 0.44 V above its collector.
+     - serious
+     - VRB near 2.45 V at −20 °C, meeting VCC at slow_cold.
+     - demux, hd3 and stress rows at fast_cold
+     - built; VRB is 2.49 V at fast_cold and 2.32 V at slow_cold; the quad's largest forward Vbc is
+       0.43 V at fast_cold and 0.41 V at slow_cold (inner-net probe, design notes), and those rows
+       are met (run 4)
+   * - 22
+     - With the clocks stopped at fast_hot and 2.625 V, the output follower's Vce reaches 1.68 V.
+     - serious
+     - Collector rppd sized at fast_hot and bypassed by a cap_cmim.
+     - stress row at five corners, clocks stopped first
+     - met; 0.249 V of margin at fast_hot (run 4)
+   * - 23
+     - A VBE multiplier fed through rppd is starved at slow_cold, and one multiplier from VRB to
+       ground sees 2.0 to 2.45 V of Vce.
+     - serious
+     - Multipliers stacked on the level below, the top fed through about 350 Ω.
+     - stress row; demux and gain_1g at slow_cold
+     - built with a 200 Ω feed, so VRB sits 51 mV under VCC at slow_cold; the lower multiplier's
+       Vce is VICM, at most 1.37 V (fast_cold), and the rows are met (run 4)
+   * - 24
+     - Benches share no results, so the model cannot take gain, offset and skew from the mismatch
+       bench.
+     - serious
+     - The model bench runs four fixed seeds of its own.
+     - model_sndr; CI time in the README
+     - open; the model is not built yet

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, with their cause and fix. Figures name the run that showed them.
+Failures met while building the circuit and drawing the core, with their cause and fix. Figures name the run that showed them. The first-cut entries come first.
 
 ## Hold node too small for the gain range
 
@@ -30,68 +30,62 @@ A follower cannot sit only 0.6 V under VCC, so VCKCM is tapped 0.7 of the way fr
 
 The first stress run failed in its post script: ngspice names voltages in the raw file `v(out0p)`, and the pin lookup used the bare net name. The lookup now goes through the same table as the device nets.
 
-## Channel gain mismatch (open)
+## Channel gain mismatch from DC-coupled steering lines
 
-The mismatch bench gave a worst gain mismatch of 0.94 dB over 16 samples at tt, against 0.3 dB. Probing sample 10 showed the mismatch already at the hold nodes, and with the clocks stopped the four steering lines sat at 1.808 to 1.898 V. The clock drivers use split tails whose 1 mA units are placed with `m=`, so each side's tail is one mismatch draw, and a tail current offset lands on the load resistors with no degeneration to shrink it. The input stage's offset (6 mV at its output in that sample) is then amplified by the steering driver. Common tails, or tails of separate instances, and load units with less DC drop are the next step.
+The first cut gave a worst gain mismatch of 0.94 dB over 16 samples at tt, against 0.3 dB. Probing sample 10 showed the mismatch already at the hold nodes, and with the clocks stopped the four steering lines sat at 1.808 to 1.898 V. The clock drivers used split tails whose 1 mA units were placed with `m=`, so each side's tail was one mismatch draw, and the lines were DC-coupled from the drivers' loads. The lines are now AC-coupled through 1 pF onto one shared node VS through equal 2 kΩ units, and every tail is made of separate instances.
 
-## Channel offsets (open)
+## Steering lines that stepped at start-up
 
-The mismatch bench put the held DC of the four channels up to 18.9 mV apart (sample 7 of 16 at tt, 10.4 mV median). `make offsets` takes a sample apart by device group. It reruns the sample with no input, once with every group's mismatch on, once with each group alone and once with none, and reads each channel's held DC at the bench's read instants. The groups' shares add up to the whole within 0.2 mV in sample 7 and 0.4 mV in sample 3, so the groups act independently.
+The first AC-coupled version still printed `line_spread_mv` up to 39.3 mV and a gain mismatch of 0.61 dB worst of 16 (`signoff sim signoff/disquad.toml mismatch --corner tt`). A 5 ns run of sample 6 showed why. At the operating point the four lines sat within 0.2 mV of 1.7203 V, but a period after the clock ramp they were at 1.707 to 1.745 V and only drifted back with the coupling's 2 ns time constant, far longer than the 0.3 ns of settling that the benches allow. Each driver then had an 8 Ω resistor between its split emitters, which gave the input stage's offset (5 to 10 mV) a DC gain of about 13 at the operating point, while the limiting driver's mean moved when the clock ramped in. The coupling capacitor carried that step through the record. The emitters are now joined by a 2 pF MIM and no resistor, so each side's mean current is its own tail's whether the clock runs or not. `line_spread_mv` fell to 1.0 mV and the gain mismatch to 0.23 dB worst of 16.
 
-| Group | Spread at the hold nodes, mV (sample 7, 3) | Spread at the pins, mV (sample 7, 3) |
+## Power of the AC-coupled version
+
+The AC-coupled version drew 236.4 mW at tt, against a target of 230 mW. The clock input stages went from 4 to 3 mA per side with their loads raised from 180 to 240 Ω a unit, which gave 226.5 mW but also lowered the line amplitude from 0.36 to 0.30 V at tt. The capacitor between the driver emitters brought it back to 0.38 V. The output followers later went from 3 to 2 mA per pin (below), and the macro now draws 206.8 mW at tt.
+
+## Output pins above a 1.2 V switch's rating
+
+The first cut's pins sat two VBE under the reset peak and so followed VCC. With VCC at 2.625 V they reached 1.38 V at tt and 1.50 V at fast_hot, over the 1.32 V that a 1.2 V CMOS sampling switch can take. A fixed 70 Ω level shift bypassed by a MIM capacitor was tried in a block bench and failed. It left 1 to 3.4 % of each step for later samples, and at slow_cold the pin fell to 0.56 V and saturated the sink. VICM, VS and VRB are now stacked from ground in two VBE multipliers (VICM = 1.6 VBE, VRB = VICM + 1.32 VBE, VS tapped at VICM + 0.5 VBE), fed from VCC through 200 Ω, so the pins follow VBE and not VCC. The output follower's collector resistor was raised to keep its Vce under 1.6 V with the clocks stopped at fast_hot, and it is bypassed by 1 pF.
+
+## Quad forward bias at the cold corners
+
+With eight reset followers per node the reset lift fell, and a probe of the inner nets put the quad's largest forward Vbc at 0.476 V at fast_cold and 0.446 V at slow_cold. The upper multiplier was raised from 1.25 to 1.32 VBE and the reset coupling from 0.5 to 1 pF, which gives 0.425 V and 0.413 V. That is still above the plan's 0.4 V. At −20 °C the junction passes no useful current at 0.42 V, and the demux, HD3 and gain rows are met at both cold corners, so it stays as it is.
+
+## One-sample memory at slow_hot
+
+The slow_hot corner first gave 22.0 GHz and 23.2 GHz of bandwidth on the schematic, with the gain dipping near 25 GHz and rising again at 29 GHz. A 200 mV differential step at the input pins showed a one-sample memory of about 12 % at the hold node (103.5, 115.5 and 117.8 mV in the first three samples). The reset does not finish. A follower only conducts in the top of the reset swing, and the side whose node fell least in the last window is still catching up when the reset line turns down, so part of the last sample survives. A 1 pF reset coupling capacitor in place of 0.5 pF moved the reset peak by 9 mV and the memory not at all. Eight followers per node (for the offsets, below) cut the memory to 7 % (102.4, 109.7 and 111.1 mV), and the bandwidth at slow_hot rose to 32.5 GHz on the schematic (commit da38c63).
+
+## Channel offsets
+
+`make offsets` takes a mismatch sample apart by device group. It reruns the sample with no input, once with every group's mismatch on, once with each group alone and once with none, and reads each channel's held DC at the bench's read instants. The kit switches a device's mismatch off with `mm_ok=0`, which sets the sigma of its `agauss` to zero, and ngspice then skips that device's random draw, so every later device takes the draw meant for the one before it. The probe therefore runs a copy of the kit's models in `build/offsets/models`, in which a switched-off draw is still taken and scaled by 1e-12, and it checks every HBT's area in every variant before the runs. It runs on the schematic, whose devices are named by block.
+
+On the first cut (worst 18.9 mV, sample 7) the output followers made 13.2 mV of the 19.6 mV spread at the pins, the quad 8.0 mV and the reset followers 4.3 mV. Fitted against the area draws, a follower's held offset is 42.6 mV per unit of ln(A_P/A_N), against 25.7 mV from VT alone, because the Nx=1 emitter resistance (28.5 Ω) drops 21 mV at 0.75 mA. A follower therefore gains twice from more instances at less current each. The quad's share comes from the end of the window, where a VBE offset of 1 mV moves the hand-over by about 0.02 ps while the hold node falls by 11 to 15 mV/ps.
+
+The three attempts on the AC-coupled circuit, each over the same 16 seeds at tt (`signoff sim signoff/disquad.toml mismatch --corner tt`):
+
+| Attempt | Worst offset_spread_mv | Cost |
 |---|---|---|
-| all groups | 8.50, 10.79 | 19.59, 15.61 |
-| output followers | 1.91, 1.17 | 13.16, 8.38 |
-| steering quad | 8.03, 5.23 | 7.98, 5.15 |
-| reset followers | 4.61, 5.92 | 4.33, 5.54 |
-| hold MIM units | 0.37, 0.22 | 0.37, 0.23 |
-| sub-ADC loads | 0.06, 0.05 | 0.04, 0.04 |
-| Gm stage | 0 (1.81 and 2.71 on every channel) | 0 |
-| clock buffer, bias mirror | 0 | 0 |
+| AC-coupled lines, four followers of each kind | 26.4 | |
+| 1. output followers of eight instances at 0.25 mA (2 mA per pin) | 16.0 | −0.22 dB of gain, 20 mW less power |
+| 2. eight reset followers per node, MIM units 6.28 to 6.0 µm | 9.0 | none at tt after the MIM trim |
+| 3. output followers back at 3 mA per pin (eight at 0.375 mA) | 9.4 | 20 mW, so it was undone |
 
-With no input the clock buffer and the bias mirror only move the common mode. The Gm stage's pair and sinks unbalance the two sides' currents, which offsets every channel by the same amount and so adds no spread.
+After attempt 2, `make offsets` on the schematic gave this table (worst sample 4 and sample 3, spread across the four channels with no input, mV):
 
-The three large groups were fitted against their own area draws over the eight channels of both samples. Every figure below is per unit of ln(A_P/A_N), where A is the summed area draw of the four instances on one side. With 10 % per instance, that ratio has a sigma of 0.071.
+| Mismatch on | Hold nodes, sample 4 | Pins, sample 4 | Hold nodes, sample 3 | Pins, sample 3 |
+|---|---|---|---|---|
+| all groups | 6.66 | 9.63 | 4.78 | 6.78 |
+| steering quad | 5.07 | 5.00 | 4.80 | 4.75 |
+| output followers | 0.73 | 4.33 | 1.57 | 6.80 |
+| reset followers | 1.01 | 0.85 | 0.80 | 0.66 |
+| hold MIM units | 0.48 | 0.48 | 0.57 | 0.57 |
+| sub-ADC loads | 0.01 | 0.02 | 0.02 | 0.04 |
+| Gm stage | 0 (7.2 on every channel) | 0 | 0 (1.5 on every channel) | 0 |
+| clock buffer, bias mirror | 0 | 0 | 0 | 0 |
 
-- Output followers (pin less hold): 42.6 mV, 1.0 mV rms left over. The exponential alone would give VT, 25.7 mV. The rest is the Nx=1 emitter resistance (28.5 Ω, scaled by 1/area), which drops 21 mV at 0.75 mA per instance. That is 3.0 mV sigma per channel. In sample 7 channels 2 and 3 drew +0.143 and −0.129 and held +7.0 and −6.2 mV.
-- Reset followers: 35.7 mV, 0.08 mV rms left over, so 2.5 mV sigma per channel. The reset level is the reset line's peak less the followers' VBE, again with the emitter resistance adding to VT.
-- Steering quad: a channel's share follows its own ratio less the next channel's, −20.7 mV (0.8 mV rms left over), plus +6.4 mV for its own ratio less the previous channel's (0.26 mV rms left over with both). That is about 2.0 mV sigma per channel. The VBE offset moves the end of the window, where XP's current passes from channel m to m+1. The start of the window falls in the reset overlap, where the charge is absorbed, which is why the previous channel counts far less. Runs with one channel's quad devices alone showed the same thing: in sample 7 channel 1's devices moved channel 0 by −3.2 mV and channel 1 by +2.4 mV. The slope of S2 − S3 at the hand-over is 49.5 mV/ps, and the hold node falls by 11 to 15 mV/ps there.
+The shares add up to the whole within 0.23 mV. The quad is now the largest group, and the output followers come second, with more than their static VBE spread predicts (about 1.6 mV per channel for eight instances at 0.25 mA). Attempt 3 shows that their current alone does not set it. That share was not traced further. With the extracted core the worst of 16 is 13.98 mV (sample 6, `signoff run signoff/disquad.toml`), with other draws than the schematic's because the netlist order differs. The row stays in `signoff/pending`. The next steps are more quad instances or steeper line crossings, and a follower that does not slew.
 
-Four channels with a sigma of 4.4 mV each span about 9 mV on average, which matches the 11 mV mean of the 16 samples. Meeting 5 mV in every one of 16 samples needs about 1.5 mV per channel, so all three groups have to come down. More separate instances at a lower current per instance help twice, by averaging and by a smaller emitter resistance drop. The output followers are the cheapest place because they sit outside the drawn core. The table below gives the bench's offset_spread_mv over the same 16 seeds. The core's draws are unchanged by a change in the followers, so the samples can be compared one by one.
+## Hold-node wiring of the first floorplans
 
-| Output followers per pin | Worst, mV | Median, mV | Gain at 1 GHz, tt |
-|---|---|---|---|
-| 4 × Nx=1 at 0.75 mA (now) | 18.9 | 10.4 | −3.63 dB |
-| 8 × Nx=1 at 0.375 mA | 14.2 | 8.1 | −3.94 dB |
-| 16 × Nx=1 at 0.19 mA | 14.2 | 6.8 | −4.42 dB |
-| 8 × Nx=1, and 8 reset followers per node | 11.6 | 5.6 | −4.46 dB |
+The first drawing put the 32 hold capacitors in one array beside the quad, and every hold node carried about 100 fF of wiring where the schematic had assumed 4 fF. The second ran the hold tracks, the steering lines and the reset lines the whole length of a 274 µm strip. Extracted, that gave 64 to 68 fF on each hold node, 74 fF on XP and XN, 81 to 87 fF on each steering line and 165 fF on each reset line, and in the whole circuit at slow_hot a nominal spread between channels of 0.21 dB and 0.41 ps, a gain of −7.6 dB and an SNDR of 37 dB. On an earlier version of that strip the steering tracks ran in the order s0 to s3 across the axis, so XP lay next to s3 and XN next to s0. The channels then held −2.7, +1.7, +2.7 and −1.7 mV with no input, because during window k the lines k ± 1 couple into XP and XN unequally.
 
-The extra followers load the hold node, which costs the gain shown. The last row also doubles the reset followers in the core, whose draws then differ from the first rows' from the reset followers on, while the Gm stage and the quad keep theirs. The quad's share scales with its effective VBE over the line slope at the hand-over, so steeper crossings or more quad instances would lower it, at the cost of collector capacitance on the hold node.
-
-The kit switches a device's mismatch off with `mm_ok=0`, which sets the sigma of its `agauss` to zero. ngspice then skips that device's random draw, and every later device takes the draw meant for the one before it. A small deck showed it: with the first of three HBTs switched off, the second took the first's draw and the third the second's. `disquad.offsets` therefore runs a copy of the kit's models in `build/offsets/models`, in which a switched-off draw is still taken and scaled by 1e-12. Before the runs it lists every HBT's area in every variant and stops unless each one has either its own draw or exactly 1. The deck's `.include` of the kit's bondpad file made ngspice take the libraries' nested includes from the kit's folder instead of the copy, so that include is moved to the copy as well. Run with `--kit-draws` on the kit's own models, the check stops at the clock buffer's variant, where all 202 HBTs left on had taken another draw.
-
-## Output pin above a 1.2 V switch's rating (open)
-
-The output pins sit two VBE under the reset peak and so follow VCC. With VCC at 2.625 V they reach 1.38 V at tt and 1.50 V at fast_hot, over the 1.32 V that a 1.2 V CMOS sampling switch can take. A 70 Ω rppd between the follower and the pin, bypassed by a MIM capacitor, was tried in a block bench. It brought the fast_hot peak to 1.31 V, but the bypass capacitor left 3.4 % of each step (2 pF) to 1 % (8 pF) for later samples, and at slow_cold the pin fell to 0.56 V and saturated the sink. A fixed shift does not work, so the shift has to shrink toward slow_cold.
-
-## Hold-node wiring of the first floorplan
-
-The first drawing put the 32 hold capacitors in one array beside the quad, with the hold tracks running from the far end of the slots to the array under its bottom plates. Extracted, every hold node carried about 100 fF of wiring, where the schematic had assumed 4 fF. The core bench gave −5.46 dB at tt against −3.17 dB on the schematic, which would have put slow_cold near −7.3 dB. The capacitors were moved over the slots of their own channel, and each column of two units drops straight onto its hold track. With a vss track between every pair of hold tracks, each node now carries 47 to 49 fF and couples to another node by at most 1.8 fF. Without those shields the nodes came to 37 to 46 fF, but neighbours coupled by 7 fF, and channel m's held value sees channel m+1 integrate before it is read. The core alone then gives −4.40 to −4.46 dB at tt and −5.43 to −5.50 dB at slow_cold.
-
-## Channel offsets from the steering tracks
-
-With the extracted core in the whole circuit (a local copy of the models configuration, not committed), slow_cold gave a recombined SNDR of 30.2 dB against 47.6 dB on the schematic. The channels held −2.7, +1.7, +2.7 and −1.7 mV with no input. The steering tracks ran in the order s0 to s3 across the axis, so XP lay next to s3 and XN next to s0, and each coupled 1.5 fF more to its neighbour than the other did. During window k the lines m = k ± 1 swing by 1.41 times their amplitude. Channel k's offset follows the difference between those two lines' couplings to XP and XN, which gave exactly that pattern. The order of the four tracks is now reversed at the core's centre, with Metal5 and Metal2 steps between the Gm collector vias. The couplings agree within 0.11 fF, the offsets are under 0.3 mV and the SNDR at slow_cold is 44.3 dB. The held gain there is −5.96 to −6.03 dB, which misses gain_1g by 0.03 dB until the core gains back some of what its wiring costs.
-
-## Whole circuit with the extracted core
-
-The models configuration still simulates the core's schematic. A local copy that gave the core its layout key (not committed) ran the demux bench once per corner, with the reversed steering tracks.
-
-| Corner | gain_1g (dB) | demux SNDR (dB) |
-|---|---|---|
-| tt | −4.78 to −4.83 | 46.1 |
-| slow_cold | −5.96 to −6.03 | 44.3 |
-| fast_hot | −3.48 to −3.53 | 47.1 |
-| slow_hot | −6.34 to −6.42 | 42.0 |
-| fast_cold | −3.08 to −3.12 | 48.2 |
-
-slow_hot and slow_cold miss the −6 dB floor, because the hold nodes carry about 48 fF of wiring where the schematic had none. With 5.9 µm MIM units (MIM_SIDE in the layout script and the cap_cmim size in `spice/reset_hold.sp`), the same run gave −5.76 to −5.82 dB at slow_hot and −2.24 to −2.26 dB at fast_cold, and the layout still passed DRC and LVS. A shorter R_deg would buy the gain back too, at some cost in HD3.
+The core is now one column per channel on each side of the Gm stage, so every line and hold node stays inside its own column. Extracted, each hold node carries 19.2 fF, XP and XN 23.3 fF, each steering line 14.0 fF and each reset line 23.5 fF, all four channels within 0.4 %. The nominal spread in the demux bench is under 0.005 dB and 0.008 ps at every corner. The MIM units went from 6.0 to 5.4 µm so that the extracted gain at slow_hot is −5.15 dB.
