@@ -1,7 +1,8 @@
 Disquad core alone, held gain at the hold nodes at 1 GHz
 
 .param fin=1e9 fclock=16e9 tramp=0.25n vpin=0.2
-.param vsteer=1.80 asteer=0.32 areset=0.40 vicm=1.35
+* line levels and swings as the clock buffer gives them at tt
+.param vsteer=1.70 asteer=0.38 vreset=2.37 areset=0.35 vicm=1.30
 
 VCC vcc 0 {vdd}
 Xdut inp inn vicm vbn s0 s1 s2 s3 r0 r1 r2 r3 h0p h0n h1p h1n h2p h2n h3p h3n vcc 0 core
@@ -26,23 +27,28 @@ Rs0 es0 s0 50
 Rs1 es1 s1 50
 Rs2 es2 s2 50
 Rs3 es3 s3 50
-Br0 er0 0 V = vdd - 0.05 + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time + pi/2)
-Br1 er1 0 V = vdd - 0.05 + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time)
-Br2 er2 0 V = vdd - 0.05 + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time - pi/2)
-Br3 er3 0 V = vdd - 0.05 + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time - pi)
+Br0 er0 0 V = vreset + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time + pi/2)
+Br1 er1 0 V = vreset + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time)
+Br2 er2 0 V = vreset + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time - pi/2)
+Br3 er3 0 V = vreset + areset*min(max(time/tramp, 0), 1)*cos(2*pi*fclock*time - pi)
 Rr0 er0 r0 50
 Rr1 er1 r1 50
 Rr2 er2 r2 50
 Rr3 er3 r3 50
 
-* each hold node drives an output follower's base, four Nx=1 instances at 3 mA in all into the sub-ADC load
+* each hold node drives an output follower like spice/output_buffer.sp into the sub-ADC load
 .subckt follower_load in vcc vss
-XRc vcc col vss rppd w=4u l=2.04u
+XRc vcc col vss rppd w=4u l=4.44u
+XCc vcc col cap_cmim w=25.8u l=25.8u
 XQ1 col in out vss npn13G2 Nx=1
 XQ2 col in out vss npn13G2 Nx=1
 XQ3 col in out vss npn13G2 Nx=1
 XQ4 col in out vss npn13G2 Nx=1
-Isink out vss 3m
+XQ5 col in out vss npn13G2 Nx=1
+XQ6 col in out vss npn13G2 Nx=1
+XQ7 col in out vss npn13G2 Nx=1
+XQ8 col in out vss npn13G2 Nx=1
+Isink out vss 2m
 XCpin out vss cap_cmim w=4.4u l=4.4u
 XRsw out adc vss rppd w=2u l=0.5u
 XCs adc vss cap_cmim w=5.72u l=5.72u
