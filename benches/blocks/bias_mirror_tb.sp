@@ -3,7 +3,7 @@
 .include ../../spice/bias_mirror.sp
 
 Vcc vcc 0 {vdd}
-Xbias vicm vckcm vbn vbt vcc 0 bias_mirror
+Xbias vicm vs vrb vckcm vbn vbt vcc 0 bias_mirror
 
 * one HBT unit sink measured, 69 more as load
 .subckt unit_sink c b vss

@@ -13,9 +13,12 @@ Vckcm vckcm 0 {vdd-0.6}
 Ibt vcc vbt 1m
 XQbt vbt vbt vbt_e vss npn13G2 Nx=1
 XRbt vbt_e vss vss rppd w=1u l=0.5u
-Vicm vicm 0 1.55
-Vinp inp 0 1.55
-Vinn inn 0 1.55
+Vicm vicm 0 1.30
+Vinp inp 0 1.30
+Vinn inn 0 1.30
+* stacked levels at tt
+Vs vs 0 1.70
+Vrb vrb 0 2.37
 Ibn vcc vbn 0.28m
 XMbn vbn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
@@ -29,7 +32,7 @@ Rsin ein ckin 50
 Rsqp eqp ckqp 50
 Rsqn eqn ckqn 50
 
-Xclk ckip ckin ckqp ckqn vckcm s0 s1 s2 s3 r0 r1 r2 r3 vbt vcc_clock vss clock_buffer
+Xclk ckip ckin ckqp ckqn vckcm s0 s1 s2 s3 r0 r1 r2 r3 vs vrb vbt vcc_clock vss clock_buffer
 Xcore inp inn vicm vbn s0 s1 s2 s3 r0 r1 r2 r3 h0p h0n h1p h1n h2p h2n h3p h3n vcc vss core
 
 * wiring from the buffer to the core
@@ -46,9 +49,10 @@ Cw_r3 r3 vss 20f
 save i(vclk) v(vcc) v(vbt) ckip ckin ckqp ckqn s0 s1 s2 s3 r0 r1 r2 r3
 + h0p h0n h1p h1n h2p h2n h3p h3n
 + xclk.ibuf_p xclk.ibuf_n xclk.qbuf_p xclk.qbuf_n
-+ xclk.iin_ea xclk.iin_eb xclk.qin_ea xclk.qin_eb xclk.iin_ua xclk.iin_ub xclk.qin_ua xclk.qin_ub
-+ xclk.ist_ea xclk.ist_eb xclk.qst_ea xclk.qst_eb xclk.ist_ua xclk.ist_ub xclk.qst_ua xclk.qst_ub
-+ xclk.irs_p xclk.irs_n xclk.qrs_p xclk.qrs_n xclk.irs_e xclk.qrs_e xclk.irs_u xclk.qrs_u
++ xclk.iin_ea xclk.iin_eb xclk.qin_ea xclk.qin_eb
++ xclk.ist_ea xclk.ist_eb xclk.qst_ea xclk.qst_eb xclk.ds0 xclk.ds1 xclk.ds2 xclk.ds3
++ xclk.irs_p xclk.irs_n xclk.qrs_p xclk.qrs_n xclk.irs_e xclk.qrs_e
++ xclk.iin_ua1 xclk.iin_ub1 xclk.qin_ua1 xclk.qin_ub1 xclk.ist_ua1 xclk.ist_ub1 xclk.qst_ua1 xclk.qst_ub1 xclk.irs_u1 xclk.qrs_u1
 tran 0.25p 1n 0 0.5p
 
 * last four periods
@@ -244,24 +248,24 @@ let u = v(xclk.qrs_e) - v(xclk.qbuf_p)
 let w = (w + u + abs(w - u))/2
 let veb_reset = vecmax(w)
 echo "veb_reset = $&veb_reset"
-let w = v(xclk.iin_ea) - v(xclk.iin_ua)
-let u = v(xclk.iin_eb) - v(xclk.iin_ub)
+let w = v(xclk.iin_ea) - v(xclk.iin_ua1)
+let u = v(xclk.iin_eb) - v(xclk.iin_ub1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.ist_ea) - v(xclk.ist_ua)
+let u = v(xclk.ist_ea) - v(xclk.ist_ua1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.ist_eb) - v(xclk.ist_ub)
+let u = v(xclk.ist_eb) - v(xclk.ist_ub1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.irs_e) - v(xclk.irs_u)
+let u = v(xclk.irs_e) - v(xclk.irs_u1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qin_ea) - v(xclk.qin_ua)
+let u = v(xclk.qin_ea) - v(xclk.qin_ua1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qin_eb) - v(xclk.qin_ub)
+let u = v(xclk.qin_eb) - v(xclk.qin_ub1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qst_ea) - v(xclk.qst_ua)
+let u = v(xclk.qst_ea) - v(xclk.qst_ua1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qst_eb) - v(xclk.qst_ub)
+let u = v(xclk.qst_eb) - v(xclk.qst_ub1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qrs_e) - v(xclk.qrs_u)
+let u = v(xclk.qrs_e) - v(xclk.qrs_u1)
 let w = (w + u + abs(w - u))/2
 let vce_tail = vecmax(w)
 echo "vce_tail = $&vce_tail"
@@ -286,24 +290,24 @@ let u = v(vbt) - v(xclk.qrs_e)
 let w = (w + u + abs(w - u))/2
 let vbc_tail = vecmax(w)
 echo "vbc_tail = $&vbc_tail"
-let w = v(xclk.iin_ua) - v(vbt)
-let u = v(xclk.iin_ub) - v(vbt)
+let w = v(xclk.iin_ua1) - v(vbt)
+let u = v(xclk.iin_ub1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.ist_ua) - v(vbt)
+let u = v(xclk.ist_ua1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.ist_ub) - v(vbt)
+let u = v(xclk.ist_ub1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.irs_u) - v(vbt)
+let u = v(xclk.irs_u1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qin_ua) - v(vbt)
+let u = v(xclk.qin_ua1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qin_ub) - v(vbt)
+let u = v(xclk.qin_ub1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qst_ua) - v(vbt)
+let u = v(xclk.qst_ua1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qst_ub) - v(vbt)
+let u = v(xclk.qst_ub1) - v(vbt)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qrs_u) - v(vbt)
+let u = v(xclk.qrs_u1) - v(vbt)
 let w = (w + u + abs(w - u))/2
 let veb_tail = vecmax(w)
 echo "veb_tail = $&veb_tail"

@@ -2,22 +2,22 @@
 .include kit_tt.inc
 .include ../../spice/core.sp
 
-* sine steering and reset lines at the clock buffer's typical levels
+* sine steering and reset lines at the clock buffer's typical levels and the stacked VS and VRB
 * S_m = cos(theta - m*90), and R_m has the phase of S_(m-1)
 Vcc vcc 0 {vdd}
-Vs0 s0 0 sin(1.91 0.32 16e9 0 0 90)
-Vs1 s1 0 sin(1.91 0.32 16e9 0 0 0)
-Vs2 s2 0 sin(1.91 0.32 16e9 0 0 270)
-Vs3 s3 0 sin(1.91 0.32 16e9 0 0 180)
-Vr0 r0 0 sin({vdd} 0.385 16e9 0 0 180)
-Vr1 r1 0 sin({vdd} 0.385 16e9 0 0 90)
-Vr2 r2 0 sin({vdd} 0.385 16e9 0 0 0)
-Vr3 r3 0 sin({vdd} 0.385 16e9 0 0 270)
+Vs0 s0 0 sin(1.70 0.38 16e9 0 0 90)
+Vs1 s1 0 sin(1.70 0.38 16e9 0 0 0)
+Vs2 s2 0 sin(1.70 0.38 16e9 0 0 270)
+Vs3 s3 0 sin(1.70 0.38 16e9 0 0 180)
+Vr0 r0 0 sin(2.37 0.35 16e9 0 0 180)
+Vr1 r1 0 sin(2.37 0.35 16e9 0 0 90)
+Vr2 r2 0 sin(2.37 0.35 16e9 0 0 0)
+Vr3 r3 0 sin(2.37 0.35 16e9 0 0 270)
 
 * 100 mV differential DC input, bias from ideal sources
-Vicm vicm 0 1.55
-Vinp inp 0 1.6
-Vinn inn 0 1.5
+Vicm vicm 0 1.30
+Vinp inp 0 1.35
+Vinn inn 0 1.25
 Ibn vcc vbn 0.28m
 XMbn vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 

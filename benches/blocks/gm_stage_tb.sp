@@ -4,7 +4,7 @@
 .include ../../spice/bias_mirror.sp
 
 Vcc vcc 0 {vdd}
-Xbias vicm vckcm vbn vbt vcc 0 bias_mirror
+Xbias vicm vs vrb vckcm vbn vbt vcc 0 bias_mirror
 Xgm inp inn vicm xp xn vbn 0 gm_stage
 
 * the quad emitters sit near 1.35 V at typical, so the collectors are held there

@@ -8,7 +8,7 @@
 
 Vcc vcc 0 {vdd}
 Vccd vccd 0 {vdd}
-Xbias vicm vckcm vbn vbt vcc 0 bias_mirror
+Xbias vicm vs vrb vckcm vbn vbt vcc 0 bias_mirror
 
 * hold node model
 * Reset is a conductance to vtop, the window a current pulse of 1.68, 3.92 or 2.8 mA

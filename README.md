@@ -59,7 +59,7 @@ Two commands set everything up on a fresh machine and run it:
 
 `make offsets` finds how much of the channel offsets each device group makes. It runs the 16 mismatch samples at tt on the schematic, then `python3 -m disquad.offsets` repeats the worst sample and sample 3 with no input, ten times each: all groups' mismatch on, one group on at a time, and none. The table goes to `build/offsets/table.txt`, and `doc/notes.md` explains it.
 
-`make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice. They were used to bring up the first cut's blocks one at a time and have not been updated for the AC-coupled clock buffer and the stacked bias. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
+`make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives at the stacked levels, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. They bring up one block at a time and judge nothing. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
 
 The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the project's sign-off: it runs the benches at every corner and mismatch sample and holds each figure to the specification's limits in `signoff/disquad.limits.toml`, a locked copy that is never edited here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
