@@ -9,8 +9,8 @@ XRt_ckqn ckqn vckcm vss rppd w=4u l=0.5u
 
 * I input stage
 * Split tails keep the degeneration free of bias current. 30 ohm between the emitters
-* turns the 300 mV pin swing into about 67 mV at the driver bases, and the loads sit
-* on a shared drop so that the driver bases rest near VCC - 0.7 V.
+* turns the 300 mV pin swing into about 0.11 V differential at the driver bases, and the
+* loads sit on a shared drop so that the driver bases rest near VCC - 0.8 V.
 XQiin_a1 ibuf_n ckip iin_ea vss npn13G2 Nx=1
 XQiin_a2 ibuf_n ckip iin_ea vss npn13G2 Nx=1
 XQiin_a3 ibuf_n ckip iin_ea vss npn13G2 Nx=1
@@ -213,8 +213,8 @@ XRr3_bias r3 vrb vss rppd w=0.5u l=3.6u
 
 * Q input stage
 * Split tails keep the degeneration free of bias current. 30 ohm between the emitters
-* turns the 300 mV pin swing into about 67 mV at the driver bases, and the loads sit
-* on a shared drop so that the driver bases rest near VCC - 0.7 V.
+* turns the 300 mV pin swing into about 0.11 V differential at the driver bases, and the
+* loads sit on a shared drop so that the driver bases rest near VCC - 0.8 V.
 XQqin_a1 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
 XQqin_a2 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
 XQqin_a3 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
