@@ -67,7 +67,7 @@ XRibuf_n3 intop ibuf_n vss rppd w=1u l=0.66u
 XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.66u
 
 * I steering driver
-* 6 mA per side drives the line through its coupling capacitor to about 0.3 V.
+* 6 mA per side drives the line through its coupling capacitor to about 0.38 V at tt.
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -271,7 +271,7 @@ XRqbuf_n3 intop qbuf_n vss rppd w=1u l=0.66u
 XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.66u
 
 * Q steering driver
-* 6 mA per side drives the line through its coupling capacitor to about 0.3 V.
+* 6 mA per side drives the line through its coupling capacitor to about 0.38 V at tt.
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -429,6 +429,6 @@ XRs2_bias s2 vs vss rppd w=0.5u l=3.6u
 XRs3_bias s3 vs vss rppd w=0.5u l=3.6u
 
 * shared level resistor
-* One resistor drops both input stages to the driver bias, about VCC - 0.7 V.
+* One 50 ohm resistor carries both input stages (12 mA), so their loads hang from VCC - 0.6 V.
 XRin_top vcc intop vss rppd w=7u l=1.09u
 .ends clock_buffer
