@@ -27,9 +27,9 @@ XCbn vbn vss cap_cmim w=25.8u l=25.8u
 * stacked levels
 * VICM, VS and VRB are multiples of one VBE measured from ground, so the hold nodes, the
 * steering lines and the input common mode move with the devices below them and not with VCC.
-* The upper multiplier sits on VICM, so neither shunt sees more than about 1.3 V.
-* 200 ohm feed: about 0.7 mA at tt, and at slow_cold, where the stack asks for more than VCC,
-* only the 0.2 mA of the dividers flows, so VRB meets VCC about 45 mV down.
+* The upper multiplier sits on VICM, so neither shunt sees more than about 1.4 V.
+* 200 ohm feed: about 0.6 mA at tt, and at slow_cold, where the stack asks for more than VCC,
+* little more than the dividers' current flows, so VRB meets VCC about 50 mV down.
 XRfeed_rb vcc vrb vss rppd w=2u l=1.3u
 
 * upper multiplier, VRB = VICM + 1.32 VBE with VS tapped at VICM + 0.5 VBE
