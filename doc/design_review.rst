@@ -6,8 +6,8 @@ hand, and each fault below was shown by hand calculation with a failing case. Th
 the plan before design work started. A second reading of the plan later added cases 11 and 12.
 Cases 13 to 19 came from simulating the first cut at five corners and in the mismatch samples,
 and cases 20 to 24 from a review of the revised plan. "Status" says where each case stands and
-which run shows it. "Run 4" is `signoff run signoff/disquad.toml` with the extracted core at
-the commit that added the ninth bandwidth tone.
+which run shows it. "Extracted run" is `signoff run signoff/disquad.toml` with the extracted
+core at commit 9df2851.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ the commit that added the ninth bandwidth tone.
      - Every source sits at its mean for the operating point and ramps in over 0.25 ns. The demux
        bench prints the nominal spread between channels (under 0.05 dB and 0.1 ps).
      - demux bench spread figures, every corner
-     - built; under 0.005 dB and 0.008 ps at every corner with the extracted core (run 4)
+     - built; under 0.005 dB and 0.008 ps at every corner with the extracted core (extracted run)
    * - 5
      - A reset follower that does not finish recharging leaves about 4 % of the last sample,
        which ripples the gain by ±0.36 dB and costs 0.45 dB at 20 GHz.
@@ -102,7 +102,7 @@ the commit that added the ninth bandwidth tone.
      - Four separate instances in every reset and output follower. The mismatch bench prints the
        channel offset spread, which the model's SNDR must take.
      - mismatch bench (offset_spread_mv), model_sndr
-     - eight instances in every reset and output follower; the spread is 14.0 mV worst of 16 (run 4),
+     - eight instances in every reset and output follower; the spread is 14.0 mV worst of 16 (extracted run),
        open as case 15; the model is not built yet
    * - 12
      - The output pins follow VCC − 2 VBE plus the reset lift. At fast_hot with VCC at 2.625 V the
@@ -120,14 +120,14 @@ the commit that added the ninth bandwidth tone.
      - Steering lines AC-coupled onto one shared VS through equal rppd, tails and loads of
        separate units.
      - gain_mismatch and skew rows, 16 samples; ``line_spread_mv`` in the mismatch bench
-     - built; 0.24 dB, 0.09 ps and 1.0 mV of line spread worst of 16 (run 4)
+     - built; 0.24 dB, 0.09 ps and 1.0 mV of line spread worst of 16 (extracted run)
    * - 14
      - The output pins follow VCC and peak at 1.49 V at fast_hot with VCC at 2.625 V.
      - serious
      - VICM, VS and VRB stacked from ground in VBE steps, output follower collector rppd sized
        for the clocks-stopped case.
      - own row output_peak at five corners at 2.625 V, clocks stopped then running
-     - met; 1.21 V worst at fast_cold (run 4)
+     - met; 1.21 V worst at fast_cold (extracted run)
    * - 15
      - With no input, mismatch sample 7 held up to 13.2 mV at the pins, and the worst spread of
        16 samples was 18.9 mV against 5 mV.
@@ -135,7 +135,7 @@ the commit that added the ninth bandwidth tone.
      - Each group's share found with ``mm_ok=0`` (``make offsets``), the largest reduced, the
        spread given to the model.
      - own row offset_spread, 16 samples; model_sndr
-     - open after three recorded attempts (design notes); 13.98 mV worst of 16 (run 4); the
+     - open after three recorded attempts (design notes); 13.98 mV worst of 16 (extracted run); the
        model is not built yet
    * - 16
      - At ss, 2.375 V and 85 °C the schematic gave 23.8 GHz, with a gain dip near 24 GHz from a
@@ -144,26 +144,26 @@ the commit that added the ninth bandwidth tone.
      - slow_hot added to the corners; the memory lowered and carried by the model.
      - every row at five corners
      - built; the memory measured 12 % and then 7 % at slow_hot (design notes); the bandwidth row
-       is met at 34.9 GHz there (run 4); the model is not built yet
+       is met at 34.9 GHz there (extracted run); the model is not built yet
    * - 17
      - At ff, 2.625 V and −20 °C the Q reset driver pair had 0.014 V of stress margin.
      - serious
      - fast_cold added to the corners.
      - stress row at five corners
-     - met; 0.064 V at fast_cold, now on the Q steering driver (run 4)
+     - met; 0.064 V at fast_cold, now on the Q steering driver (extracted run)
    * - 18
      - The top bandwidth tone was still above −3 dB at three corners.
      - minor
      - Tones up to about 37 GHz so that the −3 dB point is bracketed.
      - bandwidth row
      - built; the extracted core passes 37 GHz at four corners, so the bench runs nine tones to
-       45.125 GHz and brackets every corner (run 4)
+       45.125 GHz and brackets every corner (extracted run)
    * - 19
      - Supply power was 237.2 mW at tt against 240 mW.
      - minor
      - Clock drivers' currents follow the swing alone once the lines are AC-coupled.
      - power row at tt
-     - met; 206.8 mW at tt (run 4)
+     - met; 206.8 mW at tt (extracted run)
    * - 20
      - Linear drivers for AC-coupled lines would cost about 10 mA more per side, taking tt power
        to about 275 mW.
@@ -179,13 +179,13 @@ the commit that added the ninth bandwidth tone.
      - demux, hd3 and stress rows at fast_cold
      - built; VRB is 2.49 V at fast_cold and 2.32 V at slow_cold; the quad's largest forward Vbc is
        0.43 V at fast_cold and 0.41 V at slow_cold (inner-net probe, design notes), and those rows
-       are met (run 4)
+       are met (extracted run)
    * - 22
      - With the clocks stopped at fast_hot and 2.625 V, the output follower's Vce reaches 1.68 V.
      - serious
      - Collector rppd sized at fast_hot and bypassed by a cap_cmim.
      - stress row at five corners, clocks stopped first
-     - met; 0.249 V of margin at fast_hot (run 4)
+     - met; 0.249 V of margin at fast_hot (extracted run)
    * - 23
      - A VBE multiplier fed through rppd is starved at slow_cold, and one multiplier from VRB to
        ground sees 2.0 to 2.45 V of Vce.
@@ -193,7 +193,7 @@ the commit that added the ninth bandwidth tone.
      - Multipliers stacked on the level below, the top fed through about 350 Ω.
      - stress row; demux and gain_1g at slow_cold
      - built with a 200 Ω feed, so VRB sits 51 mV under VCC at slow_cold; the lower multiplier's
-       Vce is VICM, at most 1.37 V (fast_cold), and the rows are met (run 4)
+       Vce is VICM, at most 1.37 V (fast_cold), and the rows are met (extracted run)
    * - 24
      - Benches share no results, so the model cannot take gain, offset and skew from the mismatch
        bench.

@@ -21,13 +21,13 @@ Each window's width, and so each channel's gain, is set by where its steering li
 | VRB (V) | 2.37 | 2.32 | 2.33 | 2.25 | 2.49 |
 | held output common mode at the read (V) | 0.85 | 0.70 | 0.93 | 0.79 | 0.91 |
 
-The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from `signoff sim signoff/disquad.toml demux --corner CORNER` on the extracted core at the commit after run 4. The four channels agree within 2 mV. Over the corners it spans 0.70 to 0.94 V, and with VCC at 2.625 V no pin rises above 1.21 V, clocks stopped or running.
+The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from `signoff sim signoff/disquad.toml demux --corner CORNER` on the extracted core at the commit after the extracted run. The four channels agree within 2 mV. Over the corners it spans 0.70 to 0.94 V, and with VCC at 2.625 V no pin rises above 1.21 V, clocks stopped or running.
 
 ## Results
 
-Two runs of `signoff run signoff/disquad.toml` give the figures. Run 2 simulated the whole circuit with the core's schematic and estimated wire loads, at commit da38c63, before the core was drawn. Run 4 simulated it with the drawn core extracted (capacitance only), at the commit that added the ninth bandwidth tone; the other blocks are not drawn, so signoff labels its rows "on the schematic". Corners are tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs), fast_hot (ff, 2.625 V, 85 °C, bcs), slow_hot (ss, 2.375 V, 85 °C, wcs) and fast_cold (ff, 2.625 V, −20 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt, and the worst value is shown.
+Two runs of `signoff run signoff/disquad.toml` give the figures. The schematic run simulated the whole circuit with the core's schematic and estimated wire loads, at commit da38c63, before the core was drawn. The extracted run simulated it with the drawn core extracted (capacitance only), at commit 9df2851, which added the ninth bandwidth tone; the other blocks are not drawn, so signoff labels its rows "on the schematic". Corners are tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs), fast_hot (ff, 2.625 V, 85 °C, bcs), slow_hot (ss, 2.375 V, 85 °C, wcs) and fast_cold (ff, 2.625 V, −20 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt, and the worst value is shown.
 
-| Row | Limit | Run 2, schematic | Run 4, extracted core | Status |
+| Row | Limit | Schematic run | Extracted run | Status |
 |---|---|---|---|---|
 | Recombined SNDR at 1 GHz, tt | ≥ 30 dB | 50.0 dB | 50.5 dB | met |
 | Recombined SNDR at 1 GHz | ≥ 30 dB | 42.2 dB (slow_hot) | 42.5 dB (slow_hot) | met |
@@ -44,7 +44,7 @@ Two runs of `signoff run signoff/disquad.toml` give the figures. Run 2 simulated
 | Output pin peak at 2.625 V (own row) | ≤ 1.32 V | 1.24 V (fast_cold) | 1.21 V (fast_cold) | met |
 | Channel offset spread (own row) | ≤ 5 mV | 8.9 mV | 14.0 mV | missed after three attempts |
 
-Run 2's core had 6.0 µm MIM units and one Nx=4 instance per Gm device. The drawn core has 5.4 µm units, which give back the gain that its 19 fF of hold-node wiring takes, and two Nx=2 instances per Gm device. The extracted offset spread draws other random values than the schematic's, because the netlist's device order differs. Its worst sample (6) is an outlier of the 16, and the median is 6.2 mV. `signoff run signoff/core.toml` holds the drawn core alone to DRC, LVS and its own gain row (see Layout).
+The schematic run's core had 6.0 µm MIM units and one Nx=4 instance per Gm device. The drawn core has 5.4 µm units, which give back the gain that its 19 fF of hold-node wiring takes, and two Nx=2 instances per Gm device. The extracted offset spread draws other random values than the schematic's, because the netlist's device order differs. Its worst sample (6) is an outlier of the 16, and the median is 6.2 mV. `signoff run signoff/core.toml` holds the drawn core alone to DRC, LVS and its own gain row (see Layout).
 
 Every row still missed, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
 
@@ -77,11 +77,11 @@ The benches in `benches/` are plain ngspice decks that include `benches/fixture.
 | feedthrough | 20 GHz, read at the output pins | `feedthrough_db` |
 | core (`signoff/core.toml`) | 1 GHz into the core alone, lines from 50 Ω sources | `core_gain_db` per channel at the hold nodes |
 
-The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in run 4) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
+The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in the extracted run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
 
 ## Simulation time
 
-ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.37 minutes with the extracted core (run 4, seven runs at once on 8 cores, where one bandwidth corner of nine 1.6 ns tones took about 5.5 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). Run 4 and `signoff run signoff/core.toml` together took 7.6 minutes on 8 cores and 46 core-minutes, so a 2-core machine would need about 25 minutes. In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 398 s in all, within the 30-minute aim. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
+ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.37 minutes with the extracted core (the extracted run, seven runs at once on 8 cores, where one bandwidth corner of nine 1.6 ns tones took about 5.5 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). The extracted run and `signoff run signoff/core.toml` together took 7.6 minutes on 8 cores and 46 core-minutes, so a 2-core machine would need about 25 minutes. In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 398 s in all, within the 30-minute aim. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
 
 ## Layout
 
