@@ -80,7 +80,7 @@ core at commit 9df2851.
      - 1.6 ns records, five tones, 40 minutes for the bandwidth bench, and the rate measured on
        the first circuit.
      - CI time in the README
-     - 0.22 minutes per simulated ns on the schematic and 0.37 extracted, recorded in the README
+     - 0.22 minutes per simulated ns on the schematic and 0.33 extracted, recorded in the README
        with CI's time
    * - 9
      - With Q leading instead of lagging, every channel resets inside its own window.

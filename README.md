@@ -81,7 +81,7 @@ The nominal spread between channels in the demux bench (below 0.005 dB and 0.008
 
 ## Simulation time
 
-ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.37 minutes with the extracted core (the extracted run, seven runs at once on 8 cores, where one bandwidth corner of nine 1.6 ns tones took about 5.5 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). The extracted run and `signoff run signoff/core.toml` together took 7.6 minutes on 8 cores and 46 core-minutes, so a 2-core machine would need about 25 minutes. In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 398 s in all, within the 30-minute aim. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
+ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.33 minutes with the extracted core (the clean-clone CI run below, with every core busy, where one bandwidth corner of nine 1.6 ns tones took 4.5 to 4.7 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 398 s in all and 43 core-minutes, within the 30-minute aim, so a 2-core machine would need about 22 minutes. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
 
 ## Layout
 
