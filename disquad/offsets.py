@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, post
 
 # kit devices that take mm_ok
 KIT_DEVICES = {
@@ -346,9 +346,6 @@ def parser():
     main.add_argument("--models", help="kit ngspice model folder (default under $PDK_ROOT)")
     main.add_argument("--kit-draws", action="store_true",
                       help="use the kit's models unpatched, where a device switched off skips its draw")
-    main.add_argument("--t0", type=float, default=562.5e-12)
-    main.add_argument("--read", type=float, default=48e-12)
-    main.add_argument("--samples", type=int, default=16, help="reads per channel")
     main.add_argument("--jobs", type=int, default=2)
     return main
 
@@ -369,6 +366,7 @@ def main(argv=None):
             used = (out / "models").resolve()
             print(f"patched {patched} switched draws in a copy of {models}")
 
+        t0, read_delay, reads = post.bench_timing("mismatch")
         chosen = choose_samples(runs / "spec" / "mismatch", args.sample)
         folders = []
         for number, sample in chosen:
@@ -395,7 +393,7 @@ def main(argv=None):
 
         lines = []
         for number, sample in chosen:
-            results = {v: held_offsets(out / f"sample_{number}" / v, args.t0, args.read, args.samples) for v in VARIANTS}
+            results = {v: held_offsets(out / f"sample_{number}" / v, t0, read_delay, reads) for v in VARIANTS}
             lines += table(number, sample_spread(sample), results) + [""]
     except (DeckError, RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"offsets: error: {error}", file=sys.stderr)

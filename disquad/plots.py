@@ -1,8 +1,6 @@
 """Plots of testbench records, run as `python3 -m disquad.plots demux RECORD PNG`."""
 
-import shlex
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -12,20 +10,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from . import measure, post  # noqa: E402
 
-CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff" / "disquad.toml"
-
-
-def bench_timing(bench):
-    """Record start, read delay and samples from the bench's own post line, so they are set once."""
-    with open(CONFIGURATION, "rb") as handle:
-        benches = {entry["name"]: entry for entry in tomllib.load(handle)["bench"]}
-    words = shlex.split(benches[bench]["post"])
-    args = post.parser().parse_args(words[words.index("disquad.post") + 1:])
-    return args.t0, args.read, args.samples
-
 
 def demux(record_path, png_path):
-    t0, read_delay, samples = bench_timing("demux")
+    t0, read_delay, samples = post.bench_timing("demux")
     record = measure.read_record(record_path)
     values, instants = measure.sample_channels(record, t0, read_delay, samples)
     start, end = t0 - measure.CLOCK_PERIOD, t0 + samples * measure.CLOCK_PERIOD + read_delay

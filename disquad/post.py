@@ -3,12 +3,16 @@
 import argparse
 import math
 import os
+import shlex
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
+
+CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff" / "disquad.toml"
 
 
 def record_path(name):
@@ -163,6 +167,15 @@ def main(argv=None):
     for line in lines:
         print(line if isinstance(line, str) else f"{line[0]} = {float(line[1]):.6g}")
     return 0
+
+
+def bench_timing(bench):
+    """Record start, read delay and samples from the bench's own post line, so they are set once."""
+    with open(CONFIGURATION, "rb") as handle:
+        benches = {entry["name"]: entry for entry in tomllib.load(handle)["bench"]}
+    words = shlex.split(benches[bench]["post"])
+    args = parser().parse_args(words[words.index("disquad.post") + 1:])
+    return args.t0, args.read, args.samples
 
 
 if __name__ == "__main__":
