@@ -23,12 +23,8 @@ Rsckin eckin ckin 50
 Rsckqp eckqp ckqp 50
 Rsckqn eckqn ckqn 50
 
-* sub-ADC loads: 30 fF of pin wiring, then the 100 ohm switch into the 50 fF sampling capacitor
-.subckt subadc pin adc vss
-XCpin pin vss cap_cmim w=4.4u l=4.4u
-XRsw pin adc vss rppd w=2u l=0.5u
-XCs adc vss cap_cmim w=5.72u l=5.72u
-.ends subadc
+* sub-ADC loads
+.include $ROOT/benches/subadc.inc
 Xadc0p out0p adc0p 0 subadc
 Xadc0n out0n adc0n 0 subadc
 Xadc1p out1p adc1p 0 subadc

@@ -100,12 +100,12 @@ The core is one column per channel on each side of the Gm stage, in the order 0,
 
 The four channels agree within 0.4 % on every net. The core measures 163.8 × 61.0 µm (9998 µm², printed by `signoff run signoff/core.toml` as `core.area_um2`). The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES) and must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails.
 
-`benches/core.sp` drives the extracted core alone: the steering and reset lines come from 50 Ω sources at the clock buffer's levels and swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives an output follower with the sub-ADC load. Every hold node is read 28 ps after its window, ahead of the next reset. `signoff run signoff/core.toml` in the clean-clone CI run gave these gains (limit −6 to 0 dB). They differ from the whole circuit's gain_1g because here the lines come from ideal 50 Ω sources and the read is at the hold nodes.
+`benches/core.sp` drives the extracted core alone. The bias mirror sets VICM, the sink bias and the lines' rest levels at each corner, the steering and reset lines come from 50 Ω sources with the clock buffer's swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives its output follower (`spice/output_buffer.sp`) into the sub-ADC load (`benches/subadc.inc`, shared with the whole-circuit fixture). Every hold node is read 28 ps after its window, ahead of the next reset. `signoff run signoff/core.toml` in the clean-clone CI run gave these gains (limit −6 to 0 dB). They differ from the whole circuit's gain_1g because here the lines come from ideal sources and the read is at the hold nodes.
 
 | Corner | core_gain_db, four channels |
 |---|---|
-| tt | −2.493 to −2.491 dB |
-| slow_cold | −3.789 to −3.786 dB |
-| fast_hot | −1.140 to −1.138 dB |
+| tt | −2.464 to −2.462 dB |
+| slow_cold | −3.829 to −3.827 dB |
+| fast_hot | −1.033 to −1.031 dB |
 
 The planted layout fault (`tests/faults/hold_strap_wrong_channel.patch`) runs channel 0's P hold strap into channel 2's column, and LVS catches it.
