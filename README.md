@@ -81,7 +81,7 @@ The nominal spread between channels in the demux bench (below 0.005 dB and 0.008
 
 ## Simulation time
 
-ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.33 minutes with the extracted core (the clean-clone CI run below, with every core busy, where one bandwidth corner of nine 1.6 ns tones took 4.5 to 4.7 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 398 s in all and 43 core-minutes, within the 30-minute aim, so a 2-core machine would need about 22 minutes. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
+ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.33 minutes with the extracted core (the clean-clone CI run below, with every core busy, where one bandwidth corner of nine 1.6 ns tones took 4.5 to 4.7 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 408 s in all and about 43 core-minutes, within the 30-minute aim, so a 2-core machine would need about 22 minutes. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
 
 ## Layout
 
