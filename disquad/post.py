@@ -169,12 +169,17 @@ def main(argv=None):
     return 0
 
 
-def bench_timing(bench):
-    """Record start, read delay and samples from the bench's own post line, so they are set once."""
+def bench_arguments(bench):
+    """The bench's own post line from the configuration, parsed as the post script parses it."""
     with open(CONFIGURATION, "rb") as handle:
         benches = {entry["name"]: entry for entry in tomllib.load(handle)["bench"]}
     words = shlex.split(benches[bench]["post"])
-    args = parser().parse_args(words[words.index("disquad.post") + 1:])
+    return parser().parse_args(words[words.index("disquad.post") + 1:])
+
+
+def bench_timing(bench):
+    """Record start, read delay and samples from the bench's own post line, so they are set once."""
+    args = bench_arguments(bench)
     return args.t0, args.read, args.samples
 
 
