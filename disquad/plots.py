@@ -11,15 +11,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import measure, post  # noqa: E402
 
 
-def demux(record_path, png_path):
+def demux_figure(record, size=(9, 4.5)):
     t0, read_delay, samples = post.bench_timing("demux")
-    record = measure.read_record(record_path)
     values, instants = measure.sample_channels(record, t0, read_delay, samples)
     start, end = t0 - measure.CLOCK_PERIOD, t0 + samples * measure.CLOCK_PERIOD + read_delay
     shown = (record.time >= start) & (record.time <= end)
     time_ns = record.time[shown] * 1e9
 
-    figure, axes = plt.subplots(figsize=(9, 4.5))
+    figure, axes = plt.subplots(figsize=size)
     axes.plot(time_ns, record.vin[shown] * 1e3, color="black", linewidth=1.5, label="input at the pins")
     for channel in range(measure.CHANNELS):
         line, = axes.plot(time_ns, record.outputs[channel][shown] * 1e3, linewidth=0.9, label=f"channel {channel}")
@@ -31,6 +30,11 @@ def demux(record_path, png_path):
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
+    return figure
+
+
+def demux(record_path, png_path):
+    figure = demux_figure(measure.read_record(record_path))
     Path(png_path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png_path, dpi=90)
 
