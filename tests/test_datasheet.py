@@ -1,0 +1,154 @@
+"""Tests of the datasheet plots on synthetic run folders."""
+
+import math
+import shutil
+from pathlib import Path
+
+import matplotlib.image
+import numpy as np
+import pytest
+
+from disquad import datasheet, measure, post
+
+CASES = Path(__file__).with_name("cases")
+PLOTS = ["gain_frequency.png", "held_streams.png", "mismatch_spread.png"]
+STEP = 1e-12
+AMPLITUDE = 0.2
+GAIN = 0.7
+LOWER_DB = 0.5
+
+
+# Synthetic records at the benches' own timing
+
+def write_held_record(path, frequency, gains=(GAIN,) * 4, skews=(0,) * 4):
+    """Each channel holds its gain times the input at its window centre (plus skew) for one clock period."""
+    t0, _, samples = post.bench_timing("demux")
+    time = np.arange(0, t0 + (samples + 1) * measure.CLOCK_PERIOD, STEP)
+    vin = lambda t: AMPLITUDE * np.cos(2 * np.pi * frequency * t + 0.3)
+    columns = [time, vin(time)]
+    for channel in range(measure.CHANNELS):
+        first = t0 + channel * measure.SAMPLE_SPACING
+        centre = first + np.floor((time - first) / measure.CLOCK_PERIOD) * measure.CLOCK_PERIOD
+        columns += [time, gains[channel] * vin(centre + skews[channel])]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack(columns), fmt=" %.10e ", delimiter="")
+    return path
+
+
+def write_run(folder):
+    spec = folder / "spec"
+    bandwidth = post.bench_arguments("bandwidth")
+    for corner in datasheet.corners(datasheet.limits()):
+        for frequency, name in zip(bandwidth.freqs, bandwidth.files):
+            write_held_record(spec / "bandwidth" / corner / name, frequency)
+
+    demux = post.bench_arguments("demux")
+    write_held_record(spec / "demux" / datasheet.TYPICAL / demux.file, demux.freq)
+
+    mismatch = post.bench_arguments("mismatch")
+    samples = datasheet.spec_row(datasheet.limits(), "gain_mismatch")["samples"]
+    for sample in range(1, samples + 1):
+        path = spec / "mismatch" / f"{datasheet.TYPICAL}_sample_{sample}" / mismatch.file
+        write_held_record(path, mismatch.freq, skews=(0, 0, 0.4e-12, 0))
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def synthetic_run(tmp_path_factory):
+    return write_run(tmp_path_factory.mktemp("run"))
+
+
+def run_generator(capsys, run_folder, out_folder):
+    code = datasheet.main([str(run_folder), str(out_folder)])
+    return code, capsys.readouterr()
+
+
+# Failures
+
+@pytest.mark.parametrize("layout", ["absent", "empty"])
+def test_missing_run_folder_fails_with_one_line(tmp_path, capsys, layout):
+    run_folder = tmp_path / "run"
+    if layout == "empty":
+        run_folder.mkdir()
+
+    code, output = run_generator(capsys, run_folder, tmp_path / "out")
+
+    assert code != 0
+    assert len(output.err.strip().splitlines()) == 1
+    assert str(run_folder) in output.err
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("target, case", [
+    ("bandwidth/slow_hot/record4.txt", "short_row.txt"),
+    ("demux/tt/record.txt", None),
+    ("mismatch/tt_sample_16/record.txt", "nan_value.txt"),
+])
+def test_garbled_record_fails_and_writes_no_plot(tmp_path, capsys, synthetic_run, target, case):
+    run_folder = tmp_path / "run"
+    shutil.copytree(synthetic_run, run_folder)
+    record = run_folder / "spec" / target
+    if case is None:
+        record.unlink()
+    else:
+        shutil.copy(CASES / case, record)
+
+    code, output = run_generator(capsys, run_folder, tmp_path / "out")
+
+    assert code != 0
+    assert len(output.err.strip().splitlines()) == 1
+    assert str(record) in output.err
+    assert list((tmp_path / "out").glob("*")) == []
+
+
+# Plotted figures
+
+def test_plotted_gains_put_a_lower_channel_in_its_place(tmp_path):
+    frequencies = [1e9, 13.125e9]
+    gains = (GAIN, GAIN * 10 ** (-LOWER_DB / 20), GAIN, GAIN)
+    files = [write_held_record(tmp_path / f"record{index}.txt", frequency, gains).name
+             for index, frequency in enumerate(frequencies)]
+
+    table = datasheet.gain_table(tmp_path, frequencies, files, post.bench_timing("bandwidth"))
+    figure = datasheet.gain_frequency_figure([datasheet.Curve("tt", np.array(frequencies), table)], 20)
+    plotted = {line.get_gid(): line.get_ydata() for line in figure.axes[0].lines if line.get_gid()}
+
+    expected = 20 * math.log10(GAIN)
+    for channel in range(measure.CHANNELS):
+        shift = LOWER_DB if channel == 1 else 0
+        assert plotted[f"tt channel {channel}"] == pytest.approx([expected - shift] * 2, abs=0.01)
+    assert np.argmin(table.mean(axis=0)) == 1
+
+
+def test_overlay_is_drawn_for_every_corner(synthetic_run):
+    run = datasheet.load_run(synthetic_run)
+    seen = []
+
+    def overlay(corner, frequencies, gains_db):
+        seen.append(corner)
+        return frequencies, gains_db.mean(axis=1) - 1
+
+    figure = datasheet.gain_frequency_figure(run.curves, 20, overlay, "model")
+    drawn = [line.get_gid() for line in figure.axes[0].lines if line.get_gid() and line.get_gid().endswith("model")]
+
+    assert seen == datasheet.corners(datasheet.limits())
+    assert drawn == [f"{corner} model" for corner in seen]
+
+
+def test_full_run_writes_every_plot(tmp_path, capsys, synthetic_run):
+    code, output = run_generator(capsys, synthetic_run, tmp_path / "out")
+
+    assert code == 0, output.err
+    for name in PLOTS:
+        image = matplotlib.image.imread(tmp_path / "out" / name)
+        assert image.shape[:2] == (datasheet.SIZE[1] * datasheet.DPI, datasheet.SIZE[0] * datasheet.DPI)
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == PLOTS
+
+
+def test_mismatch_spread_shows_the_skewed_channel(synthetic_run):
+    spreads = datasheet.load_run(synthetic_run).spreads
+
+    for spread in spreads:
+        assert spread.gains_db == pytest.approx([0] * 4, abs=0.01)
+        assert spread.errors_ps == pytest.approx([-0.1, -0.1, 0.3, -0.1], abs=0.01)
