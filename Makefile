@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks layout layout-png offsets clean
+.PHONY: all setup unit test demo blocks layout layout-png offsets datasheet signoff-run clean
 
 all: test
 
@@ -62,6 +62,16 @@ OFFSET_RUNS := build/offsets/signoff
 offsets: setup
 	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 --schematic -j 2 --out $(OFFSET_RUNS); test $$? -le 1
 	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
+
+# datasheet plots from the last full sign-off run, next to the drawn core
+SIGNOFF_RUN := build/signoff/disquad
+
+# listed first, so that a missing run stops make before the core is redrawn
+datasheet: signoff-run setup layout-png
+	$(PYTHON) -m disquad.datasheet $(SIGNOFF_RUN) doc
+
+signoff-run:
+	@test -d $(SIGNOFF_RUN) || { echo "datasheet: $(SIGNOFF_RUN) is missing, run make test first" >&2; exit 1; }
 
 clean:
 	rm -rf build
