@@ -1,35 +1,11 @@
-* Disquad testbench fixture
-.include $ROOT/spice/disquad.sp
+* Disquad testbench fixture, the circuit with a sine input
+.include $ROOT/benches/circuit.inc
 
-* vpin is the differential peak at the input pins (400 mVppd), vclock the same for each clock pair (600 mVppd)
-.param fclock=16e9 tramp=0.25n vpin=0.2 vclock=0.3 tclock=0 tinput=0
-
-VCC vcc 0 {vdd}
-Xdut inp inn ckip ckin ckqp ckqn out0p out0n out1p out1n out2p out2n out3p out3n vicm vckcm vcc 0 disquad
+* vpin is the differential peak at the input pins (400 mVppd)
+.param vpin=0.2 tinput=0
 
 * input through 50 ohm, EMF twice the pin swing
 Binp einp vicm V = vpin*min(max((time-tinput)/tramp, 0), 1)*sin(2*pi*fin*time)
 Binn einn vicm V = -vpin*min(max((time-tinput)/tramp, 0), 1)*sin(2*pi*fin*time)
 Rsinp einp inp 50
 Rsinn einn inn 50
-
-* quadrature clocks, Q lags I by 90 degrees
-Bckip eckip vckcm V = vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
-Bckin eckin vckcm V = -vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
-Bckqp eckqp vckcm V = vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time)
-Bckqn eckqn vckcm V = -vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time)
-Rsckip eckip ckip 50
-Rsckin eckin ckin 50
-Rsckqp eckqp ckqp 50
-Rsckqn eckqn ckqn 50
-
-* sub-ADC loads
-.include $ROOT/benches/subadc.inc
-Xadc0p out0p adc0p 0 subadc
-Xadc0n out0n adc0n 0 subadc
-Xadc1p out1p adc1p 0 subadc
-Xadc1n out1n adc1n 0 subadc
-Xadc2p out2p adc2p 0 subadc
-Xadc2n out2n adc2n 0 subadc
-Xadc3p out3p adc3p 0 subadc
-Xadc3n out3n adc3n 0 subadc

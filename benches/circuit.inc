@@ -1,0 +1,29 @@
+* Disquad testbench circuit: supply, clocks and sub-ADC loads around the DUT
+.include $ROOT/spice/disquad.sp
+
+* vclock is the differential peak at each clock pair (600 mVppd)
+.param fclock=16e9 tramp=0.25n vclock=0.3 tclock=0
+
+VCC vcc 0 {vdd}
+Xdut inp inn ckip ckin ckqp ckqn out0p out0n out1p out1n out2p out2n out3p out3n vicm vckcm vcc 0 disquad
+
+* quadrature clocks, Q lags I by 90 degrees
+Bckip eckip vckcm V = vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
+Bckin eckin vckcm V = -vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
+Bckqp eckqp vckcm V = vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time)
+Bckqn eckqn vckcm V = -vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time)
+Rsckip eckip ckip 50
+Rsckin eckin ckin 50
+Rsckqp eckqp ckqp 50
+Rsckqn eckqn ckqn 50
+
+* sub-ADC loads
+.include $ROOT/benches/subadc.inc
+Xadc0p out0p adc0p 0 subadc
+Xadc0n out0n adc0n 0 subadc
+Xadc1p out1p adc1p 0 subadc
+Xadc1n out1n adc1n 0 subadc
+Xadc2p out2p adc2p 0 subadc
+Xadc2n out2n adc2n 0 subadc
+Xadc3p out3p adc3p 0 subadc
+Xadc3n out3n adc3n 0 subadc
