@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from PIL import Image  # noqa: E402
 
-from . import measure, plots, post  # noqa: E402
+from . import measure, model, model_bench, plots, post  # noqa: E402
 
 TYPICAL = "tt"
 SIZE = (8, 4)
@@ -42,6 +42,7 @@ class Run:
     curves: list
     demux: measure.Record
     spreads: list
+    models: dict
 
 
 # Limits and corners
@@ -144,7 +145,19 @@ def load_run(run_folder):
         sample_record = measure.read_record(sample_folder(spec, sample) / mismatch.file)
         spreads.append(Spread(sample, *channel_spread(sample_record, mismatch.freq, timing)))
 
-    return Run(curves, record, spreads)
+    models = {
+        corner: model_bench.load_parameters(bench_folder(spec, "model", corner) / "parameters.json")
+        for corner in corners(table)
+    }
+    return Run(curves, record, spreads, models)
+
+
+def model_curves(run):
+    """The model's sampled gain at each corner, on a fine grid over the bench's tones."""
+    def overlay(corner, frequencies, gains_db):
+        grid = np.linspace(frequencies.min(), frequencies.max(), 200)
+        return grid, model.sampled_gain_db(run.models[corner], grid)
+    return overlay
 
 
 # Plots
@@ -237,6 +250,8 @@ def mismatch_figure(spreads, gain_limit_db, skew_limit_ps, frequency):
 
 def figures(run, overlay=None):
     table = limits()
+    if overlay is None:
+        overlay = model_curves(run)
     return {
         "gain_frequency.png": gain_frequency_figure(run.curves, spec_row(table, "bandwidth")["min"], overlay),
         "held_streams.png": plots.demux_figure(run.demux, SIZE),

@@ -20,8 +20,12 @@ INJECTED_PERIOD = 4
 
 @dataclass
 class Transfer:
-    gm: float           # chord over the step levels (S)
-    gm_signal: float    # fundamental of a full-scale sine (S)
+    gm: float           # DC chord over the step levels (S)
+    gm_signal: float    # DC fundamental of a full-scale sine (S)
+
+    @property
+    def compression(self):
+        return self.gm_signal / self.gm
 
 
 @dataclass
@@ -67,12 +71,12 @@ def transfer(path, step, amplitude):
 
 
 def gm_response(path):
-    """`wrdata FILE gm_ac` of the AC sweep: |Gm(f)| over its value at the lowest frequency."""
+    """`wrdata FILE gm_ac` of the AC sweep: |Gm| at the lowest frequency, and |Gm(f)| over it."""
     traces = measure.read_traces(path, 1, "gm_ac")
     gm = traces.vectors[0]
     if not np.all(gm > 0):
         raise ValueError(f"{traces.path}: AC transconductance is not positive at every frequency")
-    return np.column_stack([traces.time, gm / gm[0]])
+    return gm[0], np.column_stack([traces.time, gm / gm[0]])
 
 
 def noise_spectrum(path):
@@ -85,7 +89,7 @@ def noise_spectrum(path):
 
 
 def injection(path, t0, read_delay, charge):
-    """`wrdata FILE d0 adc0` of the hold deck: channel 0 at its hold node and at the sub-ADC."""
+    """`wrdata FILE d0 adc0` of the hold deck, +charge into h0p and -charge into h0n."""
     traces = measure.read_traces(path, 2, "hold node, sub-ADC")
     hold, adc = traces.vectors
     centres = t0 + np.arange(INJECTED_PERIOD - 1, INJECTED_PERIOD + 2) * measure.CLOCK_PERIOD
@@ -98,7 +102,7 @@ def injection(path, t0, read_delay, charge):
     if not jump > 0:
         raise ValueError(f"{traces.path}: the injected charge did not raise the hold node ({jump * 1e3:.3g} mV)")
     return Injection(
-        hold_capacitance=charge / jump,
+        hold_capacitance=2 * charge / jump,
         residue=after / jump,
         carry=(read[2] - read[0]) / jump,
     )
@@ -129,10 +133,10 @@ def step(adc_path, hold_path, t0, read_delay):
     return Step(hold_gain=float(np.mean(hold_swing)) / swing, k_read=float(np.mean(read_swing / hold_swing)))
 
 
-def window(step_result, transfer_result, injection_result):
+def window(step_result, gm, injection_result):
     """Effective integration time: the settled held step, less the residue's build-up, times C_H over Gm."""
     single = step_result.hold_gain * (1 - injection_result.residue)
-    return single * injection_result.hold_capacitance / transfer_result.gm
+    return single * injection_result.hold_capacitance / gm
 
 
 def memory(step_result, injection_result):

@@ -1,5 +1,7 @@
 """The model bench, run by signoff once per corner as `python3 -m disquad.model_bench`."""
 
+import dataclasses
+import json
 import math
 import os
 import re
@@ -16,7 +18,7 @@ DECKS = ROOT / "benches" / "model"
 
 # step and Gm sweep levels, as the decks set them
 STEP_LEVEL = 0.05
-INJECTED_CHARGE = 10e-15
+INJECTED_CHARGE = 12.5e-15
 
 SEEDS = (1, 2, 3, 4)
 SYNTHESIS_PERIODS = 1024
@@ -108,17 +110,37 @@ def parameters(work, temperature, amplitude):
     transfer = extract.transfer(work / "gm" / "gm.txt", STEP_LEVEL, amplitude)
     injection = extract.injection(work / "hold" / "hold.txt", t0, read_delay, INJECTED_CHARGE)
     step = extract.step(work / "step" / "step.txt", work / "step" / "nodes.txt", t0, read_delay)
+
+    # The DC sweep lets each device heat up, which a GHz signal never does, so Gm is the AC one
+    # at its lowest frequency and the sweep gives only the compression of a full-scale sine.
+    gm, response = extract.gm_response(work / "gm" / "gm_ac.txt")
     return model.Parameters(
-        gm=transfer.gm,
-        gm_signal=transfer.gm_signal,
+        gm=gm,
+        gm_signal=gm * transfer.compression,
         hold_capacitance=injection.hold_capacitance,
-        window=extract.window(step, transfer, injection),
+        window=extract.window(step, gm, injection),
         k_read=step.k_read,
         memory=extract.memory(step, injection),
         temperature=temperature,
-        gm_response=extract.gm_response(work / "gm" / "gm_ac.txt"),
+        gm_response=response,
         gm_noise=extract.noise_spectrum(work / "gm" / "noise.txt"),
     )
+
+
+def save_parameters(values, path):
+    """The corner's parameters as JSON, for the datasheet's model curves."""
+    table = {key: (value.tolist() if isinstance(value, np.ndarray) else float(value))
+             for key, value in dataclasses.asdict(values).items() if value is not None}
+    path.write_text(json.dumps(table, indent=1) + "\n")
+
+
+def load_parameters(path):
+    try:
+        return model.Parameters(**json.loads(Path(path).read_text()))
+    except FileNotFoundError:
+        raise ValueError(f"{path}: model parameters are missing") from None
+    except (json.JSONDecodeError, TypeError) as error:
+        raise ValueError(f"{path}: model parameters are garbled ({error})") from None
 
 
 def figures(work, corner, temperature):
@@ -126,6 +148,7 @@ def figures(work, corner, temperature):
     spread = post.bench_arguments("mismatch")
     gains, _, _, amplitude = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
     values = parameters(work, temperature, amplitude)
+    save_parameters(values, work / "parameters.json")
     predicted = float(model.sampled_gain_db(values, tone.freq))
     measured = 20 * np.log10(gains)
 

@@ -8,7 +8,7 @@ import matplotlib.image
 import numpy as np
 import pytest
 
-from disquad import datasheet, measure, post
+from disquad import datasheet, measure, model, model_bench, post
 
 CASES = Path(__file__).with_name("cases")
 PLOTS = ["gain_frequency.png", "held_streams.png", "mismatch_spread.png"]
@@ -50,6 +50,12 @@ def write_run(folder):
     for sample in range(1, samples + 1):
         path = spec / "mismatch" / f"{datasheet.TYPICAL}_sample_{sample}" / mismatch.file
         write_held_record(path, mismatch.freq, skews=(0, 0, 0.4e-12, 0))
+
+    for corner in datasheet.corners(datasheet.limits()):
+        (spec / "model" / corner).mkdir(parents=True)
+        values = model.Parameters(gm=12e-3, gm_signal=12e-3, hold_capacitance=250e-15, window=15e-12,
+                                  k_read=0.98, memory=0.02, temperature=27.0)
+        model_bench.save_parameters(values, spec / "model" / corner / "parameters.json")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
     return folder
 
@@ -144,6 +150,27 @@ def test_full_run_writes_every_plot(tmp_path, capsys, synthetic_run):
         image = matplotlib.image.imread(tmp_path / "out" / name)
         assert image.shape[:2] == (datasheet.SIZE[1] * datasheet.DPI, datasheet.SIZE[0] * datasheet.DPI)
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == PLOTS
+
+
+def test_model_curve_follows_the_saved_parameters(synthetic_run):
+    run = datasheet.load_run(synthetic_run)
+    frequencies, gains_db = datasheet.model_curves(run)("slow_hot", np.array([1e9, 45e9]), None)
+    angle = 2 * math.pi * 1e9 * measure.CLOCK_PERIOD
+    memory = abs(1 - 0.02 * complex(math.cos(angle), -math.sin(angle)))
+    sinc = math.sin(math.pi * 1e9 * 15e-12) / (math.pi * 1e9 * 15e-12)
+    expected = 20 * math.log10(0.98 * 12e-3 * 15e-12 / 250e-15 * sinc / memory)
+    assert gains_db[0] == pytest.approx(expected, abs=0.001)
+    assert frequencies[-1] == 45e9
+
+
+def test_missing_model_parameters_fail(tmp_path, capsys, synthetic_run):
+    run_folder = tmp_path / "run"
+    shutil.copytree(synthetic_run, run_folder)
+    (run_folder / "spec" / "model" / "fast_cold" / "parameters.json").unlink()
+    code, output = run_generator(capsys, run_folder, tmp_path / "out")
+    assert code == 1
+    assert "parameters.json: model parameters are missing" in output.err
+    assert not (tmp_path / "out").exists() or not any((tmp_path / "out").iterdir())
 
 
 def test_mismatch_spread_shows_the_skewed_channel(synthetic_run):

@@ -208,6 +208,15 @@ def test_transfer_of_a_tanh_pair(tmp_path):
     assert result.gm_signal < result.gm
 
 
+def test_gm_response_is_relative_to_the_lowest_frequency(tmp_path):
+    frequency = np.array([1e8, 1e9, 1e10])
+    write_columns(tmp_path / "gm_ac.txt", frequency, np.array([0.012, 0.0121, 0.0132]))
+    gm, response = extract.gm_response(tmp_path / "gm_ac.txt")
+    assert gm == pytest.approx(0.012)
+    assert response[:, 1] == pytest.approx([1.0, 0.0121 / 0.012, 1.1])
+    assert extract.Transfer(gm=0.012, gm_signal=0.0114).compression == pytest.approx(0.95)
+
+
 def test_transfer_with_the_wrong_sign_fails(tmp_path):
     pins = np.linspace(-0.3, 0.3, 241)
     write_columns(tmp_path / "gm.txt", pins, pins, -0.01 * pins)
@@ -238,7 +247,8 @@ def hold_record(path, jump, residue, read_gain, carry):
 
 
 def test_injection_gives_capacitance_residue_and_carry(tmp_path):
-    t0, read = hold_record(tmp_path / "hold.txt", 0.04, 0.02, 0.98, 0.025)
+    # 10 fC into one node and out of the other, 80 mV apart on 250 fF each
+    t0, read = hold_record(tmp_path / "hold.txt", 0.08, 0.02, 0.98, 0.025)
     result = extract.injection(tmp_path / "hold.txt", t0, read, 10e-15)
     assert result.hold_capacitance == pytest.approx(250e-15, rel=1e-9)
     assert result.residue == pytest.approx(0.02, rel=1e-9)
@@ -272,9 +282,8 @@ def test_step_gives_hold_gain_and_read_gain(tmp_path):
     assert result.hold_gain == pytest.approx(0.7 * 1.015, rel=1e-9)
     assert result.k_read == pytest.approx(0.98, rel=1e-9)
 
-    transfer = extract.Transfer(gm=12e-3, gm_signal=12e-3)
     injection = extract.Injection(hold_capacitance=250e-15, residue=0.02, carry=0.0294)
-    assert extract.window(result, transfer, injection) == pytest.approx(0.7 * 1.015 * 0.98 * 250e-15 / 12e-3)
+    assert extract.window(result, 12e-3, injection) == pytest.approx(0.7 * 1.015 * 0.98 * 250e-15 / 12e-3)
     assert extract.memory(result, injection) == pytest.approx(0.03)
 
 
@@ -294,6 +303,19 @@ def test_missing_or_garbled_block_results_fail(tmp_path, case):
         extract.gm_response(tmp_path / "gm_ac.txt")
     with pytest.raises(ValueError):
         extract.noise_spectrum(tmp_path / "noise.txt")
+
+
+def test_saved_parameters_read_back(tmp_path):
+    values = parameters(memory=0.05, gm_response=np.array([[1e8, 1.0], [1e11, 2.0]]))
+    model_bench.save_parameters(values, tmp_path / "parameters.json")
+    again = model_bench.load_parameters(tmp_path / "parameters.json")
+    assert again.memory == 0.05
+    assert float(model.sampled_gain(again, 7.125e9)) == pytest.approx(float(model.sampled_gain(values, 7.125e9)))
+    (tmp_path / "garbled.json").write_text('{"gm": 0.012, "window"')
+    with pytest.raises(ValueError, match="garbled"):
+        model_bench.load_parameters(tmp_path / "garbled.json")
+    with pytest.raises(ValueError, match="missing"):
+        model_bench.load_parameters(tmp_path / "absent.json")
 
 
 def test_model_bench_without_its_runs_fails(tmp_path):
