@@ -35,7 +35,8 @@ core at commit 9df2851.
      - Read late in the hold (about +160°) at one fixed delay from the clock pins, at least 5 ps
        before the next reset. The model takes k_read from a block simulation.
      - gain_1g at every corner, model_gain
-     - read at 48 ps from the clock pins in every bench; the model is not built yet
+     - read at 48 ps from the clock pins in every bench; the model takes k_read from the settled
+       levels of its DC step run, and model_gain is met at every corner (final run)
    * - 3
      - The output follower's Vce is two VBE less the reset lift whatever VCC is, 1.75 to 1.88 V
        with the clocks stopped, over 1.6 V.
@@ -58,8 +59,8 @@ core at commit 9df2851.
      - serious
      - Followers for 5 mA peaks (four Nx=1 instances per node), a memory term in the model.
      - bandwidth row, the model's block run
-     - built with eight followers per node; the memory at slow_hot is 7 % (case 16); the model is
-       not built yet
+     - built with eight followers per node; the model takes the memory from a differential charge
+       near full scale, 5.1 % at slow_hot (design notes, model bench)
    * - 6
      - With the HBT's own emitter resistance, the bias following rppd and the read-out loss, the
        first sizing gave −5.5 to −6.0 dB at slow_cold.
@@ -144,7 +145,8 @@ core at commit 9df2851.
      - slow_hot added to the corners; the memory lowered and carried by the model.
      - every row at five corners
      - built; the memory measured 12 % and then 7 % at slow_hot (design notes); the bandwidth row
-       is met at 34.9 GHz there (extracted run); the model is not built yet
+       is met at 34.9 GHz there (extracted run); the model carries 5.1 % for a full-scale sine and
+       meets model_gain there (final run)
    * - 17
      - At ff, 2.625 V and −20 °C the Q reset driver pair had 0.014 V of stress margin.
      - serious
@@ -200,4 +202,5 @@ core at commit 9df2851.
      - serious
      - The model bench runs four fixed seeds of its own.
      - model_sndr; CI time in the README
-     - open; the model is not built yet
+     - built; seeds 1 to 4 of the whole circuit at 15.125 GHz at each corner, the same draws as
+       mismatch samples 1 to 4 at tt; model_sndr is printed at every corner (final run)

@@ -57,6 +57,8 @@ Two commands set everything up on a fresh machine and run it:
 | `make demo` | installs the Python packages, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input) |
 | `make test` | installs the Python packages, runs the unit tests, draws the core (`make layout`), then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
+`make datasheet` draws the datasheet's plots into `doc/` from the run folder that `make test` leaves in `build/signoff/disquad`: sampled gain against frequency at every corner with the model's curves, the four held streams at 1 GHz, the gain and instant spread over the 16 mismatch samples, and the drawn core.
+
 `make offsets` finds how much of the channel offsets each device group makes. It runs the 16 mismatch samples at tt on the schematic, then `python3 -m disquad.offsets` repeats the worst sample and sample 3 with no input, ten times each: all groups' mismatch on, one group on at a time, and none. The table goes to `build/offsets/table.txt`, and `doc/notes.md` explains it.
 
 `make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives at the stacked levels, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. They bring up one block at a time and judge nothing. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
@@ -76,8 +78,30 @@ The benches in `benches/` are plain ngspice decks that include `benches/fixture.
 | stress | 1 GHz, clocks stopped for 0.4 ns, VCC 2.625 V | `stress_margin_v`, `output_peak_v` |
 | feedthrough | 20 GHz, read at the output pins | `feedthrough_db` |
 | core (`signoff/core.toml`) | 1 GHz into the core alone, lines from 50 Ω sources | `core_gain_db` per channel at the hold nodes |
+| model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` per channel and `sndr_db` per seed, both from the model |
 
 The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in the extracted run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
+
+## Model
+
+`disquad/model.py` is the model of errors and noise, written after equations (4) to (12) of the current-mode sampler paper (A 200–256-GS/s Current-Mode 4-Way Interleaved Sampling Front-End With Over 67-GHz Bandwidth Using a Slew-Rate Insensitive Clocking Scheme, Section III). Channel m holds g_m times the window-weighted integral of the input, plus its offset and a share μ of its previous held value, so its gain at a tone f is
+
+    G(f) = k_read · Gm(f) · Δt / C_H · sinc(π f Δt) / |1 − μ exp(−j 2π f T)|
+
+with T = 62.5 ps. Clock jitter adds the signal current at each window edge times t_j over C_H, with t_j = 100 fs rms at each edge assumed because no jitter is simulated. kT/C on both hold nodes and the Gm stage's current noise from `.noise`, weighted by one window, are added as an estimate. After a least-squares gain and skew calibration, which moves each channel to its nominal instant by a Taylor step and leaves offsets alone, the four streams are recombined and their SNDR is fitted.
+
+The model bench (`python3 -m disquad.model_bench`, a command bench in `signoff/disquad.toml`) takes every parameter from runs that it makes itself at the corner that signoff gives it, through the run's own header and netlists, so the core is the extracted one:
+
+| Parameter | Run (deck) | How |
+|---|---|---|
+| Gm and its frequency response | `gm_stage` with the bias mirror (`benches/model/gm.sp`) | AC sweep, 0.1 to 100 GHz, collectors held 0.85 V under VS; the DC sweep gives the compression of a 400 mVppd sine |
+| Gm noise | the same deck | `.noise` of the differential collector current, source resistors noiseless |
+| C_H, μ | whole circuit, no input (`benches/model/hold.sp`) | ±12.5 fC into h0p and h0n after the window; the jump gives C_H, the next period's read at the sub-ADC gives μ |
+| Δt, k_read | whole circuit, ±50 mV DC steps at the pins (`benches/model/step.sp`) | settled held steps at the hold nodes and at the sub-ADC |
+| transistor gain | whole circuit at 7.125 GHz (`benches/hd3.sp`) | sine fits, as in the other benches |
+| channel gain, skew, offset | whole circuit at 15.125 GHz with the kit's mismatch sections, seeds 1 to 4 (`benches/mismatch.sp`) | sine fits per channel |
+
+It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), and one `sndr_db` per seed, with the parameters and the noise terms in note lines, and it writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
 
 ## Simulation time
 

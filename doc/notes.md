@@ -89,3 +89,13 @@ The shares add up to the whole within 0.23 mV. The quad is now the largest group
 The first drawing put the 32 hold capacitors in one array beside the quad, and every hold node carried about 100 fF of wiring where the schematic had assumed 4 fF. The second ran the hold tracks, the steering lines and the reset lines the whole length of a 274 µm strip. Extracted, that gave 64 to 68 fF on each hold node, 74 fF on XP and XN, 81 to 87 fF on each steering line and 165 fF on each reset line, and in the whole circuit at slow_hot a nominal spread between channels of 0.21 dB and 0.41 ps, a gain of −7.6 dB and an SNDR of 37 dB. On an earlier version of that strip the steering tracks ran in the order s0 to s3 across the axis, so XP lay next to s3 and XN next to s0. The channels then held −2.7, +1.7, +2.7 and −1.7 mV with no input, because during window k the lines k ± 1 couple into XP and XN unequally.
 
 The core is now one column per channel on each side of the Gm stage, so every line and hold node stays inside its own column. Extracted, each hold node carries 19.2 fF, XP and XN 23.3 fF, each steering line 14.0 fF and each reset line 23.5 fF, all four channels within 0.4 %. The nominal spread in the demux bench is under 0.005 dB and 0.008 ps at every corner. The MIM units went from 6.0 to 5.4 µm so that the extracted gain at slow_hot is −5.15 dB.
+
+## Model low by 0.4 dB at 7.125 GHz
+
+The first model took its Gm from the DC sweep of `gm_stage`, C_H and the one-sample memory from 10 fC pushed into h0p alone after channel 0's window, and k_read from the same injection. At tt it predicted −3.39 dB at 7.125 GHz against −3.01 to −3.04 dB from the whole circuit, and at slow_hot −6.33 dB against −5.92 to −5.96 dB (`signoff sim signoff/disquad.toml model`, commit 771a6ef). Three causes were found:
+
+- The Gm stage's AC transconductance rises by 0.16 dB at 7.125 GHz and 3.2 dB at 40 GHz, because the capacitance at the emitters bypasses R_deg. The DC sweep cannot see it, and it is what carries the sampled bandwidth beyond the 0.44/Δt of a plain window. The model now takes |Gm(f)| from an AC sweep of the same deck.
+- The sub-ADC capacitor had only 13 ps after the injected charge to settle, so k_read came out at 0.91 against 0.98 from a DC step. k_read now comes from the settled levels of the step run.
+- The reset residue grows with the held value and with its common-mode part. At slow_hot a single-ended 10 fC left 6.3 % at the hold node, where ±2.5 fC (18 mV held) left 3.8 % and ±10 fC (72 mV held) left 4.3 %. The injection is now ±12.5 fC on both nodes of the pair, about the held amplitude of a full-scale sine.
+
+The DC sweep also lets every HBT heat up, which a GHz signal never does. With R_deg at half its value the DC chord was 16.7 mS and the window came out 10 % short, so the model's Gm is now the AC one at 100 MHz and the sweep gives only the compression of a full-scale sine. With these changes the error is 0.15 to 0.17 dB at tt and 0.06 to 0.10 dB at slow_hot (commit e346dbd). The model is still low at every corner. The whole circuit is flat from 1 to 7.125 GHz at tt where the model falls by 0.15 dB, and the hold-phase feedthrough at the read, which the model leaves out, is of that size.
