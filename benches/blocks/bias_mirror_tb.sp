@@ -35,6 +35,8 @@ op
 echo "vbt = $&v(vbt)"
 echo "vbn = $&v(vbn)"
 echo "vicm = $&v(vicm)"
+echo "vs = $&v(vs)"
+echo "vrb = $&v(vrb)"
 echo "vckcm = $&v(vckcm)"
 let iunit_hbt = -i(Vunit)
 let iunit_nmos = -i(Vdn)
