@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks layout layout-png offsets clean
+.PHONY: all setup unit test demo blocks layout layout-png offsets crossed clean
 
 all: test
 
@@ -62,6 +62,15 @@ OFFSET_RUNS := build/offsets/signoff
 offsets: setup
 	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 --schematic -j 2 --out $(OFFSET_RUNS); test $$? -le 1
 	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
+
+# block testbenches, demux and stress at the crossed corners, with the locked ones for reference
+# Run by hand, never in CI: about 7 minutes on three cores. Missed rows go into the table, and
+# only a run that fails to give its figures stops here.
+CROSSED_CONFIG := benches/crossed/crossed.toml
+
+crossed: setup layout
+	$(SIGNOFF) validate $(CROSSED_CONFIG)
+	$(PYTHON) -m disquad.crossed --config $(CROSSED_CONFIG) --out build/crossed --jobs 3 --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build
