@@ -64,8 +64,8 @@ offsets: setup
 	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
 
 # block testbenches, demux and stress at the crossed corners, with the locked ones for reference
-# Run by hand, never in CI: about 7 minutes on three cores. Missed rows go into the table, and
-# only a run that fails to give its figures stops here.
+# Run by hand, never in CI: about 7 minutes on three cores. Missed rows go into the table. A run
+# that gives no figures reads 'failed' there and stops make after the table is written.
 CROSSED_CONFIG := benches/crossed/crossed.toml
 
 crossed: setup layout

@@ -162,6 +162,12 @@ def read_figures(text, source):
     return figures
 
 
+def check_printed(figures, names, source):
+    missing = sorted(set(names) - set(figures))
+    if missing:
+        raise CrossedError(f"{source}: {', '.join(missing)} not printed")
+
+
 def check_run_header(deck, corner, vdd):
     """The kit sections, temperature and supply that signoff wrote into a run's deck."""
     lines = [line.strip() for line in deck.read_text().splitlines()]
@@ -198,6 +204,8 @@ def run_block(name, corner, out, spiceinit):
     if result.returncode != 0:
         raise CrossedError(f"{name} at {corner['name']}: ngspice exit {result.returncode}, see {folder}/log.txt")
     figures = read_figures((folder / "log.txt").read_text(), folder / "log.txt")
+    check_printed(figures, [item for bench, _, entries in BLOCK_ROWS if bench == name
+                            for _, entry in entries for item in entry["names"]], f"{name} at {corner['name']}")
     return {"figures": figures, "seconds": time.monotonic() - start}
 
 
@@ -233,6 +241,8 @@ def run_whole(bench, corner, out, config_path, signoff):
     for log_name in ("post.log",) if bench == "stress" else ("run.log", "post.log"):
         for name, values in read_figures(logs[log_name], run / log_name).items():
             figures.setdefault(name, []).extend(values)
+    check_printed(figures, [name for _, row_bench, name, _ in WHOLE_ROWS if row_bench == bench],
+                  f"{bench} at {corner['name']}")
     worst = WORST_DEVICE.search(logs["post.log"]) if bench == "stress" else None
 
     rows = []
@@ -261,6 +271,9 @@ def judge(rows, limits, corner):
 
 
 # Table
+
+FAILED = "failed"
+
 
 def figure(*names, scale=1.0, places=3, index=-1, decibels_over=None, below_vdd=False):
     return {"names": names, "scale": scale, "places": places, "index": index,
@@ -333,11 +346,8 @@ def block_cells(results, corners):
         for label, entry in entries:
             values = {}
             for corner in corners:
-                figures = results[(bench, corner["name"])]["figures"]
-                try:
-                    values[corner["name"]] = block_value(entry, figures, corner)
-                except CrossedError as error:
-                    raise CrossedError(f"{bench} at {corner['name']}: {error}") from None
+                result = results.get((bench, corner["name"]))
+                values[corner["name"]] = block_value(entry, result["figures"], corner) if result else FAILED
             rows.append((label, values))
     return rows
 
@@ -379,15 +389,15 @@ def whole_cells(results, corners):
     for label, bench, name, places in WHOLE_ROWS:
         values = {}
         for corner in corners:
-            items = results[(bench, corner["name"])]["figures"].get(name)
-            if not items:
-                raise CrossedError(f"{bench} at {corner['name']}: figure {name} was not printed")
-            values[corner["name"]] = (min(items), max(items), places)
+            result = results.get((bench, corner["name"]))
+            items = result["figures"][name] if result else None
+            values[corner["name"]] = (min(items), max(items), places) if items else FAILED
         rows.append((label, values))
     missed = {}
     for corner in corners:
-        names = [name for bench in WHOLE_BENCHES for name in results[(bench, corner["name"])]["missed_rows"]]
-        missed[corner["name"]] = ", ".join(names) or "none"
+        runs = [results.get((bench, corner["name"])) for bench in WHOLE_BENCHES]
+        names = [name for result in runs if result for name in result["missed_rows"]]
+        missed[corner["name"]] = ", ".join(names + [FAILED] * (None in runs)) or "none"
     rows.append(("rows missed", missed))
     return rows
 
@@ -447,7 +457,7 @@ def commit_line():
     return f"commit {commit}" + (" with uncommitted changes" if changed else "")
 
 
-def write_table(out, config_path, config, results):
+def write_table(out, config_path, config, results, failures=None):
     corners = config["corners"]
     locked = [corner for corner in corners if corner["file"].resolve() != config_path]
     crossed = [corner for corner in corners if corner not in locked]
@@ -471,9 +481,15 @@ def write_table(out, config_path, config, results):
     lines += ["", "Locked corners, the same figures", ""]
     lines += format_table(rows, locked, codes, locked)
 
-    worst = [f"  {codes[c['name']]:<4} {c['name']:<26} {results[('stress', c['name'])]['worst'] or 'not named'}"
-             for c in crossed + locked]
+    worst = []
+    for corner in crossed + locked:
+        result = results.get(("stress", corner["name"]))
+        device = (result["worst"] or "not named") if result else FAILED
+        worst.append(f"  {codes[corner['name']]:<4} {corner['name']:<26} {device}")
     lines += ["", "Device with the smallest rated-voltage margin (stress bench, 2.625 V)", ""] + worst
+    if failures:
+        lines += ["", "Runs that failed, whose cells read 'failed'", ""]
+        lines += [f"  {message.replace(str(ROOT) + '/', '')}" for message in failures.values()]
     text = "\n".join(lines) + "\n"
     (out / "table.txt").write_text(text)
 
@@ -542,24 +558,31 @@ def main(argv=None):
         print(f"crossed: error: {error}", file=sys.stderr)
         return 1
 
-    failures = [message for _, _, message in outcomes if message]
-    results = {(bench, corner["name"]): result for (bench, corner), result, _ in outcomes if result}
-    for (bench, name), result in results.items():
+    failures = {}
+    results = {}
+    for (bench, corner), result, message in outcomes:
+        key = (bench, corner["name"])
+        if message:
+            failures[key] = message
+            continue
         if bench in WHOLE_BENCHES:
-            missed, shown = judge(result["rows"], config["rows"], name)
+            missed, shown = judge(result["rows"], config["rows"], corner["name"])
             if bool(missed) != (result["exit"] == 1):
-                failures.append(f"{bench} at {name}: signoff exit {result['exit']} but rows missed: {missed or 'none'}")
+                failures[key] = (f"{bench} at {corner['name']}: signoff sim exit {result['exit']}, "
+                                 f"rows missed here: {', '.join(missed) or 'none'}")
+                continue
             result["missed_rows"] = shown
-    if failures:
-        for message in failures:
-            print(f"crossed: error: {message}", file=sys.stderr)
-        print(f"crossed: {len(failures)} of {len(tasks)} runs failed, no table written", file=sys.stderr)
-        return 1
+        results[key] = result
 
     try:
-        print(write_table(out, config_path, config, results))
+        print(write_table(out, config_path, config, results, failures))
     except CrossedError as error:
         print(f"crossed: error: {error}", file=sys.stderr)
+        return 1
+    if failures:
+        for message in failures.values():
+            print(f"crossed: error: {message}", file=sys.stderr)
+        print(f"crossed: {len(failures)} of {len(tasks)} runs failed", file=sys.stderr)
         return 1
     return 0
 

@@ -141,3 +141,19 @@ def test_table_marks_values_beyond_the_locked_corners(tmp_path):
     assert any(line.split() == ["gain", "(dB)", "1.00..1.50", "2.00..2.50*"] for line in lines)
     assert any(line.split() == ["rows", "missed", "none", "stress"] for line in lines)
     assert (tmp_path / "table.txt").read_text() == text
+
+
+def test_failed_run_leaves_failed_cells_and_its_message(tmp_path):
+    config_path = tmp_path / "crossed.toml"
+    typical = {"name": "tt", "process": "tt", "vdd": 2.5, "temp": 27, "file": ROOT / "signoff" / "x.toml"}
+    corner = {**SLOW_COLD_HIGH, "file": config_path}
+    results = fake_results([typical, corner], 1.0)
+    del results[("core_tb", "slow_cold_high")]
+    del results[("stress", "slow_cold_high")]
+    failures = {("core_tb", "slow_cold_high"): "core_tb at slow_cold_high: ngspice exit 1",
+                ("stress", "slow_cold_high"): "stress at slow_cold_high: signoff sim exit 2"}
+    lines = crossed.write_table(tmp_path, config_path, {"corners": [typical, corner]}, results, failures).splitlines()
+    assert any(line.split() == ["XP", "mean", "(V)", "1.000", "failed"] for line in lines)
+    assert any(line.split() == ["SNDR", "(dB)", "1.0..1.5", "1.0..1.5"] for line in lines)
+    assert any(line.split() == ["rows", "missed", "none", "failed"] for line in lines)
+    assert "  core_tb at slow_cold_high: ngspice exit 1" in lines
