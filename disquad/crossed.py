@@ -485,7 +485,8 @@ def write_table(out, config_path, config, results, failures=None):
     for corner in crossed + locked:
         result = results.get(("stress", corner["name"]))
         device = (result["worst"] or "not named") if result else FAILED
-        worst.append(f"  {codes[corner['name']]:<4} {corner['name']:<26} {device}")
+        label = codes[corner["name"]] if corner in locked else f"{codes[corner['name']]:<4} {corner['name']}"
+        worst.append(f"  {label:<31} {device}")
     lines += ["", "Device with the smallest rated-voltage margin (stress bench, 2.625 V)", ""] + worst
     if failures:
         lines += ["", "Runs that failed, whose cells read 'failed'", ""]
