@@ -370,17 +370,17 @@ def block_value(entry, figures, corner):
 
 
 WHOLE_ROWS = [
-    ("SNDR (dB)", "demux", "sndr_db", 1),
-    ("gain (dB)", "demux", "gain_db", 2),
-    ("power (mW)", "demux", "power_mw", 1),
+    ("SNDR (dB), at least 30", "demux", "sndr_db", 1),
+    ("gain (dB), -6 to 0", "demux", "gain_db", 2),
+    ("power (mW), tt at most 240", "demux", "power_mw", 1),
     ("output common mode (V)", "demux", "output_cm_v", 3),
     ("VICM (V)", "demux", "vicm_v", 3),
     ("VS (V)", "demux", "vs_v", 3),
     ("VRB (V)", "demux", "vrb_v", 3),
     ("gain spread (dB)", "demux", "spread_gain_db", 4),
     ("instant spread (ps)", "demux", "spread_instant_ps", 4),
-    ("stress margin at 2.625 V (V)", "stress", "stress_margin_v", 3),
-    ("output peak at 2.625 V (V)", "stress", "output_peak_v", 3),
+    ("stress margin at 2.625 V (V), at least 0", "stress", "stress_margin_v", 3),
+    ("output peak at 2.625 V (V), at most 1.32", "stress", "output_peak_v", 3),
 ]
 
 

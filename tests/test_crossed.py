@@ -138,7 +138,7 @@ def test_table_marks_values_beyond_the_locked_corners(tmp_path):
     lines = text.splitlines()
     assert "  X1   slow_cold_high             ss, 2.625 V, -20 C, res wcs, cap wcs, hbt wcs" in lines
     assert any(line.split() == ["VICM", "(V)", "1.000", "2.000*"] for line in lines)
-    assert any(line.split() == ["gain", "(dB)", "1.00..1.50", "2.00..2.50*"] for line in lines)
+    assert any(line.split() == ["gain", "(dB),", "-6", "to", "0", "1.00..1.50", "2.00..2.50*"] for line in lines)
     assert any(line.split() == ["rows", "missed", "none", "stress"] for line in lines)
     assert (tmp_path / "table.txt").read_text() == text
 
@@ -154,6 +154,6 @@ def test_failed_run_leaves_failed_cells_and_its_message(tmp_path):
                 ("stress", "slow_cold_high"): "stress at slow_cold_high: signoff sim exit 2"}
     lines = crossed.write_table(tmp_path, config_path, {"corners": [typical, corner]}, results, failures).splitlines()
     assert any(line.split() == ["XP", "mean", "(V)", "1.000", "failed"] for line in lines)
-    assert any(line.split() == ["SNDR", "(dB)", "1.0..1.5", "1.0..1.5"] for line in lines)
+    assert any(line.split() == ["SNDR", "(dB),", "at", "least", "30", "1.0..1.5", "1.0..1.5"] for line in lines)
     assert any(line.split() == ["rows", "missed", "none", "failed"] for line in lines)
     assert "  core_tb at slow_cold_high: ngspice exit 1" in lines
