@@ -476,7 +476,9 @@ def write_table(out, config_path, config, results, failures=None):
         lines.append(f"  {'':4} {corner['name']:<26} {describe(corner)} (locked)")
     lines += ["", "Crossed corners against tt. * marks a value outside the range of the five locked corners.",
               "Ranges are lowest..highest over channels or lines. The clock buffer and core testbenches",
-              "drive their levels from ideal sources at the tt values, so only their devices follow the corner.", ""]
+              "take VICM, VS and VRB from ideal sources at their tt values, and the output buffer testbench",
+              "resets its hold node to VCC - 0.45 V, so in those three only the devices follow the corner.",
+              "The stress bench always runs at 2.625 V.", ""]
     lines += format_table(rows, typical + crossed, codes, locked)
     lines += ["", "Locked corners, the same figures", ""]
     lines += format_table(rows, locked, codes, locked)
