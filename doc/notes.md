@@ -89,3 +89,37 @@ The shares add up to the whole within 0.23 mV. The quad is now the largest group
 The first drawing put the 32 hold capacitors in one array beside the quad, and every hold node carried about 100 fF of wiring where the schematic had assumed 4 fF. The second ran the hold tracks, the steering lines and the reset lines the whole length of a 274 µm strip. Extracted, that gave 64 to 68 fF on each hold node, 74 fF on XP and XN, 81 to 87 fF on each steering line and 165 fF on each reset line, and in the whole circuit at slow_hot a nominal spread between channels of 0.21 dB and 0.41 ps, a gain of −7.6 dB and an SNDR of 37 dB. On an earlier version of that strip the steering tracks ran in the order s0 to s3 across the axis, so XP lay next to s3 and XN next to s0. The channels then held −2.7, +1.7, +2.7 and −1.7 mV with no input, because during window k the lines k ± 1 couple into XP and XN unequally.
 
 The core is now one column per channel on each side of the Gm stage, so every line and hold node stays inside its own column. Extracted, each hold node carries 19.2 fF, XP and XN 23.3 fF, each steering line 14.0 fF and each reset line 23.5 fF, all four channels within 0.4 %. The nominal spread in the demux bench is under 0.005 dB and 0.008 ps at every corner. The MIM units went from 6.0 to 5.4 µm so that the extracted gain at slow_hot is −5.15 dB.
+
+## Crossed corners
+
+The five locked corners move every kit section and the supply together, slow with low supply and fast with high supply. The kit has separate corner sections for MOS, resistors, capacitors and HBTs, and the specification allows 2.375 to 2.625 V and −20 to 85 °C, so we ran each block testbench, the demux bench and the stress bench once at eleven crossings that the locked corners leave out. `make crossed` made the figures below at commit 9e84709. It adds the crossings to the sign-off configuration through `benches/crossed/crossed.toml`, which lies outside `signoff/` so that `make test` never runs it, runs the block testbenches with a kit include generated for each corner, and writes one table to `build/crossed/table.txt`. The whole circuit uses the extracted core, and the stress bench runs at 2.625 V at every corner, as its row asks.
+
+Four crossings give the locked corners the other supply end (slow_cold_high, fast_hot_low, fast_cold_low, slow_hot_high). Four put the resistors and capacitors at the other end from the transistors, at both temperatures, and two put the HBTs against the MOS devices with typical passives at 2.5 V and 27 °C. We added slow_sink_hot, because fast HBTs at 85 °C give the lowest stacked levels and fast resistors the largest sink current, while slow NMOS need the most drain voltage in the Gm stage's sinks. The mos_sf and mos_fs sections were not run, because the circuit has no PMOS and their NMOS parameters lie between mos_tt and mos_ss or mos_ff.
+
+| Corner | MOS, VCC, temperature, res/cap, HBT | SNDR (dB) | Gain (dB) | Power (mW) | Output common mode (V) | Stress margin (V) | Output peak (V) | Steering amplitude (V) | Core bench hold gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt, 2.5 V, 27 °C, typ, typ | 50.5 | −3.03 | 206.8 | 0.85 | 0.199 | 1.138 | 0.343 | −1.07 to −1.01 |
+| slow_cold_high | ss, 2.625 V, −20 °C, wcs, wcs | 50.6 | −4.38 | 211.0 | 0.88 | 0.169 | 1.085 | 0.341 | −2.50 to −2.40 |
+| fast_hot_low | ff, 2.375 V, 85 °C, bcs, bcs | 49.2 | −1.71 | 201.7 | 0.82 | 0.249 | 1.183 | 0.338 | 0.39 to 0.45 |
+| fast_cold_low | ff, 2.375 V, −20 °C, bcs, bcs | 54.4 | −1.01 | 210.8 | 0.74 | 0.064 | 1.212 | 0.404 | 0.77 to 0.82 |
+| slow_hot_high | ss, 2.625 V, 85 °C, wcs, wcs | 43.9 | −5.07 | 202.8 | 0.91 | 0.301 | 1.080 | 0.259 | −2.76 to −2.67 |
+| slow_cold_fast_passives | ss, 2.375 V, −20 °C, bcs, wcs | 51.9 | −2.17 | 207.2 | 0.67 | 0.126 | 1.131 | 0.307 | −0.15 to −0.10 |
+| slow_hot_fast_passives | ss, 2.375 V, 85 °C, bcs, wcs | 45.7 | −2.99 | 198.0 | 0.77 | 0.293 | 1.123 | 0.231 | −0.47 to −0.41 |
+| fast_cold_slow_passives | ff, 2.625 V, −20 °C, wcs, bcs | 54.2 | −3.35 | 212.5 | 0.93 | 0.110 | 1.159 | 0.452 | −1.71 to −1.61 |
+| fast_hot_slow_passives | ff, 2.625 V, 85 °C, wcs, bcs | 47.1 | −4.00 | 204.0 | 0.94 | 0.297 | 1.128 | 0.380 | −2.03 to −1.95 |
+| fast_mos_slow_hbt | ff, 2.5 V, 27 °C, typ, wcs | 51.9 | −3.53 | 206.2 | 0.80 | 0.232 | 1.101 | 0.287 | −1.45 to −1.38 |
+| slow_mos_fast_hbt | ss, 2.5 V, 27 °C, typ, bcs | 48.2 | −2.63 | 206.2 | 0.90 | 0.164 | 1.172 | 0.399 | no operating point |
+| slow_sink_hot | ss, 2.375 V, 85 °C, bcs, bcs | 45.5 | −1.88 | 200.7 | 0.85 | 0.243 | 1.185 | 0.339 | 0.36 to 0.41 |
+
+No crossing misses a row. The SNDR is lowest at slow_hot_high (43.9 dB, against 42.5 dB at slow_hot), and the gain stays between −5.07 and −1.01 dB. The four channels agree within 0.005 dB and 0.007 ps at every crossing. Because the stress bench always runs at 2.625 V, the four supply crossings repeat the stress figures of their locked twins, and fast_cold_low shows fast_cold's 0.064 V margin (the steering driver xqqst_a1 at 1.536 V of Vce). Power is judged at tt only, and no crossing draws more than 212.5 mW.
+
+Some figures do leave the range of the locked corners:
+
+- slow_cold_high lifts the stacked levels above every locked corner (VICM 1.375 V, VRB 2.505 V, 0.12 V under VCC), and the Gm pair's forward Vbc at full scale reaches 0.13 V in its testbench, against 0.11 V at fast_cold.
+- slow_hot_fast_passives gives the smallest line swings in the clock buffer testbench: 0.231 V on the steering lines, 0.224 V on the reset lines and a crossing slope of 30.9 mV/ps, against 0.258 V, 0.233 V and 35.1 mV/ps at slow_hot. Its demux run meets every row. The mismatch rows run at tt only, and a crossing 1.5 times flatter than at tt lets the quad's VBE offsets move each hand-over 1.5 times as far, so this corner would be the one to run them at if channel offsets and skew are looked at again.
+- The held output common mode spans 0.667 V (slow_cold_fast_passives) to 0.942 V (fast_hot_slow_passives), against 0.695 to 0.935 V over the locked corners.
+- slow_sink_hot compresses the Gm stage's full-scale current most (1.55 %, against 1.39 % at slow_hot). Its sinks keep 0.365 V at full scale, because the low VBT at 85 °C also lowers their current. The smallest sink voltage stays at slow_cold (0.325 V), with 0.328 V at slow_cold_fast_passives.
+
+The core testbench found no operating point at slow_mos_fast_hbt. Gmin stepping, source stepping and the transient operating point all failed, with the inner nodes at NaN. It fails in the same way with mos_ss at 26 and 27 °C and typical HBTs, and converges at 0 and 40 °C, so it comes with mos_ss near 27 °C rather than with the HBT corner. More iterations and steps, a looser reltol and a shunt resistance to ground did not help. With `.nodeset v(vbn)=0.6148` (the level of the reference diode XMbn at mos_ss) added to a copy of the deck, the bench converges and holds −0.70 to −0.63 dB. The whole circuit at the same crossing finds its operating point and meets every row. The failure is therefore the bench's DC solution of the NMOS diode XMbn fed from an ideal 0.28 mA source, not the core, and the committed bench is left as it is, so `make crossed` lists that run as failed and stops.
+
+The bandwidth, HD3, feedthrough and mismatch benches were not run at the crossings. The clock buffer and core testbenches take VICM, VS and VRB from ideal sources at their tt values, and the output buffer testbench resets its hold node to VCC − 0.45 V, so their levels follow the corner only in the whole circuit.
