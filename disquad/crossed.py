@@ -221,7 +221,7 @@ def run_whole(bench, corner, out, config_path, signoff):
         except subprocess.TimeoutExpired:
             raise CrossedError(f"{bench} at {corner['name']}: signoff sim ran past {WHOLE_MINUTES} minutes") from None
 
-    # exit 1 is a missed row, a result; anything else is a failed run
+    # signoff sim exits 1 on a missed row, which is a result, and any other failure is a failed run
     if result.returncode not in (0, 1):
         raise CrossedError(f"{bench} at {corner['name']}: signoff sim exit {result.returncode}, see {log_path}")
     runs = sorted((folder / "spec" / bench).glob("*/"))
