@@ -61,6 +61,8 @@ Two commands set everything up on a fresh machine and run it:
 
 `make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives at the stacked levels, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. They bring up one block at a time and judge nothing. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
 
+`make crossed` runs every block testbench, the demux bench and the stress bench at the crossed corners of `benches/crossed/crossed.toml` (supply, temperature and the kit's MOS, resistor, capacitor and HBT sections in the combinations that the locked corners leave out), with the locked corners beside them, and writes `build/crossed/table.txt`. It takes about 7 minutes on three cores and is never run in CI. The design notes give its results.
+
 The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the `signoff` command. `signoff` is the project's sign-off: it runs the benches at every corner and mismatch sample and holds each figure to the specification's limits in `signoff/disquad.limits.toml`, a locked copy that is never edited here. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Testbenches
