@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks layout layout-png offsets datasheet signoff-run clean
+.PHONY: all setup unit test demo blocks layout layout-png offsets datasheet signoff-run crossed clean
 
 all: test
 
@@ -72,6 +72,15 @@ datasheet: signoff-run setup layout-png
 
 signoff-run:
 	@test -d $(SIGNOFF_RUN) || { echo "datasheet: $(SIGNOFF_RUN) is missing, run make test first" >&2; exit 1; }
+
+# block testbenches, demux and stress at the crossed corners, with the locked ones for reference
+# Run by hand, never in CI: about 7 minutes on three cores. Missed rows go into the table. A run
+# that gives no figures reads 'failed' there and stops make after the table is written.
+CROSSED_CONFIG := benches/crossed/crossed.toml
+
+crossed: setup layout
+	$(SIGNOFF) validate $(CROSSED_CONFIG)
+	$(PYTHON) -m disquad.crossed --config $(CROSSED_CONFIG) --out build/crossed --jobs 3 --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

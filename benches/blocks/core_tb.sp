@@ -20,6 +20,9 @@ Vinp inp 0 1.35
 Vinn inn 0 1.25
 Ibn vcc vbn 0.28m
 XMbn vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+* With mos_ss near 27 C the operating point of this ideal source into the diode does not
+* converge from its own start, so vbn is started near its level.
+.nodeset v(vbn)=0.6
 
 Xcore inp inn vicm vbn s0 s1 s2 s3 r0 r1 r2 r3 h0p h0n h1p h1n h2p h2n h3p h3n vcc 0 core
 
