@@ -209,6 +209,9 @@ def run_block(name, corner, out, spiceinit):
     return {"figures": figures, "seconds": time.monotonic() - start}
 
 
+MISSED_ROW = re.compile(r"^row (\w+), missed\b", re.MULTILINE)
+
+
 def run_whole(bench, corner, out, config_path, signoff):
     folder = out / f"{corner['name']}_{bench}"
     log_path = out / "logs" / f"{corner['name']}_{bench}.txt"
@@ -245,26 +248,17 @@ def run_whole(bench, corner, out, config_path, signoff):
                   f"{bench} at {corner['name']}")
     worst = WORST_DEVICE.search(logs["post.log"]) if bench == "stress" else None
 
-    rows = []
-    values_csv = folder / "spec" / "values.csv"
-    if not values_csv.is_file():
-        raise CrossedError(f"{bench} at {corner['name']}: {values_csv} is missing")
-    with open(values_csv, newline="") as handle:
-        for item in csv.DictReader(handle):
-            rows.append((item["row"], float(item["value"])))
-    return {"figures": figures, "rows": rows, "exit": result.returncode, "seconds": time.monotonic() - start,
+    return {"figures": figures, "log": log_path.read_text(), "exit": result.returncode,
+            "seconds": time.monotonic() - start,
             "worst": f"{worst[1]} {worst[2]} = {worst[3]} V" if worst else ""}
 
 
-def judge(rows, limits, corner):
-    """Rows that signoff sim counts as missed, and those of them that bind at this corner."""
-    missed = set()
-    for name, value in rows:
-        row = limits.get(name)
-        if row is None:
+def judge(log_text, limits, corner):
+    """Rows that signoff sim reported as missed, and those of them that bind at this corner."""
+    missed = set(MISSED_ROW.findall(log_text))
+    for name in missed:
+        if name not in limits:
             raise CrossedError(f"row {name} is not in the configuration")
-        if ("min" in row and value < row["min"]) or ("max" in row and value > row["max"]):
-            missed.add(name)
     binding = [name for name in sorted(missed) if corner in limits[name].get("corners", [corner])]
     other = [f"{name} (a {'/'.join(limits[name]['corners'])} row)" for name in sorted(missed) if name not in binding]
     return sorted(missed), binding + other
@@ -569,7 +563,7 @@ def main(argv=None):
             failures[key] = message
             continue
         if bench in WHOLE_BENCHES:
-            missed, shown = judge(result["rows"], config["rows"], corner["name"])
+            missed, shown = judge(result["log"], config["rows"], corner["name"])
             if bool(missed) != (result["exit"] == 1):
                 failures[key] = (f"{bench} at {corner['name']}: signoff sim exit {result['exit']}, "
                                  f"rows missed here: {', '.join(missed) or 'none'}")

@@ -107,7 +107,10 @@ def test_configuration_adds_crossed_corners_to_locked_ones():
 
 def test_typical_rows_are_shown_apart_at_other_corners():
     limits = crossed.read_config(CONFIG)["rows"]
-    missed, shown = crossed.judge([("power", 246.9), ("gain_1g", -1.0), ("stress", -0.01)], limits, "fast_cold")
+    log = ("row power, missed on the schematic: 246.9 mW (at most 240) at fast_cold\n"
+           "row gain_1g, met on the schematic: -1.0 dB (at least -6, at most 0) at fast_cold\n"
+           "row stress, missed on the schematic: -0.01 V (at least 0) at fast_cold\n")
+    missed, shown = crossed.judge(log, limits, "fast_cold")
     assert missed == ["power", "stress"]
     assert shown == ["stress", "power (a tt row)"]
 
