@@ -152,6 +152,20 @@ def load_run(run_folder):
     return Run(curves, record, spreads, models)
 
 
+def model_figures(run, reference=1e9, top=None):
+    """Each corner's model gain at the reference tone and its first -3 dB point, on a 0.05 GHz grid."""
+    top = top or max(post.bench_arguments("bandwidth").freqs)
+    grid = np.arange(reference, top + 1, 0.05e9)
+    lines = []
+    for corner, values in run.models.items():
+        gains = model.sampled_gain_db(values, grid)
+        frequency, lower_bound = measure.bandwidth(grid, gains)
+        bound = " or more" if lower_bound else ""
+        lines.append(f"model at {corner}: gain at {reference / 1e9:g} GHz {gains[0]:.2f} dB, "
+                     f"bandwidth {frequency / 1e9:.1f} GHz{bound}")
+    return lines
+
+
 def model_curves(run):
     """The model's sampled gain at each corner, on a fine grid over the bench's tones."""
     def overlay(corner, frequencies, gains_db):
@@ -292,11 +306,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        written = save(figures(load_run(args.run_folder)), args.out_folder)
+        run = load_run(args.run_folder)
+        summary = model_figures(run)
+        written = save(figures(run), args.out_folder)
     except (ValueError, np.linalg.LinAlgError, OSError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
 
+    for line in summary:
+        print(line)
     for path in written:
         print(f"wrote {path}")
     return 0

@@ -163,6 +163,16 @@ def test_model_curve_follows_the_saved_parameters(synthetic_run):
     assert frequencies[-1] == 45e9
 
 
+def test_model_figures_give_gain_and_the_sinc_bandwidth(synthetic_run):
+    run = datasheet.load_run(synthetic_run)
+    run.models = {"tt": model.Parameters(gm=12e-3, gm_signal=12e-3, hold_capacitance=250e-15, window=15e-12,
+                                         k_read=1.0, memory=0.0, temperature=27.0)}
+    line, = datasheet.model_figures(run, top=60e9)
+    # 20 log10(12 mS * 15 ps / 250 fF), and the -3 dB point of sinc(pi f dt) at 0.443 / dt
+    assert "gain at 1 GHz -2.86 dB" in line
+    assert "bandwidth 29.5 GHz" in line
+
+
 def test_missing_model_parameters_fail(tmp_path, capsys, synthetic_run):
     run_folder = tmp_path / "run"
     shutil.copytree(synthetic_run, run_folder)
