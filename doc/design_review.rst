@@ -7,7 +7,8 @@ the plan before design work started. A second reading of the plan later added ca
 Cases 13 to 19 came from simulating the first cut at five corners and in the mismatch samples,
 and cases 20 to 24 from a review of the revised plan. "Status" says where each case stands and
 which run shows it. "Extracted run" is `signoff run signoff/disquad.toml` with the extracted
-core at commit 9df2851.
+core at commit 9df2851, and "final run" is the same command in a clean clone at commit 8060761,
+which added the model bench and gave the same circuit figures.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,7 @@ core at commit 9df2851.
      - Followers for 5 mA peaks (four Nx=1 instances per node), a memory term in the model.
      - bandwidth row, the model's block run
      - built with eight followers per node; the model takes the memory from a differential charge
-       near full scale, 5.1 % at slow_hot (design notes, model bench)
+       near full scale, 5.1 % at slow_hot (final run)
    * - 6
      - With the HBT's own emitter resistance, the bias following rppd and the read-out loss, the
        first sizing gave −5.5 to −6.0 dB at slow_cold.
@@ -104,7 +105,8 @@ core at commit 9df2851.
        channel offset spread, which the model's SNDR must take.
      - mismatch bench (offset_spread_mv), model_sndr
      - eight instances in every reset and output follower; the spread is 14.0 mV worst of 16 (extracted run),
-       open as case 15; the model is not built yet
+       open as case 15; the model takes each seed's measured offsets, and its SNDR is 26.2 to
+       32.6 dB (final run)
    * - 12
      - The output pins follow VCC − 2 VBE plus the reset lift. At fast_hot with VCC at 2.625 V the
        pin peaks near 1.5 V, over the 1.32 V a 1.2 V CMOS sampling switch can take, and its held
@@ -136,8 +138,9 @@ core at commit 9df2851.
      - Each group's share found with ``mm_ok=0`` (``make offsets``), the largest reduced, the
        spread given to the model.
      - own row offset_spread, 16 samples; model_sndr
-     - open after three recorded attempts (design notes); 13.98 mV worst of 16 (extracted run); the
-       model is not built yet
+     - open after three recorded attempts (design notes); 13.98 mV worst of 16 (extracted run); with
+       the offsets of its seeds left in, the model's SNDR misses 28 dB at slow_hot (26.2 dB, final
+       run)
    * - 16
      - At ss, 2.375 V and 85 °C the schematic gave 23.8 GHz, with a gain dip near 24 GHz from a
        one-sample memory of a few percent.

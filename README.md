@@ -25,28 +25,7 @@ The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the 
 
 ## Results
 
-Two runs of `signoff run signoff/disquad.toml` give the figures. The schematic run simulated the whole circuit with the core's schematic and estimated wire loads, at commit da38c63, before the core was drawn. The extracted run simulated it with the drawn core extracted (capacitance only), at commit 9df2851, which added the ninth bandwidth tone; the other blocks are not drawn, so signoff labels its rows "on the schematic". Corners are tt (2.5 V, 27 °C), slow_cold (ss, 2.375 V, −20 °C, wcs passives and HBTs), fast_hot (ff, 2.625 V, 85 °C, bcs), slow_hot (ss, 2.375 V, 85 °C, wcs) and fast_cold (ff, 2.625 V, −20 °C, bcs). Mismatch rows are 16 fixed-seed samples at tt, and the worst value is shown.
-
-| Row | Limit | Schematic run | Extracted run | Status |
-|---|---|---|---|---|
-| Recombined SNDR at 1 GHz, tt | ≥ 30 dB | 50.0 dB | 50.5 dB | met |
-| Recombined SNDR at 1 GHz | ≥ 30 dB | 42.2 dB (slow_hot) | 42.5 dB (slow_hot) | met |
-| Gain at 1 GHz, each channel | −6 to 0 dB | −5.73 (slow_hot) to −1.74 dB (fast_cold) | −5.15 (slow_hot) to −1.02 dB (fast_cold) | met |
-| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 34.9 GHz (slow_hot), 38.7 GHz at tt | met |
-| HD3 at 7.125 GHz | ≤ −30 dBc | −38.4 dBc (slow_hot) | −37.3 dBc (slow_hot) | met |
-| Channel gain mismatch at 15.125 GHz | ≤ 0.3 dB | 0.24 dB | 0.24 dB | met |
-| Sampling-instant error at 15.125 GHz | ≤ 1.5 ps | 0.09 ps | 0.09 ps | met |
-| Supply power, tt | ≤ 240 mW | 206.8 mW | 206.8 mW | met |
-| Rated-voltage margin at VCC = 2.625 V | ≥ 0 V | 0.055 V (fast_cold) | 0.064 V (fast_cold) | met |
-| Hold-phase feedthrough at 20 GHz (stretch) | ≤ −30 dB | −35.6 dB (slow_hot) | −33.8 dB (slow_hot) | met |
-| Model against transistors at 7.125 GHz | ≤ 0.5 dB | | | model not built |
-| Model SNDR after calibration (stretch) | ≥ 28 dB | | | model not built |
-| Output pin peak at 2.625 V (own row) | ≤ 1.32 V | 1.24 V (fast_cold) | 1.21 V (fast_cold) | met |
-| Channel offset spread (own row) | ≤ 5 mV | 8.9 mV | 14.0 mV | missed after three attempts |
-
-The schematic run's core had 6.0 µm MIM units and one Nx=4 instance per Gm device. The drawn core has 5.4 µm units, which give back the gain that its 19 fF of hold-node wiring takes, and two Nx=2 instances per Gm device. The extracted offset spread draws other random values than the schematic's, because the netlist's device order differs. Its worst sample (6) is an outlier of the 16, and the median is 6.2 mV. `signoff run signoff/core.toml` holds the drawn core alone to DRC, LVS and its own gain row (see Layout).
-
-Every row still missed, and every part not yet built, is listed with its reason in `signoff/pending`, which `make test` prints.
+The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, and every row of the specification with its limit and its figures from the schematic, the extracted core and the model, each naming its run, with the main curves. In the final run, `signoff run signoff/disquad.toml` in a clean clone at commit 8060761, every binding row is met at all five corners with the extracted core, and the model's gain at 7.125 GHz is within 0.06 to 0.17 dB of the transistors'. Two rows stay open. The channel offset spread, a row of our own, is 14.0 mV against 5 mV after three recorded attempts, and the model's recombined SNDR, a stretch row, is 26.2 dB against 28 dB at slow_hot because of those offsets. Both are listed with their reasons in `signoff/pending`, which `make test` prints, and `signoff run signoff/core.toml` ends SIGNOFF PASS.
 
 ## Getting started
 
@@ -61,7 +40,7 @@ Two commands set everything up on a fresh machine and run it:
 
 `make offsets` finds how much of the channel offsets each device group makes. It runs the 16 mismatch samples at tt on the schematic, then `python3 -m disquad.offsets` repeats the worst sample and sample 3 with no input, ten times each: all groups' mismatch on, one group on at a time, and none. The table goes to `build/offsets/table.txt`, and `doc/notes.md` explains it.
 
-`make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives at the stacked levels, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. They bring up one block at a time and judge nothing. `doc/demux_tt.png` is a copy of the demo plot, made by `make demo` and `python3 -m disquad.plots`.
+`make blocks` runs the block testbenches in `benches/blocks/` at typical with plain ngspice: the Gm stage with the bias mirror, the core with ideal quadrature drives at the stacked levels, the clock buffer loaded by the core, the output buffer with the sub-ADC load, and the bias mirror with its unit loads. They bring up one block at a time and judge nothing.
 
 `make crossed` runs every block testbench, the demux bench and the stress bench at the crossed corners of `benches/crossed/crossed.toml` (supply, temperature and the kit's MOS, resistor, capacitor and HBT sections in the combinations that the locked corners leave out), with the locked corners beside them, and writes `build/crossed/table.txt`. It takes about 7 minutes on three cores and is never run in CI. The design notes give its results.
 
@@ -107,7 +86,7 @@ It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's tra
 
 ## Simulation time
 
-ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.33 minutes with the extracted core (the clean-clone CI run below, with every core busy, where one bandwidth corner of nine 1.6 ns tones took 4.5 to 4.7 minutes). The whole sign-off simulates about 130 ns (five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, and the planted fault's demux run). In a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 408 s in all and about 43 core-minutes, within the 30-minute aim, so a 2-core machine would need about 22 minutes. The longest single run, one extracted bandwidth corner, stays far inside the bench's 40 minutes.
+ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.33 minutes with the extracted core. The whole sign-off simulates about 190 ns: five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the two planted faults. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 755 s in all and about 71 core-minutes, within the 30-minute aim, so a 2-core machine would need about 36 minutes. The model bench took 3.1 to 5.5 minutes per corner and one extracted bandwidth corner about 5 minutes, both far inside their benches' 20 and 40 minutes.
 
 ## Layout
 
