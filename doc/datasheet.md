@@ -60,6 +60,8 @@ The model's gain and bandwidth are read off its curves by `make datasheet` from 
 
 ## Curves
 
+The plots are drawn by `disquad/datasheet.py`, which `make datasheet` runs, from the final run's folder, and `doc/core_layout.png` by `make layout-png`.
+
 Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed). The model stays within 0.5 dB of the transistors up to 25 GHz at every corner. Above that it falls more slowly than they do at four corners, by up to 2.9 dB at 45 GHz at slow_hot, and a little more quickly at fast_cold, so its bandwidth is 1.6 to 4.3 GHz higher than the circuit's at four corners and 1.1 GHz lower at fast_cold.
 
 ![Gain against frequency](gain_frequency.png)
