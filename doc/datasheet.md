@@ -19,7 +19,7 @@ The core (Gm stage, quad and reset followers with their hold capacitors) is draw
 | VCC | supply | 2.5 V ± 5 % |
 | VSS | ground | |
 
-Channel m takes the input while its steering line is the highest of the four, in the order I+, Q+, I−, Q−, so its window is centred m × 15.625 ps after the peak of CKIP − CKIN, plus 16 to 21 ps of clock buffer delay. Each output is read by its sub-ADC 48 ps after the window centre as seen at the clock pins, ahead of the next reset. The VICM, VCKCM and output levels are from `signoff sim signoff/disquad.toml demux` on the extracted core at commit 9df2851, and VCKCM from the bias mirror testbench (`make blocks`) at tt.
+Channel m takes the input while its steering line is the highest of the four, in the order I+, Q+, I−, Q−, so its window is centred m × 15.625 ps after the peak of CKIP − CKIN, plus 16 to 21 ps of clock buffer delay. Each output is read by its sub-ADC 48 ps after the window centre as seen at the clock pins, ahead of the next reset. The VICM and held output levels are the demux bench's `vicm_v` and `output_cm_v`, and the peak is the stress bench's `output_peak_v`, all from the final run (see Performance). VCKCM is from the bias mirror testbench (`make blocks`) at tt.
 
 ## Conditions
 
