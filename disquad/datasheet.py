@@ -94,10 +94,7 @@ def finite(values, what):
 # Figures from records
 
 def tone_fits(record, frequency, timing):
-    t0, read_delay, samples = timing
-    values, instants = measure.sample_channels(record, t0, read_delay, samples)
-    channel_fits = measure.fit_channels(values, instants, frequency)
-    input_fit = measure.fit_input(record, frequency, t0, samples)
+    _, _, channel_fits, input_fit = measure.tone_fits(record, frequency, *timing)
     return channel_fits, input_fit
 
 

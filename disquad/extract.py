@@ -4,14 +4,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure
+from . import measure, model
 
 # The hold node is read on its plateau, a little ahead of the sub-ADC read, because the
 # next reset starts to lift it near the sub-ADC read instant at tt.
 HOLD_READ_LEAD = 8e-12
 
 # step deck: zero for periods 0-3, +v for 4-9, -v for 10-15; the last three of each are settled
-LEVEL_PERIODS = {"zero": (1, 4), "up": (7, 10), "down": (13, 16)}
+LEVEL_PERIODS = {"up": (7, 10), "down": (13, 16)}
 STEP_PERIODS = 16
 
 # hold deck: the charge lands in period 4 of channel 0
@@ -32,7 +32,7 @@ class Transfer:
 class Injection:
     hold_capacitance: float
     residue: float      # hold node's share of the previous held value after the reset
-    carry: float        # sub-ADC read's share of the previous held value, beyond the residue
+    carry: float        # change of the next sub-ADC read over the held jump, residue and read-out together
 
 
 @dataclass
@@ -145,12 +145,15 @@ def memory(step_result, injection_result):
 
 
 def tone(path, frequency, t0, read_delay, samples):
-    """Each channel's gain in dB, its instant less the mean of the four (s), and its offset (V)."""
-    record = measure.read_record(path)
-    values, instants = measure.sample_channels(record, t0, read_delay, samples)
-    fits = measure.fit_channels(values, instants, frequency)
-    pins = measure.fit_input(record, frequency, t0, samples)
-    gains = np.array([fit.amplitude for fit in fits]) / pins.amplitude
-    skews = measure.instant_errors_ps(fits, pins) * 1e-12
-    offsets = np.array([fit.dc for fit in fits])
-    return gains, skews, offsets, pins.amplitude
+    """Each channel's sine fit and the input's, from a whole-circuit record."""
+    _, _, channel_fits, input_fit = measure.tone_fits(measure.read_record(path), frequency, t0, read_delay, samples)
+    return channel_fits, input_fit
+
+
+def channels(channel_fits, input_fit):
+    """Gain over the input, instant less the mean of the four, and offset of each channel."""
+    return model.Channels(
+        gains=np.array([fit.amplitude for fit in channel_fits]) / input_fit.amplitude,
+        skews=measure.instant_errors_ps(channel_fits, input_fit) * 1e-12,
+        offsets=np.array([fit.dc for fit in channel_fits]),
+    )

@@ -285,6 +285,14 @@ def fit_channels(values, instants, frequency, harmonics=1):
     return [fit_sine(instants[channel], values[channel], frequency, harmonics) for channel in range(CHANNELS)]
 
 
+def tone_fits(record, frequency, t0, read_delay, samples, harmonics=1):
+    """Held values and their instants, each channel's sine fit, and the input's fit at the pins."""
+    values, instants = sample_channels(record, t0, read_delay, samples)
+    channel_fits = fit_channels(values, instants, frequency, harmonics)
+    input_fit = fit_input(record, frequency, t0, samples)
+    return values, instants, channel_fits, input_fit
+
+
 # Figures
 
 def ratio_db(numerator, denominator, what):
@@ -305,17 +313,22 @@ def gain_mismatch_db(channel_fits):
     return ratio_db(max(amplitudes), min(amplitudes), "gain mismatch")
 
 
-def instant_errors_ps(channel_fits, input_fit):
-    """Each channel's delay against the input, less the mean delay of the four."""
-    frequency = input_fit.frequency
-    lag = np.array([fit.phase for fit in channel_fits]) - input_fit.phase
+def relative_delays(phases, frequency):
+    """Delays of the given phase lags at one tone, less their mean, in s."""
 
     # The common delay can sit anywhere in the cycle, so the channels are unwrapped
     # around their circular mean before the plain mean is taken.
+    lag = np.asarray(phases, dtype=float)
     centre = np.angle(np.sum(np.exp(1j * lag)))
     lag = np.angle(np.exp(1j * (lag - centre)))
     delays = lag / (2 * np.pi * frequency)
-    return (delays - delays.mean()) * 1e12
+    return delays - delays.mean()
+
+
+def instant_errors_ps(channel_fits, input_fit):
+    """Each channel's delay against the input, less the mean delay of the four."""
+    lag = np.array([fit.phase for fit in channel_fits]) - input_fit.phase
+    return relative_delays(lag, input_fit.frequency) * 1e12
 
 
 def skew_ps(errors_ps):

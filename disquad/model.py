@@ -183,10 +183,8 @@ def estimate_channels(values, instants, frequency):
     """Least-squares gain and instant of each channel against the mean of the four."""
     fits = measure.fit_channels(values, instants, frequency)
     amplitudes = np.array([fit.amplitude for fit in fits])
-    lag = np.array([fit.phase for fit in fits])
-    centre = np.angle(np.sum(np.exp(1j * lag)))
-    lag = np.angle(np.exp(1j * (lag - centre)))
-    return amplitudes / amplitudes.mean(), lag / (2 * np.pi * frequency)
+    delays = measure.relative_delays([fit.phase for fit in fits], frequency)
+    return amplitudes / amplitudes.mean(), delays
 
 
 def calibrate(values, instants, frequency):

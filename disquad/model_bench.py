@@ -5,30 +5,23 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import extract, measure, model, post
+from . import extract, measure, model, ngspice, post
+from .ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-
-# step and Gm sweep levels, as the decks set them
-STEP_LEVEL = 0.05
-INJECTED_CHARGE = 12.5e-15
 
 SEEDS = (1, 2, 3, 4)
 SYNTHESIS_PERIODS = 1024
 
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
-_FAILURE = re.compile(r"error|abort|fatal|interrupted|too small", re.IGNORECASE)
-
-
-class SimulationError(Exception):
-    pass
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
 
 
 # Decks
@@ -69,18 +62,28 @@ def write_deck(folder, deck, header, netlist):
     (folder / "run.sp").write_text(text)
 
 
+def spice_number(text):
+    match = _SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SPICE_SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def deck_parameter(deck, name):
+    """A plain number that the deck sets on one of its .param lines, so it is given only there."""
+    found = []
+    for line in Path(deck).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            found += [word.split("=", 1)[1] for word in words[1:] if word.lower().startswith(f"{name.lower()}=")]
+    if len(found) != 1:
+        raise ValueError(f"{deck}: .param {name} is set {len(found)} times, expected once")
+    return spice_number(found[0])
+
+
 def simulate(folder):
     """ngspice on one run folder; its bench files name $ROOT."""
-    log = folder / "run.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-            env={**os.environ, "ROOT": str(ROOT)},
-        )
-    failures = [line.strip() for line in log.read_text(errors="replace").splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        reason = failures[0] if failures else f"exit status {result.returncode}"
-        raise SimulationError(f"{folder.name}: ngspice failed ({reason}), see {log}")
+    ngspice.run(folder, "run.sp", environment={"ROOT": str(ROOT)})
 
 
 # Bench
@@ -107,8 +110,10 @@ def block_runs(work, header, netlist):
 
 def parameters(work, temperature, amplitude):
     t0, read_delay, _ = post.bench_timing("hd3")
-    transfer = extract.transfer(work / "gm" / "gm.txt", STEP_LEVEL, amplitude)
-    injection = extract.injection(work / "hold" / "hold.txt", t0, read_delay, INJECTED_CHARGE)
+    step_level = deck_parameter(DECKS / "step.sp", "vstep")
+    charge = deck_parameter(DECKS / "hold.sp", "qinject")
+    transfer = extract.transfer(work / "gm" / "gm.txt", step_level, amplitude)
+    injection = extract.injection(work / "hold" / "hold.txt", t0, read_delay, charge)
     step = extract.step(work / "step" / "step.txt", work / "step" / "nodes.txt", t0, read_delay)
 
     # The DC sweep lets each device heat up, which a GHz signal never does, so Gm is the AC one
@@ -146,11 +151,12 @@ def load_parameters(path):
 def figures(work, corner, temperature):
     tone = post.bench_arguments("hd3")
     spread = post.bench_arguments("mismatch")
-    gains, _, _, amplitude = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
+    fits, pins = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
+    amplitude = pins.amplitude
     values = parameters(work, temperature, amplitude)
     save_parameters(values, work / "parameters.json")
     predicted = float(model.sampled_gain_db(values, tone.freq))
-    measured = 20 * np.log10(gains)
+    measured = measure.channel_gains_db(fits, pins)
 
     lines = [
         f"note: model parameters at {corner} from its block runs: Gm {values.gm * 1e3:.2f} mS "
@@ -171,17 +177,17 @@ def figures(work, corner, temperature):
 
     periods = model.coherent_periods(spread.freq, SYNTHESIS_PERIODS)
     for seed in SEEDS:
-        seed_gains, skews, offsets, seed_amplitude = extract.tone(
+        seed_fits, seed_pins = extract.tone(
             work / f"seed{seed}" / "record.txt", spread.freq, spread.t0, spread.read, spread.samples
         )
-        channels = model.Channels(gains=seed_gains, skews=skews, offsets=offsets)
-        sndr = model.recombined_sndr_db(values, channels, spread.freq, seed_amplitude, periods, seed=seed)
-        raw = model.recombined_sndr_db(values, channels, spread.freq, seed_amplitude, periods, seed=seed,
+        channels = extract.channels(seed_fits, seed_pins)
+        sndr = model.recombined_sndr_db(values, channels, spread.freq, seed_pins.amplitude, periods, seed=seed)
+        raw = model.recombined_sndr_db(values, channels, spread.freq, seed_pins.amplitude, periods, seed=seed,
                                        calibrated=False)
         lines.append(
-            f"note: mismatch seed {seed} at {corner}: gain ratio "
-            f"{20 * math.log10(seed_gains.max() / seed_gains.min()):.3f} dB, skew {np.abs(skews).max() * 1e12:.3f} ps, "
-            f"offset spread {np.ptp(offsets) * 1e3:.2f} mV, model SNDR {raw:.2f} dB before calibration"
+            f"note: mismatch seed {seed} at {corner}: gain ratio {measure.gain_mismatch_db(seed_fits):.3f} dB, "
+            f"skew {measure.skew_ps(measure.instant_errors_ps(seed_fits, seed_pins)):.3f} ps, "
+            f"offset spread {measure.offset_spread_mv(seed_fits):.2f} mV, model SNDR {raw:.2f} dB before calibration"
         )
         lines.append(("sndr_db", sndr))
     lines.append("note: gain_error_db and sndr_db come from the model, disquad/model.py, fed by this corner's runs")
@@ -194,16 +200,12 @@ def main():
         temperature = float(environment("SIGNOFF_TEMP"))
         work = Path(environment("SIGNOFF_DIR"))
         block_runs(work, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        lines = figures(work, corner, temperature)
-        for line in lines:
-            if not isinstance(line, str) and not math.isfinite(line[1]):
-                raise ValueError(f"{line[0]} is not finite")
+        lines = post.require_finite(figures(work, corner, temperature))
     except (SimulationError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
-    for line in lines:
-        print(line if isinstance(line, str) else f"{line[0]} = {float(line[1]):.6g}")
+    post.print_figures(lines)
     return 0
 
 

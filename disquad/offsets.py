@@ -5,14 +5,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, post
+from . import measure, ngspice, post
 
 # kit devices that take mm_ok
 KIT_DEVICES = {
@@ -264,11 +263,7 @@ def check_draws(reference, variant, name):
 
 def run_variant(folder, spiceinit, deck="deck.sp", log_name="log.txt"):
     shutil.copy(spiceinit, folder / ".spiceinit")
-    with open(folder / log_name, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} on {deck} (exit {result.returncode}), see {log_name}")
-    return folder / log_name
+    return ngspice.run(folder, deck, log_name)
 
 
 def held_offsets(folder, t0, read, samples):
@@ -395,7 +390,7 @@ def main(argv=None):
         for number, sample in chosen:
             results = {v: held_offsets(out / f"sample_{number}" / v, t0, read_delay, reads) for v in VARIANTS}
             lines += table(number, sample_spread(sample), results) + [""]
-    except (DeckError, RuntimeError, ValueError, KeyError, OSError) as error:
+    except (DeckError, ngspice.SimulationError, ValueError, KeyError, OSError) as error:
         print(f"offsets: error: {error}", file=sys.stderr)
         return 1
 

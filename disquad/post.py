@@ -48,14 +48,11 @@ def positive_integer(text):
 
 def sampled(args, file_name, frequency, harmonics=1):
     record = measure.read_record(record_path(file_name))
-    values, instants = measure.sample_channels(record, args.t0, args.read, args.samples)
-    channel_fits = measure.fit_channels(values, instants, frequency, harmonics)
-    return record, values, instants, channel_fits
+    return measure.tone_fits(record, frequency, args.t0, args.read, args.samples, harmonics)
 
 
 def demux(args):
-    record, values, instants, channel_fits = sampled(args, args.file, args.freq)
-    input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
+    values, instants, channel_fits, input_fit = sampled(args, args.file, args.freq)
     gains = measure.channel_gains_db(channel_fits, input_fit)
     errors = measure.instant_errors_ps(channel_fits, input_fit)
 
@@ -75,8 +72,7 @@ def bandwidth(args):
 
     gains = []
     for frequency, file_name in zip(args.freqs, args.files):
-        record, _, _, channel_fits = sampled(args, file_name, frequency)
-        input_fit = measure.fit_input(record, frequency, args.t0, args.samples)
+        _, _, channel_fits, input_fit = sampled(args, file_name, frequency)
         gains.append(measure.channel_gains_db(channel_fits, input_fit))
     gains = np.array(gains)
 
@@ -90,13 +86,12 @@ def bandwidth(args):
 
 
 def hd3(args):
-    _, _, _, channel_fits = sampled(args, args.file, args.freq, harmonics=3)
+    _, _, channel_fits, _ = sampled(args, args.file, args.freq, harmonics=3)
     return [("hd3_dbc", measure.hd3_dbc(fit)) for fit in channel_fits]
 
 
 def mismatch(args):
-    record, _, _, channel_fits = sampled(args, args.file, args.freq)
-    input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
+    _, _, channel_fits, input_fit = sampled(args, args.file, args.freq)
     errors = measure.instant_errors_ps(channel_fits, input_fit)
     steering = measure.read_lines(record_path(args.lines))
     return [
@@ -113,8 +108,7 @@ def feedthrough(args):
 
 
 def core(args):
-    record, _, _, channel_fits = sampled(args, args.file, args.freq)
-    input_fit = measure.fit_input(record, args.freq, args.t0, args.samples)
+    _, _, channel_fits, input_fit = sampled(args, args.file, args.freq)
     return [("core_gain_db", gain) for gain in measure.channel_gains_db(channel_fits, input_fit)]
 
 
@@ -156,17 +150,26 @@ def main(argv=None):
 
     # Every figure is computed before any is printed, so a garbled record prints none.
     try:
-        lines = BENCHES[args.bench](args)
-        for line in lines:
-            if not isinstance(line, str) and not math.isfinite(line[1]):
-                raise ValueError(f"{line[0]} is not finite")
+        lines = require_finite(BENCHES[args.bench](args))
     except (ValueError, np.linalg.LinAlgError) as error:
         print(f"{args.bench}: error: {error}", file=sys.stderr)
         return 1
 
+    print_figures(lines)
+    return 0
+
+
+def require_finite(lines):
+    """Figure lines are (name, value) pairs and notes are plain strings."""
+    for line in lines:
+        if not isinstance(line, str) and not math.isfinite(line[1]):
+            raise ValueError(f"{line[0]} is not finite")
+    return lines
+
+
+def print_figures(lines):
     for line in lines:
         print(line if isinstance(line, str) else f"{line[0]} = {float(line[1]):.6g}")
-    return 0
 
 
 def bench_arguments(bench):

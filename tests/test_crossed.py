@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from disquad import crossed
+from disquad import crossed, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = (ROOT / "benches" / "blocks" / "kit_tt.inc").read_text()
@@ -82,10 +82,14 @@ def test_figures_in_every_print_form():
 
 
 @pytest.mark.parametrize("line", ["Error: measure  x01  (WHEN) : out of interval",
-                                  "doAnalyses: TRAN:  Timestep too small", "x01_ps = nan-ish"])
-def test_failed_or_unparsed_line_fails(line):
-    with pytest.raises(crossed.CrossedError):
-        crossed.read_figures(f"vbt = 1.0\n{line}\n", "log")
+                                  "doAnalyses: TRAN:  Timestep too small"])
+def test_failed_line_is_found(line):
+    assert ngspice.failures(f"vbt = 1.0\n{line}\n") == [line]
+
+
+def test_unparsed_line_fails():
+    with pytest.raises(crossed.CrossedError, match="unparsed"):
+        crossed.read_figures("vbt = 1.0\nx01_ps = nan-ish\n", "log")
 
 
 def test_empty_log_fails():

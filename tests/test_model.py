@@ -353,6 +353,39 @@ def test_mismatch_header_without_a_section_or_seed_fails():
         model_bench.mismatch_header(HEADER.replace("seed=1 ", ""), 2)
 
 
+@pytest.mark.parametrize("text, value", [("12.5f", 12.5e-15), ("0.05", 0.05), ("829p", 829e-12), ("1meg", 1e6),
+                                         ("2M", 2e-3), ("1.5e-3", 1.5e-3), ("-3k", -3e3)])
+def test_spice_numbers(text, value):
+    assert model_bench.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        model_bench.spice_number("{qinject/2}")
+
+
+def test_deck_parameters_come_from_the_committed_decks(tmp_path):
+    assert model_bench.deck_parameter(model_bench.DECKS / "step.sp", "vstep") == pytest.approx(0.05)
+    assert model_bench.deck_parameter(model_bench.DECKS / "hold.sp", "qinject") == pytest.approx(12.5e-15)
+    (tmp_path / "twice.sp").write_text("title\n.param vstep=0.05\n.param vstep=0.1 tedge=2p\n")
+    with pytest.raises(ValueError, match="set 2 times"):
+        model_bench.deck_parameter(tmp_path / "twice.sp", "vstep")
+    with pytest.raises(ValueError, match="set 0 times"):
+        model_bench.deck_parameter(tmp_path / "twice.sp", "qinject")
+
+
+def test_seed_channels_from_fits():
+    fits = [measure.SineFit(frequency=TONE, dc=offset, amplitudes=np.array([amplitude]), phases=np.array([phase]),
+                            residual_rms=0.0)
+            for offset, amplitude, phase in [(0.001, 0.14, 0.0), (-0.002, 0.15, 0.1), (0.0, 0.14, 0.0), (0.0, 0.14, 0.0)]]
+    pins = measure.SineFit(frequency=TONE, dc=0.0, amplitudes=np.array([0.2]), phases=np.array([0.3]), residual_rms=0.0)
+    result = extract.channels(fits, pins)
+    assert result.gains == pytest.approx([0.7, 0.75, 0.7, 0.7])
+    assert result.offsets == pytest.approx([0.001, -0.002, 0.0, 0.0])
+    delay = 0.1 / (2 * math.pi * TONE)
+    assert result.skews == pytest.approx([-delay / 4, 3 * delay / 4, -delay / 4, -delay / 4], rel=1e-9)
+
+
 def test_failed_simulation_is_an_error(tmp_path):
     (tmp_path / "run.sp").write_text("broken deck\nR1 a 0 nothing_like_a_value\n.control\ntran 1p 10p\n.endc\n.end\n")
     with pytest.raises(model_bench.SimulationError, match="ngspice failed"):
