@@ -13,6 +13,8 @@ SAMPLE_SPACING = CLOCK_PERIOD / CHANNELS
 VECTORS = 1 + CHANNELS
 LINES = 4
 PINS = 2 * CHANNELS
+FULL_SCALE = 0.4
+HOLD_TOLERANCE = 0.01 * FULL_SCALE
 HOLD_SPAN = 12e-12
 HOLD_STEP = SAMPLE_SPACING / 64
 CONDITION_LIMIT = 1e3
@@ -144,6 +146,11 @@ def read_lines(path):
 def read_pins(path):
     """Read a `wrdata FILE v(out0p) v(out0n) .. v(out3p) v(out3n)` record of the output pins."""
     return read_traces(path, PINS, "out0p, out0n .. out3p, out3n")
+
+
+def read_adc(path):
+    """Read a `wrdata FILE v(adc0p) v(adc0n) .. v(adc3p) v(adc3n)` record of the sub-ADC capacitors."""
+    return read_traces(path, PINS, "adc0p, adc0n .. adc3p, adc3n")
 
 
 def require_span(record, start, end):
@@ -441,3 +448,39 @@ def feedthrough_db(record, frequency, t0, read_delay, samples):
     ripple = feedthrough_amplitudes(record, frequency, t0, read_delay, samples)
     floor = input_fit.amplitude * np.finfo(float).eps
     return ratio_db(max(ripple.max(), floor), input_fit.amplitude, "feedthrough")
+
+
+def hold_windows(adc, t0, read_delay, samples):
+    """Each channel's shortest time from a read until either capacitor leaves its read value.
+
+    A capacitor leaves its read value once it differs by more than HOLD_TOLERANCE, and the
+    crossing is interpolated between simulator points. Every read must see that happen within a
+    clock period, or the record holds no reset after it and the window has no value.
+    """
+    _check_timing(read_delay, samples)
+    reads = nominal_instants(t0, samples) + read_delay
+    require_span(adc, t0 - SAMPLE_SPACING / 2, reads.max() + CLOCK_PERIOD)
+
+    windows = []
+    for channel in range(CHANNELS):
+        shortest = math.inf
+        for vector in adc.vectors[2 * channel:2 * channel + 2]:
+            for read in reads[channel]:
+                held = np.interp(read, adc.time, vector)
+                after = np.flatnonzero((adc.time > read) & (adc.time <= read + CLOCK_PERIOD))
+                departed = after[np.abs(vector[after] - held) > HOLD_TOLERANCE]
+                if departed.size == 0:
+                    raise ValueError(
+                        f"{adc.path}: channel {channel} stays within {HOLD_TOLERANCE * 1e3:g} mV of its read "
+                        f"at {read * 1e12:.3f} ps for a whole period, so the record shows no reset"
+                    )
+                point = departed[0]
+                if adc.time[point - 1] <= read:
+                    before_time, before = read, held
+                else:
+                    before_time, before = adc.time[point - 1], vector[point - 1]
+                share = (HOLD_TOLERANCE - abs(before - held)) / (abs(vector[point] - held) - abs(before - held))
+                crossing = before_time + share * (adc.time[point] - before_time)
+                shortest = min(shortest, crossing - read)
+        windows.append(shortest)
+    return np.array(windows)

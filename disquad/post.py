@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import junctions, measure, stress
 
 CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff" / "disquad.toml"
 
@@ -63,6 +63,17 @@ def demux(args):
     lines += [("gain_db", gain) for gain in gains]
     lines += [("spread_gain_db", gains.max() - gains.min()), ("spread_instant_ps", measure.skew_ps(errors))]
     lines += [("output_cm_v", levels.min()), ("output_cm_v", levels.max())]
+
+    adc = measure.read_adc(record_path(args.adc))
+    windows = measure.hold_windows(adc, args.t0, args.read, args.samples)
+    lines.append(("hold_window_ps", windows.min() * 1e12))
+    lines.append("note: hold window after the read per channel (ps): " + ", ".join(f"{value * 1e12:.2f}" for value in windows))
+
+    # forward Vbc over the record, with the clocks running
+    devices = junctions.run_devices(record_path("."))
+    names, values = stress.read_raw(record_path(args.junctions))
+    start, end = measure.record_window(args.t0, args.samples)
+    lines += junctions.figure_lines(junctions.forward_vbc(devices, names, values, start, end))
     return lines
 
 
@@ -137,6 +148,8 @@ def parser():
             bench.add_argument("--file", required=True, help="record in $SIGNOFF_DIR")
         if name == "demux":
             bench.add_argument("--pins", required=True, help="output pin record in $SIGNOFF_DIR")
+            bench.add_argument("--adc", required=True, help="sub-ADC capacitor record in $SIGNOFF_DIR")
+            bench.add_argument("--junctions", required=True, help="raw file of the signal-path HBT nets in $SIGNOFF_DIR")
         if name == "mismatch":
             bench.add_argument("--lines", required=True, help="steering line record in $SIGNOFF_DIR")
         bench.add_argument("--t0", type=float, required=True, help="centre of channel 0's first window in s")

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from disquad import measure, post
+from test_stress import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
@@ -101,8 +102,8 @@ def timing(file_name, frequency):
     return ["--freq", str(frequency), "--file", file_name, "--t0", str(T0), "--read", str(READ), "--samples", str(SAMPLES)]
 
 
-def demux_options(file_name, frequency, pins="pins.txt"):
-    return ["demux"] + timing(file_name, frequency) + ["--pins", pins]
+def demux_options(file_name, frequency, pins="pins.txt", adc="adc.txt", junctions="junctions.raw"):
+    return ["demux"] + timing(file_name, frequency) + ["--pins", pins, "--adc", adc, "--junctions", junctions]
 
 
 def mismatch_options(file_name, frequency, lines="lines.txt"):
@@ -150,6 +151,83 @@ def write_pins(path, levels, vin, offset=0.02, stop=None, count=measure.PINS):
         pins.append(lambda t, m=channel: common_mode(m)(t) + differential(m)(t) / 2)
         pins.append(lambda t, m=channel: common_mode(m)(t) - differential(m)(t) / 2)
     return write_traces(path, pins[:count], stop=stop)
+
+
+# Sub-ADC capacitors and signal-path junctions
+
+ADC_LEVEL = 0.9
+DEPARTURE_RATE = 5e-3 / 1e-12
+
+
+def departing_capacitor(channel, hold, level=ADC_LEVEL, sign=1, ripple=0.0):
+    """A capacitor that holds `level` from its window until `hold` after the read, then ramps away.
+
+    The ramp crosses HOLD_TOLERANCE 0.8 ps after it starts, so the window is hold + 0.8 ps.
+    """
+    first = T0 + channel * SPACING
+
+    def capacitor(t):
+        phase = np.mod(t - first, PERIOD)
+        ramp = DEPARTURE_RATE * np.maximum(phase - (READ + hold), 0)
+        return level + sign * ramp + ripple * np.sin(2 * np.pi * 64e9 * t)
+    return capacitor
+
+
+def write_adc(path, holds, stop=T0 + (SAMPLES + 2) * PERIOD, count=measure.PINS):
+    """Both capacitors of every channel, one period longer than a record, so the last read sees its reset."""
+    capacitors = []
+    for channel, hold in enumerate(holds):
+        capacitors += [departing_capacitor(channel, hold), departing_capacitor(channel, hold, level=0.8)]
+    return write_traces(path, capacitors[:count], stop=stop)
+
+
+JUNCTION_NETLIST = """\
+.subckt macro inp inn vcc vss
+XQgm xn inp e vss npn13G2 Nx=1
+XQquad h0p s0 xn vss npn13G2 Nx=1
+XQreset vcc r0 h0p vss npn13G2 Nx=1
+XQout col h0p out0p vss npn13G2 Nx=1
+XQclock ck ibuf vss vss npn13G2 Nx=1
+.ends macro
+Xdut inp inn vcc 0 macro
+"""
+
+JUNCTION_NETS = ["time", "inp", "xdut.xn", "xdut.s0", "xdut.h0p", "xdut.r0", "vcc", "xdut.col", "xdut.ibuf", "xdut.ck"]
+
+
+def write_junctions(folder, peaks=None, times=None):
+    """cells.spice, run.sp and junctions.raw whose forward Vbc peaks are known, by group.
+
+    Each group reaches its peak at one point in the middle and sits 0.3 V reverse elsewhere.
+    The clock driver holds 0.9 V of forward bias throughout, which must be ignored.
+    """
+    peaks = peaks or {"gm_pair": 0.2, "quad": 0.42, "reset_follower": 0.3, "output_follower": 0.05}
+    times = np.linspace(0, T0 + (SAMPLES + 1) * PERIOD, 9) if times is None else times
+    bump = np.zeros(times.size)
+    bump[times.size // 2] = 1.0
+
+    def level(value):
+        return np.full(times.size, value)
+
+    def forward(collector, group):
+        return collector + np.where(bump > 0, peaks[group], -0.3)
+
+    waves = {"time": times, "xdut.xn": level(1.2), "xdut.h0p": level(1.8), "vcc": level(2.5),
+             "xdut.ibuf": level(2.0), "xdut.ck": level(1.1)}
+    waves["inp"] = forward(waves["xdut.xn"], "gm_pair")
+    waves["xdut.s0"] = forward(waves["xdut.h0p"], "quad")
+    waves["xdut.r0"] = forward(waves["vcc"], "reset_follower")
+    waves["xdut.col"] = waves["xdut.h0p"] - np.where(bump > 0, peaks["output_follower"], -0.3)
+
+    cells, top = JUNCTION_NETLIST.split("Xdut")
+    (Path(folder) / "cells.spice").write_text(cells)
+    (Path(folder) / "run.sp").write_text("* testbench\nXdut" + top)
+    write_raw(Path(folder) / "junctions.raw", JUNCTION_NETS, np.column_stack([waves[name] for name in JUNCTION_NETS]))
+
+
+def write_demux_extras(folder, holds=(8e-12,) * 4):
+    write_adc(Path(folder) / "adc.txt", holds)
+    write_junctions(folder)
 
 
 # Reader and sampling
@@ -226,10 +304,12 @@ def test_clean_record(tmp_path, monkeypatch, capsys):
     assert np.all(np.abs(measure.instant_errors_ps(fits, input_fit)) < 0.01)
 
     write_pins(tmp_path / "pins.txt", (1.0,) * 4, vin)
-    code, figures, _ = run_post(monkeypatch, capsys, tmp_path, demux_options("record.txt", 1e9))
-    assert code == 0
+    write_demux_extras(tmp_path)
+    code, figures, output = run_post(monkeypatch, capsys, tmp_path, demux_options("record.txt", 1e9))
+    assert code == 0, output.err
     assert [name for name, _ in figures] == (
         ["sndr_db"] + ["gain_db"] * 4 + ["spread_gain_db", "spread_instant_ps"] + ["output_cm_v"] * 2
+        + ["hold_window_ps", "vbc_forward_v"]
     )
     assert figures[0][1] > 60
     assert [value for _, value in figures[1:5]] == pytest.approx([-3.098] * 4, abs=0.01)
@@ -596,10 +676,11 @@ def test_demux_bench_prints_lowest_then_highest_common_mode(tmp_path, monkeypatc
     vin = tone(1e9)
     write_record(tmp_path / "record.txt", vin, channel_samples(vin))
     write_pins(tmp_path / "pins.txt", levels, vin)
+    write_demux_extras(tmp_path)
     code, figures, output = run_post(monkeypatch, capsys, tmp_path, demux_options("record.txt", 1e9))
 
     assert code == 0, output.err
-    assert figures[-2:] == [("output_cm_v", pytest.approx(0.91, abs=1e-6)), ("output_cm_v", pytest.approx(1.02, abs=1e-6))]
+    assert figures[-4:-2] == [("output_cm_v", pytest.approx(0.91, abs=1e-6)), ("output_cm_v", pytest.approx(1.02, abs=1e-6))]
 
 
 @pytest.mark.parametrize("pins", ["absent.txt", "seven.txt"])
@@ -695,7 +776,8 @@ def test_post_needs_every_option_and_the_run_folder(tmp_path, monkeypatch, capsy
     write_pins(tmp_path / "pins.txt", (1.0,) * 4, vin)
     arguments = demux_options("record.txt", 1e9)
 
-    for option in ("--samples", "--pins"):
+    write_demux_extras(tmp_path)
+    for option in ("--samples", "--pins", "--adc", "--junctions"):
         place = arguments.index(option)
         with pytest.raises(SystemExit) as exit_status:
             run_post(monkeypatch, capsys, tmp_path, arguments[:place] + arguments[place + 2:])
@@ -711,6 +793,7 @@ def test_post_as_a_command(tmp_path):
     write_record(tmp_path / "record.txt", vin, channel_samples(vin))
     write_record(tmp_path / "short.txt", vin, channel_samples(vin), stop=T0 + 10 * PERIOD)
     write_pins(tmp_path / "pins.txt", (1.0,) * 4, vin)
+    write_demux_extras(tmp_path)
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
 
     def command(file_name):
@@ -721,8 +804,9 @@ def test_post_as_a_command(tmp_path):
 
     good = command("record.txt")
     assert good.returncode == 0, good.stderr
-    assert all(FIGURE.match(line) for line in good.stdout.splitlines())
-    assert len(good.stdout.splitlines()) == 9
+    figures = [line for line in good.stdout.splitlines() if not line.startswith("note: ")]
+    assert all(FIGURE.match(line) for line in figures)
+    assert len(figures) == 11
 
     bad = command("short.txt")
     assert bad.returncode != 0
