@@ -26,7 +26,8 @@ test: unit layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-demo: setup
+# the configuration simulates the drawn core, so the demo draws it first
+demo: setup layout
 	$(SIGNOFF) sim signoff/disquad.toml demux --corner tt
 	$(PYTHON) -m disquad.plots demux $(DEMO_RUN)/record.txt build/demo/demux_tt.png
 	@echo "wrote build/demo/demux_tt.png"
