@@ -15,6 +15,9 @@ MOS_MAX = 1.32
 HBT_MODELS = {"npn13g2"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
+# the deck's transients and their raw files
+RUNS = (("clocks at their mean", "mean.raw"), ("clocks frozen", "frozen.raw"))
+
 
 @dataclass
 class Device:
@@ -57,8 +60,9 @@ def read_raw(path):
         raise ValueError(f"{path}: header lacks the variable or point count") from None
     if count != len(names) or count == 0 or points == 0:
         raise ValueError(f"{path}: header lists {len(names)} of {count} variables and {points} points")
-    data = np.frombuffer(blob[marker + 8:], dtype="<f8")
-    if data.size != count * points:
+    body = blob[marker + 8:]
+    data = np.frombuffer(body[:len(body) - len(body) % 8], dtype="<f8")
+    if len(body) % 8 or data.size != count * points:
         raise ValueError(f"{path}: {data.size} values where the header promises {count * points} (truncated)")
     values = data.reshape(points, count)
     if not np.all(np.isfinite(values)):
@@ -172,6 +176,26 @@ def margins(devices, names, values):
     return sorted(results)
 
 
+def pin_peak(names, values, pins):
+    """Highest voltage on any of the given pins over the run."""
+    index = columns(names)
+    missing = [pin for pin in pins if pin not in index]
+    if missing:
+        raise ValueError(f"output pins {' '.join(missing)} are missing from the raw file")
+    return max(float(np.max(values[:, index[pin]])) for pin in pins)
+
+
+def judge_runs(devices, runs, pins):
+    """Worst margin and pin peak of each (label, names, values) run, then the runs that hold the overall worst."""
+    if not runs:
+        raise ValueError("no runs to judge")
+    results = [(label, margins(devices, names, values)[0], pin_peak(names, values, pins))
+               for label, names, values in runs]
+    worst = min(results, key=lambda result: result[1][0])
+    highest = max(results, key=lambda result: result[2])
+    return results, worst, highest
+
+
 def main(folder, pins):
     folder = Path(folder)
     text = ""
@@ -181,17 +205,15 @@ def main(folder, pins):
         text += (folder / name).read_text() + "\n"
     subcircuits, top = parse_netlist(text)
     devices = flatten(subcircuits, top)
-    names, values = read_raw(folder / "stress.raw")
-    results = margins(devices, names, values)
-    worst = results[0]
-    index = columns(names)
-    missing = [pin for pin in pins if pin not in index]
-    if missing:
-        raise ValueError(f"output pins {' '.join(missing)} are missing from the raw file")
-    peaks = [float(np.max(values[:, index[pin]])) for pin in pins]
-    print(f"note: {len(devices)} devices, worst {worst[1]} {worst[2]} = {worst[3]:.3f} V")
-    print(f"stress_margin_v = {worst[0]:.4f}")
-    print(f"output_peak_v = {max(peaks):.4f}")
+    runs = [(label, *read_raw(folder / raw)) for label, raw in RUNS]
+    results, worst, highest = judge_runs(devices, runs, pins)
+
+    label, (_, device, check, voltage), _ = worst
+    print(f"note: {len(devices)} devices, worst {device} {check} = {voltage:.3f} V with the {label}")
+    for label, (margin, device, check, voltage), peak in results:
+        print(f"note: {label}: margin {margin:.4f} V ({device} {check} at {voltage:.3f} V), output peak {peak:.4f} V")
+    print(f"stress_margin_v = {worst[1][0]:.4f}")
+    print(f"output_peak_v = {highest[2]:.4f}")
 
 
 if __name__ == "__main__":

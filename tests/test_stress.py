@@ -105,3 +105,89 @@ def test_missing_net_fails(tmp_path):
     keep = [index for index, name in enumerate(names) if name != "xdut.nb"]
     with pytest.raises(ValueError, match="xdut.nb"):
         stress.margins(devices, [names[index] for index in keep], values[:, keep])
+
+
+def two_runs(vb_mean, vb_frozen, vcc_mean=2.3, vcc_frozen=2.3, va_mean=1.9, va_frozen=1.9):
+    # X2's HBT sees Vce = vcc - b; a is only X1's HBT base, so it can peak without stress
+    names = ["time", "vcc", "a", "b", "xdut.mid", "xdut.nb"]
+    runs = []
+    for label, vb, vcc, va in (("mean", vb_mean, vcc_mean, va_mean), ("frozen", vb_frozen, vcc_frozen, va_frozen)):
+        values = np.column_stack([np.linspace(0, 1e-9, 5), np.full(5, vcc), np.broadcast_to(va, 5), vb,
+                                  np.full(5, 1.1), np.full(5, 0.6)])
+        runs.append((label, names, values))
+    subcircuits, top = stress.parse_netlist(NETLIST)
+    return stress.flatten(subcircuits, top), runs
+
+
+@pytest.mark.parametrize("worse", ["mean", "frozen"])
+def test_worst_margin_from_either_run(worse):
+    # the worse run has b down to 0.6 V (Vce 1.7 V), the other down to 0.9 V (Vce 1.4 V)
+    low, mild = np.array([1.0, 0.6, 1.0, 1.0, 1.0]), np.array([1.0, 0.9, 1.0, 1.0, 1.0])
+    devices, runs = two_runs(*((low, mild) if worse == "mean" else (mild, low)))
+    results, worst, highest = stress.judge_runs(devices, runs, ["a", "b"])
+    assert worst[0] == worse
+    assert worst[1][1:3] == ("xdut.x2.xqa", "Vce")
+    assert worst[1][0] == pytest.approx(1.6 - 1.7)
+    assert [result[1][0] for result in results] == pytest.approx(
+        [-0.1, 0.2] if worse == "mean" else [0.2, -0.1])
+
+
+@pytest.mark.parametrize("higher", ["mean", "frozen"])
+def test_highest_pin_from_either_run(higher):
+    # pin b peaks at 2.05 V in one run and 1.95 V in the other; pin a stays at 1.9 V
+    high, low = np.array([1.0, 2.05, 1.0, 1.0, 1.0]), np.array([1.0, 1.95, 1.0, 1.0, 1.0])
+    devices, runs = two_runs(*((high, low) if higher == "mean" else (low, high)))
+    results, worst, highest = stress.judge_runs(devices, runs, ["a", "b"])
+    assert highest[0] == higher
+    assert highest[2] == pytest.approx(2.05)
+    assert sorted(result[2] for result in results) == pytest.approx([1.95, 2.05])
+
+
+def test_margin_and_pin_from_different_runs():
+    # the frozen run holds the worst margin (vcc higher), the mean run the highest pin (a)
+    devices, runs = two_runs(np.full(5, 1.2), np.full(5, 1.0), vcc_mean=2.3, vcc_frozen=2.7, va_mean=2.0)
+    results, worst, highest = stress.judge_runs(devices, runs, ["a", "b"])
+    assert (worst[0], highest[0]) == ("frozen", "mean")
+    assert worst[1][0] == pytest.approx(1.6 - 1.7)
+    assert highest[2] == pytest.approx(2.0)
+
+
+def test_missing_pin_fails():
+    devices, runs = two_runs(np.full(5, 1.0), np.full(5, 1.0))
+    with pytest.raises(ValueError, match="out0p"):
+        stress.judge_runs(devices, runs, ["b", "out0p"])
+    with pytest.raises(ValueError, match="no runs"):
+        stress.judge_runs(devices, [], ["b"])
+
+
+def run_folder(tmp_path, vb_mean, vb_frozen, **levels):
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(NETLIST)
+    devices, runs = two_runs(vb_mean, vb_frozen, **levels)
+    for (label, names, values), (_, raw) in zip(runs, stress.RUNS):
+        write_raw(tmp_path / raw, names, values)
+    return tmp_path
+
+
+def test_main_prints_worst_over_both_runs(tmp_path, capsys):
+    # frozen: b dips to 0.8 V (Vce 1.5 V); mean: pin a rises to 1.95 V
+    folder = run_folder(tmp_path, np.full(5, 1.0), np.array([1.0, 0.8, 1.0, 1.0, 1.0]),
+                        va_mean=np.array([1.9, 1.9, 1.95, 1.9, 1.9]))
+    stress.main(folder, ["a", "b"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["stress_margin_v = 0.1000", "output_peak_v = 1.9500"]
+    assert "worst xdut.x2.xqa Vce = 1.500 V with the clocks frozen" in lines[0]
+
+
+@pytest.mark.parametrize("raw", [raw for _, raw in stress.RUNS])
+def test_main_fails_on_a_missing_or_garbled_run(tmp_path, raw):
+    folder = run_folder(tmp_path, np.full(5, 1.0), np.full(5, 1.0))
+    (folder / raw).unlink()
+    with pytest.raises(ValueError, match="no raw file"):
+        stress.main(folder, ["a", "b"])
+    other = [name for _, name in stress.RUNS if name != raw][0]
+    blob = (folder / other).read_bytes()
+    for cut in (8, 12):
+        (folder / raw).write_bytes(blob[:-cut])
+        with pytest.raises(ValueError, match="truncated"):
+            stress.main(folder, ["a", "b"])
