@@ -8,42 +8,49 @@ XRt_ckqp ckqp vckcm vss rppd w=4u l=0.5u
 XRt_ckqn ckqn vckcm vss rppd w=4u l=0.5u
 
 * I input stage
-* Split tails keep the degeneration free of bias current. 30 ohm between the emitters
-* turns the 300 mV pin swing into about 0.11 V differential at the driver bases, and the
-* loads sit on a shared drop so that the driver bases rest near VCC - 0.8 V.
-XQiin_a1 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a2 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a3 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a4 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a5 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a6 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a7 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a8 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a9 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a10 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a11 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a12 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a13 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a14 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a15 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_a16 ibuf_n ckip iin_ea vss npn13G2 Nx=1
-XQiin_b1 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b2 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b3 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b4 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b5 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b6 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b7 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b8 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b9 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b10 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b11 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b12 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b13 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b14 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b15 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XQiin_b16 ibuf_p ckin iin_eb vss npn13G2 Nx=1
-XRiin_deg iin_ea iin_eb vss rppd w=6u l=0.42u
+* The split emitters are joined by a capacitor and no resistor, so a clock that stops in
+* one state still leaves each side with its own tail's current and the drivers behind
+* stay balanced. 30 ohm there switched the reset drivers fully to one side, and the reset
+* coupling capacitors then kept that charge for nanoseconds after the clock started.
+* The 0.28 pF (36 ohm at 16 GHz) is kept small because only the 3 mA tails can discharge
+* the stopped level it holds once the clock runs again. The 70 ohm base resistors give
+* back the 5 ps of delay that the capacitor takes out of the stage. The loads sit on a
+* shared drop so that the driver bases rest near VCC - 0.8 V.
+XQiin_a1 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a2 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a3 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a4 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a5 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a6 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a7 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a8 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a9 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a10 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a11 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a12 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a13 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a14 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a15 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_a16 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
+XQiin_b1 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b2 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b3 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b4 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b5 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b6 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b7 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b8 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b9 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b10 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b11 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b12 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b13 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b14 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b15 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XQiin_b16 ibuf_p iin_bb iin_eb vss npn13G2 Nx=1
+XRiin_ba ckip iin_ba vss rppd w=4u l=0.82u
+XRiin_bb ckin iin_bb vss rppd w=4u l=0.82u
+XCiin_deg iin_ea iin_eb cap_cmim w=13.66u l=13.66u
 XQiin_ta1 iin_ea vbt iin_ua1 vss npn13G2 Nx=1
 XRiin_ta1 iin_ua1 vss vss rppd w=1u l=0.5u
 XQiin_ta2 iin_ea vbt iin_ua2 vss npn13G2 Nx=1
@@ -211,43 +218,42 @@ XRr1_bias r1 vrb vss rppd w=0.5u l=3.6u
 XCr3 irs_n r3 cap_cmim w=25.8u l=25.8u
 XRr3_bias r3 vrb vss rppd w=0.5u l=3.6u
 
-* Q input stage
-* Split tails keep the degeneration free of bias current. 30 ohm between the emitters
-* turns the 300 mV pin swing into about 0.11 V differential at the driver bases, and the
-* loads sit on a shared drop so that the driver bases rest near VCC - 0.8 V.
-XQqin_a1 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a2 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a3 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a4 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a5 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a6 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a7 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a8 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a9 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a10 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a11 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a12 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a13 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a14 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a15 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_a16 qbuf_n ckqp qin_ea vss npn13G2 Nx=1
-XQqin_b1 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b2 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b3 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b4 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b5 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b6 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b7 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b8 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b9 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b10 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b11 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b12 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b13 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b14 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b15 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XQqin_b16 qbuf_p ckqn qin_eb vss npn13G2 Nx=1
-XRqin_deg qin_ea qin_eb vss rppd w=6u l=0.42u
+* Q input stage, as the I stage
+XQqin_a1 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a2 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a3 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a4 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a5 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a6 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a7 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a8 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a9 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a10 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a11 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a12 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a13 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a14 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a15 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_a16 qbuf_n qin_ba qin_ea vss npn13G2 Nx=1
+XQqin_b1 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b2 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b3 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b4 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b5 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b6 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b7 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b8 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b9 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b10 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b11 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b12 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b13 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b14 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b15 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XQqin_b16 qbuf_p qin_bb qin_eb vss npn13G2 Nx=1
+XRqin_ba ckqp qin_ba vss rppd w=4u l=0.82u
+XRqin_bb ckqn qin_bb vss rppd w=4u l=0.82u
+XCqin_deg qin_ea qin_eb cap_cmim w=13.66u l=13.66u
 XQqin_ta1 qin_ea vbt qin_ua1 vss npn13G2 Nx=1
 XRqin_ta1 qin_ua1 vss vss rppd w=1u l=0.5u
 XQqin_ta2 qin_ea vbt qin_ua2 vss npn13G2 Nx=1

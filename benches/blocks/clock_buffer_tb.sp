@@ -49,7 +49,7 @@ Cw_r3 r3 vss 20f
 save i(vclk) v(vcc) v(vbt) ckip ckin ckqp ckqn s0 s1 s2 s3 r0 r1 r2 r3
 + h0p h0n h1p h1n h2p h2n h3p h3n
 + xclk.ibuf_p xclk.ibuf_n xclk.qbuf_p xclk.qbuf_n
-+ xclk.iin_ea xclk.iin_eb xclk.qin_ea xclk.qin_eb
++ xclk.iin_ba xclk.iin_bb xclk.qin_ba xclk.qin_bb xclk.iin_ea xclk.iin_eb xclk.qin_ea xclk.qin_eb
 + xclk.ist_ea xclk.ist_eb xclk.qst_ea xclk.qst_eb xclk.ds0 xclk.ds1 xclk.ds2 xclk.ds3
 + xclk.irs_p xclk.irs_n xclk.qrs_p xclk.qrs_n xclk.irs_e xclk.qrs_e
 + xclk.iin_ua1 xclk.iin_ub1 xclk.qin_ua1 xclk.qin_ub1 xclk.ist_ua1 xclk.ist_ub1 xclk.qst_ua1 xclk.qst_ub1 xclk.irs_u1 xclk.qrs_u1
@@ -176,21 +176,21 @@ let u = v(xclk.qbuf_p) - v(xclk.qin_eb)
 let w = (w + u + abs(w - u))/2
 let vce_input = vecmax(w)
 echo "vce_input = $&vce_input"
-let w = v(ckip) - v(xclk.ibuf_n)
-let u = v(ckin) - v(xclk.ibuf_p)
+let w = v(xclk.iin_ba) - v(xclk.ibuf_n)
+let u = v(xclk.iin_bb) - v(xclk.ibuf_p)
 let w = (w + u + abs(w - u))/2
-let u = v(ckqp) - v(xclk.qbuf_n)
+let u = v(xclk.qin_ba) - v(xclk.qbuf_n)
 let w = (w + u + abs(w - u))/2
-let u = v(ckqn) - v(xclk.qbuf_p)
+let u = v(xclk.qin_bb) - v(xclk.qbuf_p)
 let w = (w + u + abs(w - u))/2
 let vbc_input = vecmax(w)
 echo "vbc_input = $&vbc_input"
-let w = v(xclk.iin_ea) - v(ckip)
-let u = v(xclk.iin_eb) - v(ckin)
+let w = v(xclk.iin_ea) - v(xclk.iin_ba)
+let u = v(xclk.iin_eb) - v(xclk.iin_bb)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qin_ea) - v(ckqp)
+let u = v(xclk.qin_ea) - v(xclk.qin_ba)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qin_eb) - v(ckqn)
+let u = v(xclk.qin_eb) - v(xclk.qin_bb)
 let w = (w + u + abs(w - u))/2
 let veb_input = vecmax(w)
 echo "veb_input = $&veb_input"
