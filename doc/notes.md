@@ -133,3 +133,68 @@ Some figures do leave the range of the locked corners:
 The core testbench found no operating point at slow_mos_fast_hbt. Gmin stepping, source stepping and the transient operating point all failed, with the inner nodes at NaN. It fails in the same way with mos_ss at 26 and 27 °C and typical HBTs, and converges at 0 and 40 °C, so it comes with mos_ss near 27 °C rather than with the HBT corner. More iterations and steps, a looser reltol and a shunt resistance to ground did not help. With `.nodeset v(vbn)=0.6148` (the level of the reference diode XMbn at mos_ss) added to a copy of the deck, the bench converges and holds −0.70 to −0.63 dB. The whole circuit at the same crossing finds its operating point and meets every row. The failure is therefore the bench's DC solution of the NMOS diode XMbn fed from an ideal 0.28 mA source, not the core. The bench now starts vbn at 0.6 V with a `.nodeset`. Run alone at slow_mos_fast_hbt it prints `hold_gain_db = -0.698`, and `make blocks` at tt gives −1.07 dB as before. `make crossed` was not run again as a whole after that change.
 
 The bandwidth, HD3, feedthrough and mismatch benches were not run at the crossings. The clock buffer and core testbenches take VICM, VS and VRB from ideal sources at their tt values, and the output buffer testbench resets its hold node to VCC − 0.45 V, so their levels follow the corner only in the whole circuit.
+
+## Clocks that stop in one state
+
+A clock source that stops rests at one of its peaks, not at its mean. The stress bench used to hold the clocks only at their mean for the first 0.4 ns, which is the one stopped state that charges nothing. It now runs a second transient in which I and Q are held at a peak from the operating point on and then blend into the running sine over 0.25 ns. The levels are `frozen_i` and `frozen_q` in `benches/circuit.inc`, in units of the clock's peak. They are 0 by default, so every other bench sees the clocks it saw before, and `signoff sim signoff/disquad.toml demux --corner tt` printed the same figures at commit 6fd09a4 as before it (50.518 dB, −3.0286 to −3.0254 dB, 206.78 mW). The post script takes the worst margin and the highest pin over both transients and prints the worst device of each in a note.
+
+On the circuit as it was, every stopped state missed both rows. These runs are `signoff sim signoff/disquad.toml stress --corner fast_cold,fast_hot -j 2` at commit 6fd09a4, with the deck's two `alterparam` lines edited for each state (V of margin, pin peak in V, and the device with the smallest margin):
+
+| I | Q | fast_cold margin | fast_cold peak | fast_cold worst | fast_hot margin | fast_hot peak | fast_hot worst |
+|---|---|---|---|---|---|---|---|
+| + | + | −0.125 | 1.743 | xout1p.xqf1, Vce 1.725 V | −0.103 | 1.735 | xout1p.xqf1, Vce 1.703 V |
+| + | − | −0.127 | 1.748 | xout0p.xqf1, Vce 1.727 V | −0.102 | 1.742 | xout1p.xqf1, Vce 1.702 V |
+| − | + | −0.121 | 1.748 | xout2p.xqf1, Vce 1.721 V | −0.104 | 1.727 | xout2p.xqf1, Vce 1.704 V |
+| − | − | −0.117 | 1.753 | xout3p.xqf1, Vce 1.717 V | −0.099 | 1.737 | xout3p.xqf1, Vce 1.699 V |
+
+The bench keeps I at its positive and Q at its negative peak, which gave the smallest margin. For I and Q both at their positive peak, the design review of the first plan gives −0.107 V and 1.765 V at fast_cold, against −0.125 V and 1.743 V from the bench's blend.
+
+The cause was in the clock input stages, whose split emitters were joined by 30 Ω. A static input unbalanced their outputs, and the common-tail reset drivers behind them switched fully to one side. In a copy of the clock buffer testbench with the pins held at +0.3 V (operating point, tt), the driver bases sat 0.33 V apart and the reset collectors 1.22 V apart. The reset coupling capacitors stored that, so at fast_cold the reset lines of channels 2 and 3 overshot to 3.46 V once the clocks ran, and their pins rose to 1.75 V. The lines of channels 0 and 1 stayed low, so those channels were steered without being reset, and their output followers saw up to 1.73 V of Vce.
+
+We first put 2 pF in series with the 30 Ω, which cuts the DC path and keeps the 16 GHz degeneration. Every pair then came back balanced with a static input, but the frozen start got worse, with −0.189 V and 1.441 V at fast_cold. The capacitor held the 0.29 V of the stopped clock, and once the clock ran only the 3 mA tails could discharge it, because the stage limits. For about 0.3 ns the I stage stayed on its other side. Channel 1 was steered without being reset, its pin fell to 0.26 V and its output follower saw 1.79 V. A smaller capacitor lets go sooner, but the stage then switches against a larger ripple on it, which moves the clock edges earlier. We swept it at fast_cold, reading the frozen transient alone (copies of the worktree at commit 6fd09a4 with the clock buffer changed), and with the clock buffer testbench at tt:
+
+| Between the emitters | Base resistors | Stress margin (V) | Output peak (V) | Steering amplitude (V) | Crossing slope (mV/ps) | Steering delay (ps) |
+|---|---|---|---|---|---|---|
+| 30 Ω (as it was) | none | −0.127 | 1.748 | 0.343 | 47.0 | 15.13 |
+| 30 Ω and 2 pF | none | −0.189 | 1.441 | 0.341 | 46.7 | 14.56 |
+| 30 Ω and 1 pF | none | −0.117 | 1.394 | 0.339 | 46.4 | 14.00 |
+| 30 Ω and 0.5 pF | none | −0.039 | 1.339 | 0.334 | 45.7 | 12.91 |
+| 30 Ω and 0.3 pF | none | 0.055 | 1.286 | 0.325 | 44.3 | 11.51 |
+| 0.33 pF | none | 0.032 | 1.312 | 0.346 | 49.6 | 10.10 |
+| 0.33 pF | 60 Ω | 0.038 | 1.311 | 0.338 | 47.8 | 14.77 |
+| 0.25 pF | 60 Ω | 0.053 | 1.285 | 0.333 | 46.9 | 13.54 |
+| 0.28 pF | 70 Ω | 0.047 | 1.293 | 0.334 | 46.9 | 14.75 |
+
+The earlier edges show in the demux bench at tt, which gave 49.81 dB of SNDR with 30 Ω and 0.3 pF, and a gain 0.14 dB higher with 0.33 pF alone, whose windows come 5 ps earlier against the same read instant. The input stages now have 0.28 pF (36 Ω at 16 GHz) and no resistor between their emitters, as the steering drivers have, and 70 Ω of rppd between each clock pin and its stage's bases, which gives back the 5 ps of delay that the capacitor takes out. The reset and steering drivers are unchanged.
+
+With the pins held at +0.3 V, the driver bases now sit 1.7 mV apart, the steering collectors 0.03 mV and the reset collectors 28 mV, and the reset pair's bases stay 0.1 V under their collectors. The clock buffer testbench (plain ngspice on `benches/blocks/clock_buffer_tb.sp` at tt, as `make blocks` runs it) compares as follows:
+
+| Figure at tt | As it was | Now |
+|---|---|---|
+| steering line amplitude (V) | 0.343 | 0.334 |
+| reset line amplitude (V) | 0.314 | 0.308 |
+| hand-overs after the first (ps) | 15.626, 31.251, 46.875 | 15.625, 31.250, 46.874 |
+| crossing slope (mV/ps) | 47.0 | 46.9 |
+| steering and reset delay from the pins (ps) | 15.13, 19.93 | 14.75, 19.70 |
+| hold node swing (V) | 0.265 | 0.263 |
+| clock buffer supply (mA) | 53.02 | 53.02 |
+
+The frozen start now sets both rows at every corner, and both hold. These are from `signoff sim signoff/disquad.toml stress --corner tt,slow_cold,fast_hot,slow_hot,fast_cold -j 2` at commit 2f74e98:
+
+| Corner | Stress margin (V) | Worst device | Output peak (V) | Clocks at their mean: margin, peak (V) |
+|---|---|---|---|---|
+| tt | 0.143 | xqqrs_a1, Vce 1.457 V | 1.259 | 0.206, 1.133 |
+| slow_cold | 0.076 | xqqrs_a1, Vce 1.524 V | 1.256 | 0.181, 1.078 |
+| fast_hot | 0.209 | xout1n.xqf1, Vce 1.391 V | 1.257 | 0.254, 1.180 |
+| slow_hot | 0.170 | xout1p.xqf1, Vce 1.430 V | 1.230 | 0.301, 1.069 |
+| fast_cold | 0.047 | xqqrs_a1, Vce 1.553 V | 1.293 | 0.062, 1.213 |
+
+The demux bench moves little (`signoff sim signoff/disquad.toml demux --corner tt,fast_cold,slow_cold -j 2` at commit 2f74e98, against the same command at commit 6fd09a4):
+
+| Corner | SNDR (dB), before and now | Gain (dB), before | Gain (dB), now | Power (mW), before and now |
+|---|---|---|---|---|
+| tt | 50.52, 50.45 | −3.029 to −3.025 | −2.995 to −2.992 | 206.78, 206.78 |
+| slow_cold | 49.32, 49.28 | −4.415 to −4.411 | −4.429 to −4.426 | 178.85, 178.85 |
+| fast_cold | 54.63, 54.81 | −1.022 to −1.019 | −0.935 to −0.932 | 246.93, 246.92 |
+
+The power row judges tt only, so fast_cold's figure is printed but not judged, as before. The planted fault `tests/faults/clock_restart_slip.patch` puts the 30 Ω back between the input stages' emitters. On a patched copy the stress bench at fast_cold gave −0.128 V (xout1p.xqf1 at 1.728 V of Vce) and 1.751 V, so both rows are missed. The bandwidth, HD3, mismatch, feedthrough and model benches and the crossed corners were not run again after this change.
