@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import junctions, measure, stress
+from . import measure, stress
 
 CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff" / "disquad.toml"
 
@@ -70,10 +70,10 @@ def demux(args):
     lines.append("note: hold window after the read per channel (ps): " + ", ".join(f"{value * 1e12:.2f}" for value in windows))
 
     # forward Vbc over the record, with the clocks running
-    devices = junctions.run_devices(record_path("."))
+    devices = stress.run_devices(record_path("."))
     names, values = stress.read_raw(record_path(args.junctions))
     start, end = measure.record_window(args.t0, args.samples)
-    lines += junctions.figure_lines(junctions.forward_vbc(devices, names, values, start, end))
+    lines += stress.vbc_figure_lines(stress.forward_vbc(devices, names, values, start, end))
     return lines
 
 

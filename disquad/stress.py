@@ -1,4 +1,4 @@
-"""Rated-voltage margins of every kit device in a transient run."""
+"""Rated-voltage margins of every kit device, and forward Vbc of the signal-path HBTs, in a transient run."""
 
 import re
 import sys
@@ -196,7 +196,29 @@ def judge_runs(devices, runs, pins):
     return results, worst, highest
 
 
-def main(folder, pins):
+# Forward base-collector bias
+
+# Signal-path groups by the net on their bases, named as the flattened testbench names them.
+# Base nets are used rather than device names because the extracted core renumbers its devices.
+GROUPS = {
+    "gm_pair": re.compile(r"inp|inn"),
+    "quad": re.compile(r"xdut\.s[0-3]"),
+    "reset_follower": re.compile(r"xdut\.r[0-3]"),
+    "output_follower": re.compile(r"xdut\.h[0-3][pn]"),
+}
+
+
+def group_of(device):
+    if device.model not in HBT_MODELS:
+        return None
+    for group, pattern in GROUPS.items():
+        if pattern.fullmatch(device.nets[1]):
+            return group
+    return None
+
+
+def run_devices(folder):
+    """Kit devices of a signoff run folder, from its cell netlists and its deck."""
     folder = Path(folder)
     text = ""
     for name in ("cells.spice", "run.sp"):
@@ -204,9 +226,67 @@ def main(folder, pins):
             raise ValueError(f"{folder / name}: missing")
         text += (folder / name).read_text() + "\n"
     subcircuits, top = parse_netlist(text)
-    devices = flatten(subcircuits, top)
-    runs = [(label, *read_raw(folder / raw)) for label, raw in RUNS]
+    return flatten(subcircuits, top)
+
+
+def forward_vbc(devices, names, values, start=None, end=None):
+    """Largest Vb - Vc of each signal-path group between start and end, as {group: (volts, device)}.
+
+    Every group must be found, so a renamed net cannot drop a group unseen.
+    """
+    index = columns(names)
+    time = values[:, index["time"]] if "time" in index else None
+    if (start is not None or end is not None) and time is None:
+        raise ValueError("the raw file has no time vector to limit the span")
+    inside = np.ones(values.shape[0], dtype=bool)
+    if start is not None:
+        inside &= time >= start
+    if end is not None:
+        inside &= time <= end
+    if not inside.any():
+        raise ValueError("no point of the raw file lies in the span")
+
+    def wave(net):
+        if net == "0":
+            return np.zeros(int(inside.sum()))
+        if net not in index:
+            raise ValueError(f"net {net} is not in the raw file")
+        return values[inside, index[net]]
+
+    worst = {}
+    for device in devices:
+        group = group_of(device)
+        if group is None:
+            continue
+        collector, base = device.nets[:2]
+        peak = float(np.max(wave(base) - wave(collector)))
+        if group not in worst or peak > worst[group][0]:
+            worst[group] = (peak, device.name)
+    missing = [group for group in GROUPS if group not in worst]
+    if missing:
+        raise ValueError(f"no device of group {', '.join(missing)} in the netlist")
+    return worst
+
+
+def vbc_figure_lines(worst):
+    """The figure line and a note naming the group and device that reach it."""
+    group = max(worst, key=lambda name: worst[name][0])
+    peak, device = worst[group]
+    groups = ", ".join(f"{name} {value:.3f}" for name, (value, _) in worst.items())
+    return [("vbc_forward_v", peak), f"note: forward Vbc highest in the {group} ({device}); by group (V): {groups}"]
+
+
+def main(folder, pins):
+    devices = run_devices(folder)
+    runs = [(label, *read_raw(Path(folder) / raw)) for label, raw in RUNS]
     results, worst, highest = judge_runs(devices, runs, pins)
+
+    # forward Vbc over both whole runs, stopped clocks included
+    vbc = {}
+    for _, names, values in runs:
+        for group, found in forward_vbc(devices, names, values).items():
+            if group not in vbc or found[0] > vbc[group][0]:
+                vbc[group] = found
 
     label, (_, device, check, voltage), _ = worst
     print(f"note: {len(devices)} devices, worst {device} {check} = {voltage:.3f} V with the {label}")
@@ -214,6 +294,9 @@ def main(folder, pins):
         print(f"note: {label}: margin {margin:.4f} V ({device} {check} at {voltage:.3f} V), output peak {peak:.4f} V")
     print(f"stress_margin_v = {worst[1][0]:.4f}")
     print(f"output_peak_v = {highest[2]:.4f}")
+    figure, note = vbc_figure_lines(vbc)
+    print(note)
+    print(f"{figure[0]} = {figure[1]:.4f}")
 
 
 if __name__ == "__main__":

@@ -160,12 +160,26 @@ def test_missing_pin_fails():
         stress.judge_runs(devices, [], ["b"])
 
 
-def run_folder(tmp_path, vb_mean, vb_frozen, **levels):
+# One HBT of each signal-path group, for the forward Vbc that main prints
+SIGNAL_PATH = """\
+XQgm xn inp e vss npn13G2 Nx=1
+XQquad h0p s0 xn vss npn13G2 Nx=1
+XQreset vcc r0 h0p vss npn13G2 Nx=1
+XQout col h0p o vss npn13G2 Nx=1
+"""
+SIGNAL_NETS = {"inp": 1.3, "xdut.xn": 1.2, "xdut.e": 0.5, "xdut.h0p": 1.6, "xdut.r0": 2.5, "xdut.col": 1.9, "xdut.o": 0.8}
+
+
+def run_folder(tmp_path, vb_mean, vb_frozen, quad_vbc=(0.3, 0.3), **levels):
+    """Both runs of the stress bench; the quad's base sits quad_vbc over its collector in each."""
+    netlist = NETLIST.replace(".subckt top a b vcc vss\n", ".subckt top a b inp vcc vss\n" + SIGNAL_PATH)
     (tmp_path / "cells.spice").write_text("")
-    (tmp_path / "run.sp").write_text(NETLIST)
+    (tmp_path / "run.sp").write_text(netlist.replace("Xdut a b vcc 0 top", "Xdut a b inp vcc 0 top"))
     devices, runs = two_runs(vb_mean, vb_frozen, **levels)
-    for (label, names, values), (_, raw) in zip(runs, stress.RUNS):
-        write_raw(tmp_path / raw, names, values)
+    for (label, names, values), (_, raw), vbc in zip(runs, stress.RUNS, quad_vbc):
+        path_levels = dict(SIGNAL_NETS, **{"xdut.s0": SIGNAL_NETS["xdut.h0p"] + vbc})
+        columns = [np.full(values.shape[0], level) for level in path_levels.values()]
+        write_raw(tmp_path / raw, names + list(path_levels), np.column_stack([values] + columns))
     return tmp_path
 
 
@@ -175,8 +189,19 @@ def test_main_prints_worst_over_both_runs(tmp_path, capsys):
                         va_mean=np.array([1.9, 1.9, 1.95, 1.9, 1.9]))
     stress.main(folder, ["a", "b"])
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-2:] == ["stress_margin_v = 0.1000", "output_peak_v = 1.9500"]
+    assert lines[-4:-2] == ["stress_margin_v = 0.1000", "output_peak_v = 1.9500"]
     assert "worst xdut.x2.xqa Vce = 1.500 V with the clocks frozen" in lines[0]
+
+
+@pytest.mark.parametrize("quad_vbc", [(0.45, 0.35), (0.35, 0.45)])
+def test_main_prints_forward_vbc_over_both_runs(tmp_path, capsys, quad_vbc):
+    # the reset follower sits 0.2 V forward (r0 2.5 V, vcc 2.3 V) in both runs, under the quad
+    folder = run_folder(tmp_path, np.full(5, 1.0), np.full(5, 1.0), quad_vbc=quad_vbc)
+    stress.main(folder, ["a", "b"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "vbc_forward_v = 0.4500"
+    assert "highest in the quad (xdut.xqquad)" in lines[-2]
+    assert "reset_follower 0.200" in lines[-2]
 
 
 @pytest.mark.parametrize("raw", [raw for _, raw in stress.RUNS])
