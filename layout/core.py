@@ -6,8 +6,7 @@ import pya
 # sizes that may still change
 R_DEG_LENGTH = 0.8
 R_DEG_WIDTH = 2.0
-MIM_SIDE = 5.25
-NEUTRAL_SIDE = 2.5
+MIM_SIDE = 5.4
 FOLLOWERS_PER_NODE = 8
 QUAD_INSTANCES = 4
 
@@ -84,7 +83,6 @@ def pin_boxes(cell, layer, datatype=2):
 NPN = pcell("npn13G2", Nx=1)
 NPN_GM = pcell("npn13G2", Nx=2)
 MIM = pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
-NEUTRAL = pcell("cmim", w=f"{NEUTRAL_SIDE}u", l=f"{NEUTRAL_SIDE}u")
 R_DEG = pcell("rppd", w=f"{R_DEG_WIDTH}u", l=f"{R_DEG_LENGTH}u")
 R_TERM = pcell("rppd", w="4u", l="0.5u")
 SINK = pcell("nmos", w="10u", l="0.5u", ng=2)
@@ -98,16 +96,14 @@ TERM_BARS = pin_boxes(R_TERM, 8)
 DEG_BARS = pin_boxes(R_DEG, 8)
 
 
-def outline(cell, layer, side):
+def outline(cell, layer):
     region = pya.Region(cell.begin_shapes_rec(ly.layer(layer, 0)))
-    return region.bbox().to_dtype(ly.dbu).moved(pya.DVector(-side / 2, -side / 2))
+    return region.bbox().to_dtype(ly.dbu).moved(pya.DVector(-MIM_SIDE / 2, -MIM_SIDE / 2))
 
 
 # cmim plates about the unit's centre (the top plate's inset depends on the size)
-MIM_TOP = outline(MIM, 126, MIM_SIDE)
-MIM_BOTTOM = outline(MIM, 67, MIM_SIDE)
-NEUTRAL_TOP = outline(NEUTRAL, 126, NEUTRAL_SIDE)
-NEUTRAL_BOTTOM = outline(NEUTRAL, 67, NEUTRAL_SIDE)
+MIM_TOP = outline(MIM, 126)
+MIM_BOTTOM = outline(MIM, 67)
 
 
 # Floorplan
@@ -219,52 +215,9 @@ def channel_half(x0, channel, side):
     via(2, x_drop, side * Y_JOIN)
 
 
-# Neutralising capacitors
-
-# A node's small cap goes to the complementary reset line, which runs in the other column of
-# the pair, so both caps of a pair sit in the gap on the pair's column boundary. The left
-# column's cap lies beside its upper hold units and the right column's beside its lower ones,
-# each the other turned by 180 degrees about the boundary at the reset strap, so they see the
-# same wiring and neighbours. A bottom plate drops on Metal4 to the end of the neighbour's
-# reset strap, lengthened towards the boundary, so no route crosses a line band or a hold stub.
-# At eight quad instances the right column's line band lies in the boundary gap, under the
-# right cap's top-plate strap, so the two caps of a pair are no longer alike there.
-
-# The caps sit nearer the reset strap than the hold rows do. On the rows the lower cap sees
-# more of XP and the hold stubs than the upper one, and r0 and r2 extracted 0.43 % apart
-# (0.29 % here).
-NEUTRAL_SHIFT = 0.625                     # 0.6 um of Metal5 to its block at four instances
-NEUTRAL_RISE = 2.5
-NEUTRAL_VIA = NEUTRAL_BOTTOM.right - 0.3  # in the bottom plate's rim, outside the MIM
-
-
-def neutralising_cap(x_boundary, hand, side):
-    """Cap of the column whose pair neighbour lies on its `hand` side (+1 right, -1 left)."""
-    x_cap = x_boundary - hand * NEUTRAL_SHIFT
-    y_cap = Y_RESET + hand * NEUTRAL_RISE
-    place(NEUTRAL, x_cap - NEUTRAL_SIDE / 2, side * y_cap - NEUTRAL_SIDE / 2)
-
-    # top plate onto the facing hold unit of its own block
-    x_unit = x_boundary - hand * MIM_PITCH_X / 2
-    box(METAL[6], x_unit + hand * (MIM_TOP.right - 0.3), side * (y_cap + NEUTRAL_TOP.bottom),
-        x_cap, side * (y_cap + NEUTRAL_TOP.top))
-
-    # bottom plate down to the neighbour's reset strap
-    x_tap = x_cap + hand * NEUTRAL_VIA
-    y_via = y_cap - hand * NEUTRAL_VIA
-    via(4, x_tap, side * y_via)
-    vwire(4, x_tap, side * y_via, side * Y_RESET, STUB_WIDTH)
-    stack(x_tap, side * Y_RESET, 1, 4)
-    hwire(1, side * Y_RESET, x_tap, x_boundary + hand * (slot_offsets[0] - 0.3), 0.5)
-
-
-assert all(COLUMN_CHANNELS[k ^ 1] == (COLUMN_CHANNELS[k] + 2) % CHANNELS for k in range(CHANNELS))
-for k, (x0, channel) in enumerate(zip(column_x, COLUMN_CHANNELS)):
-    hand = 1 if k % 2 == 0 else -1
-    x_boundary = x0 + COLUMN_WIDTH if hand > 0 else x0
+for x0, channel in zip(column_x, COLUMN_CHANNELS):
     for side in (1, -1):
         channel_half(x0, channel, side)
-        neutralising_cap(x_boundary, hand, side)
 
     # steering and reset lines run down the column from the top edge, between vss shields
     vwire(4, x0 + LINE_X["s"], -Y_STEER - 0.195, Y_TOP, LINE_WIDTH)
