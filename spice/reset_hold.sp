@@ -3,13 +3,9 @@
 
 * Eight Nx=1 followers per node share the reset peak. The held offset per unit of area draw is
 * VT plus the emitter resistance drop, so eight at half the current each beat four.
-* Each hold capacitor is four 43 fF MIM units (5.25 um), placed as a 2x2 block over its own
+* Each hold capacitor is four 45 fF MIM units (5.4 um), placed as a 2x2 block over its own
 * column. With the junctions and the drawn wiring (19 fF) the node comes to about 250 fF,
 * which puts the extracted gain near -3 dB at tt and -5.2 dB at slow_hot.
-
-* The followers' junctions couple about 6 % of their reset line into the node, the same on P
-* and N, so the held level at the pins rose by 4 mV within 2 ps of the read at fast_cold. A
-* 2.5 um MIM from each node to the complementary reset line, r(m+2), cancels most of that.
 
 * channel 0
 XQr0p1 vcc r0 h0p vss npn13G2 Nx=1
@@ -20,11 +16,10 @@ XQr0p5 vcc r0 h0p vss npn13G2 Nx=1
 XQr0p6 vcc r0 h0p vss npn13G2 Nx=1
 XQr0p7 vcc r0 h0p vss npn13G2 Nx=1
 XQr0p8 vcc r0 h0p vss npn13G2 Nx=1
-XCh0p1 h0p vss cap_cmim w=5.25u l=5.25u
-XCh0p2 h0p vss cap_cmim w=5.25u l=5.25u
-XCh0p3 h0p vss cap_cmim w=5.25u l=5.25u
-XCh0p4 h0p vss cap_cmim w=5.25u l=5.25u
-XCn0p h0p r2 cap_cmim w=2.5u l=2.5u
+XCh0p1 h0p vss cap_cmim w=5.4u l=5.4u
+XCh0p2 h0p vss cap_cmim w=5.4u l=5.4u
+XCh0p3 h0p vss cap_cmim w=5.4u l=5.4u
+XCh0p4 h0p vss cap_cmim w=5.4u l=5.4u
 XQr0n1 vcc r0 h0n vss npn13G2 Nx=1
 XQr0n2 vcc r0 h0n vss npn13G2 Nx=1
 XQr0n3 vcc r0 h0n vss npn13G2 Nx=1
@@ -33,11 +28,10 @@ XQr0n5 vcc r0 h0n vss npn13G2 Nx=1
 XQr0n6 vcc r0 h0n vss npn13G2 Nx=1
 XQr0n7 vcc r0 h0n vss npn13G2 Nx=1
 XQr0n8 vcc r0 h0n vss npn13G2 Nx=1
-XCh0n1 h0n vss cap_cmim w=5.25u l=5.25u
-XCh0n2 h0n vss cap_cmim w=5.25u l=5.25u
-XCh0n3 h0n vss cap_cmim w=5.25u l=5.25u
-XCh0n4 h0n vss cap_cmim w=5.25u l=5.25u
-XCn0n h0n r2 cap_cmim w=2.5u l=2.5u
+XCh0n1 h0n vss cap_cmim w=5.4u l=5.4u
+XCh0n2 h0n vss cap_cmim w=5.4u l=5.4u
+XCh0n3 h0n vss cap_cmim w=5.4u l=5.4u
+XCh0n4 h0n vss cap_cmim w=5.4u l=5.4u
 
 * channel 1
 XQr1p1 vcc r1 h1p vss npn13G2 Nx=1
@@ -48,11 +42,10 @@ XQr1p5 vcc r1 h1p vss npn13G2 Nx=1
 XQr1p6 vcc r1 h1p vss npn13G2 Nx=1
 XQr1p7 vcc r1 h1p vss npn13G2 Nx=1
 XQr1p8 vcc r1 h1p vss npn13G2 Nx=1
-XCh1p1 h1p vss cap_cmim w=5.25u l=5.25u
-XCh1p2 h1p vss cap_cmim w=5.25u l=5.25u
-XCh1p3 h1p vss cap_cmim w=5.25u l=5.25u
-XCh1p4 h1p vss cap_cmim w=5.25u l=5.25u
-XCn1p h1p r3 cap_cmim w=2.5u l=2.5u
+XCh1p1 h1p vss cap_cmim w=5.4u l=5.4u
+XCh1p2 h1p vss cap_cmim w=5.4u l=5.4u
+XCh1p3 h1p vss cap_cmim w=5.4u l=5.4u
+XCh1p4 h1p vss cap_cmim w=5.4u l=5.4u
 XQr1n1 vcc r1 h1n vss npn13G2 Nx=1
 XQr1n2 vcc r1 h1n vss npn13G2 Nx=1
 XQr1n3 vcc r1 h1n vss npn13G2 Nx=1
@@ -61,11 +54,10 @@ XQr1n5 vcc r1 h1n vss npn13G2 Nx=1
 XQr1n6 vcc r1 h1n vss npn13G2 Nx=1
 XQr1n7 vcc r1 h1n vss npn13G2 Nx=1
 XQr1n8 vcc r1 h1n vss npn13G2 Nx=1
-XCh1n1 h1n vss cap_cmim w=5.25u l=5.25u
-XCh1n2 h1n vss cap_cmim w=5.25u l=5.25u
-XCh1n3 h1n vss cap_cmim w=5.25u l=5.25u
-XCh1n4 h1n vss cap_cmim w=5.25u l=5.25u
-XCn1n h1n r3 cap_cmim w=2.5u l=2.5u
+XCh1n1 h1n vss cap_cmim w=5.4u l=5.4u
+XCh1n2 h1n vss cap_cmim w=5.4u l=5.4u
+XCh1n3 h1n vss cap_cmim w=5.4u l=5.4u
+XCh1n4 h1n vss cap_cmim w=5.4u l=5.4u
 
 * channel 2
 XQr2p1 vcc r2 h2p vss npn13G2 Nx=1
@@ -76,11 +68,10 @@ XQr2p5 vcc r2 h2p vss npn13G2 Nx=1
 XQr2p6 vcc r2 h2p vss npn13G2 Nx=1
 XQr2p7 vcc r2 h2p vss npn13G2 Nx=1
 XQr2p8 vcc r2 h2p vss npn13G2 Nx=1
-XCh2p1 h2p vss cap_cmim w=5.25u l=5.25u
-XCh2p2 h2p vss cap_cmim w=5.25u l=5.25u
-XCh2p3 h2p vss cap_cmim w=5.25u l=5.25u
-XCh2p4 h2p vss cap_cmim w=5.25u l=5.25u
-XCn2p h2p r0 cap_cmim w=2.5u l=2.5u
+XCh2p1 h2p vss cap_cmim w=5.4u l=5.4u
+XCh2p2 h2p vss cap_cmim w=5.4u l=5.4u
+XCh2p3 h2p vss cap_cmim w=5.4u l=5.4u
+XCh2p4 h2p vss cap_cmim w=5.4u l=5.4u
 XQr2n1 vcc r2 h2n vss npn13G2 Nx=1
 XQr2n2 vcc r2 h2n vss npn13G2 Nx=1
 XQr2n3 vcc r2 h2n vss npn13G2 Nx=1
@@ -89,11 +80,10 @@ XQr2n5 vcc r2 h2n vss npn13G2 Nx=1
 XQr2n6 vcc r2 h2n vss npn13G2 Nx=1
 XQr2n7 vcc r2 h2n vss npn13G2 Nx=1
 XQr2n8 vcc r2 h2n vss npn13G2 Nx=1
-XCh2n1 h2n vss cap_cmim w=5.25u l=5.25u
-XCh2n2 h2n vss cap_cmim w=5.25u l=5.25u
-XCh2n3 h2n vss cap_cmim w=5.25u l=5.25u
-XCh2n4 h2n vss cap_cmim w=5.25u l=5.25u
-XCn2n h2n r0 cap_cmim w=2.5u l=2.5u
+XCh2n1 h2n vss cap_cmim w=5.4u l=5.4u
+XCh2n2 h2n vss cap_cmim w=5.4u l=5.4u
+XCh2n3 h2n vss cap_cmim w=5.4u l=5.4u
+XCh2n4 h2n vss cap_cmim w=5.4u l=5.4u
 
 * channel 3
 XQr3p1 vcc r3 h3p vss npn13G2 Nx=1
@@ -104,11 +94,10 @@ XQr3p5 vcc r3 h3p vss npn13G2 Nx=1
 XQr3p6 vcc r3 h3p vss npn13G2 Nx=1
 XQr3p7 vcc r3 h3p vss npn13G2 Nx=1
 XQr3p8 vcc r3 h3p vss npn13G2 Nx=1
-XCh3p1 h3p vss cap_cmim w=5.25u l=5.25u
-XCh3p2 h3p vss cap_cmim w=5.25u l=5.25u
-XCh3p3 h3p vss cap_cmim w=5.25u l=5.25u
-XCh3p4 h3p vss cap_cmim w=5.25u l=5.25u
-XCn3p h3p r1 cap_cmim w=2.5u l=2.5u
+XCh3p1 h3p vss cap_cmim w=5.4u l=5.4u
+XCh3p2 h3p vss cap_cmim w=5.4u l=5.4u
+XCh3p3 h3p vss cap_cmim w=5.4u l=5.4u
+XCh3p4 h3p vss cap_cmim w=5.4u l=5.4u
 XQr3n1 vcc r3 h3n vss npn13G2 Nx=1
 XQr3n2 vcc r3 h3n vss npn13G2 Nx=1
 XQr3n3 vcc r3 h3n vss npn13G2 Nx=1
@@ -117,9 +106,8 @@ XQr3n5 vcc r3 h3n vss npn13G2 Nx=1
 XQr3n6 vcc r3 h3n vss npn13G2 Nx=1
 XQr3n7 vcc r3 h3n vss npn13G2 Nx=1
 XQr3n8 vcc r3 h3n vss npn13G2 Nx=1
-XCh3n1 h3n vss cap_cmim w=5.25u l=5.25u
-XCh3n2 h3n vss cap_cmim w=5.25u l=5.25u
-XCh3n3 h3n vss cap_cmim w=5.25u l=5.25u
-XCh3n4 h3n vss cap_cmim w=5.25u l=5.25u
-XCn3n h3n r1 cap_cmim w=2.5u l=2.5u
+XCh3n1 h3n vss cap_cmim w=5.4u l=5.4u
+XCh3n2 h3n vss cap_cmim w=5.4u l=5.4u
+XCh3n3 h3n vss cap_cmim w=5.4u l=5.4u
+XCh3n4 h3n vss cap_cmim w=5.4u l=5.4u
 .ends reset_hold
