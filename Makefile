@@ -26,9 +26,11 @@ test: unit layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-# the configuration simulates the drawn core, so the demo draws it first
+# The configuration simulates the drawn core, so the demo draws it first. signoff sim exits 1
+# while a pending row (hold_window) is missed at tt, so only a higher status stops here, and the
+# plot fails on a missing record.
 demo: setup layout
-	$(SIGNOFF) sim signoff/disquad.toml demux --corner tt
+	$(SIGNOFF) sim signoff/disquad.toml demux --corner tt; test $$? -le 1
 	$(PYTHON) -m disquad.plots demux $(DEMO_RUN)/record.txt build/demo/demux_tt.png
 	@echo "wrote build/demo/demux_tt.png"
 

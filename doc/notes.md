@@ -198,3 +198,23 @@ The demux bench moves little (`signoff sim signoff/disquad.toml demux --corner t
 | fast_cold | 54.63, 54.81 | −1.022 to −1.019 | −0.935 to −0.932 | 246.93, 246.92 |
 
 The power row judges tt only, so fast_cold's figure is printed but not judged, as before. The planted fault `tests/faults/clock_restart_slip.patch` puts the 30 Ω back between the input stages' emitters. On a patched copy the stress bench at fast_cold gave −0.128 V (xout1p.xqf1 at 1.728 V of Vce) and 1.751 V, so both rows are missed. The bandwidth, HD3, mismatch, feedthrough and model benches and the crossed corners were not run again after this change.
+
+## Hold window after the read
+
+A sub-ADC needs to know how long its input stays put after the read instant. The demux bench now records both sub-ADC capacitors of every channel one period past the last read and prints `hold_window_ps`, the shortest time from a read until either capacitor of a channel leaves its read value by more than 1 % of the 400 mVppd full scale (4 mV). The own row asks for at least 5 ps at every corner. The first runs (`signoff sim signoff/disquad.toml demux --corner CORNER` at commit ae274ba, extracted core, read 48 ps after the window centre at the clock pins) gave 5.03 ps at tt, 7.33 ps at slow_cold, 10.42 ps at slow_hot, 3.46 ps at fast_hot and 2.52 ps at fast_cold.
+
+The differential value at the sub-ADC stays within 4 mV for about 9 ps after the read at fast_cold on the schematic. Each capacitor on its own does not. We saved every node of a demux run at fast_cold on the schematic. Both hold nodes of channel 0 rise by 16 mV together in the 8 ps before the read, while r0 climbs 270 mV out of its trough. The reset followers are off at that point, so this is their junction capacitance, which couples about 6 % of the reset line into the node, the same on P and N. The window's common-mode fall (0.2 to 0.3 V) then meets that rise near the read. Sweeping the read instant in post-processing shows the limit from both sides. An earlier read is still settling from the fall, and a later one meets the rise and then the reset. At the best read for each corner the window would be 7 to 10 ps, but those best reads lie 7 ps apart between fast_cold (41 ps) and slow_hot (48 ps), because the clock buffer's delay (16 to 21 ps) and the sub-ADC's settling both change with the corner. No single read delay gives 5 ps at every corner.
+
+Three attempts, each run at the corners named (windows at a 48 ps read unless given):
+
+| Attempt | Change | Result | Kept |
+|---|---|---|---|
+| 1 | Reset lines delayed by 25 Ω or 40 Ω of rppd in series with the reset drivers' bases | fast_cold 3.72 or 4.42 ps, but its gain fell from −1.02 to −3.39 or −4.94 dB because the late reset eats into the next window (extracted, scratch copy of commit ae274ba) | no |
+| 2 | Bleed rppd from VCC into XP and XN (about 1.0 or 1.4 mA) to shrink the common-mode fall | fast_cold 2.36 or 2.35 ps against 2.39 ps without. At slow_hot the SNDR fell from 43.3 to 31.8 or 26.3 dB and the gain rose by 1.2 or 1.9 dB (schematic, scratch copy of commit ae274ba). The gain rise points at a larger reset memory, which was not traced | no |
+| 3 | A MIM from each hold node to the complementary reset line r(m+2), which cancels the followers' common-mode feedthrough | One 45 fF unit overcompensates (fast_cold 1.17 ps, the quad's forward Vbc 0.548 V). A 2.5 µm cap with the hold units trimmed to 5.25 µm widened every corner's span to 11 to 12 ps, but the spans still moved 9 ps between fast_cold and slow_hot, so the best read (48 ps) gave 3.30 ps at slow_hot and 3.96 ps at fast_cold (extracted, commit a882dff). The slow_hot bandwidth did not move (33.4 against 33.2 GHz on the schematic) | no |
+
+Attempt 3 was drawn and passed DRC and LVS (commit 4fe2161), and it was reverted. It took the quad's forward Vbc at fast_cold to 0.499 V, against the 0.5 V of the vbc_forward row, and the gain at slow_hot to −5.48 dB. The eight-instance quad for the channel offsets (below) needs that gain margin. It also shows what would close the row. Each corner has a span of 11 to 12 ps, so a sub-ADC clock that follows the clock buffer's delay (a replica of the buffer, or a read clock taken from it) instead of a fixed delay from the clock pins would leave more than 5 ps at every corner. With the neutralising caps the held common mode at the pins also stays flatter. Until then the row stays in `signoff/pending`.
+
+## Forward base-collector bias
+
+The demux bench also prints `vbc_forward_v`, the largest forward Vbc of the signal-path HBTs over its record with the clocks running, and a note names the group that reaches it. The groups are found by the net on their bases (INP and INN, the steering lines, the reset lines and the hold nodes), because the extracted core renumbers its devices. Every group must be found, or the figure fails. At commit ae274ba it gave 0.371 V at tt, 0.431 V at slow_cold, 0.334 V at fast_hot and 0.463 V at fast_cold, all in the quad at the end of a window, and 0.355 V at slow_hot in the Gm pair. The own row holds it at 0.5 V at every corner. The stress bench prints the same figure over both of its transients. With the clocks frozen at tt the quad reaches 0.574 V and the Gm pair 0.514 V (commit a882dff). The nodes then droop with no reset, which is why that figure has no row.
