@@ -16,6 +16,9 @@ XRt_ckqn ckqn vckcm vss rppd w=4u l=0.5u
 * the stopped level it holds once the clock runs again. The 70 ohm base resistors give
 * back the 5 ps of delay that the capacitor takes out of the stage. The loads sit on a
 * shared drop so that the driver bases rest near VCC - 0.8 V.
+* With no resistor to share them, the two tails' mismatch reaches the drivers in full as an
+* offset, which moves the line crossings. Six 0.5 mA units on larger rppd per side keep it
+* near what the 30 ohm left, where three 1 mA units doubled the worst gain mismatch.
 XQiin_a1 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
 XQiin_a2 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
 XQiin_a3 ibuf_n iin_ba iin_ea vss npn13G2 Nx=1
@@ -52,17 +55,29 @@ XRiin_ba ckip iin_ba vss rppd w=4u l=0.82u
 XRiin_bb ckin iin_bb vss rppd w=4u l=0.82u
 XCiin_deg iin_ea iin_eb cap_cmim w=13.66u l=13.66u
 XQiin_ta1 iin_ea vbt iin_ua1 vss npn13G2 Nx=1
-XRiin_ta1 iin_ua1 vss vss rppd w=1u l=0.5u
+XRiin_ta1 iin_ua1 vss vss rppd w=2u l=3.45u
 XQiin_ta2 iin_ea vbt iin_ua2 vss npn13G2 Nx=1
-XRiin_ta2 iin_ua2 vss vss rppd w=1u l=0.5u
+XRiin_ta2 iin_ua2 vss vss rppd w=2u l=3.45u
 XQiin_ta3 iin_ea vbt iin_ua3 vss npn13G2 Nx=1
-XRiin_ta3 iin_ua3 vss vss rppd w=1u l=0.5u
+XRiin_ta3 iin_ua3 vss vss rppd w=2u l=3.45u
+XQiin_ta4 iin_ea vbt iin_ua4 vss npn13G2 Nx=1
+XRiin_ta4 iin_ua4 vss vss rppd w=2u l=3.45u
+XQiin_ta5 iin_ea vbt iin_ua5 vss npn13G2 Nx=1
+XRiin_ta5 iin_ua5 vss vss rppd w=2u l=3.45u
+XQiin_ta6 iin_ea vbt iin_ua6 vss npn13G2 Nx=1
+XRiin_ta6 iin_ua6 vss vss rppd w=2u l=3.45u
 XQiin_tb1 iin_eb vbt iin_ub1 vss npn13G2 Nx=1
-XRiin_tb1 iin_ub1 vss vss rppd w=1u l=0.5u
+XRiin_tb1 iin_ub1 vss vss rppd w=2u l=3.45u
 XQiin_tb2 iin_eb vbt iin_ub2 vss npn13G2 Nx=1
-XRiin_tb2 iin_ub2 vss vss rppd w=1u l=0.5u
+XRiin_tb2 iin_ub2 vss vss rppd w=2u l=3.45u
 XQiin_tb3 iin_eb vbt iin_ub3 vss npn13G2 Nx=1
-XRiin_tb3 iin_ub3 vss vss rppd w=1u l=0.5u
+XRiin_tb3 iin_ub3 vss vss rppd w=2u l=3.45u
+XQiin_tb4 iin_eb vbt iin_ub4 vss npn13G2 Nx=1
+XRiin_tb4 iin_ub4 vss vss rppd w=2u l=3.45u
+XQiin_tb5 iin_eb vbt iin_ub5 vss npn13G2 Nx=1
+XRiin_tb5 iin_ub5 vss vss rppd w=2u l=3.45u
+XQiin_tb6 iin_eb vbt iin_ub6 vss npn13G2 Nx=1
+XRiin_tb6 iin_ub6 vss vss rppd w=2u l=3.45u
 * loads, four 240 ohm units per side
 XRibuf_p1 intop ibuf_p vss rppd w=1u l=0.66u
 XRibuf_p2 intop ibuf_p vss rppd w=1u l=0.66u
@@ -255,17 +270,29 @@ XRqin_ba ckqp qin_ba vss rppd w=4u l=0.82u
 XRqin_bb ckqn qin_bb vss rppd w=4u l=0.82u
 XCqin_deg qin_ea qin_eb cap_cmim w=13.66u l=13.66u
 XQqin_ta1 qin_ea vbt qin_ua1 vss npn13G2 Nx=1
-XRqin_ta1 qin_ua1 vss vss rppd w=1u l=0.5u
+XRqin_ta1 qin_ua1 vss vss rppd w=2u l=3.45u
 XQqin_ta2 qin_ea vbt qin_ua2 vss npn13G2 Nx=1
-XRqin_ta2 qin_ua2 vss vss rppd w=1u l=0.5u
+XRqin_ta2 qin_ua2 vss vss rppd w=2u l=3.45u
 XQqin_ta3 qin_ea vbt qin_ua3 vss npn13G2 Nx=1
-XRqin_ta3 qin_ua3 vss vss rppd w=1u l=0.5u
+XRqin_ta3 qin_ua3 vss vss rppd w=2u l=3.45u
+XQqin_ta4 qin_ea vbt qin_ua4 vss npn13G2 Nx=1
+XRqin_ta4 qin_ua4 vss vss rppd w=2u l=3.45u
+XQqin_ta5 qin_ea vbt qin_ua5 vss npn13G2 Nx=1
+XRqin_ta5 qin_ua5 vss vss rppd w=2u l=3.45u
+XQqin_ta6 qin_ea vbt qin_ua6 vss npn13G2 Nx=1
+XRqin_ta6 qin_ua6 vss vss rppd w=2u l=3.45u
 XQqin_tb1 qin_eb vbt qin_ub1 vss npn13G2 Nx=1
-XRqin_tb1 qin_ub1 vss vss rppd w=1u l=0.5u
+XRqin_tb1 qin_ub1 vss vss rppd w=2u l=3.45u
 XQqin_tb2 qin_eb vbt qin_ub2 vss npn13G2 Nx=1
-XRqin_tb2 qin_ub2 vss vss rppd w=1u l=0.5u
+XRqin_tb2 qin_ub2 vss vss rppd w=2u l=3.45u
 XQqin_tb3 qin_eb vbt qin_ub3 vss npn13G2 Nx=1
-XRqin_tb3 qin_ub3 vss vss rppd w=1u l=0.5u
+XRqin_tb3 qin_ub3 vss vss rppd w=2u l=3.45u
+XQqin_tb4 qin_eb vbt qin_ub4 vss npn13G2 Nx=1
+XRqin_tb4 qin_ub4 vss vss rppd w=2u l=3.45u
+XQqin_tb5 qin_eb vbt qin_ub5 vss npn13G2 Nx=1
+XRqin_tb5 qin_ub5 vss vss rppd w=2u l=3.45u
+XQqin_tb6 qin_eb vbt qin_ub6 vss npn13G2 Nx=1
+XRqin_tb6 qin_ub6 vss vss rppd w=2u l=3.45u
 * loads, four 240 ohm units per side
 XRqbuf_p1 intop qbuf_p vss rppd w=1u l=0.66u
 XRqbuf_p2 intop qbuf_p vss rppd w=1u l=0.66u

@@ -218,3 +218,7 @@ Attempt 3 was drawn and passed DRC and LVS (commit 4fe2161), and it was reverted
 ## Forward base-collector bias
 
 The demux bench also prints `vbc_forward_v`, the largest forward Vbc of the signal-path HBTs over its record with the clocks running, and a note names the group that reaches it. The groups are found by the net on their bases (INP and INN, the steering lines, the reset lines and the hold nodes), because the extracted core renumbers its devices. Every group must be found, or the figure fails. At commit ae274ba it gave 0.371 V at tt, 0.431 V at slow_cold, 0.334 V at fast_hot and 0.463 V at fast_cold, all in the quad at the end of a window, and 0.355 V at slow_hot in the Gm pair. The own row holds it at 0.5 V at every corner. The stress bench prints the same figure over both of its transients. With the clocks frozen at tt the quad reaches 0.574 V and the Gm pair 0.514 V (commit a882dff). The nodes then droop with no reset, which is why that figure has no row.
+
+## Gain mismatch from the clock input stages' tails
+
+After the frozen-clock fix the mismatch bench gave 0.498 dB of worst gain mismatch over the 16 samples at tt, against 0.3 dB, with a sigma of 0.096 dB (`signoff sim signoff/disquad.toml mismatch --corner tt` at commit a882dff). The new devices shift every later device's mismatch draw, so we first checked whether the samples had only drawn differently. With the 70 Ω base resistors made about 4 Ω wide, which keeps every draw, the bench gave 0.497 dB. With the 30 Ω resistor back in place of the 0.28 pF, again keeping the draws, it gave 0.202 dB with a sigma of 0.040 dB. The capacitor was the cause. With no resistor between them, each side of an input stage carries exactly its own tail's current, so the mismatch of its three 1 mA tail units reaches the load in full as a static offset, where the 30 Ω had cut it to about 37 %. The drivers behind turn that offset into a shift of the line crossings. Each side's tail is now six 0.5 mA units on 2 × 3.45 µm rppd, which averages the HBT and resistor draws. The bench then gave 0.246 dB with a sigma of 0.062 dB and 0.077 ps of skew, with 3.26 µm units on an otherwise equal circuit. The longer rppd follows the corners differently from the old 1 × 0.5 µm unit, and 3.26 µm drew more current at fast_cold, where the reset driver's Vce sets the stress margin (0.022 V). At 3.45 µm the stress bench at fast_cold gave 0.063 V and 1.287 V, and the demux bench at tt gave 206.0 mW, 50.39 dB and −3.01 dB (scratch copies of commit eba862b with the clock buffer changed).
