@@ -8,7 +8,7 @@ R_DEG_LENGTH = 0.8
 R_DEG_WIDTH = 2.0
 MIM_SIDE = 5.4
 FOLLOWERS_PER_NODE = 8
-QUAD_INSTANCES = 4
+QUAD_INSTANCES = 8
 
 OUTPUT = os.environ.get("CORE_GDS", "build/layout/core.gds")
 

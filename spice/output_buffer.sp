@@ -9,7 +9,7 @@ XRc vcc col vss rppd w=4u l=4.44u
 XCc vcc col cap_cmim w=25.8u l=25.8u
 
 * follower
-* Eight separate Nx=1 instances at 0.25 mA each. The held offset per unit of area draw is
+* Sixteen separate Nx=1 instances at 0.125 mA each. The held offset per unit of area draw is
 * VT plus the emitter resistance drop, so a low current per instance helps as much as the
 * averaging does.
 XQf1 col in out vss npn13G2 Nx=1
@@ -20,6 +20,14 @@ XQf5 col in out vss npn13G2 Nx=1
 XQf6 col in out vss npn13G2 Nx=1
 XQf7 col in out vss npn13G2 Nx=1
 XQf8 col in out vss npn13G2 Nx=1
+XQf9 col in out vss npn13G2 Nx=1
+XQf10 col in out vss npn13G2 Nx=1
+XQf11 col in out vss npn13G2 Nx=1
+XQf12 col in out vss npn13G2 Nx=1
+XQf13 col in out vss npn13G2 Nx=1
+XQf14 col in out vss npn13G2 Nx=1
+XQf15 col in out vss npn13G2 Nx=1
+XQf16 col in out vss npn13G2 Nx=1
 
 * sink, two 1 mA units on vbt
 XQs1 out vbt es1 vss npn13G2 Nx=1
