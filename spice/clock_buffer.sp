@@ -67,7 +67,9 @@ XRibuf_n3 intop ibuf_n vss rppd w=1u l=0.66u
 XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.66u
 
 * I steering driver
-* 6 mA per side drives the line through its coupling capacitor to about 0.38 V at tt.
+* 4 mA per side drives the line through its coupling capacitor to about 0.25 V at tt. A larger
+* swing couples more charge through the quad's junction capacitance draws into XP and XN while
+* a line moves in its neighbours' windows, which outweighs its steeper crossing (design notes).
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -112,10 +114,6 @@ XQist_ta3 ist_ea vbt ist_ua3 vss npn13G2 Nx=1
 XRist_ta3 ist_ua3 vss vss rppd w=1u l=0.5u
 XQist_ta4 ist_ea vbt ist_ua4 vss npn13G2 Nx=1
 XRist_ta4 ist_ua4 vss vss rppd w=1u l=0.5u
-XQist_ta5 ist_ea vbt ist_ua5 vss npn13G2 Nx=1
-XRist_ta5 ist_ua5 vss vss rppd w=1u l=0.5u
-XQist_ta6 ist_ea vbt ist_ua6 vss npn13G2 Nx=1
-XRist_ta6 ist_ua6 vss vss rppd w=1u l=0.5u
 XQist_tb1 ist_eb vbt ist_ub1 vss npn13G2 Nx=1
 XRist_tb1 ist_ub1 vss vss rppd w=1u l=0.5u
 XQist_tb2 ist_eb vbt ist_ub2 vss npn13G2 Nx=1
@@ -124,10 +122,6 @@ XQist_tb3 ist_eb vbt ist_ub3 vss npn13G2 Nx=1
 XRist_tb3 ist_ub3 vss vss rppd w=1u l=0.5u
 XQist_tb4 ist_eb vbt ist_ub4 vss npn13G2 Nx=1
 XRist_tb4 ist_ub4 vss vss rppd w=1u l=0.5u
-XQist_tb5 ist_eb vbt ist_ub5 vss npn13G2 Nx=1
-XRist_tb5 ist_ub5 vss vss rppd w=1u l=0.5u
-XQist_tb6 ist_eb vbt ist_ub6 vss npn13G2 Nx=1
-XRist_tb6 ist_ub6 vss vss rppd w=1u l=0.5u
 * loads, four 430 ohm units per line
 XRs0_1 vcc ds0 vss rppd w=1u l=1.41u
 XRs0_2 vcc ds0 vss rppd w=1u l=1.41u
@@ -271,7 +265,9 @@ XRqbuf_n3 intop qbuf_n vss rppd w=1u l=0.66u
 XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.66u
 
 * Q steering driver
-* 6 mA per side drives the line through its coupling capacitor to about 0.38 V at tt.
+* 4 mA per side drives the line through its coupling capacitor to about 0.25 V at tt. A larger
+* swing couples more charge through the quad's junction capacitance draws into XP and XN while
+* a line moves in its neighbours' windows, which outweighs its steeper crossing (design notes).
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -316,10 +312,6 @@ XQqst_ta3 qst_ea vbt qst_ua3 vss npn13G2 Nx=1
 XRqst_ta3 qst_ua3 vss vss rppd w=1u l=0.5u
 XQqst_ta4 qst_ea vbt qst_ua4 vss npn13G2 Nx=1
 XRqst_ta4 qst_ua4 vss vss rppd w=1u l=0.5u
-XQqst_ta5 qst_ea vbt qst_ua5 vss npn13G2 Nx=1
-XRqst_ta5 qst_ua5 vss vss rppd w=1u l=0.5u
-XQqst_ta6 qst_ea vbt qst_ua6 vss npn13G2 Nx=1
-XRqst_ta6 qst_ua6 vss vss rppd w=1u l=0.5u
 XQqst_tb1 qst_eb vbt qst_ub1 vss npn13G2 Nx=1
 XRqst_tb1 qst_ub1 vss vss rppd w=1u l=0.5u
 XQqst_tb2 qst_eb vbt qst_ub2 vss npn13G2 Nx=1
@@ -328,10 +320,6 @@ XQqst_tb3 qst_eb vbt qst_ub3 vss npn13G2 Nx=1
 XRqst_tb3 qst_ub3 vss vss rppd w=1u l=0.5u
 XQqst_tb4 qst_eb vbt qst_ub4 vss npn13G2 Nx=1
 XRqst_tb4 qst_ub4 vss vss rppd w=1u l=0.5u
-XQqst_tb5 qst_eb vbt qst_ub5 vss npn13G2 Nx=1
-XRqst_tb5 qst_ub5 vss vss rppd w=1u l=0.5u
-XQqst_tb6 qst_eb vbt qst_ub6 vss npn13G2 Nx=1
-XRqst_tb6 qst_ub6 vss vss rppd w=1u l=0.5u
 * loads, four 430 ohm units per line
 XRs1_1 vcc ds1 vss rppd w=1u l=1.41u
 XRs1_2 vcc ds1 vss rppd w=1u l=1.41u
