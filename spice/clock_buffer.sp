@@ -67,13 +67,9 @@ XRibuf_n3 intop ibuf_n vss rppd w=1u l=0.66u
 XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.66u
 
 * I steering driver
-* 6 mA per side into about 280 ohm would pull a collector down by more than a VBE, so eight
-* diode-connected HBTs from VCC clamp the bottom of each collector swing. A line then moves only
-* in the upper part of its sine, with the hand-overs and their slope (about 40 mV/ps at tt) as
-* before, while the swing that couples into XP and XN through the quad's junction capacitance
-* during the neighbours' windows is halved. The clamps carry current at rest and when running,
-* but not the same mean, so the lines start about 70 mV above VS and settle with the
-* coupling's 2 ns time constant.
+* 4 mA per side drives the line through its coupling capacitor to about 0.25 V at tt. A larger
+* swing couples more charge through the quad's junction capacitance draws into XP and XN while
+* a line moves in its neighbours' windows, which outweighs its steeper crossing (design notes).
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -118,10 +114,6 @@ XQist_ta3 ist_ea vbt ist_ua3 vss npn13G2 Nx=1
 XRist_ta3 ist_ua3 vss vss rppd w=1u l=0.5u
 XQist_ta4 ist_ea vbt ist_ua4 vss npn13G2 Nx=1
 XRist_ta4 ist_ua4 vss vss rppd w=1u l=0.5u
-XQist_ta5 ist_ea vbt ist_ua5 vss npn13G2 Nx=1
-XRist_ta5 ist_ua5 vss vss rppd w=1u l=0.5u
-XQist_ta6 ist_ea vbt ist_ua6 vss npn13G2 Nx=1
-XRist_ta6 ist_ua6 vss vss rppd w=1u l=0.5u
 XQist_tb1 ist_eb vbt ist_ub1 vss npn13G2 Nx=1
 XRist_tb1 ist_ub1 vss vss rppd w=1u l=0.5u
 XQist_tb2 ist_eb vbt ist_ub2 vss npn13G2 Nx=1
@@ -130,35 +122,15 @@ XQist_tb3 ist_eb vbt ist_ub3 vss npn13G2 Nx=1
 XRist_tb3 ist_ub3 vss vss rppd w=1u l=0.5u
 XQist_tb4 ist_eb vbt ist_ub4 vss npn13G2 Nx=1
 XRist_tb4 ist_ub4 vss vss rppd w=1u l=0.5u
-XQist_tb5 ist_eb vbt ist_ub5 vss npn13G2 Nx=1
-XRist_tb5 ist_ub5 vss vss rppd w=1u l=0.5u
-XQist_tb6 ist_eb vbt ist_ub6 vss npn13G2 Nx=1
-XRist_tb6 ist_ub6 vss vss rppd w=1u l=0.5u
-* loads, four units of about 1.1k per line, and the clamps
-XRs0_1 vcc ds0 vss rppd w=1u l=4.0u
-XRs0_2 vcc ds0 vss rppd w=1u l=4.0u
-XRs0_3 vcc ds0 vss rppd w=1u l=4.0u
-XRs0_4 vcc ds0 vss rppd w=1u l=4.0u
-XQcl0_1 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_2 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_3 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_4 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_5 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_6 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_7 vcc vcc ds0 vss npn13G2 Nx=1
-XQcl0_8 vcc vcc ds0 vss npn13G2 Nx=1
-XRs2_1 vcc ds2 vss rppd w=1u l=4.0u
-XRs2_2 vcc ds2 vss rppd w=1u l=4.0u
-XRs2_3 vcc ds2 vss rppd w=1u l=4.0u
-XRs2_4 vcc ds2 vss rppd w=1u l=4.0u
-XQcl2_1 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_2 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_3 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_4 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_5 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_6 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_7 vcc vcc ds2 vss npn13G2 Nx=1
-XQcl2_8 vcc vcc ds2 vss npn13G2 Nx=1
+* loads, four 430 ohm units per line
+XRs0_1 vcc ds0 vss rppd w=1u l=1.41u
+XRs0_2 vcc ds0 vss rppd w=1u l=1.41u
+XRs0_3 vcc ds0 vss rppd w=1u l=1.41u
+XRs0_4 vcc ds0 vss rppd w=1u l=1.41u
+XRs2_1 vcc ds2 vss rppd w=1u l=1.41u
+XRs2_2 vcc ds2 vss rppd w=1u l=1.41u
+XRs2_3 vcc ds2 vss rppd w=1u l=1.41u
+XRs2_4 vcc ds2 vss rppd w=1u l=1.41u
 
 * I reset driver
 * A common tail is used here because the split tail's emitters would follow the base
@@ -293,13 +265,9 @@ XRqbuf_n3 intop qbuf_n vss rppd w=1u l=0.66u
 XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.66u
 
 * Q steering driver
-* 6 mA per side into about 280 ohm would pull a collector down by more than a VBE, so eight
-* diode-connected HBTs from VCC clamp the bottom of each collector swing. A line then moves only
-* in the upper part of its sine, with the hand-overs and their slope (about 40 mV/ps at tt) as
-* before, while the swing that couples into XP and XN through the quad's junction capacitance
-* during the neighbours' windows is halved. The clamps carry current at rest and when running,
-* but not the same mean, so the lines start about 70 mV above VS and settle with the
-* coupling's 2 ns time constant.
+* 4 mA per side drives the line through its coupling capacitor to about 0.25 V at tt. A larger
+* swing couples more charge through the quad's junction capacitance draws into XP and XN while
+* a line moves in its neighbours' windows, which outweighs its steeper crossing (design notes).
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -344,10 +312,6 @@ XQqst_ta3 qst_ea vbt qst_ua3 vss npn13G2 Nx=1
 XRqst_ta3 qst_ua3 vss vss rppd w=1u l=0.5u
 XQqst_ta4 qst_ea vbt qst_ua4 vss npn13G2 Nx=1
 XRqst_ta4 qst_ua4 vss vss rppd w=1u l=0.5u
-XQqst_ta5 qst_ea vbt qst_ua5 vss npn13G2 Nx=1
-XRqst_ta5 qst_ua5 vss vss rppd w=1u l=0.5u
-XQqst_ta6 qst_ea vbt qst_ua6 vss npn13G2 Nx=1
-XRqst_ta6 qst_ua6 vss vss rppd w=1u l=0.5u
 XQqst_tb1 qst_eb vbt qst_ub1 vss npn13G2 Nx=1
 XRqst_tb1 qst_ub1 vss vss rppd w=1u l=0.5u
 XQqst_tb2 qst_eb vbt qst_ub2 vss npn13G2 Nx=1
@@ -356,35 +320,15 @@ XQqst_tb3 qst_eb vbt qst_ub3 vss npn13G2 Nx=1
 XRqst_tb3 qst_ub3 vss vss rppd w=1u l=0.5u
 XQqst_tb4 qst_eb vbt qst_ub4 vss npn13G2 Nx=1
 XRqst_tb4 qst_ub4 vss vss rppd w=1u l=0.5u
-XQqst_tb5 qst_eb vbt qst_ub5 vss npn13G2 Nx=1
-XRqst_tb5 qst_ub5 vss vss rppd w=1u l=0.5u
-XQqst_tb6 qst_eb vbt qst_ub6 vss npn13G2 Nx=1
-XRqst_tb6 qst_ub6 vss vss rppd w=1u l=0.5u
-* loads, four units of about 1.1k per line, and the clamps
-XRs1_1 vcc ds1 vss rppd w=1u l=4.0u
-XRs1_2 vcc ds1 vss rppd w=1u l=4.0u
-XRs1_3 vcc ds1 vss rppd w=1u l=4.0u
-XRs1_4 vcc ds1 vss rppd w=1u l=4.0u
-XQcl1_1 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_2 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_3 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_4 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_5 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_6 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_7 vcc vcc ds1 vss npn13G2 Nx=1
-XQcl1_8 vcc vcc ds1 vss npn13G2 Nx=1
-XRs3_1 vcc ds3 vss rppd w=1u l=4.0u
-XRs3_2 vcc ds3 vss rppd w=1u l=4.0u
-XRs3_3 vcc ds3 vss rppd w=1u l=4.0u
-XRs3_4 vcc ds3 vss rppd w=1u l=4.0u
-XQcl3_1 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_2 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_3 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_4 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_5 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_6 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_7 vcc vcc ds3 vss npn13G2 Nx=1
-XQcl3_8 vcc vcc ds3 vss npn13G2 Nx=1
+* loads, four 430 ohm units per line
+XRs1_1 vcc ds1 vss rppd w=1u l=1.41u
+XRs1_2 vcc ds1 vss rppd w=1u l=1.41u
+XRs1_3 vcc ds1 vss rppd w=1u l=1.41u
+XRs1_4 vcc ds1 vss rppd w=1u l=1.41u
+XRs3_1 vcc ds3 vss rppd w=1u l=1.41u
+XRs3_2 vcc ds3 vss rppd w=1u l=1.41u
+XRs3_3 vcc ds3 vss rppd w=1u l=1.41u
+XRs3_4 vcc ds3 vss rppd w=1u l=1.41u
 
 * Q reset driver
 * A common tail is used here because the split tail's emitters would follow the base
