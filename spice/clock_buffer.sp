@@ -70,6 +70,8 @@ XRibuf_n4 intop ibuf_n vss rppd w=1u l=0.66u
 * 4 mA per side drives the line through its coupling capacitor to about 0.25 V at tt. A larger
 * swing couples more charge through the quad's junction capacitance draws into XP and XN while
 * a line moves in its neighbours' windows, which outweighs its steeper crossing (design notes).
+* At rest the collectors sit higher than they did at 6 mA, and xqqst_a1 reaches 1.573 V of Vce
+* at fast_cold, 28 mV under its rating, so the input stages must not lower the driver bases.
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.
@@ -268,6 +270,8 @@ XRqbuf_n4 intop qbuf_n vss rppd w=1u l=0.66u
 * 4 mA per side drives the line through its coupling capacitor to about 0.25 V at tt. A larger
 * swing couples more charge through the quad's junction capacitance draws into XP and XN while
 * a line moves in its neighbours' windows, which outweighs its steeper crossing (design notes).
+* At rest the collectors sit higher than they did at 6 mA, and xqqst_a1 reaches 1.573 V of Vce
+* at fast_cold, 28 mV under its rating, so the input stages must not lower the driver bases.
 * The emitters are joined by 2 pF and no resistor, so each side's mean current is its own
 * tail's whether the clock runs or not. A resistor there turned the input stage's offset
 * into a DC step at start-up that the 2 ns line coupling could not forget within the record.

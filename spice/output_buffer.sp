@@ -11,7 +11,8 @@ XCc vcc col cap_cmim w=25.8u l=25.8u
 * follower
 * Sixteen separate Nx=1 instances at 0.125 mA each. The held offset per unit of area draw is
 * VT plus the emitter resistance drop, so a low current per instance helps as much as the
-* averaging does.
+* averaging does. Their collector-base capacitance draws on the hold node now make as much
+* offset as their VBE draws, so more instances would not help.
 XQf1 col in out vss npn13G2 Nx=1
 XQf2 col in out vss npn13G2 Nx=1
 XQf3 col in out vss npn13G2 Nx=1

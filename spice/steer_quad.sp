@@ -1,9 +1,9 @@
 * Disquad four-way current-steering quad
 .subckt steer_quad xp xn s0 s1 s2 s3 h0p h0n h1p h1n h2p h2n h3p h3n vss
 
-* Each device is eight separate Nx=1 instances at 0.35 mA, because the kit draws the area
-* per instance and a VBE error moves the window edges by its size over the crossing slope.
-* At half the old current the emitter resistance adds less to each draw's VBE error.
+* Each device is eight separate Nx=1 instances at 0.35 mA. More instances average the VBE
+* draws, but each adds base-emitter capacitance with its own 10 % draw, and that couples every
+* line's swing in its neighbours' windows into XP and XN. Beyond about eight the two cancel.
 
 * channel 0
 XQ0p1 h0p s0 xp vss npn13G2 Nx=1

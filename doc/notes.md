@@ -82,7 +82,7 @@ After attempt 2, `make offsets` on the schematic gave this table (worst sample 4
 | Gm stage | 0 (7.2 on every channel) | 0 | 0 (1.5 on every channel) | 0 |
 | clock buffer, bias mirror | 0 | 0 | 0 | 0 |
 
-The shares add up to the whole within 0.23 mV. The quad is now the largest group, and the output followers come second, with more than their static VBE spread predicts (about 1.6 mV per channel for eight instances at 0.25 mA). Attempt 3 shows that their current alone does not set it. That share was not traced further. With the extracted core the worst of 16 is 13.98 mV (sample 6, `signoff run signoff/disquad.toml`), with other draws than the schematic's because the netlist order differs. The row stays in `signoff/pending`. The next steps are more quad instances or steeper line crossings, and a follower that does not slew.
+The shares add up to the whole within 0.23 mV. The quad is now the largest group, and the output followers come second, with more than their static VBE spread predicts (about 1.6 mV per channel for eight instances at 0.25 mA). Attempt 3 shows that their current alone does not set it. That share was not traced further. With the extracted core the worst of 16 is 13.98 mV (sample 6, `signoff run signoff/disquad.toml`), with other draws than the schematic's because the netlist order differs. The row stays in `signoff/pending`. The next steps were more quad instances or steeper line crossings, and a follower that does not slew. The quad attempts near the end of these notes follow them.
 
 ## Hold-node wiring of the first floorplans
 
@@ -133,3 +133,109 @@ Some figures do leave the range of the locked corners:
 The core testbench found no operating point at slow_mos_fast_hbt. Gmin stepping, source stepping and the transient operating point all failed, with the inner nodes at NaN. It fails in the same way with mos_ss at 26 and 27 °C and typical HBTs, and converges at 0 and 40 °C, so it comes with mos_ss near 27 °C rather than with the HBT corner. More iterations and steps, a looser reltol and a shunt resistance to ground did not help. With `.nodeset v(vbn)=0.6148` (the level of the reference diode XMbn at mos_ss) added to a copy of the deck, the bench converges and holds −0.70 to −0.63 dB. The whole circuit at the same crossing finds its operating point and meets every row. The failure is therefore the bench's DC solution of the NMOS diode XMbn fed from an ideal 0.28 mA source, not the core. The bench now starts vbn at 0.6 V with a `.nodeset`. Run alone at slow_mos_fast_hbt it prints `hold_gain_db = -0.698`, and `make blocks` at tt gives −1.07 dB as before. `make crossed` was not run again as a whole after that change.
 
 The bandwidth, HD3, feedthrough and mismatch benches were not run at the crossings. The clock buffer and core testbenches take VICM, VS and VRB from ideal sources at their tt values, and the output buffer testbench resets its hold node to VCC − 0.45 V, so their levels follow the corner only in the whole circuit.
+
+## Quad attempt 1: eight instances per device
+
+Each quad device became eight Nx=1 instances at 0.35 mA (`QUAD_INSTANCES = 8`), and each output follower sixteen instances at 0.125 mA, the same 2 mA per pin. A column now holds eight slots with one row of reset followers, so the core is 315.0 × 61.0 µm (19228 µm²). Extracted, each hold node carries 23.3 fF of wiring (19.2 fF before), XP and XN 42.5 fF (23.3 fF), each steering line 18.7 fF and each reset line 26.5 fF. `make layout` and `signoff run signoff/core.toml --only drc,lvs,pex -j 4` pass.
+
+All figures of attempt 1 are from commit 1cd1aa1 with the extracted core. The baseline's mismatch figures rerun commit 39f2bcd in the same way. Its bandwidth is the extracted figure of the Disquad datasheet (Performance), its power and gain at tt are from the crossed-corner table above, and its gain at slow_hot is from the section on the first floorplans.
+
+| Figure | Baseline | Attempt 1 | Command |
+|---|---|---|---|
+| offset_spread_mv, worst of 16 | 13.98 (sample 6) | 10.29 (sample 1) | `signoff sim signoff/disquad.toml mismatch --corner tt -j 4` |
+| offset_spread_mv, median | 6.19 | 5.27 | same run |
+| gain_mismatch_db, worst | 0.245 | 0.218 | same run |
+| skew_ps, worst | 0.087 | 0.078 | same run |
+| bandwidth at slow_hot (GHz) | 34.9 | 32.7 | `signoff sim signoff/disquad.toml bandwidth --corner slow_hot -j 2` |
+| power_mw at tt | 206.8 | 206.8 | `signoff sim signoff/disquad.toml demux --corner tt -j 2` |
+| gain_1g at tt (dB) | −3.03 | −3.80 | same run |
+| gain_1g at slow_hot (dB) | −5.15 | −5.79 | `signoff sim signoff/disquad.toml demux --corner slow_hot -j 1` |
+
+The estimate of a 3.0 mV median and 5.8 mV worst was not reached. The gain fell by 0.6 to 0.8 dB, because four more quad collectors and eight more follower bases sit on every hold node (about 28 fF), which leaves 0.21 dB to the gain limit at slow_hot. The schematic runs of the offsets probe (`signoff sim signoff/disquad.toml mismatch --corner tt --samples 16 --schematic -j 3`, then `python3 -m disquad.offsets --runs RUNS --sample worst --sample 3 --out OUT`, the steps of `make offsets` in folders of our own) gave a worst of 9.85 mV (sample 13), with the quad still the largest group:
+
+| Mismatch on | Hold nodes, sample 13 | Pins, sample 13 | Hold nodes, sample 3 | Pins, sample 3 |
+|---|---|---|---|---|
+| all groups | 7.06 | 9.88 | 7.96 | 8.34 |
+| steering quad | 5.81 | 5.63 | 7.24 | 7.27 |
+| output followers | 1.82 | 5.90 | 1.28 | 1.83 |
+| reset followers | 0.77 | 0.62 | 0.47 | 0.37 |
+| hold MIM units | 0.24 | 0.24 | 0.66 | 0.66 |
+
+The next section explains why eight instances did not help the quad.
+
+## Quad offsets from junction capacitance
+
+With only the quad's mismatch on, the 16 schematic samples of attempt 1 gave 2.16 mV rms per channel, and the same seeds with four instances per device gave 2.48 mV. A VBE-only estimate gives about 1.0 mV for eight instances and a ratio of at least 1.4 between the two. We traced it with scratch decks, not kept in the project, built like the offsets probe's decks from schematic sample 1 at commit 1cd1aa1. Every draw was set nominal, and then the eight instances of channel 0's P device got 10 % more area, or 10 % more on the junction capacitances only (a copy of the kit's npn13G2 card with a capacitance factor), or the area with the capacitances held. The held offsets with no input moved as follows (mV, channels 0 to 3):
+
+| Change to XQ0p1 to XQ0p8 | Channel 0 | Channel 1 | Channel 2 | Channel 3 |
+|---|---|---|---|---|
+| area +10 % | −1.54 | −2.26 | −0.83 | +3.73 |
+| saturation current and resistances only | −1.36 | +1.04 | +0.08 | +0.24 |
+| junction capacitances only | −0.15 | −3.31 | −0.92 | +3.50 |
+
+The capacitance moves the neighbours, channel 3 up and channel 1 down, by three times what the VBE moves at the hand-overs. While channel 3 holds the current, s0 rises towards its crossing and charges the base-emitter capacitance of the eight XQ0p instances into XP. That charge is taken by the one quad device that is on, so it comes off channel 3's P node. In channel 1's window s0 falls and the sign turns. The N side does the same through XQ0n, and only the difference of the two capacitance sums reaches the held output. Every instance draws its capacitance with 10 % of its area, so this difference grows with the square root of the instance count, and it grows with the line swing between a neighbour's window edges. The VBE share falls with both. The two balance near the present design, so the instance count buys nothing. The same scratch runs, turned into a spread per channel over random draws, give 2.27, 2.35 and 2.22 mV rms for four, eight and sixteen instances per device, and a larger line swing makes it worse. A steeper crossing from more drive was therefore not tried. The drivers also give little more swing, because a 20 % larger load raised the lines by only 3 %.
+
+The output followers show the same effect on the hold nodes. Giving all sixteen instances of one follower 10 % more area at commit eaefec5 moved its pin by 5.18 mV, of which 2.38 mV came from the junction capacitances (the collector-base capacitance on the hold node changes the node's fall) and 2.80 mV from the saturation current. This is the share of the followers that their VBE alone did not explain in the offsets table above.
+
+## Quad attempt 2: smaller steering swing
+
+The steering drivers went from 6 to 4 mA per side (two tail units fewer on each side), with the quad and followers of attempt 1. On the schematic at tt the lines then swing 0.244 V instead of 0.328 V and cross at 37 mV/ps instead of 50 mV/ps. In the scratch runs of the previous section this lowers the quad's share from 2.35 to 1.94 mV rms per channel, and 3 mA gives 1.88 mV, so 4 mA was taken. The figures are from commit eaefec5 with the extracted core, with the commands of attempt 1.
+
+| Figure | Attempt 2 |
+|---|---|
+| offset_spread_mv, worst of 16 | 7.48 (sample 8) |
+| offset_spread_mv, median | 4.95 |
+| gain_mismatch_db, worst | 0.174 |
+| skew_ps, worst | 0.107 |
+| line_spread_mv, worst | 1.61 |
+| bandwidth at slow_hot (GHz) | 29.8 |
+| power_mw at tt | 187.2 |
+| gain_1g at tt and slow_hot (dB) | −3.81, −5.83 |
+| stress_margin_v at fast_cold (`signoff sim signoff/disquad.toml stress --corner fast_cold -j 1`) | 0.028 |
+
+The collectors of the steering drivers now sit higher with the clocks stopped, so the stress margin at fast_cold fell from 0.064 V to 0.028 V (xqqst_a1 at 1.573 V of Vce). The softer hand-overs cost 3 GHz of bandwidth at slow_hot and save 20 mW. The schematic runs of the offsets probe gave a worst of 12.85 mV (sample 4) and a median of 5.56 mV, and there the worst gain mismatch was 0.296 dB (sample 2), so the shallower crossing leaves little margin on that row in some draws. Their table shows the output followers beside the quad:
+
+| Mismatch on | Hold nodes, sample 4 | Pins, sample 4 | Hold nodes, sample 3 | Pins, sample 3 |
+|---|---|---|---|---|
+| all groups | 8.48 | 12.72 | 2.70 | 2.92 |
+| steering quad | 7.25 | 7.18 | 4.13 | 4.08 |
+| output followers | 1.42 | 5.71 | 1.77 | 5.95 |
+| reset followers | 1.07 | 0.84 | 0.54 | 0.40 |
+| hold MIM units | 0.36 | 0.36 | 0.62 | 0.62 |
+
+The followers were not split further. At sixteen instances their VBE and junction-capacitance shares are about equal (previous section), and more instances would add hold-node capacitance that the gain at slow_hot cannot take.
+
+## Quad attempt 3: clamped steering swing
+
+Attempt 2 showed the trade. The lines must cross steeply, but every millivolt that a line moves while a neighbour holds the current comes back as offset. A line only needs the upper part of its sine, because the hand-overs happen at 0.7 of its amplitude. So the steering drivers went back to 6 mA per side, the loads were raised to about 280 Ω per line (four units of 4 µm), and eight diode-connected HBTs from VCC clamp each collector at one VBE under VCC. On the schematic at tt a line then crosses at 40 mV/ps (50 mV/ps for the unclamped 6 mA lines, 37 mV/ps in attempt 2), and its flat bottom no longer moves in the windows of the other channels. The scratch runs gave 1.10 mV rms per channel for the quad, against 1.94 mV in attempt 2. The figures are from commit eb75349 with the extracted core, with the commands of attempt 1.
+
+| Figure | Attempt 3 |
+|---|---|
+| offset_spread_mv, worst of 16 | 7.81 (sample 8) |
+| offset_spread_mv, median | 3.47 |
+| gain_mismatch_db, worst | 0.295 (sample 7), median 0.19 |
+| skew_ps, worst | 0.129 |
+| line_spread_mv, worst | 4.10 |
+| bandwidth at slow_hot (GHz) | 31.1 |
+| power_mw at tt | 207.0 |
+| gain_1g at tt (dB) | −4.01 |
+
+The median fell by a third, but the worst of 16 did not, and the gain mismatch came within 0.005 dB of its limit. In sample 7 the peaks of the four lines differ by up to 18 mV, against less than 6 mV in attempt 2. The top of a clamped collector swing is VCC less the load times the current that the side which is off still carries, and with a load 2.6 times larger the drivers' own mismatch moves that top and with it the hand-overs. The clamps also carry a different mean current at rest and when running, so the lines start about 70 mV above VS and settle with the coupling's 2 ns time constant, into the record. Commit 30a3fe2 therefore restores the drivers of attempt 2. A clamped driver would need a drive that switches its pair off completely, which is a change to the clock input stages.
+
+## Channel offsets after the quad attempts
+
+The design keeps attempt 2 (commit 30a3fe2, whose circuit and layout equal eaefec5's): eight quad instances per device, sixteen instances per output follower and 4 mA steering drivers. Its worst of 16 is 7.48 mV against the 5 mV limit, so offset_spread stays missed. At the other corners (`signoff sim signoff/disquad.toml demux --corner CORNER -j 1` at commit 30a3fe2) it gives:
+
+| Corner | gain_1g (dB) | sndr_db | power_mw | output_cm_v |
+|---|---|---|---|---|
+| slow_hot | −5.83 | 41.8 | 154.1 | 0.84 |
+| slow_cold | −5.22 | 48.6 | 161.8 | 0.75 |
+| fast_cold | −1.76 | 58.4 | 223.5 | 0.97 |
+
+The slow_hot line is from commit eaefec5. We reran the slow_cold and fast_cold decks with every quad base, hold node, XP, XN and the input pins saved, in scratch copies of these runs, and did the same with the cells of commit 39f2bcd. The largest forward base-collector bias of the quad fell from 0.431 to 0.286 V at slow_cold and from 0.463 to 0.266 V at fast_cold, because the lines peak lower. XP sits lower for the same reason, so the Gm pair's largest forward bias rose from 0.399 to 0.451 V at slow_cold and from 0.241 to 0.333 V at fast_cold. The highest signal-path figure is therefore the Gm pair's 0.451 V at slow_cold, against the quad's 0.463 V at fast_cold before.
+
+The kept design's spread comes from about 1.9 mV rms per channel from the quad, 1.3 mV from the output followers (their VBE and their junction capacitance in equal parts) and 0.4 mV from the reset followers and MIM units. That gives a median spread near 5 mV and a worst of 16 near 8 mV, as measured. A 5 mV worst needs about 1.5 mV rms in all. Neither more instances nor a steeper sine crossing gets there, because each instance's junction capacitance draws grow the offset as its VBE draws shrink it. What would close the row:
+
+- Clamped steering lines as in attempt 3, with clock input stages that switch the steering pairs off completely so that the top of every collector swing is VCC. The quad would then give about 1.1 mV rms.
+- A hold capacitance about 30 % larger with a Gm stage scaled to hold the gain. Every junction-capacitance share falls with the hold capacitance. With the clamped lines this estimates a worst of 16 near 5 mV, at about 2 mA more in the Gm stage and with more charge for the reset followers to restore.
+- A trim of each channel's held offset, or its calibration in the receiver next to gain and skew. The spread is static, so a one-time correction removes it.
