@@ -213,7 +213,7 @@ Three attempts, each run at the corners named (windows at a 48 ps read unless gi
 | 2 | Bleed rppd from VCC into XP and XN (about 1.0 or 1.4 mA) to shrink the common-mode fall | fast_cold 2.36 or 2.35 ps against 2.39 ps without. At slow_hot the SNDR fell from 43.3 to 31.8 or 26.3 dB and the gain rose by 1.2 or 1.9 dB (schematic, scratch copy of commit ae274ba). The gain rise points at a larger reset memory, which was not traced | no |
 | 3 | A MIM from each hold node to the complementary reset line r(m+2), which cancels the followers' common-mode feedthrough | One 45 fF unit overcompensates (fast_cold 1.17 ps, the quad's forward Vbc 0.548 V). A 2.5 µm cap with the hold units trimmed to 5.25 µm widened every corner's span to 11 to 12 ps, but the spans still moved 9 ps between fast_cold and slow_hot, so the best read (48 ps) gave 3.30 ps at slow_hot and 3.96 ps at fast_cold (extracted, commit a882dff). The slow_hot bandwidth did not move (33.4 against 33.2 GHz on the schematic) | no |
 
-Attempt 3 was drawn and passed DRC and LVS (commit 4fe2161), and it was reverted. It took the quad's forward Vbc at fast_cold to 0.499 V, against the 0.5 V of the vbc_forward row, and the gain at slow_hot to −5.48 dB. The eight-instance quad for the channel offsets (below) needs that gain margin. It also shows what would close the row. Each corner has a span of 11 to 12 ps, so a sub-ADC clock that follows the clock buffer's delay (a replica of the buffer, or a read clock taken from it) instead of a fixed delay from the clock pins would leave more than 5 ps at every corner. With the neutralising caps the held common mode at the pins also stays flatter. Until then the row stays in `signoff/pending`.
+Attempt 3 was drawn and passed DRC and LVS (commit 4fe2161), and it was reverted. It took the quad's forward Vbc at fast_cold to 0.499 V, against the 0.5 V of the vbc_forward row, and the gain at slow_hot to −5.48 dB, a margin that every attempt on the channel offsets (below) also draws on. It does show what would close the row. Each corner has a span of 11 to 12 ps, so a sub-ADC clock that follows the clock buffer's delay (a replica of the buffer, or a read clock taken from it) instead of a fixed delay from the clock pins would leave more than 5 ps at every corner. With the neutralising caps the held common mode at the pins also stays flatter. Until then the row stays in `signoff/pending`.
 
 ## Forward base-collector bias
 
@@ -222,3 +222,111 @@ The demux bench also prints `vbc_forward_v`, the largest forward Vbc of the sign
 ## Gain mismatch from the clock input stages' tails
 
 After the frozen-clock fix the mismatch bench gave 0.498 dB of worst gain mismatch over the 16 samples at tt, against 0.3 dB, with a sigma of 0.096 dB (`signoff sim signoff/disquad.toml mismatch --corner tt` at commit a882dff). The new devices shift every later device's mismatch draw, so we first checked whether the samples had only drawn differently. With the 70 Ω base resistors made about 4 Ω wide, which keeps every draw, the bench gave 0.497 dB. With the 30 Ω resistor back in place of the 0.28 pF, again keeping the draws, it gave 0.202 dB with a sigma of 0.040 dB. The capacitor was the cause. With no resistor between them, each side of an input stage carries exactly its own tail's current, so the mismatch of its three 1 mA tail units reaches the load in full as a static offset, where the 30 Ω had cut it to about 37 %. The drivers behind turn that offset into a shift of the line crossings. Each side's tail is now six 0.5 mA units on 2 × 3.45 µm rppd, which averages the HBT and resistor draws. The bench then gave 0.246 dB with a sigma of 0.062 dB and 0.077 ps of skew, with 3.26 µm units on an otherwise equal circuit. The longer rppd follows the corners differently from the old 1 × 0.5 µm unit, and 3.26 µm drew more current at fast_cold, where the reset driver's Vce sets the stress margin (0.022 V). At 3.45 µm the stress bench at fast_cold gave 0.063 V and 1.287 V, and the demux bench at tt gave 206.0 mW, 50.39 dB and −3.01 dB (scratch copies of commit eba862b with the clock buffer changed).
+
+## Quad attempt 1: eight instances per device
+
+The three attempts below were made on a branch of their own, whose commits are in the history but whose changes were not taken (last section).
+
+Each quad device became eight Nx=1 instances at 0.35 mA (`QUAD_INSTANCES = 8`), and each output follower sixteen instances at 0.125 mA, the same 2 mA per pin. A column now holds eight slots with one row of reset followers, so the core is 315.0 × 61.0 µm (19228 µm²). Extracted, each hold node carries 23.3 fF of wiring (19.2 fF before), XP and XN 42.5 fF (23.3 fF), each steering line 18.7 fF and each reset line 26.5 fF. `make layout` and `signoff run signoff/core.toml --only drc,lvs,pex -j 4` pass.
+
+All figures of attempt 1 are from commit 1cd1aa1 with the extracted core. The baseline's mismatch figures rerun commit 39f2bcd in the same way. Its bandwidth is the extracted figure of the Disquad datasheet (Performance), its power and gain at tt are from the crossed-corner table above, and its gain at slow_hot is from the section on the first floorplans.
+
+| Figure | Baseline | Attempt 1 | Command |
+|---|---|---|---|
+| offset_spread_mv, worst of 16 | 13.98 (sample 6) | 10.29 (sample 1) | `signoff sim signoff/disquad.toml mismatch --corner tt -j 4` |
+| offset_spread_mv, median | 6.19 | 5.27 | same run |
+| gain_mismatch_db, worst | 0.245 | 0.218 | same run |
+| skew_ps, worst | 0.087 | 0.078 | same run |
+| bandwidth at slow_hot (GHz) | 34.9 | 32.7 | `signoff sim signoff/disquad.toml bandwidth --corner slow_hot -j 2` |
+| power_mw at tt | 206.8 | 206.8 | `signoff sim signoff/disquad.toml demux --corner tt -j 2` |
+| gain_1g at tt (dB) | −3.03 | −3.80 | same run |
+| gain_1g at slow_hot (dB) | −5.15 | −5.79 | `signoff sim signoff/disquad.toml demux --corner slow_hot -j 1` |
+
+The estimate of a 3.0 mV median and 5.8 mV worst was not reached. The gain fell by 0.6 to 0.8 dB, because four more quad collectors and eight more follower bases sit on every hold node (about 28 fF), which leaves 0.21 dB to the gain limit at slow_hot. The schematic runs of the offsets probe (`signoff sim signoff/disquad.toml mismatch --corner tt --samples 16 --schematic -j 3`, then `python3 -m disquad.offsets --runs RUNS --sample worst --sample 3 --out OUT`, the steps of `make offsets` in folders of our own) gave a worst of 9.85 mV (sample 13), with the quad still the largest group:
+
+| Mismatch on | Hold nodes, sample 13 | Pins, sample 13 | Hold nodes, sample 3 | Pins, sample 3 |
+|---|---|---|---|---|
+| all groups | 7.06 | 9.88 | 7.96 | 8.34 |
+| steering quad | 5.81 | 5.63 | 7.24 | 7.27 |
+| output followers | 1.82 | 5.90 | 1.28 | 1.83 |
+| reset followers | 0.77 | 0.62 | 0.47 | 0.37 |
+| hold MIM units | 0.24 | 0.24 | 0.66 | 0.66 |
+
+The next section explains why eight instances did not help the quad.
+
+## Quad offsets from junction capacitance
+
+With only the quad's mismatch on, the 16 schematic samples of attempt 1 gave 2.16 mV rms per channel, and the same seeds with four instances per device gave 2.48 mV. A VBE-only estimate gives about 1.0 mV for eight instances and a ratio of at least 1.4 between the two. We traced it with scratch decks, not kept in the project, built like the offsets probe's decks from schematic sample 1 at commit 1cd1aa1. Every draw was set nominal, and then the eight instances of channel 0's P device got 10 % more area, or 10 % more on the junction capacitances only (a copy of the kit's npn13G2 card with a capacitance factor), or the area with the capacitances held. The held offsets with no input moved as follows (mV, channels 0 to 3):
+
+| Change to XQ0p1 to XQ0p8 | Channel 0 | Channel 1 | Channel 2 | Channel 3 |
+|---|---|---|---|---|
+| area +10 % | −1.54 | −2.26 | −0.83 | +3.73 |
+| saturation current and resistances only | −1.36 | +1.04 | +0.08 | +0.24 |
+| junction capacitances only | −0.15 | −3.31 | −0.92 | +3.50 |
+
+The capacitance moves the neighbours, channel 3 up and channel 1 down, by three times what the VBE moves at the hand-overs. While channel 3 holds the current, s0 rises towards its crossing and charges the base-emitter capacitance of the eight XQ0p instances into XP. That charge is taken by the one quad device that is on, so it comes off channel 3's P node. In channel 1's window s0 falls and the sign turns. The N side does the same through XQ0n, and only the difference of the two capacitance sums reaches the held output. Every instance draws its capacitance with 10 % of its area, so this difference grows with the square root of the instance count, and it grows with the line swing between a neighbour's window edges. The VBE share falls with both. The two balance near the present design, so the instance count buys nothing. The same scratch runs, turned into a spread per channel over random draws, give 2.27, 2.35 and 2.22 mV rms for four, eight and sixteen instances per device, and a larger line swing makes it worse. A steeper crossing from more drive was therefore not tried. The drivers also give little more swing, because a 20 % larger load raised the lines by only 3 %.
+
+The output followers show the same effect on the hold nodes. Giving all sixteen instances of one follower 10 % more area at commit eaefec5 moved its pin by 5.18 mV, of which 2.38 mV came from the junction capacitances (the collector-base capacitance on the hold node changes the node's fall) and 2.80 mV from the saturation current. This is the share of the followers that their VBE alone did not explain in the offsets table above.
+
+## Quad attempt 2: smaller steering swing
+
+The steering drivers went from 6 to 4 mA per side (two tail units fewer on each side), with the quad and followers of attempt 1. On the schematic at tt the lines then swing 0.244 V instead of 0.328 V and cross at 37 mV/ps instead of 50 mV/ps. In the scratch runs of the previous section this lowers the quad's share from 2.35 to 1.94 mV rms per channel, and 3 mA gives 1.88 mV, so 4 mA was taken. The figures are from commit eaefec5 with the extracted core, with the commands of attempt 1.
+
+| Figure | Attempt 2 |
+|---|---|
+| offset_spread_mv, worst of 16 | 7.48 (sample 8) |
+| offset_spread_mv, median | 4.95 |
+| gain_mismatch_db, worst | 0.174 |
+| skew_ps, worst | 0.107 |
+| line_spread_mv, worst | 1.61 |
+| bandwidth at slow_hot (GHz) | 29.8 |
+| power_mw at tt | 187.2 |
+| gain_1g at tt and slow_hot (dB) | −3.81, −5.83 |
+| stress_margin_v at fast_cold (`signoff sim signoff/disquad.toml stress --corner fast_cold -j 1`) | 0.028 |
+
+The collectors of the steering drivers now sit higher with the clocks stopped, so the stress margin at fast_cold fell from 0.064 V to 0.028 V (xqqst_a1 at 1.573 V of Vce). The softer hand-overs cost 3 GHz of bandwidth at slow_hot and save 20 mW. The schematic runs of the offsets probe gave a worst of 12.85 mV (sample 4) and a median of 5.56 mV, and there the worst gain mismatch was 0.296 dB (sample 2), so the shallower crossing leaves little margin on that row in some draws. Their table shows the output followers beside the quad:
+
+| Mismatch on | Hold nodes, sample 4 | Pins, sample 4 | Hold nodes, sample 3 | Pins, sample 3 |
+|---|---|---|---|---|
+| all groups | 8.48 | 12.72 | 2.70 | 2.92 |
+| steering quad | 7.25 | 7.18 | 4.13 | 4.08 |
+| output followers | 1.42 | 5.71 | 1.77 | 5.95 |
+| reset followers | 1.07 | 0.84 | 0.54 | 0.40 |
+| hold MIM units | 0.36 | 0.36 | 0.62 | 0.62 |
+
+The followers were not split further. At sixteen instances their VBE and junction-capacitance shares are about equal (previous section), and more instances would add hold-node capacitance that the gain at slow_hot cannot take.
+
+## Quad attempt 3: clamped steering swing
+
+Attempt 2 showed the trade. The lines must cross steeply, but every millivolt that a line moves while a neighbour holds the current comes back as offset. A line only needs the upper part of its sine, because the hand-overs happen at 0.7 of its amplitude. So the steering drivers went back to 6 mA per side, the loads were raised to about 280 Ω per line (four units of 4 µm), and eight diode-connected HBTs from VCC clamp each collector at one VBE under VCC. On the schematic at tt a line then crosses at 40 mV/ps (50 mV/ps for the unclamped 6 mA lines, 37 mV/ps in attempt 2), and its flat bottom no longer moves in the windows of the other channels. The scratch runs gave 1.10 mV rms per channel for the quad, against 1.94 mV in attempt 2. The figures are from commit eb75349 with the extracted core, with the commands of attempt 1.
+
+| Figure | Attempt 3 |
+|---|---|
+| offset_spread_mv, worst of 16 | 7.81 (sample 8) |
+| offset_spread_mv, median | 3.47 |
+| gain_mismatch_db, worst | 0.295 (sample 7), median 0.19 |
+| skew_ps, worst | 0.129 |
+| line_spread_mv, worst | 4.10 |
+| bandwidth at slow_hot (GHz) | 31.1 |
+| power_mw at tt | 207.0 |
+| gain_1g at tt (dB) | −4.01 |
+
+The median fell by a third, but the worst of 16 did not, and the gain mismatch came within 0.005 dB of its limit. In sample 7 the peaks of the four lines differ by up to 18 mV, against less than 6 mV in attempt 2. The top of a clamped collector swing is VCC less the load times the current that the side which is off still carries, and with a load 2.6 times larger the drivers' own mismatch moves that top and with it the hand-overs. The clamps also carry a different mean current at rest and when running, so the lines start about 70 mV above VS and settle with the coupling's 2 ns time constant, into the record. Commit 30a3fe2 therefore restores the drivers of attempt 2. A clamped driver would need a drive that switches its pair off completely, which is a change to the clock input stages.
+
+## Channel offsets after the quad attempts
+
+None of the three attempts was kept, so the quad stays at four instances per device with eight per output follower and 6 mA steering drivers. Attempt 2 gave the best worst of 16 (7.48 mV), still over the 5 mV limit, and it left 0.17 dB between the gain at slow_hot (−5.83 dB) and its limit, 0.028 V of stress margin at fast_cold and 5 GHz less bandwidth at slow_hot, for a core of twice the area. The clock input stages' fix took another 0.1 dB at slow_hot, so the binding gain row would have had almost no margin. Its other corners (`signoff sim signoff/disquad.toml demux --corner CORNER -j 1` at commit 30a3fe2, on its own branch) gave:
+
+| Corner | gain_1g (dB) | sndr_db | power_mw | output_cm_v |
+|---|---|---|---|---|
+| slow_hot | −5.83 | 41.8 | 154.1 | 0.84 |
+| slow_cold | −5.22 | 48.6 | 161.8 | 0.75 |
+| fast_cold | −1.76 | 58.4 | 223.5 | 0.97 |
+
+The slow_hot line is from commit eaefec5. We reran the slow_cold and fast_cold decks with every quad base, hold node, XP, XN and the input pins saved, in scratch copies of these runs, and did the same with the cells of commit 39f2bcd. With the smaller swing the quad's largest forward base-collector bias fell from 0.431 to 0.286 V at slow_cold and from 0.463 to 0.266 V at fast_cold, because the lines peak lower. XP sits lower for the same reason, so the Gm pair's rose from 0.399 to 0.451 V at slow_cold and from 0.241 to 0.333 V at fast_cold.
+
+In attempt 2 the spread comes from about 1.9 mV rms per channel from the quad, 1.3 mV from the output followers (their VBE and their junction capacitance in equal parts) and 0.4 mV from the reset followers and MIM units. That gives a median spread near 5 mV and a worst of 16 near 8 mV, as measured. A 5 mV worst needs about 1.5 mV rms in all. Neither more instances nor a steeper sine crossing gets there, because each instance's junction capacitance draws grow the offset as its VBE draws shrink it. What would close the row:
+
+- Clamped steering lines as in attempt 3, with clock input stages that switch the steering pairs off completely so that the top of every collector swing is VCC. The quad would then give about 1.1 mV rms.
+- A hold capacitance about 30 % larger with a Gm stage scaled to hold the gain. Every junction-capacitance share falls with the hold capacitance. With the clamped lines this estimates a worst of 16 near 5 mV, at about 2 mA more in the Gm stage and with more charge for the reset followers to restore.
+- A trim of each channel's held offset, or its calibration in the receiver next to gain and skew. The spread is static, so a one-time correction removes it.
