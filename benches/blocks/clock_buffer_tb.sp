@@ -194,21 +194,21 @@ let u = v(xclk.qin_eb) - v(xclk.qin_bb)
 let w = (w + u + abs(w - u))/2
 let veb_input = vecmax(w)
 echo "veb_input = $&veb_input"
-let w = v(s0) - v(xclk.ist_ea)
-let u = v(s2) - v(xclk.ist_eb)
+let w = v(xclk.ds0) - v(xclk.ist_ea)
+let u = v(xclk.ds2) - v(xclk.ist_eb)
 let w = (w + u + abs(w - u))/2
-let u = v(s1) - v(xclk.qst_ea)
+let u = v(xclk.ds1) - v(xclk.qst_ea)
 let w = (w + u + abs(w - u))/2
-let u = v(s3) - v(xclk.qst_eb)
+let u = v(xclk.ds3) - v(xclk.qst_eb)
 let w = (w + u + abs(w - u))/2
 let vce_steer = vecmax(w)
 echo "vce_steer = $&vce_steer"
-let w = v(xclk.ibuf_n) - v(s0)
-let u = v(xclk.ibuf_p) - v(s2)
+let w = v(xclk.ibuf_n) - v(xclk.ds0)
+let u = v(xclk.ibuf_p) - v(xclk.ds2)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qbuf_n) - v(s1)
+let u = v(xclk.qbuf_n) - v(xclk.ds1)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qbuf_p) - v(s3)
+let u = v(xclk.qbuf_p) - v(xclk.ds3)
 let w = (w + u + abs(w - u))/2
 let vbc_steer = vecmax(w)
 echo "vbc_steer = $&vbc_steer"

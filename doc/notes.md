@@ -48,7 +48,7 @@ The first cut's pins sat two VBE under the reset peak and so followed VCC. With 
 
 ## Quad forward bias at the cold corners
 
-With eight reset followers per node the reset lift fell, and a probe of the inner nets put the quad's largest forward Vbc at 0.476 V at fast_cold and 0.446 V at slow_cold. The upper multiplier was raised from 1.25 to 1.32 VBE and the reset coupling from 0.5 to 1 pF, which gives 0.425 V and 0.413 V. That is still above the plan's 0.4 V. At −20 °C the junction passes no useful current at 0.42 V, and the demux, HD3 and gain rows are met at both cold corners, so it stays as it is. The clock buffer's block bench (`make blocks`, tt) shows the same kind of figure in the steering drivers, whose collector trough sits 0.48 V under their base peak. No row judges forward Vbc, and the stress row checks Vce and reverse Vbe only.
+With eight reset followers per node the reset lift fell, and a probe of the inner nets put the quad's largest forward Vbc at 0.476 V at fast_cold and 0.446 V at slow_cold. The upper multiplier was raised from 1.25 to 1.32 VBE and the reset coupling from 0.5 to 1 pF, which gives 0.425 V and 0.413 V. That is still above the plan's 0.4 V. At −20 °C the junction passes no useful current at 0.42 V, and the demux, HD3 and gain rows are met at both cold corners, so it stays as it is. The clock buffer's block bench (`make blocks`, tt) gave 0.48 V for the steering drivers, but it took their collectors from the lines behind the coupling capacitors. Read at the collectors (ds0 to ds3), it gives 0.295 V (plain ngspice on `benches/blocks/clock_buffer_tb.sp` at tt, on commit 5e7a540 with only the testbench's collector nets changed). No row judges forward Vbc, and the stress row checks Vce and reverse Vbe only.
 
 ## One-sample memory at slow_hot
 
