@@ -5,10 +5,12 @@ The plan was read by reviewers who had no part in it, with only the requirements
 hand, and each fault below was shown by hand calculation with a failing case. The fixes went into
 the plan before design work started. A second reading of the plan later added cases 11 and 12.
 Cases 13 to 19 came from simulating the first cut at five corners and in the mismatch samples,
-and cases 20 to 24 from a review of the revised plan. "Status" says where each case stands and
-which run shows it. "Extracted run" is `signoff run signoff/disquad.toml` with the extracted
-core at commit 9df2851, and "final run" is the same command in a clean clone at commit 8060761,
-which added the model bench and gave the same circuit figures.
+and cases 20 to 24 from a review of the revised plan. Cases 25 to 29 came from a review of the
+signed-off design. "Status" says where each case stands and which run shows it. "Extracted run"
+is `signoff run signoff/disquad.toml` with the extracted core at commit 9df2851, and "final run"
+is the same command in a clean clone at commit 8060761, which added the model bench and gave the
+same circuit figures. "Restart run" is `.ci/run` in a clean clone at commit 61a1102, after the
+clock input stages were changed for stopped clocks.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +209,61 @@ which added the model bench and gave the same circuit figures.
      - model_sndr; CI time in the README
      - built; seeds 1 to 4 of the whole circuit at 15.125 GHz at each corner, the same draws as
        mismatch samples 1 to 4 at tt; model_sndr is printed at every corner (final run)
+   * - 25
+     - A clock source that stops rests at a peak. With both clocks held at +0.3 V for 0.4 ns and
+       then running at fast_cold and 2.625 V, the reset coupling capacitors store about 1.38 V,
+       a reset line peaks at 3.47 V, two pins reach 1.77 V and an output follower sees 1.71 V of
+       Vce. The stress bench stopped the clocks only at their mean.
+     - serious
+     - Every clock pair comes back balanced with a static input, and the stress bench holds the
+       clocks frozen in one state as well as at their mean before running them.
+     - stress and output_peak rows at five corners, frozen start; the restart fault
+     - met; the input stages' emitters are joined by 0.28 pF and no resistor, and the stress bench
+       runs a second transient with I at its positive and Q at its negative peak, the worst of
+       the four stopped states (design notes). Worst margin 0.063 V and pin peak 1.287 V, both at
+       fast_cold (restart run). The planted fault puts the 30 Ω back and misses stress there
+   * - 26
+     - The offset spread is a design-level miss. The quad's VBE spread against the crossing slope
+       gives 2.1 mV σ per channel and a worst of 16 near 11 to 14 mV, and the three recorded
+       attempts changed only the followers.
+     - serious (own row)
+     - Three attempts on the quad: more instances at lower current, a smaller or a clamped
+       steering swing.
+     - offset_spread, 16 samples; model_sndr
+     - missed; the best attempt gave 7.48 mV, but none was kept, because the first two left 0.21 dB
+       or less of gain margin at slow_hot and the third came within 0.005 dB of the gain mismatch
+       limit. The quad's junction
+       capacitance draws couple the neighbours' line swings into XP and do not average down with
+       more instances (design notes). 11.8 mV worst of 16 as built (restart run), in the pending
+       list
+   * - 27
+     - Forward base-collector bias is never judged; the quad reaches 0.41 to 0.43 V at the cold
+       corners.
+     - minor
+     - The demux bench prints the largest forward Vbc of the signal-path HBTs and its group, held
+       at 0.5 V at every corner; the stress bench prints it over its whole record.
+     - own row vbc_forward at five corners
+     - met; 0.467 V in the quad at fast_cold and 0.333 to 0.423 V elsewhere (restart run). The
+       steering drivers' 0.48 V came from a testbench that read their collectors behind the
+       coupling capacitors; at the collectors it is 0.295 V at tt
+   * - 28
+     - The reset memory μ is 5.05 % at slow_hot against the 1 % that case 5 set, and the table
+       did not say so.
+     - minor
+     - The table states the measured memory per corner.
+     - model bench parameters, every corner
+     - stated; μ is 0.47 % at tt, 1.12 % at slow_cold, 0.32 % at fast_hot, 5.04 % at slow_hot and
+       −0.16 % at fast_cold for a full-scale sine (model bench, restart run). The bandwidth row is
+       still met at slow_hot (34.6 GHz), where the gain ripples with a 16 GHz period
+   * - 29
+     - The read-to-reset margin is documented only at tt. At fast_cold the side that drooped most
+       starts resetting about 5 ps after the read.
+     - serious
+     - The demux bench prints the valid hold window after the read at the sub-ADC capacitors, at
+       least 5 ps at every corner (own row).
+     - own row hold_window at five corners
+     - missed; 1.92 ps at fast_cold, 2.63 ps at fast_hot, 4.62 ps at tt, 7.97 ps at slow_cold and
+       11.86 ps at slow_hot (restart run). Each corner holds its capacitors within 4 mV for 9.2 to
+       11.9 ps after its own best read, but those reads lie 9 ps apart, because the clock
+       buffer's delay and the sub-ADC's settling move with the corner. Three attempts are in the
+       design notes, and the row is in the pending list

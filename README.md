@@ -12,20 +12,20 @@ Disquad is a 1-to-4 current-mode analog demultiplexer macro on IHP SG13G2 for an
 
 Channel m takes the current while its steering line S_m is the highest of the four (S0 = I+, S1 = Q+, S2 = I−, S3 = Q−, and Q lags I by 90°). Its reset line R_m has the phase of S_(m−1), so the hold node is recharged a quarter period before its window opens and stays untouched through the hold.
 
-Each window's width, and so each channel's gain, is set by where its steering line crosses its neighbours. The four lines are therefore AC-coupled through 1 pF onto one shared node VS through equal 2 kΩ units, so every line has the same mean whatever the clock drivers' offsets do. The drivers limit, and their split emitters are joined by a capacitor and no resistor, so each side's mean current is its own tail's with the clocks running or stopped and the lines do not step when the clocks start. VICM, VS and VRB (the reset lines' rest level) are multiples of one VBE stacked from ground, so the hold nodes and output pins follow the devices below them rather than VCC. The design is described in `doc/`: the review of the plan is in `doc/design_review.rst` and the failures met on the way, with their cause and fix, are in `doc/notes.md`.
+Each window's width, and so each channel's gain, is set by where its steering line crosses its neighbours. The four lines are therefore AC-coupled through 1 pF onto one shared node VS through equal 2 kΩ units, so every line has the same mean whatever the clock drivers' offsets do. The drivers limit, and their split emitters are joined by a capacitor and no resistor, so each side's mean current is its own tail's with the clocks running or stopped and the lines do not step when the clocks start. The clock input stages are built the same way, so a clock source that stops at one of its peaks leaves every pair behind it balanced and charges none of the coupling capacitors. VICM, VS and VRB (the reset lines' rest level) are multiples of one VBE stacked from ground, so the hold nodes and output pins follow the devices below them rather than VCC. The design is described in `doc/`: the review of the plan is in `doc/design_review.rst` and the failures met on the way, with their cause and fix, are in `doc/notes.md`.
 
 | Level | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | VICM (V) | 1.30 | 1.31 | 1.28 | 1.23 | 1.37 |
-| VS (V) | 1.71 | 1.69 | 1.67 | 1.60 | 1.79 |
+| VS (V) | 1.70 | 1.69 | 1.67 | 1.60 | 1.79 |
 | VRB (V) | 2.37 | 2.32 | 2.33 | 2.25 | 2.49 |
-| held output common mode at the read (V) | 0.85 | 0.70 | 0.93 | 0.79 | 0.91 |
+| held output common mode at the read (V) | 0.84 | 0.69 | 0.93 | 0.78 | 0.91 |
 
-The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from `signoff sim signoff/disquad.toml demux --corner CORNER` on the extracted core at the commit after the extracted run. The four channels agree within 2 mV. Over the corners it spans 0.70 to 0.94 V, and with VCC at 2.625 V no pin rises above 1.21 V, clocks stopped or running.
+The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from the final run below. The four channels agree within 1 mV. Over the corners it spans 0.69 to 0.93 V. With VCC at 2.625 V no pin rises above 1.29 V, with the clocks at their mean, frozen at a peak or running.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, and every row of the specification with its limit and its figures from the schematic, the extracted core and the model, each naming its run, with the main curves. In the final run, `signoff run signoff/disquad.toml` in a clean clone at commit 8060761, every binding row is met at all five corners with the extracted core, and the model's gain at 7.125 GHz is within 0.06 to 0.17 dB of the transistors'. Two rows stay open. The channel offset spread, a row of our own, is 14.0 mV against 5 mV after three recorded attempts, and the model's recombined SNDR, a stretch row, is 26.2 dB against 28 dB at slow_hot because of those offsets. Both are listed with their reasons in `signoff/pending`, which `make test` prints, and `signoff run signoff/core.toml` ends SIGNOFF PASS.
+The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, and every row of the specification with its limit and its figures from the schematic, the extracted core and the model, each naming its run, with the main curves. In the final run, `.ci/run` in a clean clone at commit 61a1102, every binding row is met at all five corners with the extracted core, the stress and output_peak rows hold with the clocks frozen at a peak before they start, and the model's gain at 7.125 GHz is within 0.03 to 0.16 dB of the transistors'. Two rows of our own stay open. The channel offset spread is 11.8 mV against 5 mV, after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 1.92 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints, with the parts of the specification that are not built yet. `signoff run signoff/core.toml` ends SIGNOFF PASS, and every planted fault is caught.
 
 ## Getting started
 
@@ -33,7 +33,7 @@ Two commands set everything up on a fresh machine and run it:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input) |
+| `make demo` | installs the Python packages, draws the core, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input); `signoff sim` reports the pending hold_window row as missed at tt, and the demo goes on |
 | `make test` | installs the Python packages, runs the unit tests, draws the core (`make layout`), then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make datasheet` draws the datasheet's plots into `doc/` from the run folder that `make test` leaves in `build/signoff/disquad`: sampled gain against frequency at every corner with the model's curves, the four held streams at 1 GHz, the gain and instant spread over the 16 mismatch samples, and the drawn core.
@@ -48,15 +48,15 @@ The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PD
 
 ## Testbenches
 
-The benches in `benches/` are plain ngspice decks that include `benches/fixture.inc`. It drives every input and clock pin from a 50 Ω source referenced to VICM or VCKCM, with the sources at their mean for the operating point and ramped in over 0.25 ns, and loads every output with the sub-ADC model (30 fF of pin wiring, then 100 Ω of rppd into a 50 fF cap_cmim). Records start at 0.5625 ns and hold 16 samples per channel. Every channel is read at the sub-ADC capacitor 48 ps after its window centre as seen at the clock pins, which is about +180° after the real window because the clock buffer delays it by 16 to 21 ps. The post scripts in `disquad/post.py` fit sines at the known tone to those samples.
+The benches in `benches/` are plain ngspice decks that include `benches/fixture.inc`. It drives every input and clock pin from a 50 Ω source referenced to VICM or VCKCM, with the sources at their mean for the operating point and ramped in over 0.25 ns, and loads every output with the sub-ADC model (30 fF of pin wiring, then 100 Ω of rppd into a 50 fF cap_cmim). Records start at 0.5625 ns and hold 16 samples per channel. Every channel is read at the sub-ADC capacitor 48 ps after its window centre as seen at the clock pins, which is about +180° after the real window because the clock buffer delays it by 16 to 21 ps. The post scripts in `disquad/post.py` fit sines at the known tone to those samples. The demux bench also records both sub-ADC capacitors of every channel for one period past the last read. Its hold window is the shortest time from a read until either capacitor leaves its read value by 1 % of the 400 mVppd full scale. Its forward Vbc is taken over the record for the Gm pair, quad, reset followers and output followers, found by the nets on their bases, and a note names the group that reaches it.
 
 | Bench | Input | Figures |
 |---|---|---|
-| demux | 1 GHz | `sndr_db`, `gain_db` per channel, `power_mw`, `spread_gain_db`, `spread_instant_ps`, `output_cm_v`, `vicm_v`, `vs_v`, `vrb_v` |
+| demux | 1 GHz | `sndr_db`, `gain_db` per channel, `power_mw`, `spread_gain_db`, `spread_instant_ps`, `output_cm_v`, `vicm_v`, `vs_v`, `vrb_v`, `hold_window_ps`, `vbc_forward_v` |
 | bandwidth | 1, 13.125, 21.125, 25.125, 29.125, 33.125, 37.125, 41.125, 45.125 GHz | `bw_ghz` per channel, the first −3 dB crossing interpolated between tones (the top tone, with a note, if none crosses) |
 | hd3 | 7.125 GHz | `hd3_dbc` per channel |
 | mismatch | 15.125 GHz | `gain_mismatch_db`, `skew_ps`, `offset_spread_mv`, `line_spread_mv` |
-| stress | 1 GHz, clocks stopped for 0.4 ns, VCC 2.625 V | `stress_margin_v`, `output_peak_v` |
+| stress | 1 GHz, VCC 2.625 V, two transients: clocks at their mean for 0.4 ns, and clocks frozen from the operating point with I at its positive and Q at its negative peak for 0.4 ns, each then running | `stress_margin_v`, `output_peak_v`, `vbc_forward_v` (over both whole records, no row) |
 | feedthrough | 20 GHz, read at the output pins | `feedthrough_db` |
 | core (`signoff/core.toml`) | 1 GHz into the core alone, lines from 50 Ω sources | `core_gain_db` per channel at the hold nodes |
 | model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` per channel and `sndr_db` per seed, both from the model |
@@ -86,7 +86,7 @@ It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's tra
 
 ## Simulation time
 
-ngspice on one thread takes about 0.22 minutes per simulated nanosecond for the whole circuit on the schematic and about 0.33 minutes with the extracted core. The whole sign-off simulates about 190 ns: five corners of demux, bandwidth, hd3, stress and feedthrough, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the two planted faults. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 755 s in all and about 71 core-minutes, within the 30-minute aim, so a 2-core machine would need about 36 minutes. The model bench took 3.1 to 5.5 minutes per corner and one extracted bandwidth corner about 5 minutes, both far inside their benches' 20 and 40 minutes.
+The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the three planted circuit faults, of which the restart fault reruns the stress bench at every corner. `make demo` adds one demux run. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 2081 s in all, over the 30-minute aim, and its sign-off runs added up to about 211 core-minutes. ngspice ran about 2.5 times slower per simulated nanosecond there than in the run recorded before (755 s and about 71 core-minutes at commit 8060761): a demux run took about 100 s with the extracted core against about 32 s at the 0.33 minutes per nanosecond recorded then, and the circuit changes since add mainly the stress bench's second transient, the restart fault and the demo, about 15 core-minutes. The model bench took 9.2 to 11.6 minutes per corner and one extracted bandwidth corner 14 to 16 minutes, inside their benches' 20 and 40 minutes. A 2-core machine of the same speed would need about 110 minutes, near CI's 120-minute limit.
 
 ## Layout
 

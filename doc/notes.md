@@ -213,7 +213,7 @@ Three attempts, each run at the corners named (windows at a 48 ps read unless gi
 | 2 | Bleed rppd from VCC into XP and XN (about 1.0 or 1.4 mA) to shrink the common-mode fall | fast_cold 2.36 or 2.35 ps against 2.39 ps without. At slow_hot the SNDR fell from 43.3 to 31.8 or 26.3 dB and the gain rose by 1.2 or 1.9 dB (schematic, scratch copy of commit ae274ba). The gain rise points at a larger reset memory, which was not traced | no |
 | 3 | A MIM from each hold node to the complementary reset line r(m+2), which cancels the followers' common-mode feedthrough | One 45 fF unit overcompensates (fast_cold 1.17 ps, the quad's forward Vbc 0.548 V). A 2.5 µm cap with the hold units trimmed to 5.25 µm widened every corner's span to 11 to 12 ps, but the spans still moved 9 ps between fast_cold and slow_hot, so the best read (48 ps) gave 3.30 ps at slow_hot and 3.96 ps at fast_cold (extracted, commit a882dff). The slow_hot bandwidth did not move (33.4 against 33.2 GHz on the schematic) | no |
 
-Attempt 3 was drawn and passed DRC and LVS (commit 4fe2161), and it was reverted. It took the quad's forward Vbc at fast_cold to 0.499 V, against the 0.5 V of the vbc_forward row, and the gain at slow_hot to −5.48 dB, a margin that every attempt on the channel offsets (below) also draws on. It does show what would close the row. Each corner has a span of 11 to 12 ps, so a sub-ADC clock that follows the clock buffer's delay (a replica of the buffer, or a read clock taken from it) instead of a fixed delay from the clock pins would leave more than 5 ps at every corner. With the neutralising caps the held common mode at the pins also stays flatter. Until then the row stays in `signoff/pending`.
+Attempt 3 was drawn and passed DRC and LVS (commit 4fe2161), and it was reverted. It took the quad's forward Vbc at fast_cold to 0.499 V, against the 0.5 V of the vbc_forward row, and the gain at slow_hot to −5.48 dB, a margin that every attempt on the channel offsets (below) also draws on. It does show what would close the row. Each corner has a span of 11 to 12 ps, so a sub-ADC clock that follows the clock buffer's delay (a replica of the buffer, or a read clock taken from it) instead of a fixed delay from the clock pins would leave more than 5 ps at every corner. With the neutralising caps the held common mode at the pins also stays flatter. In the restart run (`.ci/run` in a clean clone at commit 61a1102, after the clock input stages' fix below) the windows at the 48 ps read were 1.92 ps at fast_cold, 2.63 ps at fast_hot, 4.62 ps at tt, 7.97 ps at slow_cold and 11.86 ps at slow_hot. Read at each corner's own best instant, from 39.0 ps at fast_cold to 48.0 ps at slow_hot, they would be 9.2 to 11.9 ps. Until the read follows the buffer, the row stays in `signoff/pending`.
 
 ## Forward base-collector bias
 
