@@ -6,6 +6,8 @@ Disquad demux testbench, 1 GHz at 400 mVppd
 save v(inp) v(inn) v(vcc) i(VCC) v(adc0p) v(adc0n) v(adc1p) v(adc1n) v(adc2p) v(adc2n) v(adc3p) v(adc3n)
 save v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n)
 save v(vicm) v(xdut.vs) v(xdut.vrb)
+
+* bases and collectors of the signal-path HBTs, for their forward Vbc
 save v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3)
 save v(xdut.h0p) v(xdut.h0n) v(xdut.h1p) v(xdut.h1n) v(xdut.h2p) v(xdut.h2n) v(xdut.h3p) v(xdut.h3n)
 save v(xdut.xout0p.col) v(xdut.xout0n.col) v(xdut.xout1p.col) v(xdut.xout1n.col)
@@ -27,12 +29,9 @@ wrdata pins.txt v(out0p) v(out0n) v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v
 * sub-ADC capacitors, for the hold window after each read
 wrdata adc.txt v(adc0p) v(adc0n) v(adc1p) v(adc1n) v(adc2p) v(adc2n) v(adc3p) v(adc3n)
 
-* bases and collectors of the signal-path HBTs, for their forward Vbc
+* every saved vector, for the forward Vbc
 set filetype=binary
-write junctions.raw v(inp) v(inn) v(vcc) v(xdut.xcore.xp) v(xdut.xcore.xn) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3)
-+ v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.h0p) v(xdut.h0n) v(xdut.h1p) v(xdut.h1n) v(xdut.h2p) v(xdut.h2n)
-+ v(xdut.h3p) v(xdut.h3n) v(xdut.xout0p.col) v(xdut.xout0n.col) v(xdut.xout1p.col) v(xdut.xout1n.col)
-+ v(xdut.xout2p.col) v(xdut.xout2n.col) v(xdut.xout3p.col) v(xdut.xout3n.col)
+write junctions.raw
 
 * supply power over the 16-sample record
 let supply = -v(vcc)*i(VCC)
