@@ -1,7 +1,12 @@
 # Disquad core from the kit's PCells, run by `make layout` into build/layout/core.gds
 
 import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Drawing  # noqa: E402
 
 # sizes that may still change
 R_DEG_LENGTH = 0.8
@@ -15,67 +20,11 @@ OUTPUT = os.environ.get("CORE_GDS", "build/layout/core.gds")
 CHANNELS = 4
 SINKS_PER_SIDE = 10
 
-ly = pya.Layout()
-ly.technology_name = "sg13g2"
-ly.dbu = 0.001
-top = ly.create_cell("core")
-
-GATPOLY = ly.layer(5, 0)
-METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0), 6: ly.layer(126, 0)}
-LABEL = {1: ly.layer(8, 25), 2: ly.layer(10, 25), 3: ly.layer(30, 25), 4: ly.layer(50, 25), 5: ly.layer(67, 25), 6: ly.layer(126, 25)}
-VIA = {1: ly.layer(19, 0), 2: ly.layer(29, 0), 3: ly.layer(49, 0), 4: ly.layer(66, 0), 5: ly.layer(125, 0)}
-
-
-# Drawing primitives
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def hwire(metal, y, x1, x2, width):
-    box(METAL[metal], x1, y - width / 2, x2, y + width / 2)
-
-
-def vwire(metal, x, y1, y2, width):
-    box(METAL[metal], x - width / 2, y1, x + width / 2, y2)
-
-
-def via(level, x, y):
-    """One cut between Metal(level) and Metal(level+1), with 0.39 um pads on both."""
-    box(VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    for metal in (level, level + 1):
-        box(METAL[metal], x - 0.195, y - 0.195, x + 0.195, y + 0.195)
-
-
-def stack(x, y, low, high):
-    for level in range(low, high):
-        via(level, x, y)
-
-
-def top_via(x, y):
-    """TopVia1 from TopMetal1 onto a Metal5 pad."""
-    box(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    box(METAL[5], x - 0.31, y - 0.31, x + 0.31, y + 0.31)
-
-
-def label(metal, text, x, y):
-    top.shapes(LABEL[metal]).insert(pya.DText(text, pya.DTrans(x, y)))
-
-
-def place(cell, x, y, mirror=False):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, mirror, x, y)))
-
-
-def pcell(name, **params):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"the kit has no PCell {name}")
-    return cell
-
-
-def pin_boxes(cell, layer, datatype=2):
-    boxes = [shape.dbox for shape in cell.each_shape(ly.layer(layer, datatype)) if shape.is_box()]
-    return sorted(boxes, key=lambda b: b.center().y)
+drawing = Drawing("core")
+ly = drawing.ly
+METAL, VIA, GATPOLY = drawing.metal, drawing.cut, drawing.gatpoly
+box, hwire, vwire, via, stack = drawing.box, drawing.hwire, drawing.vwire, drawing.via, drawing.stack
+top_via, label, place, pcell, pin_boxes = drawing.top_via, drawing.label, drawing.place, drawing.pcell, drawing.pin_boxes
 
 
 # Kit cells
@@ -431,7 +380,4 @@ for hand in (-1, 1):
     stack(x_vcc, Y_VCC_RAIL, 3, 5)
 
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-ly.write(OUTPUT)
-bbox = top.dbbox()
-print(f"core: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2, {OUTPUT}")
+drawing.write(OUTPUT)
