@@ -11,7 +11,7 @@ from draw import Drawing  # noqa: E402
 # sizes that may still change
 R_DEG_LENGTH = 0.8
 R_DEG_WIDTH = 2.0
-MIM_SIDE = 5.4
+MIM_SIDE = 4.5
 FOLLOWERS_PER_NODE = 8
 QUAD_INSTANCES = 4
 
@@ -84,7 +84,7 @@ BRIDGE_Y = 0.75
 
 COLUMN_WIDTH = SLOTS * RING_PITCH
 MIM_PITCH_X = COLUMN_WIDTH / 2
-MIM_PITCH_Y = MIM_BOTTOM.height() + 0.3
+MIM_PITCH_Y = 6.9                         # the Gm stage beside the rows sets the pitch
 CENTRE_WIDTH = 3 * MIM_PITCH_X
 
 # steering and reset lines with vss on both sides, between the first two hold stubs
@@ -95,9 +95,14 @@ SHIELD_X = [RING_PITCH + LINE_PITCH * (k - 2) for k in (0, 2, 4)]
 
 # hold capacitor rows over the followers, and a row of dummies outside them
 MIM_ROWS = [Y_RESET - MIM_PITCH_Y / 2, Y_RESET + MIM_PITCH_Y / 2, Y_RESET + 1.5 * MIM_PITCH_Y]
-Y_RAIL = MIM_ROWS[2] + MIM_BOTTOM.top + 1.15
-Y_TOP = Y_RAIL + 0.9
-Y_VCC_RAIL = -(Y_RAIL + 1.6)
+Y_RAIL = MIM_ROWS[2] + 4.45
+
+# hold array joins beyond the vss rail, each between two Metal5 shields
+SHIELD_Y = [Y_RAIL + 2.43 + 1.72 * k for k in range(5)]
+JOIN_Y = [y + 0.86 for y in SHIELD_Y[:-1]]
+Y_TRACK = SHIELD_Y[-1] + 1.0
+Y_TOP = Y_TRACK
+Y_VCC_RAIL = -(SHIELD_Y[-1] + 1.6)
 
 # Columns side by side couple their hold nodes slightly, so we pair channels half a period
 # apart (0 with 2, 1 with 3) and every channel sees the same kind of neighbour.
@@ -109,6 +114,26 @@ slot_offsets = [RING_PITCH * (k + 0.5) for k in range(SLOTS)]
 hold_offsets = [x + (0.45 if k % 2 == 0 else -0.45) for k, x in enumerate(slot_offsets)]
 
 x_outer = column_x[-1] + COLUMN_WIDTH + MIM_PITCH_X / 2
+
+# Common-centroid hold array. Channel m uses the plate column over its own column's second
+# slot pair and the mirror of it across the Gm stage. Its P and N nodes take two units in each,
+# crossed over rows and halves, so every node's centroid is the array's centre. Each node
+# has a TopMetal2 track over both of its plate columns (P on the inner side, N on the outer),
+# joined by a full-width Metal5 line beyond the vss rail, P above the core and N below it.
+# Every node then carries the same length of track and join, between vss shields.
+Y_DROP = 5.5
+TRACK_OFFSET = 2.2
+TRACK_WIDTH = 2.0
+JOIN_WIDTH = 0.62
+JOIN_SHIELD = 0.3
+JOIN_ORDER = [0, 1, 2, 3]
+
+
+def track_x(x_plate, side):
+    """The P (side=+1) or N (side=-1) track over a plate column."""
+    inward = -1 if x_plate > 0 else 1
+    return x_plate + side * inward * TRACK_OFFSET
+
 x_vss_end = x_outer + MIM_BOTTOM.right + 1.3
 x_vcc_end = x_vss_end + 1.4
 
@@ -153,15 +178,16 @@ def channel_half(x0, channel, side):
     stack(x0 + LINE_X["r"], side * Y_RESET, 1, 4)
     label(2, f"h{channel}{suffix}", x0 + COLUMN_WIDTH / 2, side * Y_JOIN)
 
-    # hold capacitor block, four units on one top-plate bar with its drop in the column's middle
-    x_left, x_right = x0 + MIM_PITCH_X / 2, x0 + 1.5 * MIM_PITCH_X
-    y_low, y_high = sorted((side * (MIM_ROWS[0] + MIM_TOP.bottom), side * (MIM_ROWS[1] + MIM_TOP.top)))
-    box(METAL[6], x_left + MIM_TOP.right - 0.3, y_low, x_right + MIM_TOP.left + 0.3, y_high)
+    # drop from the hold strap to a TopMetal1 stub under the node's own array tracks
     x_drop = x0 + COLUMN_WIDTH / 2
-    top_via(x_drop, side * Y_RESET)
-    stack(x_drop, side * Y_RESET, 3, 5)
-    vwire(3, x_drop, side * Y_JOIN, side * Y_RESET, STUB_WIDTH)
     via(2, x_drop, side * Y_JOIN)
+    vwire(3, x_drop, side * Y_DROP, side * Y_JOIN, STUB_WIDTH)
+    stack(x_drop, side * Y_DROP, 3, 5)
+    top_via(x_drop, side * Y_DROP)
+    x_own = x0 + 1.5 * MIM_PITCH_X
+    stub = [x_own - TRACK_OFFSET, x_own + TRACK_OFFSET]
+    box(METAL[6], x_drop - 0.95, side * Y_DROP - 0.95, max(stub) + 0.95, side * Y_DROP + 0.95)
+    drawing.top_via2(track_x(x_own, side), side * Y_DROP)
 
 
 for x0, channel in zip(column_x, COLUMN_CHANNELS):
@@ -325,9 +351,8 @@ vwire(5, -2.0, -(Y_SINK + 5.475), Y_SINK + 5.475, 0.6)
 
 # Hold capacitor array
 
-# All 32 units form one array at the slot-pair pitch, with dummies in the outer rows and in a
-# column at each end of each half, so that every block has the same neighbours. A cross-channel
-# common-centroid arrangement is not used because it would spread every hold node over the array.
+# 32 units at the slot-pair pitch, with dummies in the outer rows, at both ends and beside the
+# Gm stage, so that every unit has the same neighbours.
 grid = []
 for k in range(half):
     grid += [(column_x[k] + MIM_PITCH_X * (j + 0.5), True) for j in range(2)]
@@ -346,8 +371,42 @@ for x, used in grid:
 
         # dummy top plates onto the rail
         y_first = MIM_ROWS[2] if used else MIM_ROWS[0]
-        box(METAL[6], x - 0.82, side * y_first, x + 0.82, side * (Y_RAIL + 0.9))
+        box(METAL[6], x - 0.82, side * y_first, x + 0.82, side * (Y_RAIL + 0.63))
         box(VIA[5], x - 0.21, side * Y_RAIL - 0.21, x + 0.21, side * Y_RAIL + 0.21)
+
+# units of each node, crossed over rows and halves
+x_join_end = max(x for x, used in grid if used) + TRACK_OFFSET + 1.5
+for x0, channel in zip(column_x, COLUMN_CHANNELS):
+    x_own = x0 + 1.5 * MIM_PITCH_X
+    inner, outer = MIM_ROWS[0], MIM_ROWS[1]
+    units = {1: [(x_own, inner), (-x_own, outer), (x_own, -outer), (-x_own, -inner)],
+             -1: [(x_own, outer), (-x_own, inner), (x_own, -inner), (-x_own, -outer)]}
+    for side, places in units.items():
+        for x, y in places:
+            drawing.top_via2(track_x(x, side), y)
+        y_join = side * JOIN_Y[JOIN_ORDER.index(channel)]
+        hwire(5, y_join, -x_join_end, x_join_end, JOIN_WIDTH)
+        # Every track runs from the far half's last unit to the outermost join, so that all
+        # nodes carry the same length and P and N overlap equally.
+        for x in (x_own, -x_own):
+            x_track = track_x(x, side)
+            vwire(7, x_track, -side * (MIM_ROWS[1] + 1.0), side * (JOIN_Y[-1] + 1.0), TRACK_WIDTH)
+            drawing.top_via2(x_track, y_join)
+            top_via(x_track, y_join)
+
+# vss shields: Metal5 between the joins, TopMetal2 between the plate columns
+used_x = sorted(x for x, _ in grid)
+shield_x = [(a + b) / 2 for a, b in zip(used_x, used_x[1:]) if a * b > 0]
+for side in (1, -1):
+    for y in SHIELD_Y:
+        hwire(5, side * y, -x_vss_end, x_vss_end, JOIN_SHIELD)
+    for hand in (-1, 1):
+        vwire(5, hand * x_vss_end, side * Y_RAIL, side * SHIELD_Y[-1], 0.6)
+for x in shield_x:
+    vwire(7, x, -Y_TRACK, Y_TRACK, TRACK_WIDTH)
+    for side in (1, -1):
+        drawing.top_via2(x, side * Y_RAIL)
+        top_via(x, side * Y_RAIL)
 
 
 # Supplies
