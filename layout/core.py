@@ -38,6 +38,28 @@ SINK = pcell("nmos", w="10u", l="0.5u", ng=2)
 TAP = pcell("ptap1", w="0.78u", l="0.78u")
 GATE_CONTACT = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
+# DC paths, average currents in mA. Each hold node takes the Gm stage's 2.8 mA for a quarter of
+# the period, so the followers of one hand (two channels, P and N) draw 2.8 mA from vcc.
+dc_paths = {
+    "vcc_rail": ("vcc", 2.8),
+    "vcc_riser": ("vcc", 2.8),
+    "vcc_strap": ("vcc", 0.7),
+    "vss_rail": ("vss", 2.8),
+    "vss_end": ("vss", 1.4),
+    "vss_source_bar": ("vss", 1.4),
+    "vss_sink_riser": ("vss", 1.4),
+    "gm_emitter": ("ep, en", 1.4),
+    "gm_sink_line": ("ep, en", 0.84),
+    "gm_collector": ("xp, xn", 1.4),
+    "xp_bridge": ("xp, xn", 1.4),
+    "xp_feed": ("xp, xn", 1.4),
+    "xp_bus": ("xp, xn", 0.7),
+    "quad_collector": ("h0p .. h3n", 0.175),
+}
+for name, (net, current) in dc_paths.items():
+    drawing.dc_path(name, net, current)
+strap, cuts, cut_stack = drawing.strap, drawing.cuts, drawing.cut_stack
+
 # npn13G2 bars, base below the emitter and collector above (device coordinates)
 BASE_BAR, COLLECTOR_BAR = pin_boxes(NPN, 8)
 GM_BASE, GM_COLLECTOR = pin_boxes(NPN_GM, 8)
@@ -80,7 +102,7 @@ VCC_GAP = 0.86                            # collector bar to the vcc strap's cen
 BAR_REACH = 0.62
 STUB_WIDTH = 0.39
 XP_WIDTH = 1.2
-BRIDGE_Y = 0.75
+BRIDGE_Y = 0.55
 
 COLUMN_WIDTH = SLOTS * RING_PITCH
 MIM_PITCH_X = COLUMN_WIDTH / 2
@@ -152,7 +174,8 @@ def channel_half(x0, channel, side):
         box(METAL[1], x + BASE_BAR.left, side * (Y_QUAD + BASE_BAR.top), x + BASE_BAR.right, side * Y_STEER)
         box(METAL[1], x + COLLECTOR_BAR.left, side * (Y_QUAD + COLLECTOR_BAR.bottom),
             x + COLLECTOR_BAR.right, side * (Y_QUAD + COLLECTOR_BAR.top + BAR_REACH))
-        stack(x_hold, side * Y_HOLD_VIA, 1, 3)
+        cuts("quad_collector", 1, x_hold, side * Y_HOLD_VIA, 1, 1)
+        cuts("quad_collector", 2, x_hold, side * Y_HOLD_VIA, 1, 1)
 
         # followers, bases on the reset strap, collectors on the vcc straps
         for y_row, mirrored in zip(FOLLOWER_ROW_Y, FOLLOWER_MIRRORED):
@@ -205,18 +228,26 @@ for x0, channel in zip(column_x, COLUMN_CHANNELS):
             via(4, x0 + x, side * Y_RAIL)
 
 
-# XP and XN, Metal2 through the quad emitters, bridged on Metal3 under the Gm stage
+# XP and XN, Metal2 through the quad emitters. The Gm collectors meet on a Metal3 bridge under
+# the Gm stage, which runs out on Metal5 and drops onto each half's bus at its centre, the
+# boundary between its two columns, so that both columns sit the same distance from the Gm stage.
 x_join = CENTRE_WIDTH / 2 + 1.5
+x_feed = CENTRE_WIDTH / 2 + COLUMN_WIDTH
 for side in (1, -1):
     y = side * Y_QUAD
-    first = column_x[0] + slot_offsets[0] - 1.2
-    last = column_x[-1] + slot_offsets[-1] + 1.2
-    hwire(2, y, first, -x_join + 0.3, XP_WIDTH)
-    hwire(2, y, x_join - 0.3, last, XP_WIDTH)
-    hwire(3, side * BRIDGE_Y, -x_join - 0.3, x_join + 0.3, 0.5)
-    for x in (-x_join, x_join):
-        via(2, x, y)
-        vwire(3, x, side * BRIDGE_Y, y, 0.6)
+    outer = -(column_x[0] + slot_offsets[0] - 1.2)
+    for hand in (-1, 1):
+        strap("xp_bus", 2, hand * x_feed - XP_WIDTH / 2, y - XP_WIDTH / 2, hand * x_feed + XP_WIDTH / 2, y + XP_WIDTH / 2)
+        hwire(2, y, hand * outer, hand * (2 * x_feed - outer), XP_WIDTH)
+        cut_stack("xp_feed", hand * x_join, side * BRIDGE_Y, 3, 5)
+        width = drawing.width("xp_feed", 5)
+        strap("xp_feed", 5, hand * x_join, side * BRIDGE_Y - width / 2, hand * x_feed, side * BRIDGE_Y + width / 2)
+        cut_stack("xp_feed", hand * x_feed, side * BRIDGE_Y, 3, 5)
+        width = drawing.width("xp_feed", 3)
+        strap("xp_feed", 3, hand * x_feed - width / 2, side * BRIDGE_Y, hand * x_feed + width / 2, y)
+        cuts("xp_feed", 2, hand * x_feed, y)
+    width = drawing.width("xp_bridge", 3)
+    strap("xp_bridge", 3, -x_join, side * BRIDGE_Y - width / 2, x_join, side * BRIDGE_Y + width / 2)
 
 
 # Gm stage, a cross-quad of four Nx=2 instances
@@ -244,21 +275,23 @@ for side in (1, -1):
             x_dev + GM_COLLECTOR.right, side * (Y_QUAD - GM_COLLECTOR.top - 0.5))
         box(METAL[1], x_dev + GM_BASE.left, side * (Y_QUAD - GM_BASE.top),
             x_dev + GM_BASE.right, side * (Y_QUAD - GM_BASE.bottom + BAR_REACH))
-        for dy in (-0.45, 0.0, 0.45):
-            via(2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev + dy)
+        cuts("gm_emitter", 2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev)
 
     # own side: collector to its bridge, base to its termination, emitter to the near sink line
-    stack(-5.6, side * Y_COLLECTOR_VIA, 1, 3)
-    vwire(3, -5.6, side * BRIDGE_Y, side * Y_COLLECTOR_VIA, STUB_WIDTH)
+    cut_stack("gm_collector", -5.6, side * Y_COLLECTOR_VIA, 1, 3)
+    riser = drawing.width("gm_collector", 3)
+    strap("gm_collector", 3, -5.6 - riser / 2, side * BRIDGE_Y, -5.6 + riser / 2, side * Y_COLLECTOR_VIA)
     stack(X_IN, side * Y_BASE_VIA, 1, 3)
-    vwire(3, -X_EMITTER, side * (Y_QUAD - 0.65), side * (Y_NEAR + 0.3), 0.6)
-    via(2, -X_EMITTER, side * Y_NEAR)
+    riser = drawing.width("gm_emitter", 3)
+    strap("gm_emitter", 3, -X_EMITTER - riser / 2, side * (Y_QUAD - 0.65), -X_EMITTER + riser / 2, side * (Y_NEAR + 0.3))
+    cuts("gm_emitter", 2, -X_EMITTER, side * Y_NEAR)
 
     # across the axis: collector to the other bridge, base to the other termination line
-    x_collector = 5.6 if side > 0 else 4.7
-    stack(x_collector, side * Y_COLLECTOR_VIA, 1, 4)
-    vwire(4, x_collector, side * Y_COLLECTOR_VIA, -side * BRIDGE_Y, STUB_WIDTH)
-    via(3, x_collector, -side * BRIDGE_Y)
+    x_collector = 5.7 if side > 0 else 4.6
+    cut_stack("gm_collector", x_collector, side * Y_COLLECTOR_VIA, 1, 4)
+    riser = drawing.width("gm_collector", 4)
+    strap("gm_collector", 4, x_collector - riser / 2, side * Y_COLLECTOR_VIA, x_collector + riser / 2, -side * BRIDGE_Y)
+    cuts("gm_collector", 3, x_collector, -side * BRIDGE_Y)
     x_base = 2.6 if side > 0 else 3.6
     stack(x_base, side * Y_BASE_VIA, 1, 4)
     vwire(4, x_base, side * Y_BASE_VIA, -side * (Y_BASE_CROSS + 0.195), STUB_WIDTH)
@@ -266,8 +299,8 @@ for side in (1, -1):
     via(3, X_IN, -side * Y_BASE_CROSS)
 
     # its emitter stays on this side, on the far sink line
-    vwire(3, X_EMITTER, side * (Y_QUAD - 0.65), side * (Y_FAR + 0.3), 0.6)
-    via(2, X_EMITTER, side * Y_FAR)
+    strap("gm_emitter", 3, X_EMITTER - riser / 2, side * (Y_QUAD - 0.65), X_EMITTER + riser / 2, side * (Y_FAR + 0.3))
+    cuts("gm_emitter", 2, X_EMITTER, side * Y_FAR)
 
 
 def sinks(side):
@@ -300,18 +333,24 @@ def sinks(side):
             place(TAP, x0 + 0.6, y_tap if side > 0 else y_tap - 0.78)
             box(METAL[1], x0 + 0.74, y0 - side * 0.5, x0 + 1.24, y0 - side * 1.2)
     row_right = row_left + 3.0 * SINKS_PER_SIDE
-    hwire(2, y_near, row_left, row_right, 0.3)
-    hwire(2, y_far, row_left, row_right, 0.3)
-    hwire(1, side * (Y_SINK - 0.475), row_left - 0.7, row_right + 0.7, 0.25)
+    line = drawing.width("gm_sink_line", 2)
+    for y in (y_near, y_far):
+        strap("gm_sink_line", 2, row_left, y - line / 2, row_right, y + line / 2)
+
+    # The source bar grows away from the sinks, over the substrate ties, to carry half the
+    # stage's current to each end.
+    bar = drawing.width("vss_source_bar", 1)
+    y_bar = side * (Y_SINK - 0.35 - bar / 2)
+    strap("vss_source_bar", 1, row_left - 0.7, y_bar - bar / 2, row_right + 0.7, y_bar + bar / 2)
     hwire(1, side * (Y_SINK + 5.475), row_left, row_right, 0.25)
     label(1, "vbn", row_left + 0.5, side * (Y_SINK + 5.475))
 
     # source bar to the rail at both ends, on Metal4 under the dummy capacitors
+    riser = drawing.width("vss_sink_riser", 4)
     for x in (row_left - 0.5, row_right + 0.5):
-        hwire(1, side * (Y_SINK - 0.475), x - 0.2, x + 0.2, 0.39)
-        stack(x, side * (Y_SINK - 0.475), 1, 4)
-        vwire(4, x, side * (Y_SINK - 0.475), side * Y_RAIL, 0.6)
-        via(4, x, side * Y_RAIL)
+        cut_stack("vss_sink_riser", x, y_bar, 1, 4)
+        strap("vss_sink_riser", 4, x - riser / 2, y_bar, x + riser / 2, side * Y_RAIL)
+        cuts("vss_sink_riser", 4, x, side * Y_RAIL)
 
     # termination to VICM
     place(R_TERM, -5.2, side * Y_RESISTOR, mirror=side < 0)
@@ -412,9 +451,11 @@ for x in shield_x:
 # Supplies
 
 # vss rails along both long edges, vcc along the bottom, joined by the verticals at both ends
+rail = drawing.width("vss_rail", 5)
 for side in (1, -1):
-    hwire(5, side * Y_RAIL, -x_vss_end - 0.3, x_vss_end + 0.3, 1.0)
-hwire(5, Y_VCC_RAIL, -x_vcc_end - 0.3, x_vcc_end + 0.3, 1.0)
+    strap("vss_rail", 5, -x_vss_end - 0.3, side * Y_RAIL - rail / 2, x_vss_end + 0.3, side * Y_RAIL + rail / 2)
+rail = drawing.width("vcc_rail", 5)
+strap("vcc_rail", 5, -x_vcc_end - 0.8, Y_VCC_RAIL - rail / 2, x_vcc_end + 0.8, Y_VCC_RAIL + rail / 2)
 label(5, "vss", 0.0, Y_RAIL)
 label(5, "vcc", 0.0, Y_VCC_RAIL)
 
@@ -427,16 +468,19 @@ for hand in (-1, 1):
     x_inner = hand * CENTRE_WIDTH / 2
     for side in (1, -1):
         for y in vcc_straps:
-            hwire(1, side * y, x_vcc, x_inner, 0.5)
-            stack(x_vcc, side * y, 1, 3)
+            width = drawing.width("vcc_strap", 1)
+            strap("vcc_strap", 1, x_vcc, side * y - width / 2, x_inner, side * y + width / 2)
+            cut_stack("vcc_strap", x_vcc, side * y, 1, 3)
         # substrate ties at the ends of the rows
         for y in [Y_QUAD] + FOLLOWER_ROW_Y:
             place(TAP, x_vss - 0.39, side * y - 0.39)
             stack(x_vss, side * y, 1, 3)
-        stack(x_vss, side * Y_RAIL, 3, 5)
-    vwire(3, x_vss, -Y_RAIL, Y_RAIL, 0.6)
-    vwire(3, x_vcc, Y_VCC_RAIL, max(vcc_straps), 0.6)
-    stack(x_vcc, Y_VCC_RAIL, 3, 5)
+        cut_stack("vss_end", x_vss, side * Y_RAIL, 3, 5)
+    width = drawing.width("vss_end", 3)
+    strap("vss_end", 3, x_vss - width / 2, -Y_RAIL, x_vss + width / 2, Y_RAIL)
+    width = drawing.width("vcc_riser", 3)
+    strap("vcc_riser", 3, x_vcc - width / 2, Y_VCC_RAIL, x_vcc + width / 2, max(vcc_straps))
+    cut_stack("vcc_riser", x_vcc, Y_VCC_RAIL, 3, 5)
 
 
 drawing.write(OUTPUT)

@@ -10,6 +10,9 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from disquad import em  # noqa: E402
 
+# Straps and cut arrays carry half as much again as the table's nominal current, for the fast
+# corners' bias and for margin.
+SIZING = 1.5
 CUT_SIZE = 0.19
 CUT_SPACE = 0.22
 CUT_PAD = 0.1
@@ -81,9 +84,9 @@ class Drawing:
         boxes = [shape.dbox for shape in cell.each_shape(self.ly.layer(layer, datatype)) if shape.is_box()]
         return sorted(boxes, key=lambda b: b.center().y)
 
-    def nofill(self, x1, y1, x2, y2):
-        """The kit's no-fill marker on every level, so that chip fill stays out of this box."""
-        for name in NOFILL_LEVELS:
+    def nofill(self, x1, y1, x2, y2, levels=NOFILL_LEVELS):
+        """The kit's no-fill marker on the given levels (all by default), so that chip fill stays out of this box."""
+        for name in levels:
             self.box(self.ly.layer(NOFILL_GDS[name], 23), x1, y1, x2, y2)
 
     # DC paths
@@ -100,7 +103,7 @@ class Drawing:
 
     def width(self, path, metal):
         """Strap width that carries the path's current on this metal, on a 10 nm grid."""
-        need = em.width_for(METAL_NAMES[metal], self.paths[path]["current_ma"])
+        need = em.width_for(METAL_NAMES[metal], SIZING * self.paths[path]["current_ma"])
         return math.ceil(need * 100 - 1e-6) / 100
 
     def strap(self, path, metal, x1, y1, x2, y2):
@@ -113,7 +116,7 @@ class Drawing:
         """An array of cuts from Metal(level) to Metal(level+1) centred on (x, y), sized from the path when
         columns and rows are not given. Returns the pad's half width and half height."""
         if columns is None:
-            count = em.cuts_for(VIA_NAMES[level], self.paths[path]["current_ma"])
+            count = em.cuts_for(VIA_NAMES[level], SIZING * self.paths[path]["current_ma"])
             columns = math.ceil(math.sqrt(count))
             rows = math.ceil(count / columns)
         pitch = CUT_SIZE + CUT_SPACE
