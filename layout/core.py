@@ -380,4 +380,106 @@ for hand in (-1, 1):
     stack(x_vcc, Y_VCC_RAIL, 3, 5)
 
 
+# Substrate ties
+
+# The npn13G2 draws its p+ ring without contacts. We contact every ring strip wherever Metal1
+# leaves room, close the 0.4 um gaps between rows on Metal1 and take the rings to the vss shields.
+# Taps round the Gm island join the Gm rings and the sink sources.
+ACTIV, PSD = ly.layer(1, 0), ly.layer(14, 0)
+CONTACT_PITCH = 0.4
+TAP_WIDTH = 0.5
+X_TAP = CENTRE_WIDTH / 2 - 2.0
+Y_TAP = Y_RAIL - 1.2                      # pSD clear of the termination resistors
+LINE_CLEARANCE = 1.0                      # ring metal kept off the steering and reset straps
+
+
+def ring_strips(outer, hole):
+    return [pya.DBox(outer.left, outer.bottom, outer.right, hole.bottom),
+            pya.DBox(outer.left, hole.top, outer.right, outer.top),
+            pya.DBox(outer.left, hole.bottom, hole.left, hole.top),
+            pya.DBox(hole.right, hole.bottom, outer.right, hole.top)]
+
+
+def device_ring(cell):
+    ring = max(pya.Region(cell.begin_shapes_rec(ACTIV)).merged().each(), key=lambda p: p.bbox().area())
+    outer = ring.bbox()
+    hole = max((pya.Region(outer) - pya.Region(ring)).each(), key=lambda p: p.bbox().area()).bbox()
+    return outer.to_dtype(ly.dbu), hole.to_dtype(ly.dbu)
+
+
+def contact_strips(strips, metal):
+    """Cuts down the middle of each strip wherever their Metal1, with its end caps, fits. The Gm rings
+    share a strip on the axis, so a cut that is already there is skipped."""
+    placed = set()
+    for strip in strips:
+        along_x = strip.width() >= strip.height()
+        length = strip.width() if along_x else strip.height()
+        count = int((length - 0.5) / CONTACT_PITCH) + 1
+        start = (length - (count - 1) * CONTACT_PITCH) / 2
+        for k in range(count):
+            x = strip.left + start + k * CONTACT_PITCH if along_x else strip.center().x
+            y = strip.center().y if along_x else strip.bottom + start + k * CONTACT_PITCH
+            cut = pya.DBox(x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+            cover = cut.enlarged(0.05, 0) if along_x else cut.enlarged(0, 0.05)
+            key = (round(x, 3), round(y, 3))
+            if key not in placed and (pya.Region(cover.to_itype(ly.dbu)) - metal).is_empty():
+                placed.add(key)
+                box(VIA[0], cut.left, cut.bottom, cut.right, cut.top)
+
+
+strips = []
+for inst in drawing.top.each_inst():
+    if inst.cell_index in (NPN.cell_index(), NPN_GM.cell_index()):
+        strips += [b.transformed(inst.dcplx_trans) for b in ring_strips(*device_ring(inst.cell))]
+
+# tap ring round the Gm island, with a bar along the axis from the Gm rings to the channel rings
+gm_edge = GM_X[1] + device_ring(NPN_GM)[0].right + 0.4
+tap_outer = pya.DBox(-X_TAP - TAP_WIDTH / 2, -Y_TAP - TAP_WIDTH / 2, X_TAP + TAP_WIDTH / 2, Y_TAP + TAP_WIDTH / 2)
+taps = ring_strips(tap_outer, tap_outer.enlarged(-TAP_WIDTH, -TAP_WIDTH))
+for hand in (-1, 1):
+    for x_from, x_to in ((gm_edge, X_TAP - TAP_WIDTH / 2), (X_TAP + TAP_WIDTH / 2, CENTRE_WIDTH / 2 - 0.4)):
+        x1, x2 = sorted((hand * x_from, hand * x_to))
+        taps.append(pya.DBox(x1, -TAP_WIDTH / 2, x2, TAP_WIDTH / 2))
+for tap in taps:
+    box(ACTIV, tap.left, tap.bottom, tap.right, tap.top)
+    box(PSD, tap.left - 0.2, tap.bottom - 0.2, tap.right + 0.2, tap.top + 0.2)
+
+diffusion = pya.Region()
+for strip in strips + taps:
+    diffusion.insert(strip.to_itype(ly.dbu))
+blocked = pya.Region(drawing.top.begin_shapes_rec(METAL[1])).sized(220)   # M1.e, wide lines
+for x0 in column_x:
+    for y in (Y_STEER, Y_RESET, -Y_STEER, -Y_RESET):
+        reach = 0.25 + LINE_CLEARANCE
+        blocked.insert(pya.DBox(x0, y - reach, x0 + COLUMN_WIDTH, y + reach).to_itype(ly.dbu))
+metal = diffusion.sized(210).sized(-210) - blocked
+metal = metal.sized(-79).sized(79)
+contact_strips(strips + taps, metal)
+cuts = pya.Region(drawing.top.shapes(VIA[0]))
+metal = metal.interacting(cuts)
+drawing.top.shapes(METAL[1]).insert(metal)
+
+# middle shield over the shared strips of slots 0 and 1, one stack per piece of ring metal
+ring_outer, ring_hole = device_ring(NPN)
+tie_y = [Y_HOLD_VIA] + FOLLOWER_ROW_Y + [FOLLOWER_ROW_Y[-1] + (ring_outer.top + ring_hole.top) / 2]
+for x0 in column_x:
+    for y in tie_y + [-y for y in tie_y]:
+        stack(x0 + SHIELD_X[1], y, 1, 4)
+
+    # the base bars and vcc straps cut the follower rings' side strips, so a Metal2 strap on the
+    # base side of each row joins every side strip to the one under the shield
+    for y_row, mirrored in zip(FOLLOWER_ROW_Y, FOLLOWER_MIRRORED):
+        flip = -1 if mirrored else 1
+        y_strap = y_row + flip * (BASE_BAR.bottom - 0.2)
+        for side in (1, -1):
+            hwire(2, side * y_strap, x0, x0 + COLUMN_WIDTH, 0.3)
+            for k in range(SLOTS + 1):
+                via(1, x0 + k * RING_PITCH, side * y_strap)
+
+# tap ring onto the sink source bars
+for side in (1, -1):
+    for hand in (-1, 1):
+        hwire(1, side * (Y_SINK - 0.475), hand * (1.5 * SINKS_PER_SIDE + 0.5), hand * X_TAP, 0.25)
+
+
 drawing.write(OUTPUT)
