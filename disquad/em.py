@@ -104,7 +104,7 @@ def read_table(table_path):
     return table
 
 
-def read_layout(gds_path):
+def read_layout(gds_path, cell_name):
     import klayout.db
 
     gds_path = Path(gds_path)
@@ -115,11 +115,11 @@ def read_layout(gds_path):
         layout.read(str(gds_path))
     except RuntimeError as error:
         raise EMError(f"{gds_path}: unreadable ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise EMError(f"{gds_path}: needs exactly one top cell, has {len(tops)} ({names})")
-    return layout, tops[0]
+    cell = layout.cell(cell_name) if isinstance(cell_name, str) else None
+    if cell is None:
+        names = ", ".join(top.name for top in layout.top_cells()) or "none"
+        raise EMError(f"{gds_path}: has no cell {cell_name!r} (top cells: {names})")
+    return layout, cell
 
 
 def current_of(value):
@@ -210,10 +210,8 @@ def check(gds_path, table_path=None):
     import klayout.db
 
     table_path = table_path_for(gds_path) if table_path is None else Path(table_path)
-    layout, top = read_layout(gds_path)
     table = read_table(table_path)
-    if table.get("cell") != top.name:
-        raise EMError(f"{table_path} is for cell {table.get('cell')!r}, {gds_path} holds {top.name!r}")
+    layout, top = read_layout(gds_path, table.get("cell"))
 
     # Merge every layer once. Cuts are merged too, so that a cut drawn twice counts once.
     merged = {}

@@ -157,7 +157,7 @@ def track_x(x_plate, side):
     return x_plate + side * inward * TRACK_OFFSET
 
 x_vss_end = x_outer + MIM_BOTTOM.right + 1.3
-x_vcc_end = x_vss_end + 1.4
+x_vcc_end = x_vss_end + 2.0
 
 
 # Channel columns
@@ -233,18 +233,21 @@ for x0, channel in zip(column_x, COLUMN_CHANNELS):
 # boundary between its two columns, so that both columns sit the same distance from the Gm stage.
 x_join = CENTRE_WIDTH / 2 + 1.5
 x_feed = CENTRE_WIDTH / 2 + COLUMN_WIDTH
+Y_FEED = 2.2                              # XP and XN feeds kept apart to limit their coupling
 for side in (1, -1):
     y = side * Y_QUAD
     outer = -(column_x[0] + slot_offsets[0] - 1.2)
     for hand in (-1, 1):
         strap("xp_bus", 2, hand * x_feed - XP_WIDTH / 2, y - XP_WIDTH / 2, hand * x_feed + XP_WIDTH / 2, y + XP_WIDTH / 2)
         hwire(2, y, hand * outer, hand * (2 * x_feed - outer), XP_WIDTH)
-        cut_stack("xp_feed", hand * x_join, side * BRIDGE_Y, 3, 5)
-        width = drawing.width("xp_feed", 5)
-        strap("xp_feed", 5, hand * x_join, side * BRIDGE_Y - width / 2, hand * x_feed, side * BRIDGE_Y + width / 2)
-        cut_stack("xp_feed", hand * x_feed, side * BRIDGE_Y, 3, 5)
         width = drawing.width("xp_feed", 3)
-        strap("xp_feed", 3, hand * x_feed - width / 2, side * BRIDGE_Y, hand * x_feed + width / 2, y)
+        strap("xp_feed", 3, hand * x_join - width / 2, side * BRIDGE_Y, hand * x_join + width / 2, side * Y_FEED)
+        cut_stack("xp_feed", hand * x_join, side * Y_FEED, 3, 5)
+        width = drawing.width("xp_feed", 5)
+        strap("xp_feed", 5, hand * x_join, side * Y_FEED - width / 2, hand * x_feed, side * Y_FEED + width / 2)
+        cut_stack("xp_feed", hand * x_feed, side * Y_FEED, 3, 5)
+        width = drawing.width("xp_feed", 3)
+        strap("xp_feed", 3, hand * x_feed - width / 2, side * Y_FEED, hand * x_feed + width / 2, y)
         cuts("xp_feed", 2, hand * x_feed, y)
     width = drawing.width("xp_bridge", 3)
     strap("xp_bridge", 3, -x_join, side * BRIDGE_Y - width / 2, x_join, side * BRIDGE_Y + width / 2)
@@ -266,6 +269,7 @@ Y_COLLECTOR_VIA = 1.6
 Y_BASE_VIA = 4.95
 Y_BASE_CROSS = 5.75
 X_CROSS = 6.5
+GM_ARRAY = (2, 2)                         # the Gm stage leaves room for four cuts, 1.6 mA
 
 for side in (1, -1):
     y_dev = side * Y_QUAD
@@ -275,23 +279,25 @@ for side in (1, -1):
             x_dev + GM_COLLECTOR.right, side * (Y_QUAD - GM_COLLECTOR.top - 0.5))
         box(METAL[1], x_dev + GM_BASE.left, side * (Y_QUAD - GM_BASE.top),
             x_dev + GM_BASE.right, side * (Y_QUAD - GM_BASE.bottom + BAR_REACH))
-        cuts("gm_emitter", 2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev)
+        cuts("gm_emitter", 2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev, *GM_ARRAY)
 
     # own side: collector to its bridge, base to its termination, emitter to the near sink line
-    cut_stack("gm_collector", -5.6, side * Y_COLLECTOR_VIA, 1, 3)
+    for level in (1, 2):
+        cuts("gm_collector", level, -5.6, side * Y_COLLECTOR_VIA, *GM_ARRAY)
     riser = drawing.width("gm_collector", 3)
     strap("gm_collector", 3, -5.6 - riser / 2, side * BRIDGE_Y, -5.6 + riser / 2, side * Y_COLLECTOR_VIA)
     stack(X_IN, side * Y_BASE_VIA, 1, 3)
     riser = drawing.width("gm_emitter", 3)
     strap("gm_emitter", 3, -X_EMITTER - riser / 2, side * (Y_QUAD - 0.65), -X_EMITTER + riser / 2, side * (Y_NEAR + 0.3))
-    cuts("gm_emitter", 2, -X_EMITTER, side * Y_NEAR)
+    cuts("gm_emitter", 2, -X_EMITTER, side * Y_NEAR, *GM_ARRAY)
 
     # across the axis: collector to the other bridge, base to the other termination line
     x_collector = 5.7 if side > 0 else 4.6
-    cut_stack("gm_collector", x_collector, side * Y_COLLECTOR_VIA, 1, 4)
+    for level in (1, 2, 3):
+        cuts("gm_collector", level, x_collector, side * Y_COLLECTOR_VIA, *GM_ARRAY)
     riser = drawing.width("gm_collector", 4)
     strap("gm_collector", 4, x_collector - riser / 2, side * Y_COLLECTOR_VIA, x_collector + riser / 2, -side * BRIDGE_Y)
-    cuts("gm_collector", 3, x_collector, -side * BRIDGE_Y)
+    cuts("gm_collector", 3, x_collector, -side * BRIDGE_Y, *GM_ARRAY)
     x_base = 2.6 if side > 0 else 3.6
     stack(x_base, side * Y_BASE_VIA, 1, 4)
     vwire(4, x_base, side * Y_BASE_VIA, -side * (Y_BASE_CROSS + 0.195), STUB_WIDTH)
@@ -300,7 +306,10 @@ for side in (1, -1):
 
     # its emitter stays on this side, on the far sink line
     strap("gm_emitter", 3, X_EMITTER - riser / 2, side * (Y_QUAD - 0.65), X_EMITTER + riser / 2, side * (Y_FAR + 0.3))
-    cuts("gm_emitter", 2, X_EMITTER, side * Y_FAR)
+    cuts("gm_emitter", 2, X_EMITTER, side * Y_FAR, *GM_ARRAY)
+
+
+SOURCE_BAR = drawing.width("vss_source_bar", 1)
 
 
 def sinks(side):
@@ -339,9 +348,8 @@ def sinks(side):
 
     # The source bar grows away from the sinks, over the substrate ties, to carry half the
     # stage's current to each end.
-    bar = drawing.width("vss_source_bar", 1)
-    y_bar = side * (Y_SINK - 0.35 - bar / 2)
-    strap("vss_source_bar", 1, row_left - 0.7, y_bar - bar / 2, row_right + 0.7, y_bar + bar / 2)
+    y_bar = side * (Y_SINK - 0.35 - SOURCE_BAR / 2)
+    strap("vss_source_bar", 1, row_left - 0.7, y_bar - SOURCE_BAR / 2, row_right + 0.7, y_bar + SOURCE_BAR / 2)
     hwire(1, side * (Y_SINK + 5.475), row_left, row_right, 0.25)
     label(1, "vbn", row_left + 0.5, side * (Y_SINK + 5.475))
 
@@ -558,8 +566,8 @@ for x0 in column_x:
 metal = diffusion.sized(210).sized(-210) - blocked
 metal = metal.sized(-79).sized(79)
 contact_strips(strips + taps, metal)
-cuts = pya.Region(drawing.top.shapes(VIA[0]))
-metal = metal.interacting(cuts)
+contacts = pya.Region(drawing.top.shapes(VIA[0]))
+metal = metal.interacting(contacts)
 drawing.top.shapes(METAL[1]).insert(metal)
 
 # middle shield over the shared strips of slots 0 and 1, one stack per piece of ring metal
@@ -582,7 +590,12 @@ for x0 in column_x:
 # tap ring onto the sink source bars
 for side in (1, -1):
     for hand in (-1, 1):
-        hwire(1, side * (Y_SINK - 0.475), hand * (1.5 * SINKS_PER_SIDE + 0.5), hand * X_TAP, 0.25)
+        hwire(1, side * (Y_SINK - 0.35 - SOURCE_BAR / 2), hand * (1.5 * SINKS_PER_SIDE + 0.5), hand * X_TAP, 0.25)
 
+
+# Chip fill stays out of the whole core, so that no unextracted metal lands beside the hold
+# nodes, XP and XN or the lines.
+outline = drawing.top.dbbox()
+drawing.nofill(outline.left, outline.bottom, outline.right, outline.top)
 
 drawing.write(OUTPUT)

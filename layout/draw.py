@@ -10,9 +10,9 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from disquad import em  # noqa: E402
 
-# Straps and cut arrays carry half as much again as the table's nominal current, for the fast
-# corners' bias and for margin.
-SIZING = 1.5
+# Straps and cut arrays are sized for a quarter more than the table's nominal current, which
+# covers the fast corners' bias.
+SIZING = 1.25
 CUT_SIZE = 0.19
 CUT_SPACE = 0.22
 CUT_PAD = 0.1
@@ -85,9 +85,14 @@ class Drawing:
         return sorted(boxes, key=lambda b: b.center().y)
 
     def nofill(self, x1, y1, x2, y2, levels=NOFILL_LEVELS):
-        """The kit's no-fill marker on the given levels (all by default), so that chip fill stays out of this box."""
+        """The kit's no-fill marker on the given levels (all by default), so that chip fill stays out
+        of this box. Magic's IHP technology reads the marker as an obstruction that replaces the
+        layers under it and drops their capacitance, so the marker goes into a wrapper cell that the
+        chip places, and the cell that is extracted and signed off carries none."""
+        wrapper = self.ly.create_cell(self.top.name + "_nofill")
+        wrapper.insert(pya.DCellInstArray(self.top.cell_index(), pya.DTrans()))
         for name in levels:
-            self.box(self.ly.layer(NOFILL_GDS[name], 23), x1, y1, x2, y2)
+            wrapper.shapes(self.ly.layer(NOFILL_GDS[name], 23)).insert(pya.DBox(x1, y1, x2, y2))
 
     # DC paths
 

@@ -263,7 +263,7 @@ def test_empty_records_fail(tmp_path, capsys):
 def test_table_of_another_cell_fails(tmp_path):
     gds, entry = plain_cell(tmp_path)
     write_table(gds, [entry], cell="other")
-    with pytest.raises(em.EMError, match="for cell 'other'"):
+    with pytest.raises(em.EMError, match="has no cell 'other'"):
         em.check(gds)
 
 
@@ -275,23 +275,26 @@ def test_explicit_table_path(tmp_path):
     assert em.check(gds, moved)[0].ok
 
 
-def test_no_top_cell_fails(tmp_path):
+def test_empty_gds_fails(tmp_path):
     gds = tmp_path / "cell.gds"
     db.Layout().write(str(gds))
     write_table(gds, [record("Metal1", "line", (0, 0, 10, 0.5), 0.2, along="x")])
-    with pytest.raises(em.EMError, match="has 0"):
+    with pytest.raises(em.EMError, match="has no cell 'cell'"):
         em.check(gds)
 
 
-def test_two_top_cells_fail(tmp_path):
+def test_cell_named_by_the_table_is_checked_and_a_wrapper_is_not(tmp_path):
     layout = db.Layout()
-    for name in ("cell", "spare"):
-        layout.create_cell(name).shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 10, 0.5))
+    cell = layout.create_cell("cell")
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 10, 0.3))
+    wrapper = layout.create_cell("cell_nofill")
+    wrapper.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+    wrapper.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0.3, 10, 0.5))
     gds = tmp_path / "cell.gds"
     layout.write(str(gds))
     write_table(gds, [record("Metal1", "line", (0, 0, 10, 0.5), 0.2, along="x")])
-    with pytest.raises(em.EMError, match="has 2"):
-        em.check(gds)
+    (row,) = em.check(gds)
+    assert not row.ok and "not drawn" in row.failure
 
 
 @pytest.mark.parametrize("change, message", [
