@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit test demo blocks layout layout-png offsets datasheet signoff-run crossed clean
+.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed clean
 
 all: test
 
@@ -14,11 +14,16 @@ build/setup.stamp: requirements.txt
 	mkdir -p build
 	touch $@
 
-unit: setup
+# the electromigration tests read the drawn cells back, so they are drawn first
+unit: setup layout
 	$(PYTHON) -m pytest -q tests
 
+# every DC path of the drawn cells against the kit's current limits
+em: setup layout
+	$(PYTHON) -m disquad.em build/layout/core.gds build/layout/output_buffer.gds
+
 # signoff exits 0 on PASS and OPEN, so a FAIL or ERROR stops here
-test: unit layout
+test: unit
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -54,9 +59,12 @@ KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/output_buffer.py
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+	CORE_GDS=build/layout/output_buffer.gds CORE_PNG=doc/output_buffer_layout.png CORE_PNG_SIZE=700x450 \
+		$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 # each device group's share of the held channel offsets, in the worst mismatch sample and in sample 3
 OFFSET_RUNS := build/offsets/signoff

@@ -123,6 +123,27 @@ def core(args):
     return [("core_gain_db", gain) for gain in measure.channel_gains_db(channel_fits, input_fit)]
 
 
+def step_shares(traces, t0, read_delay):
+    """Share of each hold node's step, from the window's opening to the read, that its sub-ADC
+    capacitor has reached by then. The hold nodes come first, their capacitors after them."""
+    opening, read = t0 - measure.SAMPLE_SPACING / 2, t0 + read_delay
+    measure.require_span(traces, opening, read)
+    count = len(traces.vectors) // 2
+    shares = []
+    for hold, adc in zip(traces.vectors[:count], traces.vectors[count:]):
+        held = np.interp(read, traces.time, hold) - np.interp(opening, traces.time, hold)
+        if abs(held) < 0.01 * measure.FULL_SCALE:
+            raise ValueError(f"{traces.path}: the hold node moves by {held * 1e3:.2f} mV, too little to be a held step")
+        shares.append((np.interp(read, traces.time, adc) - np.interp(opening, traces.time, adc)) / held)
+    return shares
+
+
+def output_buffer(args):
+    traces = measure.read_traces(record_path(args.file), 4, "hp, hn, ap, an")
+    rising, falling = step_shares(traces, args.t0, args.read)
+    return [("k_read", min(rising, falling)), f"note: share at the read, rising step {rising:.4f}, falling step {falling:.4f}"]
+
+
 BENCHES = {
     "demux": demux,
     "bandwidth": bandwidth,
@@ -130,6 +151,7 @@ BENCHES = {
     "mismatch": mismatch,
     "feedthrough": feedthrough,
     "core": core,
+    "output_buffer": output_buffer,
 }
 
 
@@ -143,6 +165,8 @@ def parser():
         if name == "bandwidth":
             bench.add_argument("--freqs", type=number_list, required=True, help="tones in Hz, the lowest is the gain reference")
             bench.add_argument("--files", type=name_list, required=True, help="one record per tone, in $SIGNOFF_DIR")
+        elif name == "output_buffer":
+            bench.add_argument("--file", required=True, help="record of the hold nodes and sub-ADC capacitors in $SIGNOFF_DIR")
         else:
             bench.add_argument("--freq", type=float, required=True, help="input tone in Hz")
             bench.add_argument("--file", required=True, help="record in $SIGNOFF_DIR")
@@ -154,7 +178,8 @@ def parser():
             bench.add_argument("--lines", required=True, help="steering line record in $SIGNOFF_DIR")
         bench.add_argument("--t0", type=float, required=True, help="centre of channel 0's first window in s")
         bench.add_argument("--read", type=float, required=True, help="read delay after each window centre in s")
-        bench.add_argument("--samples", type=positive_integer, required=True, help="samples per channel")
+        if name != "output_buffer":
+            bench.add_argument("--samples", type=positive_integer, required=True, help="samples per channel")
     return main
 
 

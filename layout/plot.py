@@ -1,10 +1,11 @@
-# Plot of build/layout/core.gds for doc/core_layout.png, run by `make layout-png`
+# Plot of a drawn cell (build/layout/core.gds by default) for doc/, run by `make layout-png`
 
 import os
 import pya
 
 GDS = os.environ.get("CORE_GDS", "build/layout/core.gds")
 PNG = os.environ.get("CORE_PNG", "doc/core_layout.png")
+WIDTH, HEIGHT = (int(side) for side in os.environ.get("CORE_PNG_SIZE", "1400x560").split("x"))
 TECH = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 # device layers, metals and MIM only, so that the plot reads at this size
@@ -27,5 +28,5 @@ while not layer.at_end():
 
 view.zoom_fit()
 os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
-view.save_image(PNG, 1400, 560)
+view.save_image(PNG, WIDTH, HEIGHT)
 print(f"wrote {PNG}")
