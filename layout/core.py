@@ -245,6 +245,8 @@ for side in (1, -1):
         cut_stack("xp_feed", hand * x_join, side * Y_FEED, 3, 5)
         width = drawing.width("xp_feed", 5)
         strap("xp_feed", 5, hand * x_join, side * Y_FEED - width / 2, hand * x_feed, side * Y_FEED + width / 2)
+        # the same line runs on over the outer column, so that both columns see it alike
+        hwire(5, side * Y_FEED, hand * x_feed, hand * (2 * x_feed - x_join), width)
         cut_stack("xp_feed", hand * x_feed, side * Y_FEED, 3, 5)
         width = drawing.width("xp_feed", 3)
         strap("xp_feed", 3, hand * x_feed - width / 2, side * Y_FEED, hand * x_feed + width / 2, y)

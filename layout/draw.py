@@ -84,14 +84,14 @@ class Drawing:
         boxes = [shape.dbox for shape in cell.each_shape(self.ly.layer(layer, datatype)) if shape.is_box()]
         return sorted(boxes, key=lambda b: b.center().y)
 
-    def nofill(self, x1, y1, x2, y2, levels=NOFILL_LEVELS):
-        """The kit's no-fill marker on the given levels (all by default), so that chip fill stays out
+    def nofill(self, x1, y1, x2, y2):
+        """The kit's no-fill marker on every level, so that chip fill stays out
         of this box. Magic's IHP technology reads the marker as an obstruction that replaces the
         layers under it and drops their capacitance, so the marker goes into a wrapper cell that the
         chip places, and the cell that is extracted and signed off carries none."""
         wrapper = self.ly.create_cell(self.top.name + "_nofill")
         wrapper.insert(pya.DCellInstArray(self.top.cell_index(), pya.DTrans()))
-        for name in levels:
+        for name in NOFILL_LEVELS:
             wrapper.shapes(self.ly.layer(NOFILL_GDS[name], 23)).insert(pya.DBox(x1, y1, x2, y2))
 
     # DC paths

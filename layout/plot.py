@@ -9,7 +9,7 @@ WIDTH, HEIGHT = (int(side) for side in os.environ.get("CORE_PNG_SIZE", "1400x560
 TECH = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 # device layers, metals and MIM only, so that the plot reads at this size
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0)}
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (36, 0)}
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
