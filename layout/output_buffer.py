@@ -3,6 +3,8 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing  # noqa: E402
 
@@ -10,6 +12,7 @@ OUTPUT = os.environ.get("OUTPUT_BUFFER_GDS", "build/layout/output_buffer.gds")
 
 drawing = Drawing("output_buffer")
 METAL, CUT = drawing.metal, drawing.cut
+ACTIV, PSD = drawing.ly.layer(1, 0), drawing.ly.layer(14, 0)
 box, hwire, vwire, via, stack = drawing.box, drawing.hwire, drawing.vwire, drawing.via, drawing.stack
 top_via, label, place, pcell, pin_boxes = drawing.top_via, drawing.label, drawing.place, drawing.pcell, drawing.pin_boxes
 strap, cuts, cut_stack, width = drawing.strap, drawing.cuts, drawing.cut_stack, drawing.width
@@ -50,8 +53,8 @@ COLLECTOR_HEAD = pin_boxes(R_COLLECTOR, 8)
 
 # Floorplan
 
-# Three rows of six npn13G2 slots whose rings abut: two follower rows with a dummy at each end,
-# and a sink row with the sinks in the middle, a dummy beside each and their emitter resistors
+# Three rows of six npn13G2 slots whose rings abut: two follower rows with a dummy ring at each end,
+# and a sink row with the sinks in the middle, a dummy ring beside each and their emitter resistors
 # in the end slots. The collector resistor sits under the rows, and the 1 pF bypass covers the
 # middle of the array, its bottom plate (col) taking the collector current down to the rows.
 SLOTS = 6
@@ -106,15 +109,18 @@ def ring(x, y):
             box(CUT[0], x_strip - 0.08, yc - 0.08, x_strip + 0.08, yc + 0.08)
 
 
-def dummy(x, y, outward):
-    """An npn13G2 with collector, base and emitter on its own vss ring."""
-    place(NPN, x, y)
+def dummy(x, y):
+    """A contacted p+ ring in an end slot, so that the outer devices see the same ring on both
+    sides. No device is drawn in it, because an npn13G2 with every terminal on vss leaves its
+    internal nodes floating and stalls ngspice's operating point in some mismatch draws."""
+    outer = pya.DBox(x - RING_OUTER, y + RING_BOTTOM, x + RING_OUTER, y + RING_TOP)
+    for strip in (pya.DBox(outer.left, outer.bottom, outer.right, outer.bottom + RING_STRIP),
+                  pya.DBox(outer.left, outer.top - RING_STRIP, outer.right, outer.top),
+                  pya.DBox(outer.left, outer.bottom, outer.left + RING_STRIP, outer.top),
+                  pya.DBox(outer.right - RING_STRIP, outer.bottom, outer.right, outer.top)):
+        box(ACTIV, strip.left, strip.bottom, strip.right, strip.top)
+        box(PSD, strip.left - 0.2, strip.bottom - 0.2, strip.right + 0.2, strip.top + 0.2)
     ring(x, y)
-    vwire(1, x, y + COLLECTOR_BAR.bottom, y + RING_TOP - RING_STRIP + 0.02, 0.6)
-    vwire(1, x, y + RING_BOTTOM + RING_STRIP - 0.02, y + BASE_BAR.top, 0.6)
-    x_ring = x + outward * (RING_OUTER - RING_STRIP / 2)
-    box(METAL[2], x + outward * EMITTER.right, y - 0.3, x_ring, y + 0.3)
-    via(1, x_ring, y)
 
 
 def base_via(x, y):
@@ -134,8 +140,8 @@ for y in row_y[:2]:
               x + COLLECTOR_BAR.right, y + Y_COLLECTOR_VIA + 0.195)
         cuts("collector", 1, x, y + Y_COLLECTOR_VIA)
         base_via(x, y)
-    for x, outward in ((slot_x[0], -1), (slot_x[-1], 1)):
-        dummy(x, y, outward)
+    for x in (slot_x[0], slot_x[-1]):
+        dummy(x, y)
 
     x_first, x_last = FOLLOWER_SLOTS[0], FOLLOWER_SLOTS[-1]
     half = width("col_row", 2) / 2
@@ -165,7 +171,7 @@ for hand, x, path in ((-1, SINK_SLOTS[0], "sink1_emitter"), (1, SINK_SLOTS[1], "
     assert y_top < y + RING_TOP - RING_STRIP - 0.18, "the sink collector strap reaches the substrate ring"
     strap("sink_collector", 1, x + COLLECTOR_BAR.left, y + COLLECTOR_BAR.bottom, x + COLLECTOR_BAR.right, y_top)
     base_via(x, y)
-    dummy(x + hand * RING_PITCH, y, hand)
+    dummy(x + hand * RING_PITCH, y)
 
     # emitter across the dummy to the resistor, whose far head goes up to the vss rail
     x_end = X_MID + hand * (X_MID - 2.5)
