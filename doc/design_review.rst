@@ -10,7 +10,9 @@ signed-off design. "Status" says where each case stands and which run shows it. 
 is `signoff run signoff/disquad.toml` with the extracted core at commit 9df2851, and "final run"
 is the same command in a clean clone at commit 8060761, which added the model bench and gave the
 same circuit figures. "Restart run" is `.ci/run` in a clean clone at commit 61a1102, after the
-clock input stages were changed for stopped clocks.
+clock input stages were changed for stopped clocks. Cases 30 to 34 and 38 came from a review of
+the drawn core, and "layout run" is `.ci/run` in a clean clone at commit FINALCOMMIT, after the core
+was redrawn for them and the output follower was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +269,58 @@ clock input stages were changed for stopped clocks.
        11.9 ps after its own best read, but those reads lie 9 ps apart, because the clock
        buffer's delay and the sub-ADC's settling move with the corner. Three attempts are in the
        design notes, and the row is in the pending list
+   * - 30
+     - DC paths in the drawn core run at 3.5 to 7 times the kit's current-density limits: the vcc
+       feed through single via3 and via4 cuts, the sink source bars on 0.25 µm Metal1, the Gm
+       collectors and emitters and the XP bridge ends through single cuts.
+     - serious
+     - Each drawn cell keeps a table of its DC paths with their currents at fast_cold, the corner
+       with the most current, and draws its straps and cut arrays from it. A test reads every path
+       back from the GDS.
+     - `make em` and the unit tests, on the core and the output follower
+     - met at fast_cold's currents in both drawn cells, with a margin of 1.25 or more at tt's
+       (layout run)
+   * - 31
+     - Each half's XP and XN bus is fed at its inner end, so the outer column's quads sit about
+       2 Ω further from the Gm stage than the inner column's.
+     - medium
+     - Each half's bus is fed at the boundary between its two columns through a Metal5 line that
+       runs on over the outer column, so both columns see it alike.
+     - demux nominal spread, every corner
+     - built; the capacitance-only extraction shows no change (0.0074 against 0.0068 dB at tt,
+       0.0077 against 0.0080 dB at slow_hot, inner-end and centre feed on one commit, design
+       notes). Magic's resistance extraction leaves parts of vss unconnected in these cells, so the
+       resistance itself is not simulated
+   * - 32
+     - No HBT in the core has a substrate contact; the nearest tap is about 10 µm away.
+     - medium
+     - Contacts and Metal1 on the rings, tied to the vss shields, and a contacted p+ ring round
+       the Gm island.
+     - DRC and LVS of the core
+     - built; every ring contacted on three sides (quad, followers) or four (Gm devices), DRC and
+       LVS clean (layout run)
+   * - 33
+     - Metal densities are far below the kit's minimum and nothing keeps chip fill out of the
+       core, so fill would land beside the hold nodes, XP and the lines unextracted.
+     - medium
+     - The kit's no-fill marker over the whole core. Magic reads the marker as an obstruction
+       that hides the drawn layers, so it sits in a wrapper cell `core_nofill` that the chip
+       places and the extraction never reads.
+     - the core's extraction
+     - built; the marker on the core inside the signed-off cell dropped each hold node from 74 fF
+       to 3.6 fF of extracted capacitance (design notes)
+   * - 34
+     - The planted layout fault is a branch added for one channel, not a slip.
+     - minor
+     - The fault takes the hold drop's plate column at index 0.5 instead of 1.5.
+     - the fault entry of `signoff/core.toml`
+     - caught by LVS (layout run)
+   * - 38
+     - The common-centroid hold-capacitor array that the specification names is not built.
+     - medium
+     - Every node's four units have the array's centroid, each channel's P and N nodes share it,
+       with a ring of dummies. Tracks on TopMetal2 between vss shields and full-width Metal5 joins
+       give every node the same wiring. MIM units 4.5 µm.
+     - DRC, LVS and every row on the extracted core; gain_mismatch, 16 samples
+     - built; about 55 fF more wiring per node and 6.2 fF between P and N, channels within
+       0.23 fF; the comparison with the per-node blocks is in the design notes

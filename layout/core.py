@@ -38,23 +38,24 @@ SINK = pcell("nmos", w="10u", l="0.5u", ng=2)
 TAP = pcell("ptap1", w="0.78u", l="0.78u")
 GATE_CONTACT = pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
 
-# DC paths, average currents in mA. Each hold node takes the Gm stage's 2.8 mA for a quarter of
-# the period, so the followers of one hand (two channels, P and N) draw 2.8 mA from vcc.
+# DC paths, average currents in mA at fast_cold, where each Gm sink carries 3.5 mA (2.8 mA at
+# tt). Each hold node takes its side's current for a quarter of the period, so the followers of
+# one hand (two channels, P and N) draw 3.5 mA from vcc.
 dc_paths = {
-    "vcc_rail": ("vcc", 2.8),
-    "vcc_riser": ("vcc", 2.8),
-    "vcc_strap": ("vcc", 0.7),
-    "vss_rail": ("vss", 2.8),
-    "vss_end": ("vss", 1.4),
-    "vss_source_bar": ("vss", 1.4),
-    "vss_sink_riser": ("vss", 1.4),
-    "gm_emitter": ("ep, en", 1.4),
-    "gm_sink_line": ("ep, en", 0.84),
-    "gm_collector": ("xp, xn", 1.4),
-    "xp_bridge": ("xp, xn", 1.4),
-    "xp_feed": ("xp, xn", 1.4),
-    "xp_bus": ("xp, xn", 0.7),
-    "quad_collector": ("h0p .. h3n", 0.175),
+    "vcc_rail": ("vcc", 3.5),
+    "vcc_riser": ("vcc", 3.5),
+    "vcc_strap": ("vcc", 0.875),
+    "vss_rail": ("vss", 3.5),
+    "vss_end": ("vss", 1.75),
+    "vss_source_bar": ("vss", 1.75),
+    "vss_sink_riser": ("vss", 1.75),
+    "gm_emitter": ("ep, en", 1.75),
+    "gm_sink_line": ("ep, en", 1.05),
+    "gm_collector": ("xp, xn", 1.75),
+    "xp_bridge": ("xp, xn", 1.75),
+    "xp_feed": ("xp, xn", 1.75),
+    "xp_bus": ("xp, xn", 0.875),
+    "quad_collector": ("h0p .. h3n", 0.22),
 }
 for name, (net, current) in dc_paths.items():
     drawing.dc_path(name, net, current)
@@ -267,11 +268,12 @@ Y_SINK = 18.5
 Y_RESISTOR = 25.5
 Y_NEAR = Y_SINK + 1.5
 Y_FAR = Y_SINK + 3.5
-Y_COLLECTOR_VIA = 1.6
 Y_BASE_VIA = 4.95
 Y_BASE_CROSS = 5.75
 X_CROSS = 6.5
-GM_ARRAY = (2, 2)                         # the Gm stage leaves room for four cuts, 1.6 mA
+GM_ARRAY = (3, 2)
+GM_ROW = (5, 1)                           # along a collector bar or a bridge
+GM_BAR_Y = Y_QUAD - GM_COLLECTOR.center().y
 
 for side in (1, -1):
     y_dev = side * Y_QUAD
@@ -284,22 +286,24 @@ for side in (1, -1):
         cuts("gm_emitter", 2, (-1 if x_dev < 0 else 1) * X_EMITTER, y_dev, *GM_ARRAY)
 
     # own side: collector to its bridge, base to its termination, emitter to the near sink line
-    for level in (1, 2):
-        cuts("gm_collector", level, -5.6, side * Y_COLLECTOR_VIA, *GM_ARRAY)
-    riser = drawing.width("gm_collector", 3)
-    strap("gm_collector", 3, -5.6 - riser / 2, side * BRIDGE_Y, -5.6 + riser / 2, side * Y_COLLECTOR_VIA)
+    x_bar = GM_X[0] + GM_COLLECTOR.center().x
+    cuts("gm_collector", 1, x_bar, side * GM_BAR_Y, *GM_ROW)
+    riser = drawing.width("gm_collector", 2)
+    strap("gm_collector", 2, x_bar - riser / 2, side * BRIDGE_Y, x_bar + riser / 2, side * GM_BAR_Y)
+    cuts("gm_collector", 2, x_bar, side * BRIDGE_Y, *GM_ROW)
     stack(X_IN, side * Y_BASE_VIA, 1, 3)
     riser = drawing.width("gm_emitter", 3)
     strap("gm_emitter", 3, -X_EMITTER - riser / 2, side * (Y_QUAD - 0.65), -X_EMITTER + riser / 2, side * (Y_NEAR + 0.3))
     cuts("gm_emitter", 2, -X_EMITTER, side * Y_NEAR, *GM_ARRAY)
 
     # across the axis: collector to the other bridge, base to the other termination line
-    x_collector = 5.7 if side > 0 else 4.6
-    for level in (1, 2, 3):
-        cuts("gm_collector", level, x_collector, side * Y_COLLECTOR_VIA, *GM_ARRAY)
-    riser = drawing.width("gm_collector", 4)
-    strap("gm_collector", 4, x_collector - riser / 2, side * Y_COLLECTOR_VIA, x_collector + riser / 2, -side * BRIDGE_Y)
-    cuts("gm_collector", 3, x_collector, -side * BRIDGE_Y, *GM_ARRAY)
+    # The two crossing risers pass each other on Metal2 beside the axis, each landing on the far
+    # bridge away from the other.
+    x_bar = GM_X[1] + GM_COLLECTOR.center().x
+    x_riser = x_bar + side * 0.55
+    cuts("gm_collector", 1, x_bar, side * GM_BAR_Y, *GM_ROW)
+    strap("gm_collector", 2, x_riser - riser / 2, side * GM_BAR_Y, x_riser + riser / 2, -side * BRIDGE_Y)
+    cuts("gm_collector", 2, x_bar + side * 1.55, -side * BRIDGE_Y, *GM_ROW)
     x_base = 2.6 if side > 0 else 3.6
     stack(x_base, side * Y_BASE_VIA, 1, 4)
     vwire(4, x_base, side * Y_BASE_VIA, -side * (Y_BASE_CROSS + 0.195), STUB_WIDTH)

@@ -10,9 +10,6 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from disquad import em  # noqa: E402
 
-# Straps and cut arrays are sized for a quarter more than the table's nominal current, which
-# covers the fast corners' bias.
-SIZING = 1.25
 CUT_SIZE = 0.19
 CUT_SPACE = 0.22
 CUT_PAD = 0.1
@@ -108,7 +105,7 @@ class Drawing:
 
     def width(self, path, metal):
         """Strap width that carries the path's current on this metal, on a 10 nm grid."""
-        need = em.width_for(METAL_NAMES[metal], SIZING * self.paths[path]["current_ma"])
+        need = em.width_for(METAL_NAMES[metal], self.paths[path]["current_ma"])
         return math.ceil(need * 100 - 1e-6) / 100
 
     def strap(self, path, metal, x1, y1, x2, y2):
@@ -121,7 +118,7 @@ class Drawing:
         """An array of cuts from Metal(level) to Metal(level+1) centred on (x, y), sized from the path when
         columns and rows are not given. Returns the pad's half width and half height."""
         if columns is None:
-            count = em.cuts_for(VIA_NAMES[level], SIZING * self.paths[path]["current_ma"])
+            count = em.cuts_for(VIA_NAMES[level], self.paths[path]["current_ma"])
             columns = math.ceil(math.sqrt(count))
             rows = math.ceil(count / columns)
         pitch = CUT_SIZE + CUT_SPACE

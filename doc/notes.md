@@ -330,3 +330,61 @@ In attempt 2 the spread comes from about 1.9 mV rms per channel from the quad, 1
 - Clamped steering lines as in attempt 3, with clock input stages that switch the steering pairs off completely so that the top of every collector swing is VCC. The quad would then give about 1.1 mV rms.
 - A hold capacitance about 30 % larger with a Gm stage scaled to hold the gain. Every junction-capacitance share falls with the hold capacitance. With the clamped lines this estimates a worst of 16 near 5 mV, at about 2 mA more in the Gm stage and with more charge for the reset followers to restore.
 - A trim of each channel's held offset, or its calibration in the receiver next to gain and skew. The spread is static, so a one-time correction removes it.
+
+## Common-centroid hold array
+
+The hold capacitors were per-node 2×2 blocks over each channel's own followers. They are now one array over the same 8 × 4 grid of positions, with the same ring of dummies, in which every node's four units have their centroid at the array's centre. Channel m uses two plate columns, the second one of its own column and its mirror image across the Gm stage. Its P node takes the inner row of its own column in the upper half, the outer row of the mirror column in the upper half, the outer row of its own column in the lower half and the inner row of the mirror column in the lower half, and its N node the other four positions. So both nodes have two inner and two outer units, two on each side of the Gm stage and two in each half, and both centroids lie at the centre.
+
+Each node reaches its units through a TopMetal2 track over each of its plate columns (P on the inner side, N on the outer side), and its two tracks meet on a Metal5 join that runs the full width of the core beyond the vss rail, P joins above the core and N joins below it. The hold drop from the Metal2 strap goes up to a TopMetal1 stub in the middle of the channel's column, under both of the node's own tracks. Every node therefore has the same track length and the same join length, and every join lies between two Metal5 vss shields.
+
+The first version (commit 76fae88 before its MIM trim, `signoff run signoff/core.toml --only drc,lvs,pex`, wiring summed from the extracted netlist) put 80.9 to 81.9 fF of wiring on each hold node, with 12.1 fF between the P and N node of each channel, because both tracks ran the whole height of the core side by side. Two changes followed:
+
+- With the TopMetal2 shields between the plate columns left out, the wiring fell by 4 fF, but the tracks of neighbouring columns coupled 5.0 to 5.3 fF between channels (h0n to h3p, h1p to h2n, h0p to h1n). The shields stay.
+- Every track now runs from the far half's outer row to the outermost join, which makes the P and N tracks overlap by the same length in every channel (6.2 fF from P to N). Before this, the channel on the innermost join carried 1.2 fF more P to N coupling than the one on the outermost.
+- The TopMetal2 shields were first tied to vss along the outermost Metal5 shield, next to the last join, and that channel's nodes carried 1.1 fF more than the others. They are now tied to the vss rail, and the eight nodes agree within 0.23 fF.
+
+The array adds about 55 fF of wiring to each node and 6.2 fF between its P and N nodes, which count twice for a differential signal. The MIM units went from 5.4 to 4.5 µm to keep the differential node capacitance near its old value. That takes about 20 fF more off the common-mode capacitance, so the window's common-mode fall is a few percent larger. The MIM units' own mismatch grows from 0.19 % to 0.22 % per unit, still small against the junction-capacitance draws. The row pitch stays at 6.9 µm, because the Gm stage's resistors sit beside the rows, and with the row pitch taken from the smaller units the vss rail ran into the Gm stage's emitter crossing (LVS found ep and en on vss).
+
+| Figure | Per-node blocks (commit 3624249) | Common-centroid array | Run |
+|---|---|---|---|
+| Wiring on each hold node (fF) | 19.2 | 74.2 to 74.5 (P), 73.2 to 73.4 (N) | extraction of `signoff run signoff/core.toml`, commit 3624249 and commit a57c231 |
+| P to N coupling in each channel (fF) | below 0.05 | 6.23 | same |
+| Coupling from each node to the other channels' nodes, in all (fF) | 0.35 | 0.94 to 1.31 | same |
+| Largest coupling between two channels' nodes (fF) | 0.35 (h0n to h2n) | 0.42 (h0n to h3p) | same |
+| Held gain of the core alone at 1 GHz (dB) | −3.83 (slow_cold) to −1.03 (fast_hot) | −3.87 (slow_cold) to −1.47 (fast_hot) | `signoff run signoff/core.toml`, commit 61a1102 and commit a57c231 |
+| Worst gain mismatch of 16 samples at tt (dB) | 0.24 | 0.205 (median 0.133) | `.ci/run` at commit 61a1102; `signoff sim signoff/disquad.toml mismatch --corner tt --samples 16` at commit a57c231 |
+| Worst skew of 16 samples at tt (ps) | 0.08 | 0.078 | same |
+| Worst offset spread of 16 samples at tt (mV) | 11.8 (median 6.4) | 12.5 (median 5.7) | same |
+
+The core figures at commit a57c231 include the substrate ties, the XP and XN feed and the current-density sizing below, and the mismatch run also has the drawn output follower. Adding or removing devices changes every later device's mismatch draw, so the two mismatch columns are different draws, not the same samples measured twice. The gain mismatch and skew did not get worse. The array's own benefit is against gradients, which the per-node blocks already held to about 0.0055 dB between the halves at 1 %/mm, and its cost is the wiring. The core grew from 163.8 × 61.0 µm to 165.3 × 80.1 µm for the join channels and the wider supply straps.
+
+## No-fill marker and Magic
+
+The kit's no-fill marker (datatype 23 of Activ, GatPoly, Metal1 to Metal5 and both top metals) was first drawn over the whole core. LVS then found no npn13G2, no rppd and only the MOS sinks. Magic's IHP technology reads the marker layers as obstruction types that replace the drawn layer under them. With the marker on the metals only and cut out wherever the level has its own shapes, LVS matched, but each hold node's extracted capacitance fell from 74 fF to 3.6 fF, because capacitance to an obstruction is not extracted. The marker is now drawn in a wrapper cell `core_nofill` that places `core`. The chip places the wrapper, and signoff, which reads the cell named `core`, extracts the core without it. The output follower has its wrapper in the same way.
+
+## Current density in the drawn cells
+
+Each drawn cell keeps a table of its DC paths with their average currents at fast_cold, the corner with the most current (3.5 mA in each Gm sink against 2.8 mA at tt, 2.31 mA in each output follower against 2.05 mA), draws every strap and cut array on those paths from it, and writes the table with the drawn boxes next to its GDS. `python3 -m disquad.em` reads the GDS back with the klayout module, measures each strap's width where the whole recorded box is drawn and counts the cuts inside each pad, and compares them with the kit's limits. The unit tests run it on both drawn cells.
+
+The first sizing used the tt currents with a factor of 1.5. It did not fit. The Gm collector arrays then ran into the XP and XN bridges and the crossed collector risers into each other on Metal3 and Metal4, and the vcc risers into the vss verticals at the ends, which LVS reported as vcc shorted to vss. With a factor of 1.25 the Gm stage had room for four cuts on each collector and emitter, 1.6 mA, which is under the 1.75 mA of fast_cold. The collector cuts now sit in a row of five along each collector bar, the collectors reach their bridges on Metal2 (the two crossing ones pass each other beside the axis), and the emitters have six cuts each. The vcc risers moved out by 0.6 µm.
+
+## XP and XN fed at the centre of each half
+
+Each half's bus is now fed at the boundary between its two columns, from the Metal3 bridge under the Gm stage through a Metal5 line. The first feed lines ran 0.4 µm apart and put 22.7 fF between XP and XN (2.9 fF before). Moved to ±2.2 µm, they give 11.3 fF. They also ran over the inner columns only, so XP coupled 1.50 fF to the inner channels' hold nodes against 1.24 fF to the outer ones, and the steering lines s1 and s2 carried 0.4 fF more than s0 and s3. The nominal spread between channels in the demux bench at slow_hot was 0.0077 dB and 0.017 ps with the array and the old feed at the inner end of each bus (commit 76fae88), and 0.027 dB and 0.048 ps with these feed lines (commit 565085f), each from `signoff sim signoff/disquad.toml demux --corner slow_hot`. The feed lines now run on over the outer column as well. On commit a57c231 and on a scratch copy of it with the old inner-end feed, the demux bench gives:
+
+| Corner | Inner-end feed: gain spread (dB), instant spread (ps) | Centre feed |
+|---|---|---|
+| tt | 0.0074, 0.024 | 0.0068, 0.024 |
+| slow_hot | 0.0077, 0.017 | 0.0080, 0.017 |
+
+The extraction is capacitance only, so the benches cannot show the resistance that the centre feed removes, and `parasitics = "rc"` does not help here. In a scratch configuration with it, the core bench gave −6.2 dB at tt for the old core and the new one alike (−2.5 dB with capacitance only), and the extracted netlist held resistors of up to 1e15 Ω between pieces of vss, so Magic's resistance extraction leaves parts of vss unconnected in these cells. By hand, Metal2 at about 0.1 Ω per square puts the outer column about 2 Ω further from an inner-end feed along the 1.2 µm bus, and 0 Ω further with the centre feed.
+
+## Substrate ties of the HBTs
+
+Every npn13G2 ring in the core now carries contacts on three sides (the quad's and followers' rings) or four (the Gm devices), with Metal1 tied to the middle vss shield of each column, and Metal2 straps join the follower rings' side strips where the vcc straps and base bars cut them. A contacted p+ ring surrounds the Gm island and joins the sinks' source bars. The first version, with no clearance to the steering and reset straps, added 6 fF to each steering line and 10 fF to each reset line. With 1.0 µm of clearance the ties add 2.6 fF to each hold node, 2.7 fF to XP and XN and 1.4 fF to each reset line, and none to the steering lines (extraction at commit 832c329).
+
+## Output follower drawn
+
+The output follower is drawn once (`layout/output_buffer.py`) and placed at all eight hold nodes in the whole circuit. Its eight followers sit in two rows of four, and the two sinks side by side in a third row. Its bases are strapped across the eight devices, which puts 4.5 fF to vss and 1.6 fF to the collector node on each hold node and takes 0.22 dB off the gain at tt (`signoff sim signoff/disquad.toml demux --corner tt`, schematic follower against drawn follower on the same extracted core). Strap width and metal level barely change it, so it is set by the strap's length.
+
+The first drawing had a dummy HBT at each end of each row, with every terminal on vss. In the mismatch bench sample 2 at tt then found no operating point (singular matrix at the dummies' internal nodes, then gmin and source stepping failed, `signoff sim signoff/disquad.toml mismatch --corner tt --samples 16` at commit 565085f), and the three mismatch rows were not measured. The end slots now hold contacted p+ rings with no device, so the outer followers still see a ring on both sides, and all 16 samples run.
