@@ -7,7 +7,7 @@ Disquad is a 1-to-4 current-mode analog demultiplexer macro on IHP SG13G2 for an
                                                  ^ S0..S3              ^ reset_hold (followers, hold capacitors)
  CKIP,CKIN,CKQP,CKQN --50R to VCKCM--> clock_buffer --S0..S3 (AC-coupled, DC at VS)
                                                  `--R0..R3 (AC-coupled, DC at VRB)
- bias_mirror --> VBN, VBT, VCKCM, and VICM, VS, VRB stacked from ground     core = gm_stage + steer_quad + reset_hold (drawn)
+ bias_mirror --> VBN, VBT, VCKCM, and VICM, VS, VRB stacked from ground     drawn: core = gm_stage + steer_quad + reset_hold, and output_buffer
 ```
 
 Channel m takes the current while its steering line S_m is the highest of the four (S0 = I+, S1 = Q+, S2 = I−, S3 = Q−, and Q lags I by 90°). Its reset line R_m has the phase of S_(m−1), so the hold node is recharged a quarter period before its window opens and stays untouched through the hold.
@@ -33,10 +33,12 @@ Two commands set everything up on a fresh machine and run it:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, draws the core, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input); `signoff sim` reports the pending hold_window row as missed at tt, and the demo goes on |
-| `make test` | installs the Python packages, runs the unit tests, draws the core (`make layout`), then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make demo` | installs the Python packages, draws the core and the output follower, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input); `signoff sim` reports the pending hold_window row as missed at tt, and the demo goes on |
+| `make test` | installs the Python packages, draws the core and the output follower (`make layout`), runs the unit tests, which include the current-density check of both drawn cells, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make datasheet` draws the datasheet's plots into `doc/` from the run folder that `make test` leaves in `build/signoff/disquad`: sampled gain against frequency at every corner with the model's curves, the four held streams at 1 GHz, the gain and instant spread over the 16 mismatch samples, and the drawn core.
+
+`make em` prints every DC path of the two drawn cells with its drawn width or cuts, its current and its margin against the kit's limits (Layout, below).
 
 `make offsets` finds how much of the channel offsets each device group makes. It runs the 16 mismatch samples at tt on the schematic, then `python3 -m disquad.offsets` repeats the worst sample and sample 3 with no input, ten times each: all groups' mismatch on, one group on at a time, and none. The table goes to `build/offsets/table.txt`, and `doc/notes.md` explains it.
 
@@ -59,6 +61,7 @@ The benches in `benches/` are plain ngspice decks that include `benches/fixture.
 | stress | 1 GHz, VCC 2.625 V, two transients: clocks at their mean for 0.4 ns, and clocks frozen from the operating point with I at its positive and Q at its negative peak for 0.4 ns, each then running | `stress_margin_v`, `output_peak_v`, `vbc_forward_v` (over both whole records, no row) |
 | feedthrough | 20 GHz, read at the output pins | `feedthrough_db` |
 | core (`signoff/core.toml`) | 1 GHz into the core alone, lines from 50 Ω sources | `core_gain_db` per channel at the hold nodes |
+| output_buffer (`signoff/output_buffer.toml`) | a full-scale held step on two 250 fF hold nodes into the follower alone | `k_read`, the smaller share of a rising and a falling step at the sub-ADC capacitor 28 ps after the window centre |
 | model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` per channel and `sndr_db` per seed, both from the model |
 
 The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in the extracted run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
@@ -90,27 +93,63 @@ The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3
 
 ## Layout
 
-The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py`, one KLayout script that places the kit's PCells (npn13G2, nmos, rppd, cmim, ptap1) and wires them with straight strips and vias of its own. `make layout` writes `build/layout/core.gds`, and `make layout-png` redraws `doc/core_layout.png` from it. The GDS is never committed. `signoff/core.toml` runs the kit's DRC deck, LVS, capacitance extraction and one row on the extracted core alone, and `signoff/disquad.toml` gives the core cell its layout key, so every row above simulates the extracted core.
+The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py` and one output follower by `layout/output_buffer.py`. Each is one KLayout script that places the kit's PCells (npn13G2, nmos, rppd, cmim, ptap1) and wires them with straight strips and vias, using the few drawing primitives in `layout/draw.py`. `make layout` writes `build/layout/core.gds` and `build/layout/output_buffer.gds`, and `make layout-png` redraws `doc/core_layout.png` and `doc/output_buffer_layout.png` from them. The GDS is never committed. `signoff/core.toml` and `signoff/output_buffer.toml` run the kit's DRC deck, LVS, capacitance extraction and one row on each cell alone, and `signoff/disquad.toml` gives both cells their layout key, so every row above simulates the extracted core and the extracted follower at all eight outputs.
 
 ![Drawn core](doc/core_layout.png)
 
-The core is one column per channel on each side of the Gm stage, in the order 0, 2, Gm, 1, 3, so each channel's neighbour is the channel half a period away. XP and XN are Metal2 buses along the horizontal centre line, through the sixteen quad emitters on each side, with Metal3 bridges under the Gm stage. In each column the P half sits above the axis and the N half is its mirror image below. A half holds the channel's four quad instances on XP (or XN), two rows of four reset followers with their bases on a shared reset strap, and the node's four MIM units as a 2×2 block over the followers. The steering and reset lines therefore run only inside their own column, between vss shields, and leave at the top edge, all eight with the same length and neighbours. The Gm pair is a cross-quad of its four Nx=2 instances, and its twenty sinks form a checkerboard. Dummy MIM units fill the outer rows and the columns at each end and beside the Gm stage. The 32 units are not a cross-channel common-centroid array, because that would make every hold node span the array; the MIM units' own mismatch adds only 0.5 mV of offset spread (design notes).
+The core is one column per channel on each side of the Gm stage, in the order 0, 2, Gm, 1, 3, so each channel's neighbour is the channel half a period away. XP and XN are Metal2 buses along the horizontal centre line, through the sixteen quad emitters on each side. The Gm collectors meet on Metal3 bridges under the Gm stage, and Metal5 lines carry them out to the centre of each half's bus, the boundary between its two columns, so both columns are the same distance from the Gm stage. The feed lines run on over the outer column as well, so that both columns see them alike. In each column the P half sits above the axis and the N half is its mirror image below. A half holds the channel's four quad instances on XP (or XN) and two rows of four reset followers with their bases on a shared reset strap. The steering and reset lines run only inside their own column, between vss shields, and leave at the top edge, all eight with the same length and neighbours. The Gm pair is a cross-quad of its four Nx=2 instances, and its twenty sinks form a checkerboard.
+
+The 32 hold capacitors form one common-centroid array over the follower rows, with a ring of dummies in the outer rows, at both ends and beside the Gm stage. Channel m uses the second plate column of its own column and the mirror of it across the Gm stage. Its P and N nodes take two units in each, crossed over the inner and outer rows and the two halves, so every node's four units have their centroid at the array's centre. Each node reaches its units through a TopMetal2 track over each of its two plate columns, with vss shields between the plate columns, and its two tracks meet on a Metal5 join that runs the whole width of the core beyond the vss rail, between Metal5 vss shields (P joins above the core, N joins below). Every node therefore carries the same wiring. The design notes compare the array with the per-node blocks that it replaced.
+
+Every npn13G2 ring is contacted on three sides (quad and reset followers) or four (Gm devices) and tied to the vss shields, and a contacted p+ ring surrounds the Gm island. The kit's no-fill marker covers the whole core on every level. Magic reads that marker as an obstruction that hides the layers under it, so it is drawn in a wrapper cell, `core_nofill`, which places `core` and is the cell that the chip places. signoff extracts `core` itself.
 
 | Net | Extracted wiring (fF) |
 |---|---|
-| each hold node | 19.2 |
-| XP, XN | 23.3 |
-| each steering line | 14.0 |
-| each reset line | 23.5 |
+| each hold node | 73.3 to 74.5, with 6.2 to its channel's other node |
+| XP, XN | 44.2, with 11.9 between them |
+| each steering line | 17.0 to 17.1 |
+| each reset line | 27.4 |
 
-The four channels agree within 0.4 % on every net. The core measures 163.8 × 61.0 µm (9998 µm², printed by `signoff run signoff/core.toml` as `core.area_um2`). The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES) and must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails.
+The four channels agree within 0.3 % on every net. The core measures 165.3 × 80.1 µm (13242 µm², printed by `signoff run signoff/core.toml` as `core.area_um2`). The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES) and must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails.
 
-`benches/core.sp` drives the extracted core alone. The bias mirror sets VICM, the sink bias and the lines' rest levels at each corner, the steering and reset lines come from 50 Ω sources with the clock buffer's swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives its output follower (`spice/output_buffer.sp`) into the sub-ADC load (`benches/subadc.inc`, shared with the whole-circuit fixture). Every hold node is read 28 ps after its window, ahead of the next reset. `signoff run signoff/core.toml` in the clean-clone CI run gave these gains (limit −6 to 0 dB). They differ from the whole circuit's gain_1g because here the lines come from ideal sources and the read is at the hold nodes.
+`benches/core.sp` drives the extracted core alone. The bias mirror sets VICM, the sink bias and the lines' rest levels at each corner, the steering and reset lines come from 50 Ω sources with the clock buffer's swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives its output follower (`spice/output_buffer.sp`) into the sub-ADC load (`benches/subadc.inc`, shared with the whole-circuit fixture). Every hold node is read 28 ps after its window, ahead of the next reset. They differ from the whole circuit's gain_1g because here the lines come from ideal sources and the read is at the hold nodes.
 
 | Corner | core_gain_db, four channels |
 |---|---|
-| tt | −2.464 to −2.462 dB |
-| slow_cold | −3.829 to −3.827 dB |
-| fast_hot | −1.033 to −1.031 dB |
+| tt | FINAL_CORE_TT |
+| slow_cold | FINAL_CORE_SC |
+| fast_hot | FINAL_CORE_FH |
 
-The planted layout fault (`tests/faults/hold_strap_wrong_channel.patch`) runs channel 0's P hold strap into channel 2's column, and LVS catches it.
+The planted layout fault (`tests/faults/hold_drop_wrong_column.patch`) takes the hold drop's plate column at index 0.5 of its column instead of 1.5, so each drop misses its own node's tracks, and LVS catches it.
+
+### Output follower
+
+![Drawn output follower](doc/output_buffer_layout.png)
+
+One follower cell serves all eight outputs. Its eight followers sit in two rows of four, each row with a contacted p+ ring in the slot at either end, and its two sinks side by side in a third row, mirror images of each other, with their emitter resistors in the end slots. The 1 pF bypass covers the middle of the cell, and its bottom plate carries the collector current down to the rows. Every HBT ring is contacted on all four sides and tied to vss. The cell measures 38.2 × 30.6 µm (1169 µm²). Its own row, `k_read`, is the share of a full-scale held step that the sub-ADC capacitor reaches 28 ps after the window centre, with the follower driven from a 250 fF hold node and loaded by the sub-ADC model (`benches/output_buffer.sp`), at least 0.95: FINAL_KREAD.
+
+### Current density
+
+Each script keeps one table of its cell's DC paths with their average currents at fast_cold, the corner with the most current, and draws every strap width and cut array on those paths from it. `make em` (and a unit test in `make test`) reads each GDS back with the klayout module and holds every strap and cut array against the kit's limits from the SG13G2 Process Specification (section on the maximum current density of metal lines, contacts and vias): Metal1 1 mA/µm, Metal2 to Metal5 2 mA/µm, contact 0.3 mA, Via1 to Via4 0.4 mA per cut, TopVia1 1.4 mA. Paths through the PCells' own contacts are not in the tables. The hold nodes, lines and joins carry no DC current.
+
+| Cell | Path | Net | Current at fast_cold (mA) | Drawn | Margin at fast_cold | Margin at tt |
+|---|---|---|---|---|---|---|
+| core | vcc rail | vcc | 3.5 per half | Metal5 1.75 µm | 1.00 | 1.25 |
+| core | vcc risers at the ends | vcc | 3.5 | Metal3 1.75 µm, 9 cuts each of Via3 and Via4 | 1.00 | 1.25 |
+| core | vcc straps to the follower rows | vcc | 0.875 | Metal1 0.88 µm, 4 cuts each of Via1 and Via2 | 1.00 | 1.25 |
+| core | Gm collectors to the XP and XN bridges | xp, xn | 1.75 | 5 cuts of Via1 and Via2, Metal2 0.88 µm | 1.00 | 1.25 |
+| core | XP and XN bridges and feeds | xp, xn | 1.75 | Metal3 and Metal5 0.88 µm, 6 cuts of Via2 to Via4 | 1.00 | 1.25 |
+| core | XP and XN buses | xp, xn | 0.875 | Metal2 1.2 µm | 2.74 | 3.43 |
+| core | Gm emitters to the sink lines | ep, en | 1.75 | 6 cuts of Via2, Metal3 0.88 µm | 1.00 | 1.25 |
+| core | sink lines | ep, en | 1.05 | Metal2 0.53 µm | 1.00 | 1.25 |
+| core | sink source bars | vss | 1.75 | Metal1 1.75 µm | 1.00 | 1.25 |
+| core | sink returns to the rail | vss | 1.75 | Metal4 0.88 µm, 6 cuts of Via1 to Via4 | 1.00 | 1.25 |
+| core | vss rails and end verticals | vss | 3.5, 1.75 | Metal5 1.75 µm, Metal3 0.88 µm | 1.00 | 1.25 |
+| core | quad collectors | h0p … h3n | 0.22 | 1 cut of Via1 and Via2 | 1.82 | 2.29 |
+| output follower | vcc feed and collector resistor head | vcc, col | 2.31 | Metal5 1.45 µm, 9 cuts of Via1 to Via4 | 1.00 | 1.13 |
+| output follower | collector rows and drops | col | 1.16, 0.58 | Metal2 0.73 µm, 2 cuts of Via2 to Via4 | 1.00 | 1.13 |
+| output follower | emitter rows and output bus | out | 1.16, 2.31 | Metal2 0.73 µm, Metal3 1.45 µm | 1.00 | 1.13 |
+| output follower | sinks and their emitter resistors | out, es1, es2, vss | 1.16 | Metal1 1.45 µm, 4 cuts of Via1 to Via4, Metal5 0.80 µm | 1.00 | 1.13 |
+| output follower | vss rail | vss | 2.31 | Metal5 1.45 µm | 1.00 | 1.13 |
+
+The margins are those that `make em` printed for the final run's layouts (fast_cold), with tt's from the same drawn widths and the currents at tt.
