@@ -11,7 +11,7 @@ is `signoff run signoff/disquad.toml` with the extracted core at commit 9df2851,
 is the same command in a clean clone at commit 8060761, which added the model bench and gave the
 same circuit figures. "Restart run" is `.ci/run` in a clean clone at commit 61a1102, after the
 clock input stages were changed for stopped clocks. Cases 30 to 34 and 38 came from a review of
-the drawn core, and "layout run" is `.ci/run` in a clean clone at commit FINALCOMMIT, after the core
+the drawn core, and "layout run" is `.ci/run` in a clean clone at commit 25c12b1, after the core
 was redrawn for them and the output follower was drawn.
 
 .. list-table::

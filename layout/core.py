@@ -82,8 +82,9 @@ MIM_BOTTOM = outline(MIM, 67)
 
 # One column per channel, with the Gm stage in a centre column. The P half of a column sits
 # above the XP/XN axis, with the quad row on XP, the reset followers above it and the hold
-# capacitors over the followers. The N half is its mirror image. Every wire of a channel stays
-# inside its own column, and its steering and reset lines leave at the top edge.
+# array's rows over the followers. The N half is its mirror image. Every wire of a channel but
+# its hold array tracks stays inside its own column, and its steering and reset lines leave at
+# the top edge.
 SLOTS = QUAD_INSTANCES
 FOLLOWER_ROWS = FOLLOWERS_PER_NODE // SLOTS
 assert FOLLOWER_ROWS * SLOTS == FOLLOWERS_PER_NODE and FOLLOWER_ROWS in (1, 2)

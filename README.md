@@ -19,13 +19,13 @@ Each window's width, and so each channel's gain, is set by where its steering li
 | VICM (V) | 1.30 | 1.31 | 1.28 | 1.23 | 1.37 |
 | VS (V) | 1.70 | 1.69 | 1.67 | 1.60 | 1.79 |
 | VRB (V) | 2.37 | 2.32 | 2.33 | 2.25 | 2.49 |
-| held output common mode at the read (V) | 0.84 | 0.69 | 0.93 | 0.78 | 0.91 |
+| held output common mode at the read (V) | 0.84 | 0.68 | 0.93 | 0.77 | 0.91 |
 
-The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from the final run below. The four channels agree within 1 mV. Over the corners it spans 0.69 to 0.93 V. With VCC at 2.625 V no pin rises above 1.29 V, with the clocks at their mean, frozen at a peak or running.
+The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from the final run below. The four channels agree within 1 mV. Over the corners it spans 0.68 to 0.93 V. With VCC at 2.625 V no pin rises above 1.28 V, with the clocks at their mean, frozen at a peak or running.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, and every row of the specification with its limit and its figures from the schematic, the extracted core and the model, each naming its run, with the main curves. In the final run, `.ci/run` in a clean clone at commit 61a1102, every binding row is met at all five corners with the extracted core, the stress and output_peak rows hold with the clocks frozen at a peak before they start, and the model's gain at 7.125 GHz is within 0.03 to 0.16 dB of the transistors'. Two rows of our own stay open. The channel offset spread is 11.8 mV against 5 mV, after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 1.92 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints, with the parts of the specification that are not built yet. `signoff run signoff/core.toml` ends SIGNOFF PASS, and every planted fault is caught.
+The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, the drawn cells, and every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, each naming its run, with the main curves. In the final run, `.ci/run` in a clean clone at commit 25c12b1, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted, the stress and output_peak rows hold with the clocks frozen at a peak before they start, and the model's gain at 7.125 GHz is within 0.01 to 0.18 dB of the transistors'. Two rows of our own stay open. The channel offset spread is 11.0 mV against 5 mV (median 5.4 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 2.01 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints, with the parts of the specification that are not built yet. `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
 
 ## Getting started
 
@@ -89,7 +89,7 @@ It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's tra
 
 ## Simulation time
 
-The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the three planted circuit faults, of which the restart fault reruns the stress bench at every corner. `make demo` adds one demux run. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 2081 s in all, over the 30-minute aim, and its sign-off runs added up to about 211 core-minutes. ngspice ran about 2.5 times slower per simulated nanosecond there than in the run recorded before (755 s and about 71 core-minutes at commit 8060761): a demux run took about 100 s with the extracted core against about 32 s at the 0.33 minutes per nanosecond recorded then, and the circuit changes since add mainly the stress bench's second transient, the restart fault and the demo, about 15 core-minutes. The model bench took 9.2 to 11.6 minutes per corner and one extracted bandwidth corner 14 to 16 minutes, inside their benches' 20 and 40 minutes. A 2-core machine of the same speed would need about 110 minutes, near CI's 120-minute limit.
+The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the three planted circuit faults, of which the restart fault reruns the stress bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 1232 s in all (1229 s for `make demo` and `make test`), within the 30-minute aim, and its ngspice runs added up to about 114 core-minutes, from each run folder's deck to its log: 41.5 for the bandwidth bench (7.8 to 8.8 minutes per corner), 30.1 for the model bench (5.4 to 6.8 minutes per corner), 14.0 for the 16 mismatch samples, 9.8 for the planted faults, 16.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 1.0 for the drawn cells' own benches. ngspice ran about 2.5 times faster per simulated nanosecond here than in the run recorded before (2081 s and about 211 core-minutes at commit 61a1102 on another machine of this kind), so the wall time moves with the machine. A 2-core machine of this speed would need about 60 minutes, and one of the earlier speed about 110.
 
 ## Layout
 
@@ -112,13 +112,13 @@ Every npn13G2 ring is contacted on three sides (quad and reset followers) or fou
 
 The four channels agree within 0.3 % on every net. The core measures 165.3 × 80.1 µm (13242 µm², printed by `signoff run signoff/core.toml` as `core.area_um2`). The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES) and must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails.
 
-`benches/core.sp` drives the extracted core alone. The bias mirror sets VICM, the sink bias and the lines' rest levels at each corner, the steering and reset lines come from 50 Ω sources with the clock buffer's swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives its output follower (`spice/output_buffer.sp`) into the sub-ADC load (`benches/subadc.inc`, shared with the whole-circuit fixture). Every hold node is read 28 ps after its window, ahead of the next reset. They differ from the whole circuit's gain_1g because here the lines come from ideal sources and the read is at the hold nodes.
+`benches/core.sp` drives the extracted core alone. The bias mirror sets VICM, the sink bias and the lines' rest levels at each corner, the steering and reset lines come from 50 Ω sources with the clock buffer's swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives its output follower (`spice/output_buffer.sp`) into the sub-ADC load (`benches/subadc.inc`, shared with the whole-circuit fixture). Every hold node is read 28 ps after its window, ahead of the next reset. The final run gave these gains (limit −6 to 0 dB). They differ from the whole circuit's gain_1g because here the lines come from ideal sources and the read is at the hold nodes.
 
 | Corner | core_gain_db, four channels |
 |---|---|
-| tt | FINAL_CORE_TT |
-| slow_cold | FINAL_CORE_SC |
-| fast_hot | FINAL_CORE_FH |
+| tt | −2.689 to −2.684 dB |
+| slow_cold | −3.872 to −3.867 dB |
+| fast_hot | −1.475 to −1.470 dB |
 
 The planted layout fault (`tests/faults/hold_drop_wrong_column.patch`) takes the hold drop's plate column at index 0.5 of its column instead of 1.5, so each drop misses its own node's tracks, and LVS catches it.
 
@@ -126,7 +126,7 @@ The planted layout fault (`tests/faults/hold_drop_wrong_column.patch`) takes the
 
 ![Drawn output follower](doc/output_buffer_layout.png)
 
-One follower cell serves all eight outputs. Its eight followers sit in two rows of four, each row with a contacted p+ ring in the slot at either end, and its two sinks side by side in a third row, mirror images of each other, with their emitter resistors in the end slots. The 1 pF bypass covers the middle of the cell, and its bottom plate carries the collector current down to the rows. Every HBT ring is contacted on all four sides and tied to vss. The cell measures 38.2 × 30.6 µm (1169 µm²). Its own row, `k_read`, is the share of a full-scale held step that the sub-ADC capacitor reaches 28 ps after the window centre, with the follower driven from a 250 fF hold node and loaded by the sub-ADC model (`benches/output_buffer.sp`), at least 0.95: FINAL_KREAD.
+One follower cell serves all eight outputs. Its eight followers sit in two rows of four, each row with a contacted p+ ring in the slot at either end, and its two sinks side by side in a third row, mirror images of each other, with their emitter resistors in the end slots. The 1 pF bypass covers the middle of the cell, and its bottom plate carries the collector current down to the rows. Every HBT ring is contacted on all four sides and tied to vss. The cell measures 38.2 × 30.6 µm (1169 µm²). Its own row, `k_read`, is the share of a full-scale held step that the sub-ADC capacitor reaches 28 ps after the window centre, with the follower driven from a 250 fF hold node and loaded by the sub-ADC model (`benches/output_buffer.sp`), at least 0.95. The final run gave 0.981 at tt, 0.968 at slow_cold and 0.990 at fast_hot. The model bench's whole-circuit step gives 0.946 at slow_hot, a corner that this row does not run.
 
 ### Current density
 

@@ -388,3 +388,7 @@ Every npn13G2 ring in the core now carries contacts on three sides (the quad's a
 The output follower is drawn once (`layout/output_buffer.py`) and placed at all eight hold nodes in the whole circuit. Its eight followers sit in two rows of four, and the two sinks side by side in a third row. Its bases are strapped across the eight devices, which puts 4.5 fF to vss and 1.6 fF to the collector node on each hold node and takes 0.22 dB off the gain at tt (`signoff sim signoff/disquad.toml demux --corner tt`, schematic follower against drawn follower on the same extracted core). Strap width and metal level barely change it, so it is set by the strap's length.
 
 The first drawing had a dummy HBT at each end of each row, with every terminal on vss. In the mismatch bench sample 2 at tt then found no operating point (singular matrix at the dummies' internal nodes, then gmin and source stepping failed, `signoff sim signoff/disquad.toml mismatch --corner tt --samples 16` at commit 565085f), and the three mismatch rows were not measured. The end slots now hold contacted p+ rings with no device, so the outer followers still see a ring on both sides, and all 16 samples run.
+
+## Hold window at slow_hot with the drawn cells
+
+In the final run (`.ci/run` in a clean clone at commit 25c12b1) the hold window at slow_hot fell from 11.86 to 3.15 ps, while the other corners moved by less than 0.5 ps (fast_cold 2.01, fast_hot 2.86, tt 4.90 and slow_cold 8.42 ps). The read at 48 ps after the window centre at the clock pins lay on the edge of slow_hot's valley before (a read 0.05 ps earlier gave 4.93 ps at commit 61a1102), and the hold array's wiring and the drawn follower's base strap slow the hold node and the sub-ADC capacitor a little, so the capacitor is now still settling at that read. The row was already missed at fast_cold and stays in `signoff/pending`. The read clock that follows the clock buffer's delay is the fix that the row waits for.
