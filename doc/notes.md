@@ -391,4 +391,4 @@ The first drawing had a dummy HBT at each end of each row, with every terminal o
 
 ## Hold window at slow_hot with the drawn cells
 
-In the final run (`.ci/run` in a clean clone at commit 25c12b1) the hold window at slow_hot fell from 11.86 to 3.15 ps, while the other corners moved by less than 0.5 ps (fast_cold 2.01, fast_hot 2.86, tt 4.90 and slow_cold 8.42 ps). The read at 48 ps after the window centre at the clock pins lay on the edge of slow_hot's valley before (a read 0.05 ps earlier gave 4.93 ps at commit 61a1102), and the hold array's wiring and the drawn follower's base strap slow the hold node and the sub-ADC capacitor a little, so the capacitor is now still settling at that read. The row was already missed at fast_cold and stays in `signoff/pending`. The read clock that follows the clock buffer's delay is the fix that the row waits for.
+In the final run (`.ci/run` in a clean clone at commit 25c12b1) the hold window at slow_hot fell from 11.86 to 3.15 ps, while the other corners moved by less than 0.5 ps (fast_cold 2.01, fast_hot 2.86, tt 4.90 and slow_cold 8.42 ps). The read at 48 ps after the window centre at the clock pins lay on the edge of slow_hot's valley before (a read 0.05 ps earlier gave 4.93 ps at commit 61a1102), and the drop came with the hold array (3.98 ps in `signoff sim signoff/disquad.toml demux --corner slow_hot` at commit 76fae88, with the follower still a schematic). Its wiring changes the hold node's capacitance and its common-mode fall a little, and at slow_hot the capacitor is now still settling at that read. The row was already missed at fast_cold and stays in `signoff/pending`. The read clock that follows the clock buffer's delay is the fix that the row waits for.
