@@ -117,6 +117,8 @@ class Drawing:
     def cuts(self, path, level, x, y, columns=None, rows=None):
         """An array of cuts from Metal(level) to Metal(level+1) centred on (x, y), sized from the path when
         columns and rows are not given. Returns the pad's half width and half height."""
+        if level not in (1, 2, 3, 4):
+            raise ValueError(f"cut arrays are drawn for Via1 to Via4, not {VIA_NAMES.get(level, level)}")
         if columns is None:
             count = em.cuts_for(VIA_NAMES[level], self.paths[path]["current_ma"])
             columns = math.ceil(math.sqrt(count))
