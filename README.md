@@ -110,7 +110,7 @@ Every npn13G2 ring is contacted on three sides (quad and reset followers) or fou
 | each steering line | 17.0 to 17.1 |
 | each reset line | 27.4 |
 
-The four channels agree within 0.3 % on every net. The core measures 165.3 × 80.1 µm (13242 µm², printed by `signoff run signoff/core.toml` as `core.area_um2`). The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES) and must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails.
+These are sums over the extracted netlist of the final run, and the four channels agree within 0.3 % on every net. The core measures 165.3 × 80.1 µm (13242 µm², printed by `signoff run signoff/core.toml` as `core.area_um2`). The sizes that may still change are named at the top of `layout/core.py` (R_DEG_LENGTH, MIM_SIDE, FOLLOWERS_PER_NODE, QUAD_INSTANCES) and must equal the values in `spice/gm_stage.sp`, `spice/steer_quad.sp` and `spice/reset_hold.sp`, or LVS fails.
 
 `benches/core.sp` drives the extracted core alone. The bias mirror sets VICM, the sink bias and the lines' rest levels at each corner, the steering and reset lines come from 50 Ω sources with the clock buffer's swings at tt, the input is 400 mVppd at the pins from 50 Ω sources on VICM, and each hold node drives its output follower (`spice/output_buffer.sp`) into the sub-ADC load (`benches/subadc.inc`, shared with the whole-circuit fixture). Every hold node is read 28 ps after its window, ahead of the next reset. The final run gave these gains (limit −6 to 0 dB). They differ from the whole circuit's gain_1g because here the lines come from ideal sources and the read is at the hold nodes.
 
