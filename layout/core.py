@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing  # noqa: E402
+from draw import Drawing, ring_strips  # noqa: E402
 
 # sizes that may still change
 R_DEG_LENGTH = 0.8
@@ -150,7 +150,6 @@ TRACK_OFFSET = 2.2
 TRACK_WIDTH = 2.0
 JOIN_WIDTH = 0.62
 JOIN_SHIELD = 0.3
-JOIN_ORDER = [0, 1, 2, 3]
 
 
 def track_x(x_plate, side):
@@ -438,7 +437,7 @@ for x0, channel in zip(column_x, COLUMN_CHANNELS):
     for side, places in units.items():
         for x, y in places:
             drawing.top_via2(track_x(x, side), y)
-        y_join = side * JOIN_Y[JOIN_ORDER.index(channel)]
+        y_join = side * JOIN_Y[channel]
         hwire(5, y_join, -x_join_end, x_join_end, JOIN_WIDTH)
         # Every track runs from the far half's last unit to the outermost join, so that all
         # nodes carry the same length and P and N overlap equally.
@@ -503,19 +502,12 @@ for hand in (-1, 1):
 # The npn13G2 draws its p+ ring without contacts. We contact every ring strip wherever Metal1
 # leaves room, close the 0.4 um gaps between rows on Metal1 and take the rings to the vss shields.
 # Taps round the Gm island join the Gm rings and the sink sources.
-ACTIV, PSD = ly.layer(1, 0), ly.layer(14, 0)
+ACTIV = drawing.activ
 CONTACT_PITCH = 0.4
 TAP_WIDTH = 0.5
 X_TAP = CENTRE_WIDTH / 2 - 2.0
 Y_TAP = Y_RAIL - 1.2                      # pSD clear of the termination resistors
 LINE_CLEARANCE = 1.0                      # ring metal kept off the steering and reset straps
-
-
-def ring_strips(outer, hole):
-    return [pya.DBox(outer.left, outer.bottom, outer.right, hole.bottom),
-            pya.DBox(outer.left, hole.top, outer.right, outer.top),
-            pya.DBox(outer.left, hole.bottom, hole.left, hole.top),
-            pya.DBox(hole.right, hole.bottom, outer.right, hole.top)]
 
 
 def device_ring(cell):
@@ -559,8 +551,7 @@ for hand in (-1, 1):
         x1, x2 = sorted((hand * x_from, hand * x_to))
         taps.append(pya.DBox(x1, -TAP_WIDTH / 2, x2, TAP_WIDTH / 2))
 for tap in taps:
-    box(ACTIV, tap.left, tap.bottom, tap.right, tap.top)
-    box(PSD, tap.left - 0.2, tap.bottom - 0.2, tap.right + 0.2, tap.top + 0.2)
+    drawing.p_strip(tap)
 
 diffusion = pya.Region()
 for strip in strips + taps:

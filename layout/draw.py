@@ -20,6 +20,14 @@ METAL_NAMES = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 
 VIA_NAMES = {0: "Cont", 1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1", 6: "TopVia2"}
 
 
+def ring_strips(outer, hole):
+    """The four strips of a ring between two boxes, the bottom and top ones full width."""
+    return [pya.DBox(outer.left, outer.bottom, outer.right, hole.bottom),
+            pya.DBox(outer.left, hole.top, outer.right, outer.top),
+            pya.DBox(outer.left, hole.bottom, hole.left, hole.top),
+            pya.DBox(hole.right, hole.bottom, outer.right, hole.top)]
+
+
 class Drawing:
     def __init__(self, name):
         self.ly = pya.Layout()
@@ -30,6 +38,7 @@ class Drawing:
         self.label_layer = {k: self.ly.layer(em.GDS_LAYERS[n][0], 25) for k, n in METAL_NAMES.items()}
         self.cut = {k: self.ly.layer(*em.GDS_LAYERS[n]) for k, n in VIA_NAMES.items()}
         self.gatpoly = self.ly.layer(5, 0)
+        self.activ, self.psd = self.ly.layer(1, 0), self.ly.layer(14, 0)
         self.paths = {}
         self.records = []
 
@@ -64,6 +73,11 @@ class Drawing:
         self.box(self.cut[6], x - 0.45, y - 0.45, x + 0.45, y + 0.45)
         self.box(self.metal[6], x - 0.95, y - 0.95, x + 0.95, y + 0.95)
         self.box(self.metal[7], x - 1.0, y - 1.0, x + 1.0, y + 1.0)
+
+    def p_strip(self, strip):
+        """A p+ substrate strip: Activ with pSD 0.2 um over it."""
+        self.box(self.activ, strip.left, strip.bottom, strip.right, strip.top)
+        self.box(self.psd, strip.left - 0.2, strip.bottom - 0.2, strip.right + 0.2, strip.top + 0.2)
 
     def label(self, metal, text, x, y):
         self.top.shapes(self.label_layer[metal]).insert(pya.DText(text, pya.DTrans(x, y)))

@@ -6,13 +6,12 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Drawing  # noqa: E402
+from draw import Drawing, ring_strips  # noqa: E402
 
 OUTPUT = os.environ.get("OUTPUT_BUFFER_GDS", "build/layout/output_buffer.gds")
 
 drawing = Drawing("output_buffer")
 METAL, CUT = drawing.metal, drawing.cut
-ACTIV, PSD = drawing.ly.layer(1, 0), drawing.ly.layer(14, 0)
 box, hwire, vwire, via, stack = drawing.box, drawing.hwire, drawing.vwire, drawing.via, drawing.stack
 top_via, label, place, pcell, pin_boxes = drawing.top_via, drawing.label, drawing.place, drawing.pcell, drawing.pin_boxes
 strap, cuts, cut_stack, width = drawing.strap, drawing.cuts, drawing.cut_stack, drawing.width
@@ -22,18 +21,22 @@ strap, cuts, cut_stack, width = drawing.strap, drawing.cuts, drawing.cut_stack, 
 
 # Currents at the fast_cold operating point, the highest of the five corners (2.31 mA from vcc at
 # 2.625 V and -20 C, against 2.05 mA at tt), with the hold node at its reset level.
-drawing.dc_path("vcc_feed", "vcc", 2.31)
-drawing.dc_path("col_feed", "col", 2.31)
-drawing.dc_path("col_row", "col", 1.16)
-drawing.dc_path("col_drop", "col", 0.58)
-drawing.dc_path("collector", "col", 0.29)
-drawing.dc_path("emitter_row", "out", 1.16)
-drawing.dc_path("out_bus", "out", 2.31)
-drawing.dc_path("sink_collector", "out", 1.16)
-drawing.dc_path("sink1_emitter", "es1", 1.16)
-drawing.dc_path("sink2_emitter", "es2", 1.16)
-drawing.dc_path("sink_return", "vss", 1.16)
-drawing.dc_path("vss_rail", "vss", 2.31)
+dc_paths = {
+    "vcc_feed": ("vcc", 2.31),
+    "col_feed": ("col", 2.31),
+    "col_row": ("col", 1.16),
+    "col_drop": ("col", 0.58),
+    "collector": ("col", 0.29),
+    "emitter_row": ("out", 1.16),
+    "out_bus": ("out", 2.31),
+    "sink_collector": ("out", 1.16),
+    "sink1_emitter": ("es1", 1.16),
+    "sink2_emitter": ("es2", 1.16),
+    "sink_return": ("vss", 1.16),
+    "vss_rail": ("vss", 2.31),
+}
+for name, (net, current) in dc_paths.items():
+    drawing.dc_path(name, net, current)
 
 
 # Kit cells
@@ -114,12 +117,8 @@ def dummy(x, y):
     sides. No device is drawn in it, because an npn13G2 with every terminal on vss leaves its
     internal nodes floating and stalls ngspice's operating point in some mismatch draws."""
     outer = pya.DBox(x - RING_OUTER, y + RING_BOTTOM, x + RING_OUTER, y + RING_TOP)
-    for strip in (pya.DBox(outer.left, outer.bottom, outer.right, outer.bottom + RING_STRIP),
-                  pya.DBox(outer.left, outer.top - RING_STRIP, outer.right, outer.top),
-                  pya.DBox(outer.left, outer.bottom, outer.left + RING_STRIP, outer.top),
-                  pya.DBox(outer.right - RING_STRIP, outer.bottom, outer.right, outer.top)):
-        box(ACTIV, strip.left, strip.bottom, strip.right, strip.top)
-        box(PSD, strip.left - 0.2, strip.bottom - 0.2, strip.right + 0.2, strip.top + 0.2)
+    for strip in ring_strips(outer, outer.enlarged(-RING_STRIP, -RING_STRIP)):
+        drawing.p_strip(strip)
     ring(x, y)
 
 

@@ -3,9 +3,10 @@
 
 * Eight Nx=1 followers per node share the reset peak. The held offset per unit of area draw is
 * VT plus the emitter resistance drop, so eight at half the current each beat four.
-* Each hold capacitor is four 45 fF MIM units (5.4 um), placed as a 2x2 block over its own
-* column. With the junctions and the drawn wiring (19 fF) the node comes to about 250 fF,
-* which puts the extracted gain near -3 dB at tt and -5.2 dB at slow_hot.
+* Each hold capacitor is four 31 fF MIM units (4.5 um) in the common-centroid array. The array's
+* wiring (about 74 fF, 6 fF of it to the channel's other node) makes up for the smaller units,
+* so the node comes to about 265 fF and the extracted gain sits near -3.4 dB at tt and -5.6 dB
+* at slow_hot.
 
 * channel 0
 XQr0p1 vcc r0 h0p vss npn13G2 Nx=1
