@@ -89,7 +89,7 @@ It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's tra
 
 ## Simulation time
 
-The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the three planted circuit faults, of which the restart fault reruns the stress bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 1232 s in all (1229 s for `make demo` and `make test`), within the 30-minute aim, and its ngspice runs added up to about 114 core-minutes, from each run folder's deck to its log: 41.5 for the bandwidth bench (7.8 to 8.8 minutes per corner), 30.1 for the model bench (5.4 to 6.8 minutes per corner), 14.0 for the 16 mismatch samples, 9.8 for the planted faults, 16.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 1.0 for the drawn cells' own benches. ngspice ran about 2.5 times faster per simulated nanosecond here than in the run recorded before (2081 s and about 211 core-minutes at commit 61a1102 on another machine of this kind), so the wall time moves with the machine. A 2-core machine of this speed would need about 60 minutes, and one of the earlier speed about 110.
+The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the three planted circuit faults, of which the restart fault reruns the stress bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 1232 s in all (1229 s for `make demo` and `make test`), within the 30-minute aim, and its ngspice runs added up to about 114 core-minutes, from each run folder's deck to its log: 41.5 for the bandwidth bench (7.8 to 8.8 minutes per corner), 30.1 for the model bench (5.4 to 6.8 minutes per corner), 14.0 for the 16 mismatch samples, 9.8 for the planted faults, 16.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 1.0 for the drawn cells' own benches. ngspice ran about 2.5 times faster per simulated nanosecond here than in the run recorded before (2081 s and about 211 core-minutes at commit 61a1102 on another machine of this kind), so the wall time moves with the machine. A 2-core machine of this speed would need about 60 minutes, and one of the earlier speed about 110. A second clean-clone run at commit 92fe188, after the layout scripts were tidied with every layer's geometry unchanged, printed the same figures in every row and took 1476 s and about 136 core-minutes, so the wall time moves by about 20 % between runs on this machine too.
 
 ## Layout
 
