@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed clean
+.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed power area jitter clean
 
 all: test
 
@@ -81,6 +81,11 @@ SIGNOFF_RUN := build/signoff/disquad
 datasheet: signoff-run setup layout-png
 	$(PYTHON) -m disquad.datasheet $(SIGNOFF_RUN) doc
 
+# clock jitter at each window edge that keeps the model's SNDR at its limit, per corner and seed,
+# from the model bench's folders of the last full sign-off run
+jitter: signoff-run setup
+	$(PYTHON) -m disquad.model_bench jitter $(SIGNOFF_RUN)
+
 signoff-run:
 	@test -d $(SIGNOFF_RUN) || { echo "datasheet: $(SIGNOFF_RUN) is missing, run make test first" >&2; exit 1; }
 
@@ -92,6 +97,23 @@ CROSSED_CONFIG := benches/crossed/crossed.toml
 crossed: setup layout
 	$(SIGNOFF) validate $(CROSSED_CONFIG)
 	$(PYTHON) -m disquad.crossed --config $(CROSSED_CONFIG) --out build/crossed --jobs 3 --signoff $(SIGNOFF)
+
+# supply power of each block in the whole circuit, held to the demux bench's power_mw within 0.1 %
+# Run by hand, never in CI: the power and demux benches at tt take about 2 minutes on one core.
+# POWER_CORNERS="tt slow_cold fast_hot slow_hot fast_cold" runs every corner, about 12 minutes, and
+# POWER_FLAGS=--schematic takes the core and followers from their schematics.
+POWER_CONFIG := benches/power/power.toml
+POWER_CORNERS ?= tt
+POWER_FLAGS ?=
+
+power: setup layout
+	$(SIGNOFF) validate $(POWER_CONFIG)
+	$(PYTHON) -m disquad.power --config $(POWER_CONFIG) --out build/power/signoff --corners "$(POWER_CORNERS)" \
+		--signoff $(SIGNOFF) $(POWER_FLAGS)
+
+# drawn sizes of the core and follower, the clock buffer and bias mirror estimated from their netlists
+area: setup layout
+	$(PYTHON) -m disquad.area --out build/area/table.md
 
 clean:
 	rm -rf build

@@ -3,8 +3,10 @@
 
 * vclock is the differential peak at each clock pair (600 mVppd). Until tclock a pair rests at
 * frozen_i or frozen_q times that peak (0 is the mean, +1 or -1 a stopped source), then it blends
-* into the running sine over tramp.
-.param fclock=16e9 tramp=0.25n vclock=0.3 tclock=0 frozen_i=0 frozen_q=0
+* into the running sine over tramp. phase_q is Q's phase error in degrees, positive when Q lags
+* I by more than 90 degrees. It stands in braces in the sources because signoff sim --at only
+* sweeps a parameter that it finds in braces or at the start of an expression.
+.param fclock=16e9 tramp=0.25n vclock=0.3 tclock=0 frozen_i=0 frozen_q=0 phase_q=0
 
 VCC vcc 0 {vdd}
 Xdut inp inn ckip ckin ckqp ckqn out0p out0n out1p out1n out2p out2n out3p out3n vicm vckcm vcc 0 disquad
@@ -12,8 +14,8 @@ Xdut inp inn ckip ckin ckqp ckqn out0p out0n out1p out1n out2p out2n out3p out3n
 * quadrature clocks, Q lags I by 90 degrees
 Bckip eckip vckcm V = vclock*frozen_i*(1 - min(max((time-tclock)/tramp, 0), 1)) + vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
 Bckin eckin vckcm V = -vclock*frozen_i*(1 - min(max((time-tclock)/tramp, 0), 1)) - vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
-Bckqp eckqp vckcm V = vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1)) + vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time)
-Bckqn eckqn vckcm V = -vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1)) - vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time)
+Bckqp eckqp vckcm V = vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1)) + vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time - pi*({phase_q})/180)
+Bckqn eckqn vckcm V = -vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1)) - vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time - pi*({phase_q})/180)
 Rsckip eckip ckip 50
 Rsckin eckin ckin 50
 Rsckqp eckqp ckqp 50

@@ -3,7 +3,6 @@
 import argparse
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,15 +46,8 @@ class Run:
 
 # Limits and corners
 
-def limits():
-    with open(post.CONFIGURATION, "rb") as handle:
-        include = tomllib.load(handle)["include"]
-    with open(post.CONFIGURATION.parent.parent / include, "rb") as handle:
-        return tomllib.load(handle)
-
-
-def spec_row(table, name):
-    return next(row for row in table["spec"] if row["name"] == name)
+limits = post.limits
+spec_row = post.spec_row
 
 
 def corners(table):
@@ -149,17 +141,27 @@ def load_run(run_folder):
     return Run(curves, record, spreads, models)
 
 
-def model_figures(run, reference=1e9, top=None):
-    """Each corner's model gain at the reference tone and its first -3 dB point, on a 0.05 GHz grid."""
+def model_figures(run, reference=1e9, top=None, agreement_db=0.5):
+    """Each corner's model gain at the reference tone, its first -3 dB point on a 0.05 GHz grid, and how
+    far up the bench's tones it stays within agreement_db of the mean of the four channels."""
     top = top or max(post.bench_arguments("bandwidth").freqs)
     grid = np.arange(reference, top + 1, 0.05e9)
     lines = []
-    for corner, values in run.models.items():
+    for curve in run.curves:
+        values = run.models[curve.corner]
         gains = model.sampled_gain_db(values, grid)
         frequency, lower_bound = measure.bandwidth(grid, gains)
         bound = " or more" if lower_bound else ""
-        lines.append(f"model at {corner}: gain at {reference / 1e9:g} GHz {gains[0]:.2f} dB, "
-                     f"bandwidth {frequency / 1e9:.1f} GHz{bound}")
+        errors = model.sampled_gain_db(values, curve.frequencies) - curve.gains_db.mean(axis=1)
+        outside = np.flatnonzero(np.abs(errors) > agreement_db)
+        agrees = curve.frequencies[outside[0] - 1] if outside.size else curve.frequencies[-1]
+        if outside.size and outside[0] == 0:
+            raise ValueError(f"the model at {curve.corner} misses the bench at its lowest tone by {errors[0]:.2f} dB")
+        above = ", ".join(f"{error:+.2f} dB at {tone / 1e9:g} GHz"
+                          for tone, error in zip(curve.frequencies, errors) if tone > 25e9)
+        lines.append(f"model at {curve.corner}: gain at {reference / 1e9:g} GHz {gains[0]:.2f} dB, "
+                     f"bandwidth {frequency / 1e9:.1f} GHz{bound}, within {agreement_db:g} dB of the bench "
+                     f"up to {agrees / 1e9:g} GHz; model less bench above 25 GHz: {above}")
     return lines
 
 

@@ -1,21 +1,34 @@
 """Model parameters from the block runs of the model bench."""
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+from scipy import integrate
 
-from . import measure, model
+from . import measure, model, stress
 
 # The hold node is read on its plateau, a little ahead of the sub-ADC read, because the
 # next reset starts to lift it near the sub-ADC read instant at tt.
 HOLD_READ_LEAD = 8e-12
 
-# step deck: zero for periods 0-3, +v for 4-9, -v for 10-15; the last three of each are settled
-LEVEL_PERIODS = {"up": (7, 10), "down": (13, 16)}
-STEP_PERIODS = 16
+# lines deck: +vdc in period 0, -vdc from period 3 on, the charge lands in period 6 of channel 0,
+# +vfull holds every channel in period 9 and -vfull in period 12
+POSITIVE_PERIOD = 0
+NEGATIVE_PERIOD = 3
+INJECTED_PERIOD = 6
+SMALL_PERIODS = (0, 4)
+FULL_PERIODS = (9, 12)
 
-# hold deck: the charge lands in period 4 of channel 0
-INJECTED_PERIOD = 4
+# Each channel's share is taken over one clock period from this far ahead of its window centre at
+# the clock pins. The clock buffer delays the window by 14 to 22 ps, and its edges reach about
+# 12 ps further, so the current at both ends of the span is under 0.1 % of its peak.
+SHARE_LEAD = 12.5e-12
+SHARE_STEP = 0.1e-12
+
+# The window current that the read run's hold nodes get starts where the share first passes
+# this fraction of its peak.
+WINDOW_OPENING = 0.01
 
 
 @dataclass
@@ -29,16 +42,24 @@ class Transfer:
 
 
 @dataclass
-class Injection:
-    hold_capacitance: float
-    residue: float      # hold node's share of the previous held value after the reset
-    carry: float        # change of the next sub-ADC read over the held jump, residue and read-out together
+class LinesRun:
+    time: np.ndarray
+    collectors: dict    # (channel, "p" or "n"): summed quad collector current into that hold node (A)
+    nodes: dict         # (channel, "p" or "n"): hold node voltage (V)
+    path: Path
 
 
 @dataclass
-class Step:
-    hold_gain: float    # settled held value over the pin step, at the hold nodes
-    k_read: float       # sub-ADC read over the hold node
+class Window:
+    shape: np.ndarray   # rows of (s after the window centre at the clock pins, w0, w1, w2, w3)
+    current: float      # mean differential current through the quad over a period (A)
+    centres: np.ndarray  # each share's centroid after the window centre at the clock pins (s)
+
+
+@dataclass
+class Injection:
+    hold_capacitance: float
+    residue: float      # hold node's share of the previous held value after the reset
 
 
 def read_sweep(path):
@@ -88,60 +109,143 @@ def noise_spectrum(path):
     return np.column_stack([traces.time, density])
 
 
-def injection(path, t0, read_delay, charge):
-    """`wrdata FILE d0 adc0` of the hold deck, +charge into h0p and -charge into h0n."""
-    traces = measure.read_traces(path, 2, "hold node, sub-ADC")
-    hold, adc = traces.vectors
-    centres = t0 + np.arange(INJECTED_PERIOD - 1, INJECTED_PERIOD + 2) * measure.CLOCK_PERIOD
-    measure.require_span(traces, centres[0], centres[-1] + read_delay)
-    held = np.interp(centres + read_delay - HOLD_READ_LEAD, traces.time, hold)
-    read = np.interp(centres + read_delay, traces.time, adc)
+def lines_run(raw_path, devices):
+    """The lines deck's raw file, with the quad collectors summed per hold node.
 
-    # changes against the period before the charge
-    jump, after = held[1] - held[0], held[2] - held[0]
+    devices maps each quad HBT's ngspice name to its (channel, side).
+    """
+    names, values = stress.read_raw(raw_path)
+    index = stress.columns(names)
+    if "time" not in index:
+        raise ValueError(f"{raw_path}: no time vector")
+    time = values[:, index["time"]]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{raw_path}: time does not rise")
+
+    collectors = {(channel, side): np.zeros_like(time) for channel in range(measure.CHANNELS) for side in "pn"}
+    for name, key in devices.items():
+        vector = f"i(@q.{name}.qnpn13g2[ic])"
+        if vector not in index:
+            raise ValueError(f"{raw_path}: no collector current {vector}")
+        collectors[key] = collectors[key] + values[:, index[vector]]
+    missing = [key for key in collectors if not any(found == key for found in devices.values())]
+    if missing:
+        raise ValueError(f"{raw_path}: no quad device on hold node {missing[0]}")
+
+    nodes = {}
+    for channel in range(measure.CHANNELS):
+        for side in "pn":
+            net = f"xdut.h{channel}{side}"
+            if net not in index:
+                raise ValueError(f"{raw_path}: hold node {net} is missing")
+            nodes[channel, side] = values[:, index[net]]
+    return LinesRun(time, collectors, nodes, Path(raw_path))
+
+
+def window(run, t0):
+    """Each channel's share of the quad's differential current over one period, from the two DC levels.
+
+    A rising pin difference steers into the N nodes, so the held difference follows N less P.
+    """
+    offsets = np.arange(-SHARE_LEAD, measure.CLOCK_PERIOD - SHARE_LEAD + SHARE_STEP / 2, SHARE_STEP)
+    last = t0 + NEGATIVE_PERIOD * measure.CLOCK_PERIOD + 3 * measure.SAMPLE_SPACING + offsets[-1]
+    measure.require_span(run, t0 - SHARE_LEAD, last)
+
+    differences = []
+    for channel in range(measure.CHANNELS):
+        signal = run.collectors[channel, "n"] - run.collectors[channel, "p"]
+
+        def level(period):
+            start = t0 + period * measure.CLOCK_PERIOD + channel * measure.SAMPLE_SPACING
+            return np.interp(start + offsets, run.time, signal)
+
+        differences.append(level(POSITIVE_PERIOD) - level(NEGATIVE_PERIOD))
+    differences = np.array(differences)
+
+    # every channel's charge over its own period adds up to one period of the total
+    charges = integrate.trapezoid(differences, offsets, axis=1)
+    current = charges.sum() / measure.CLOCK_PERIOD
+    if not (np.all(charges > 0) and current > 0):
+        raise ValueError(f"{run.path}: a channel took no share of the signal current ({charges})")
+    shares = differences / current
+    edges = np.abs(shares[:, [0, -1]]).max()
+    if edges > 1e-2 * shares.max():
+        raise ValueError(f"{run.path}: a share is still {edges:.3g} at the ends of its period")
+    centres = integrate.trapezoid(shares * offsets, offsets, axis=1) / integrate.trapezoid(shares, offsets, axis=1)
+    return Window(shape=np.column_stack([offsets, shares.T]), current=current, centres=centres)
+
+
+def differential(run, channel):
+    return run.nodes[channel, "p"] - run.nodes[channel, "n"]
+
+
+def injection(run, t0, read_delay, charge):
+    """+charge into h0p and -charge into h0n in the injected period: C_H from the jump, mu from the next period."""
+    hold = differential(run, 0)
+    periods = INJECTED_PERIOD + np.arange(-1, 2)
+    instants = t0 + periods * measure.CLOCK_PERIOD + read_delay - HOLD_READ_LEAD
+    measure.require_span(run, instants[0], instants[-1])
+    before, held, after = np.interp(instants, run.time, hold)
+    jump = held - before
     if not jump > 0:
-        raise ValueError(f"{traces.path}: the injected charge did not raise the hold node ({jump * 1e3:.3g} mV)")
-    return Injection(
-        hold_capacitance=2 * charge / jump,
-        residue=after / jump,
-        carry=(read[2] - read[0]) / jump,
-    )
+        raise ValueError(f"{run.path}: the injected charge did not raise the hold node ({jump * 1e3:.3g} mV)")
+    return Injection(hold_capacitance=2 * charge / jump, residue=(after - before) / jump)
 
 
-def step(adc_path, hold_path, t0, read_delay):
-    adc = measure.read_record(adc_path)
-    hold = measure.read_record(hold_path)
-    reads, instants = measure.sample_channels(adc, t0, read_delay, STEP_PERIODS)
-    held, _ = measure.sample_channels(hold, t0, read_delay - HOLD_READ_LEAD, STEP_PERIODS)
+def compression(run, t0, read_delay, small, full):
+    """The held signal's compression at a full-scale sine, from the held values at two DC levels.
 
-    def level(values, name):
-        first, last = LEVEL_PERIODS[name]
-        return values[:, first:last].mean(axis=1)
+    With a cubic transfer y = a1 x - a3 x^3, a DC level A is held at a1 A (1 - c) with c = a3 A^2 / a1, and a
+    sine of amplitude A is held at a1 A (1 - 3c/4), so the DC ratio is turned into the sine's.
+    """
+    instants = {period: t0 + period * measure.CLOCK_PERIOD + read_delay - HOLD_READ_LEAD
+                for period in SMALL_PERIODS + FULL_PERIODS}
+    measure.require_span(run, min(instants.values()), max(instants.values()) + 3 * measure.SAMPLE_SPACING)
 
-    def pins(name):
-        first, last = LEVEL_PERIODS[name]
-        times = instants[:, first:last].ravel()
-        return np.interp(times, adc.time, adc.vin).mean()
+    def gain(periods, level):
+        gains = []
+        for channel in range(measure.CHANNELS):
+            hold = differential(run, channel)
+            high, low = (np.interp(instants[period] + channel * measure.SAMPLE_SPACING, run.time, hold)
+                         for period in periods)
+            gains.append((high - low) / (2 * level))
+        return np.array(gains)
 
-    swing = pins("up") - pins("down")
-    if not swing > 0:
-        raise ValueError(f"{adc.path}: the pins did not step up and down ({swing * 1e3:.3g} mV)")
-    hold_swing = level(held, "up") - level(held, "down")
-    read_swing = level(reads, "up") - level(reads, "down")
-    if not np.all(hold_swing > 0):
-        raise ValueError(f"{hold.path}: a hold node did not follow the step ({hold_swing * 1e3} mV)")
-    return Step(hold_gain=float(np.mean(hold_swing)) / swing, k_read=float(np.mean(read_swing / hold_swing)))
-
-
-def window(step_result, gm, injection_result):
-    """Effective integration time: the settled held step, less the residue's build-up, times C_H over Gm."""
-    single = step_result.hold_gain * (1 - injection_result.residue)
-    return single * injection_result.hold_capacitance / gm
+    small_gain = gain(SMALL_PERIODS, small)
+    if not np.all(small_gain > 0):
+        raise ValueError(f"{run.path}: a channel did not hold the small DC levels ({small_gain})")
+    ratio = float(np.mean(gain(FULL_PERIODS, full) / small_gain))
+    if not 0.5 < ratio < 1.5:
+        raise ValueError(f"{run.path}: the full-scale levels were held at {ratio:.3f} of the small ones")
+    return 1 - 0.75 * (1 - ratio)
 
 
-def memory(step_result, injection_result):
-    """One-sample memory at the sub-ADC read, the reset residue and the read's own carry-over together."""
-    return injection_result.carry / step_result.k_read
+def read_drive(run, shares, t0, opening):
+    """Channel 0's collector currents in the positive period, and the hold nodes' reset level at the opening."""
+    times = t0 + POSITIVE_PERIOD * measure.CLOCK_PERIOD + shares[:, 0]
+    currents = {side: np.interp(times, run.time, run.collectors[0, side]) for side in "pn"}
+    common = (run.nodes[0, "p"] + run.nodes[0, "n"]) / 2
+    level = float(np.interp(t0 + POSITIVE_PERIOD * measure.CLOCK_PERIOD + opening, run.time, common))
+    return currents, level
+
+
+def opening(shares):
+    """Time after the pins' window centre at which channel 0's share first passes WINDOW_OPENING of its peak."""
+    share = shares[:, 1]
+    above = np.flatnonzero(share > WINDOW_OPENING * share.max())
+    return float(shares[above[0], 0])
+
+
+def read_share(path, read_instant):
+    """`wrdata FILE v(hp) v(hn) v(ap) v(an)` of the read deck: sub-ADC difference over hold difference."""
+    traces = measure.read_traces(path, 4, "hp, hn, ap, an")
+    hold_p, hold_n, adc_p, adc_n = traces.vectors
+    measure.require_span(traces, read_instant, read_instant)
+    held = np.interp(read_instant, traces.time, hold_p - hold_n)
+    read = np.interp(read_instant, traces.time, adc_p - adc_n)
+    if not held > 0:
+        raise ValueError(f"{traces.path}: the window current left no held difference ({held * 1e3:.3g} mV)")
+    return float(read / held)
 
 
 def tone(path, frequency, t0, read_delay, samples):

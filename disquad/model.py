@@ -25,14 +25,31 @@ class Parameters:
     gm: float                  # differential Gm at the pins, small signal (S)
     gm_signal: float           # fundamental Gm of a full-scale sine at the pins (S)
     hold_capacitance: float    # C_H, one hold node (F)
-    window: float              # effective integration time, delta t (s)
     k_read: float              # sub-ADC read over the held value
     memory: float              # share of the previous held value left in the next read
     temperature: float         # degrees C
-    gm_response: np.ndarray = None  # |Gm(f)| over its low-frequency value, rows of (Hz, ratio)
-    gm_noise: np.ndarray = None     # differential output current noise, one-sided, rows of (Hz, A/sqrt(Hz))
+    window: float = None       # effective integration time, delta t (s), the mean over channels with a shape
+    window_shape: np.ndarray = None  # rows of (s, w0, w1, w2, w3), each channel's share of the Gm current
+    gm_response: np.ndarray = None   # |Gm(f)| over its low-frequency value, rows of (Hz, ratio)
+    gm_noise: np.ndarray = None      # differential output current noise, one-sided, rows of (Hz, A/sqrt(Hz))
 
     def __post_init__(self):
+        if self.window_shape is not None:
+            shape = np.asarray(self.window_shape, dtype=float)
+            if shape.ndim != 2 or shape.shape[1] != CHANNELS + 1 or shape.shape[0] < 8 or not np.all(np.isfinite(shape)):
+                raise ValueError(f"model parameter window_shape must be rows of (time, {CHANNELS} shares)")
+            if np.any(np.diff(shape[:, 0]) <= 0):
+                raise ValueError("model parameter window_shape needs rising times")
+            self.window_shape = shape
+            widths = self.window_widths
+            if not np.all(widths > 0):
+                raise ValueError(f"model window widths {widths} must be positive")
+            if self.window is None:
+                self.window = float(widths.mean())
+            elif not math.isclose(self.window, widths.mean(), rel_tol=1e-6):
+                raise ValueError(f"model window {self.window!r} is not the mean of its shape's widths {widths.mean()!r}")
+        if self.window is None:
+            raise ValueError("model parameter window or window_shape is needed")
         for name in ("gm", "gm_signal", "hold_capacitance", "window", "k_read"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
@@ -49,6 +66,24 @@ class Parameters:
             if np.any(np.diff(table[:, 0]) <= 0) or np.any(table[:, 1] < 0):
                 raise ValueError(f"model parameter {name} needs rising frequencies and no negative value")
             setattr(self, name, table)
+
+    @property
+    def window_widths(self):
+        """Each channel's delta t, the integral of its share."""
+        if self.window_shape is None:
+            return np.full(CHANNELS, self.window)
+        time = self.window_shape[:, 0]
+        return np.array([integrate.trapezoid(self.window_shape[:, 1 + channel], time) for channel in range(CHANNELS)])
+
+    def window_transform(self, frequency, channel):
+        """|W_m(f)|, the transform of channel m's share, or dt sinc(pi f dt) without a shape."""
+        frequency = np.asarray(frequency, dtype=float)
+        if self.window_shape is None:
+            return self.window * np.abs(sinc(np.pi * frequency * self.window))
+        time = self.window_shape[:, 0]
+        share = self.window_shape[:, 1 + channel]
+        phase = np.exp(-2j * np.pi * np.multiply.outer(frequency, time))
+        return np.abs(integrate.trapezoid(phase * share, time, axis=-1))
 
     def gm_at(self, frequency, gm=None):
         """Gm at the tone, flat where no AC sweep was given and refused outside the one that was."""
@@ -69,11 +104,17 @@ def sinc(x):
     return np.sinc(np.asarray(x) / np.pi)
 
 
-def window_gain(parameters, frequency, gm=None):
-    """Equation (5) with the Gm stage in front: Gm(f) * dt / C_H * sinc(pi f dt)."""
+def window_gain(parameters, frequency, gm=None, channel=None):
+    """Equation (5) with the Gm stage in front, Gm(f) |W_m(f)| / C_H, the mean of the channels without one.
+
+    With a rectangular window |W(f)| is dt sinc(pi f dt). A measured share replaces it by its transform.
+    """
     frequency = np.asarray(frequency, dtype=float)
-    dt = parameters.window
-    return parameters.gm_at(frequency, gm) * dt / parameters.hold_capacitance * sinc(np.pi * frequency * dt)
+    if channel is None:
+        transform = np.mean([parameters.window_transform(frequency, m) for m in range(CHANNELS)], axis=0)
+    else:
+        transform = parameters.window_transform(frequency, channel)
+    return parameters.gm_at(frequency, gm) * transform / parameters.hold_capacitance
 
 
 def memory_response(parameters, frequency):
@@ -81,28 +122,33 @@ def memory_response(parameters, frequency):
     return 1 / (1 - parameters.memory * np.exp(-2j * np.pi * np.asarray(frequency) * CLOCK_PERIOD))
 
 
-def sampled_gain(parameters, frequency):
+def sampled_gain(parameters, frequency, channel=None):
     """Held output at the sub-ADC over the input at the pins, for a full-scale sine."""
-    held = window_gain(parameters, frequency, gm=parameters.gm_signal)
+    held = window_gain(parameters, frequency, gm=parameters.gm_signal, channel=channel)
     return parameters.k_read * held * np.abs(memory_response(parameters, frequency))
 
 
-def sampled_gain_db(parameters, frequency):
-    return 20 * np.log10(sampled_gain(parameters, frequency))
+def sampled_gain_db(parameters, frequency, channel=None):
+    return 20 * np.log10(sampled_gain(parameters, frequency, channel))
 
 
 # Jitter, equations (7) to (10)
 
-def jitter_rms(parameters, amplitude, jitter=JITTER_RMS):
+def edge_current(parameters, amplitude, frequency):
+    """Peak signal current at a window edge, with Gm(f) at the tone."""
+    return parameters.gm_at(frequency, parameters.gm_signal) * amplitude
+
+
+def jitter_rms(parameters, amplitude, frequency, jitter=JITTER_RMS):
     """Both window edges jittered alike and independently: I0 * t_j / C_H, read at the sub-ADC."""
-    current = parameters.gm_signal * amplitude
-    return parameters.k_read * current * jitter / parameters.hold_capacitance
+    current = edge_current(parameters, amplitude, frequency)
+    return float(parameters.k_read * current * jitter / parameters.hold_capacitance)
 
 
 def jitter_snr_db(parameters, frequency, jitter=JITTER_RMS):
-    """Equation (12), dt^2 / (2 t_j^2) * sinc^2(pi f dt)."""
-    dt = parameters.window
-    return 10 * np.log10(dt ** 2 / (2 * jitter ** 2) * sinc(np.pi * frequency * dt) ** 2)
+    """Equation (12), dt^2 / (2 t_j^2) * sinc^2(pi f dt), with |W(f)| in place of dt sinc."""
+    transform = window_gain(parameters, frequency) * parameters.hold_capacitance / parameters.gm_at(frequency)
+    return float(10 * np.log10(transform ** 2 / (2 * jitter ** 2)))
 
 
 # Noise (estimate)
@@ -114,18 +160,24 @@ def reset_noise_rms(parameters):
 
 
 def gm_noise_rms(parameters):
-    """Gm stage current noise integrated over one window, |dt sinc(pi f dt)|^2 / C_H^2, at the sub-ADC."""
+    """Gm stage current noise integrated over one window, |W(f)|^2 / C_H^2, at the sub-ADC."""
     if parameters.gm_noise is None:
         raise ValueError("the Gm stage's noise spectrum is missing")
     frequency, density = parameters.gm_noise[:, 0], parameters.gm_noise[:, 1]
-    dt = parameters.window
-    weight = (dt * sinc(np.pi * frequency * dt)) ** 2
+    weight = np.mean([parameters.window_transform(frequency, m) ** 2 for m in range(CHANNELS)], axis=0)
     variance = integrate.trapezoid(density ** 2 * weight, frequency)
     return parameters.k_read * math.sqrt(variance) / parameters.hold_capacitance
 
 
 def noise_rms(parameters):
     return math.hypot(reset_noise_rms(parameters), gm_noise_rms(parameters))
+
+
+def noise_only_sndr_db(parameters, frequency, amplitude, jitter=JITTER_RMS):
+    """Held full-scale sine over jitter, kT/C and the Gm stage's noise, with no mismatch."""
+    signal = float(sampled_gain(parameters, frequency)) * amplitude / math.sqrt(2)
+    error = math.hypot(jitter_rms(parameters, amplitude, frequency, jitter), noise_rms(parameters))
+    return 20 * math.log10(signal / error)
 
 
 # Held samples, equation (4) with mismatch
@@ -155,7 +207,7 @@ def held_samples(parameters, channels, frequency, amplitude, periods, jitter=JIT
     values = channels.gains[:, None] * amplitude * np.sin(phase * true_instants) + channels.offsets[:, None]
 
     # signal current at each window edge times that edge's own jitter, over C_H
-    scale = parameters.k_read * parameters.gm_signal / parameters.hold_capacitance
+    scale = parameters.k_read * float(parameters.gm_at(frequency, parameters.gm_signal)) / parameters.hold_capacitance
     half = parameters.window / 2
     opening = amplitude * np.sin(phase * (true_instants - half))
     closing = amplitude * np.sin(phase * (true_instants + half))

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, measure, model, ngspice, post
+from . import extract, measure, model, ngspice, post, stress
 from .ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +18,18 @@ DECKS = ROOT / "benches" / "model"
 
 SEEDS = (1, 2, 3, 4)
 SYNTHESIS_PERIODS = 1024
+
+# the whole-circuit benches' full scale at the pins (400 mVppd)
+FULL_SCALE = 0.2
+
+# the read deck's window centre at the clock pins
+READ_CENTRE = 300e-12
+
+# the model's own gain row is at 1 GHz, as gain_1g is
+GAIN_REFERENCE = 1e9
+
+# input return loss is printed at these tones
+RETURN_LOSS_TONES = (1e9, 10e9, 20e9, 30e9, 40e9)
 
 MISMATCH_SECTIONS = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -86,19 +98,81 @@ def simulate(folder):
     ngspice.run(folder, "run.sp", environment={"ROOT": str(ROOT)})
 
 
+# Quad devices
+
+def quad_devices(netlist):
+    """Each steering-quad HBT of the whole circuit, as its ngspice name and the (channel, side) of its collector.
+
+    The devices are found by their nets, a steering line on the base and a hold node on the collector,
+    because the extracted core renumbers them.
+    """
+    text = "\n".join(Path(path).read_text() for path in (netlist, ROOT / "spice" / "disquad.sp",
+                                                          ROOT / "benches" / "circuit.inc"))
+    subcircuits, top = stress.parse_netlist(text)
+    found = {}
+    for device in stress.flatten(subcircuits, top):
+        if stress.group_of(device) != "quad":
+            continue
+        match = re.fullmatch(r"xdut\.h([0-3])([pn])", device.nets[0])
+        if not match:
+            raise ValueError(f"quad device {device.name} has its collector on {device.nets[0]}, not a hold node")
+        found[device.name] = (int(match[1]), match[2])
+    if len(found) < 2 * measure.CHANNELS:
+        raise ValueError(f"{netlist}: {len(found)} quad devices found, expected at least one per hold node")
+    return found
+
+
+def write_collectors(folder, devices):
+    lines = ["* quad collector currents, written by the model bench"]
+    lines += [f".save @q.{name}.qnpn13g2[ic]" for name in sorted(devices)]
+    (folder / "collectors.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_window_drive(folder, currents, shares, level, capacitance, opening, centre):
+    """window.spice for the read deck: channel 0's window currents on a time base with its pins' centre at `centre`."""
+    times = centre + shares[:, 0]
+
+    def source(name, node, values):
+        points = " ".join(f"{time:.6e} {value:.6e}" for time, value in zip(times, values))
+        return f"{name} {node} 0 pwl(0 {values[0]:.6e} {points})"
+
+    lines = [
+        "* channel 0's quad collector currents from the lines run, written by the model bench",
+        f".param vreset={level:.6f} chold={capacitance:.6e} topen={centre + opening:.6e}",
+        source("Iwinp", "hp", currents["p"]),
+        source("Iwinn", "hn", currents["n"]),
+    ]
+    (folder / "window.spice").write_text("\n".join(lines) + "\n")
+
+
 # Bench
 
-def block_runs(work, header, netlist):
-    runs = {
-        "gm": DECKS / "gm.sp",
-        "hold": DECKS / "hold.sp",
-        "step": DECKS / "step.sp",
-        "tone": ROOT / "benches" / "hd3.sp",
-    }
-    for name, deck in runs.items():
-        write_deck(work / name, deck, header, netlist)
-        simulate(work / name)
+def block_runs(work, header, netlist, amplitude):
+    """The block runs in order, each from the results of the one before, then the whole-circuit runs."""
+    t0, read_delay, _ = post.bench_timing("hd3")
+    for name in ("gm", "lines"):
+        write_deck(work / name, DECKS / f"{name}.sp", header, netlist)
+    write_collectors(work / "lines", quad_devices(netlist))
+    simulate(work / "gm")
+    simulate(work / "lines")
 
+    # the follower's drive: the quad's common-mode current with a full-scale signal share
+    gm, _ = extract.gm_response(work / "gm" / "gm_ac.txt")
+    compression = gm_transfer(work, amplitude).compression
+    run = extract.lines_run(work / "lines" / "lines.raw", quad_devices(netlist))
+    window = extract.window(run, t0)
+    injection = extract.injection(run, t0, read_delay, deck_parameter(DECKS / "lines.sp", "qinject"))
+    currents, level = extract.read_drive(run, window.shape, t0, extract.opening(window.shape))
+    common = (currents["p"] + currents["n"]) / 2
+    signal = gm * compression * amplitude * window.shape[:, 1]
+    drive = {"p": common - signal / 2, "n": common + signal / 2}
+    write_deck(work / "read", DECKS / "read.sp", header, netlist)
+    write_window_drive(work / "read", drive, window.shape, level, injection.hold_capacitance,
+                       extract.opening(window.shape), READ_CENTRE)
+    simulate(work / "read")
+
+    write_deck(work / "tone", ROOT / "benches" / "hd3.sp", header, netlist)
+    simulate(work / "tone")
     header_text = Path(header).read_text()
     for seed in SEEDS:
         folder = work / f"seed{seed}"
@@ -108,28 +182,37 @@ def block_runs(work, header, netlist):
         simulate(folder)
 
 
-def parameters(work, temperature, amplitude):
-    t0, read_delay, _ = post.bench_timing("hd3")
-    step_level = deck_parameter(DECKS / "step.sp", "vstep")
-    charge = deck_parameter(DECKS / "hold.sp", "qinject")
-    transfer = extract.transfer(work / "gm" / "gm.txt", step_level, amplitude)
-    injection = extract.injection(work / "hold" / "hold.txt", t0, read_delay, charge)
-    step = extract.step(work / "step" / "step.txt", work / "step" / "nodes.txt", t0, read_delay)
+def gm_transfer(work, amplitude):
+    return extract.transfer(work / "gm" / "gm.txt", deck_parameter(DECKS / "lines.sp", "vdc"), amplitude)
 
-    # The DC sweep lets each device heat up, which a GHz signal never does, so Gm is the AC one
-    # at its lowest frequency and the sweep gives only the compression of a full-scale sine.
+
+def held_compression(run, t0, read_delay):
+    levels = (deck_parameter(DECKS / "lines.sp", name) for name in ("vdc", "vfull"))
+    return extract.compression(run, t0, read_delay, *levels)
+
+
+def parameters(work, temperature, netlist):
+    t0, read_delay, _ = post.bench_timing("hd3")
+    run = extract.lines_run(work / "lines" / "lines.raw", quad_devices(netlist))
+    window = extract.window(run, t0)
+    injection = extract.injection(run, t0, read_delay, deck_parameter(DECKS / "lines.sp", "qinject"))
+    k_read = extract.read_share(work / "read" / "read.txt", READ_CENTRE + read_delay)
+
+    # Gm is the AC one at its lowest frequency, because the DC sweep lets each device heat up,
+    # which a GHz signal never does, and the sweep gives only the compression of a full-scale sine.
     gm, response = extract.gm_response(work / "gm" / "gm_ac.txt")
-    return model.Parameters(
+    values = model.Parameters(
         gm=gm,
-        gm_signal=gm * transfer.compression,
+        gm_signal=gm * gm_transfer(work, FULL_SCALE).compression,
         hold_capacitance=injection.hold_capacitance,
-        window=extract.window(step, gm, injection),
-        k_read=step.k_read,
-        memory=extract.memory(step, injection),
+        window_shape=window.shape,
+        k_read=k_read,
+        memory=injection.residue,
         temperature=temperature,
         gm_response=response,
         gm_noise=extract.noise_spectrum(work / "gm" / "noise.txt"),
     )
+    return values, window, held_compression(run, t0, read_delay)
 
 
 def save_parameters(values, path):
@@ -148,38 +231,49 @@ def load_parameters(path):
         raise ValueError(f"{path}: model parameters are garbled ({error})") from None
 
 
-def figures(work, corner, temperature):
+def figures(work, corner, temperature, netlist):
     tone = post.bench_arguments("hd3")
     spread = post.bench_arguments("mismatch")
-    fits, pins = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
-    amplitude = pins.amplitude
-    values = parameters(work, temperature, amplitude)
+    values, window, compression = parameters(work, temperature, netlist)
     save_parameters(values, work / "parameters.json")
-    predicted = float(model.sampled_gain_db(values, tone.freq))
+    fits, pins = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
     measured = measure.channel_gains_db(fits, pins)
+    predicted = np.array([float(model.sampled_gain_db(values, tone.freq, channel)) for channel in range(measure.CHANNELS)])
+    reference = [float(model.sampled_gain_db(values, GAIN_REFERENCE, channel)) for channel in range(measure.CHANNELS)]
+    widths = values.window_widths
+    gm_block = values.gm * 2 * deck_parameter(DECKS / "lines.sp", "vdc")
+    loss = return_loss(work / "gm" / "input.txt")
 
     lines = [
         f"note: model parameters at {corner} from its block runs: Gm {values.gm * 1e3:.2f} mS "
         f"({values.gm_signal * 1e3:.2f} mS for the full-scale sine, "
         f"{20 * math.log10(values.gm_at(tone.freq) / values.gm):+.2f} dB at {tone.freq / 1e9:g} GHz), "
-        f"C_H {values.hold_capacitance * 1e15:.1f} fF, window {values.window * 1e12:.2f} ps, "
+        f"C_H {values.hold_capacitance * 1e15:.1f} fF, window {widths.min() * 1e12:.3f} to {widths.max() * 1e12:.3f} ps "
+        f"centred {window.centres.min() * 1e12:.2f} to {window.centres.max() * 1e12:.2f} ps after the clock pins, "
         f"k_read {values.k_read:.4f}, memory {values.memory * 100:.2f} %",
-        f"note: model gain at {tone.freq / 1e9:g} GHz {predicted:.3f} dB, whole-circuit transient "
-        f"{measured.min():.3f} to {measured.max():.3f} dB",
+        f"note: the quad passed {window.current / gm_block * 100:.1f} % of the Gm stage's AC current at DC in the lines run, "
+        f"and a full-scale sine held from its DC levels would be compressed {20 * math.log10(compression):+.3f} dB "
+        f"(not used; the Gm stage's own {20 * math.log10(values.gm_signal / values.gm):+.3f} dB is)",
+        f"note: model gain at {tone.freq / 1e9:g} GHz {predicted.min():.3f} to {predicted.max():.3f} dB, "
+        f"whole-circuit transient {measured.min():.3f} to {measured.max():.3f} dB",
     ]
-    lines += [("gain_error_db", abs(predicted - gain)) for gain in measured]
+    lines += [("gain_error_db", abs(model_gain - gain)) for model_gain, gain in zip(predicted, measured)]
+    lines += [("gain_1g_db", gain) for gain in reference]
     lines.append(
-        f"note: noise estimate from the model at the sub-ADC, differential rms: kT/C "
+        f"note: noise estimate from the model at the sub-ADC, differential rms at {spread.freq / 1e9:g} GHz: kT/C "
         f"{model.reset_noise_rms(values) * 1e3:.3f} mV, Gm stage over one window (.noise) "
         f"{model.gm_noise_rms(values) * 1e3:.3f} mV, jitter of {model.JITTER_RMS * 1e15:.0f} fs at each edge "
-        f"{model.jitter_rms(values, amplitude) * 1e3:.3f} mV"
+        f"{model.jitter_rms(values, FULL_SCALE, spread.freq) * 1e3:.3f} mV, noise-only SNDR "
+        f"{model.noise_only_sndr_db(values, spread.freq, FULL_SCALE):.2f} dB"
+    )
+    lines.append(
+        "note: input return loss at the pins, terminations and Gm stage, 100 ohm differential: "
+        + ", ".join(f"{value:.1f} dB at {frequency / 1e9:g} GHz" for frequency, value in loss)
+        + " (schematic Gm stage, no pad or ESD)"
     )
 
     periods = model.coherent_periods(spread.freq, SYNTHESIS_PERIODS)
-    for seed in SEEDS:
-        seed_fits, seed_pins = extract.tone(
-            work / f"seed{seed}" / "record.txt", spread.freq, spread.t0, spread.read, spread.samples
-        )
+    for seed, seed_fits, seed_pins in seed_fits_of(work):
         channels = extract.channels(seed_fits, seed_pins)
         sndr = model.recombined_sndr_db(values, channels, spread.freq, seed_pins.amplitude, periods, seed=seed)
         raw = model.recombined_sndr_db(values, channels, spread.freq, seed_pins.amplitude, periods, seed=seed,
@@ -190,17 +284,105 @@ def figures(work, corner, temperature):
             f"offset spread {measure.offset_spread_mv(seed_fits):.2f} mV, model SNDR {raw:.2f} dB before calibration"
         )
         lines.append(("sndr_db", sndr))
-    lines.append("note: gain_error_db and sndr_db come from the model, disquad/model.py, fed by this corner's runs")
+    lines.append("note: gain_error_db, gain_1g_db and sndr_db come from the model, disquad/model.py, "
+                 "fed by this corner's block runs")
     return lines
 
 
+def seed_fits_of(work):
+    """Each mismatch seed's channel fits and input fit at the mismatch bench's tone."""
+    spread = post.bench_arguments("mismatch")
+    for seed in SEEDS:
+        fits, pins = extract.tone(Path(work) / f"seed{seed}" / "record.txt", spread.freq, spread.t0, spread.read,
+                                  spread.samples)
+        yield seed, fits, pins
+
+
+def jitter_budget(run_folder, corners, target):
+    """The clock jitter at each window edge that keeps the model's SNDR at the target, per corner and seed."""
+    spread = post.bench_arguments("mismatch")
+    periods = model.coherent_periods(spread.freq, SYNTHESIS_PERIODS)
+    lines = [f"| Corner | Seed | SNDR with no jitter (dB) | SNDR at {model.JITTER_RMS * 1e15:.0f} fs (dB) | "
+             f"Jitter for {target:g} dB (fs rms) |", "|---|---|---|---|---|"]
+    for corner in corners:
+        work = Path(run_folder) / "spec" / "model" / corner
+        values = load_parameters(work / "parameters.json")
+        for seed, fits, pins in seed_fits_of(work):
+            channels = extract.channels(fits, pins)
+
+            def sndr(jitter):
+                return model.recombined_sndr_db(values, channels, spread.freq, pins.amplitude, periods, seed=seed,
+                                                jitter=jitter)
+
+            quiet, nominal = sndr(0.0), sndr(model.JITTER_RMS)
+            if quiet < target:
+                found = "not reached with no jitter"
+            else:
+                low, high = 0.0, 2e-12
+                if sndr(high) >= target:
+                    raise ValueError(f"{corner} seed {seed}: {target} dB holds beyond 2 ps of jitter")
+                for _ in range(40):
+                    middle = (low + high) / 2
+                    low, high = (middle, high) if sndr(middle) >= target else (low, middle)
+                found = f"{low * 1e15:.0f}"
+            lines.append(f"| {corner} | {seed} | {quiet:.2f} | {nominal:.2f} | {found} |")
+    return lines
+
+
+def return_loss(path):
+    """`wrdata FILE zdiff_re zdiff_im` of the Gm deck's AC sweep: return loss against 100 ohm at a few tones."""
+    traces = measure.read_traces(path, 2, "differential input impedance, real and imaginary")
+    impedance = traces.vectors[0] + 1j * traces.vectors[1]
+    reflection = np.abs((impedance - 100) / (impedance + 100))
+    if not np.all(reflection < 1):
+        raise ValueError(f"{traces.path}: input impedance with a negative real part")
+    tones = [tone for tone in RETURN_LOSS_TONES if tone <= traces.time[-1]]
+    if len(tones) < len(RETURN_LOSS_TONES):
+        raise ValueError(f"{traces.path}: the AC sweep ends at {traces.time[-1] / 1e9:g} GHz")
+    return [(tone, float(-20 * np.log10(np.interp(tone, traces.time, reflection)))) for tone in tones]
+
+
+def write_case(folder, corner, commit, path):
+    """A test case of one corner's block figures with the transistors' gains at the model's tone."""
+    tone = post.bench_arguments("hd3")
+    fits, pins = extract.tone(Path(folder) / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
+    table = {
+        "about": f"written by `python3 -m disquad.model_bench case` from the model bench's run folder at {corner}, "
+                 f"commit {commit}: its parameters.json and the gains of its whole-circuit transient",
+        "tone_hz": tone.freq,
+        "transistor_gain_db": measure.channel_gains_db(fits, pins).tolist(),
+        "parameters": json.loads((Path(folder) / "parameters.json").read_text()),
+    }
+    Path(path).write_text(json.dumps(table, indent=1) + "\n")
+
+
 def main():
+    if sys.argv[1:2] == ["jitter"]:
+        if len(sys.argv) != 3:
+            print("usage: python3 -m disquad.model_bench jitter RUN_FOLDER", file=sys.stderr)
+            return 2
+        try:
+            table = post.limits()
+            corners = [corner["name"] for corner in table["corner"]]
+            lines = jitter_budget(sys.argv[2], corners, post.spec_row(table, "model_sndr")["min"])
+        except ValueError as error:
+            print(f"model: error: {error}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
+    if sys.argv[1:2] == ["case"]:
+        if len(sys.argv) != 6:
+            print("usage: python3 -m disquad.model_bench case RUN_FOLDER CORNER COMMIT OUT.json", file=sys.stderr)
+            return 2
+        write_case(*sys.argv[2:])
+        return 0
     try:
         corner = environment("SIGNOFF_CORNER")
         temperature = float(environment("SIGNOFF_TEMP"))
         work = Path(environment("SIGNOFF_DIR"))
-        block_runs(work, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
-        lines = post.require_finite(figures(work, corner, temperature))
+        netlist = environment("SIGNOFF_NETLIST")
+        block_runs(work, environment("SIGNOFF_HEADER"), netlist, FULL_SCALE)
+        lines = post.require_finite(figures(work, corner, temperature, netlist))
     except (SimulationError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

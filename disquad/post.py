@@ -218,6 +218,18 @@ def bench_arguments(bench):
     return parser().parse_args(words[words.index("disquad.post") + 1:])
 
 
+def limits():
+    """The locked limits file that the configuration includes."""
+    with open(CONFIGURATION, "rb") as handle:
+        include = tomllib.load(handle)["include"]
+    with open(CONFIGURATION.parent.parent / include, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def spec_row(table, name):
+    return next(row for row in table["spec"] if row["name"] == name)
+
+
 def bench_timing(bench):
     """Record start, read delay and samples from the bench's own post line, so they are set once."""
     args = bench_arguments(bench)

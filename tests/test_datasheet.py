@@ -167,10 +167,27 @@ def test_model_figures_give_gain_and_the_sinc_bandwidth(synthetic_run):
     run = datasheet.load_run(synthetic_run)
     run.models = {"tt": model.Parameters(gm=12e-3, gm_signal=12e-3, hold_capacitance=250e-15, window=15e-12,
                                          k_read=1.0, memory=0.0, temperature=27.0)}
+    run.curves = [curve for curve in run.curves if curve.corner == "tt"]
     line, = datasheet.model_figures(run, top=60e9)
     # 20 log10(12 mS * 15 ps / 250 fF), and the -3 dB point of sinc(pi f dt) at 0.443 / dt
     assert "gain at 1 GHz -2.86 dB" in line
     assert "bandwidth 29.5 GHz" in line
+
+    # The bench holds 0.7 (-3.10 dB) at every tone, and the sinc is 0.32 dB under it at 13.125 GHz
+    # and 1.25 dB under it at 21.125 GHz.
+    assert "within 0.5 dB of the bench up to 13.125 GHz" in line
+    x = math.pi * 25.125e9 * 15e-12
+    error = 20 * math.log10(12e-3 * 15e-12 / 250e-15 * math.sin(x) / x / 0.7)
+    assert f"above 25 GHz: {error:+.2f} dB at 25.125 GHz," in line
+
+
+def test_a_model_that_misses_at_the_lowest_tone_fails(synthetic_run):
+    run = datasheet.load_run(synthetic_run)
+    run.models = {"tt": model.Parameters(gm=24e-3, gm_signal=24e-3, hold_capacitance=250e-15, window=15e-12,
+                                         k_read=1.0, memory=0.0, temperature=27.0)}
+    run.curves = [curve for curve in run.curves if curve.corner == "tt"]
+    with pytest.raises(ValueError, match="misses the bench at its lowest tone"):
+        datasheet.model_figures(run, top=60e9)
 
 
 def test_missing_model_parameters_fail(tmp_path, capsys, synthetic_run):

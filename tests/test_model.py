@@ -11,6 +11,7 @@ import pytest
 from scipy import integrate
 
 from disquad import extract, measure, model, model_bench
+from test_stress import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
@@ -87,15 +88,17 @@ def test_sampled_gain_combines_read_gain_memory_and_the_signal_gm():
 
 # Jitter and noise, equations (7) to (12)
 
-def test_jitter_error_matches_its_closed_form():
-    values = parameters(k_read=0.95)
+@pytest.mark.parametrize("response", [None, np.array([[1e8, 1.0], [TONE, 1.2], [40e9, 1.2]])])
+def test_jitter_error_matches_its_closed_form_with_gm_at_the_tone(response):
+    values = parameters(k_read=0.95, gm_response=response)
     jitter = 1e-12
     held, instants = model.held_samples(values, channels(gains=(1.0,) * 4), TONE, AMPLITUDE, 4096,
                                         jitter=jitter, noise=False, seed=7)
     ideal = AMPLITUDE * np.sin(2 * np.pi * TONE * instants)
     error_rms = np.sqrt(np.mean((held - ideal) ** 2))
-    closed_form = 0.95 * 12e-3 * AMPLITUDE * jitter / 250e-15
-    assert model.jitter_rms(values, AMPLITUDE, jitter) == pytest.approx(closed_form, rel=1e-12)
+    rise = 1.0 if response is None else 1.2
+    closed_form = 0.95 * 12e-3 * rise * AMPLITUDE * jitter / 250e-15
+    assert model.jitter_rms(values, AMPLITUDE, TONE, jitter) == pytest.approx(closed_form, rel=1e-12)
     assert error_rms == pytest.approx(closed_form, rel=0.03)
 
 
@@ -103,8 +106,19 @@ def test_jitter_snr_is_equation_12():
     values = parameters()
     jitter = 200e-15
     signal = float(model.window_gain(values, TONE)) * AMPLITUDE / math.sqrt(2)
-    noise = model.jitter_rms(values, AMPLITUDE, jitter)
+    noise = model.jitter_rms(values, AMPLITUDE, TONE, jitter)
     assert model.jitter_snr_db(values, TONE, jitter) == pytest.approx(20 * math.log10(signal / noise), abs=1e-9)
+
+
+def test_noise_only_sndr_adds_jitter_and_noise_in_power():
+    values = parameters(k_read=0.9, gm_noise=np.array([[1e6, 3e-11], [1e12, 3e-11]]))
+    signal = float(model.sampled_gain(values, TONE)) * AMPLITUDE / math.sqrt(2)
+    jitter = model.jitter_rms(values, AMPLITUDE, TONE)
+    noise = model.noise_rms(values)
+    expected = 10 * math.log10(signal ** 2 / (jitter ** 2 + noise ** 2))
+    assert model.noise_only_sndr_db(values, TONE, AMPLITUDE) == pytest.approx(expected, abs=1e-9)
+    quiet = 10 * math.log10(signal ** 2 / noise ** 2)
+    assert model.noise_only_sndr_db(values, TONE, AMPLITUDE, jitter=0.0) == pytest.approx(quiet, abs=1e-9)
 
 
 def test_reset_noise_is_kt_over_c_on_both_nodes():
@@ -171,7 +185,7 @@ def test_sndr_with_jitter_and_noise_meets_their_sum():
     values = parameters(gm_noise=np.array([[1e6, 3e-11], [1e12, 3e-11]]))
     ideal = channels(gains=(float(model.window_gain(values, TONE)),) * 4)
     signal = float(model.window_gain(values, TONE)) * AMPLITUDE / math.sqrt(2)
-    error = math.hypot(model.jitter_rms(values, AMPLITUDE), model.noise_rms(values))
+    error = math.hypot(model.jitter_rms(values, AMPLITUDE, TONE), model.noise_rms(values))
     sndr = model.recombined_sndr_db(values, ideal, TONE, AMPLITUDE, PERIODS, seed=3)
     assert sndr == pytest.approx(20 * math.log10(signal / error), abs=0.3)
 
@@ -231,78 +245,210 @@ def test_transfer_of_a_short_sweep_fails(tmp_path):
         extract.transfer(tmp_path / "gm.txt", 0.05, 0.2)
 
 
-def periods(time, t0, channel=0):
-    """Each channel's levels change 10 ps before its window centre, clear of the reads."""
-    return np.floor((time - t0 - channel * model.SAMPLE_SPACING + 10e-12) / model.CLOCK_PERIOD)
+# Lines run: a trapezoid share per channel that sums to one, and a charge on channel 0
+
+T0 = 562.5e-12
+READ = 48e-12
+CENTRE = 17e-12      # window centre after the clock pins
+EDGE = 4e-12         # each ramp of the trapezoid
+SIGNAL = 0.25e-3     # signal current at +vdc
+BIAS = 2.8e-3
 
 
-def hold_record(path, jump, residue, read_gain, carry):
-    t0, read = 562.5e-12, 48e-12
-    time = np.linspace(0, 1.05e-9, 4201)
-    period = periods(time, t0)
-    hold = 0.01 + np.where(period == 4, jump, 0.0) + np.where(period == 5, residue * jump, 0.0)
-    adc = 0.02 + np.where(period == 4, read_gain * jump, 0.0) + np.where(period == 5, carry * jump, 0.0)
-    write_columns(path, time, hold, adc)
-    return t0, read
+def trapezoid(time):
+    """Share of a channel centred at zero: flat over Ts - EDGE, ramps of EDGE, so shifted copies add to one."""
+    half = model.SAMPLE_SPACING / 2
+    return np.clip((half + EDGE / 2 - np.abs(time)) / EDGE, 0, 1)
 
 
-def test_injection_gives_capacitance_residue_and_carry(tmp_path):
+def shares(time, widths=(1.0,) * 4):
+    """Each channel's share, periodic over the clock, scaled in time by its width factor."""
+    result = []
+    for channel, width in enumerate(widths):
+        centre = T0 + channel * model.SAMPLE_SPACING + CENTRE
+        offset = (time - centre + model.CLOCK_PERIOD / 2) % model.CLOCK_PERIOD - model.CLOCK_PERIOD / 2
+        result.append(trapezoid(offset / width))
+    return result
+
+
+def held_levels(time, channel, jump, residue, slope, cubic):
+    """A channel's held difference: the deck's DC levels through y = slope x - cubic x^3, and on channel 0
+    the jump from the charge and then its residue."""
+    period = np.floor((time - T0 - channel * model.SAMPLE_SPACING - CENTRE - 10e-12) / model.CLOCK_PERIOD)
+    level = np.select([period < 3, period < 9, period < 12], [0.02, -0.02, 0.2], -0.2)
+    held = slope * level - cubic * level ** 3
+    if channel == 0:
+        held += np.where(period == extract.INJECTED_PERIOD, jump, 0.0)
+        held += np.where(period == extract.INJECTED_PERIOD + 1, residue * jump, 0.0)
+    return held
+
+
+def write_lines(path, widths=(1.0,) * 4, jump=0.08, residue=0.02, offset=3e-6, drop=None, slope=0.6, cubic=0.6):
+    """The lines deck's raw file, two quad devices on every hold node."""
+    time = np.arange(0, 1.41e-9, 0.25e-12)
+    level = np.where(time < 687.5e-12, 1.0, -1.0)
+    names, columns = ["time"], [time]
+    devices = {}
+    for channel, share in enumerate(shares(time, widths)):
+        signal = SIGNAL * level * share + offset * share
+        for side, sign in (("p", -1), ("n", 1)):
+            for unit in (1, 2):
+                name = f"xdut.xcore.xq{channel}{side}{unit}"
+                devices[name] = (channel, side)
+                if name == drop:
+                    continue
+                names.append(f"i(@q.{name}.qnpn13g2[ic])")
+                columns.append((BIAS * share + sign * signal / 2) / 2)
+    for channel in range(measure.CHANNELS):
+        difference = held_levels(time, channel, jump, residue, slope, cubic)
+        names += [f"v(xdut.h{channel}p)", f"v(xdut.h{channel}n)"]
+        columns += [1.7 + difference / 2, 1.7 - difference / 2]
+    write_raw(path, names, np.column_stack(columns))
+    return devices
+
+
+def test_window_shares_are_the_trapezoids(tmp_path):
+    devices = write_lines(tmp_path / "lines.raw")
+    run = extract.lines_run(tmp_path / "lines.raw", devices)
+    window = extract.window(run, T0)
+    assert window.current == pytest.approx(2 * SIGNAL, rel=1e-3)
+    assert window.centres == pytest.approx([CENTRE] * 4, abs=0.01e-12)
+    values = parameters(window=None, window_shape=window.shape)
+    assert values.window_widths == pytest.approx([model.SAMPLE_SPACING] * 4, rel=1e-3)
+
+    # a trapezoid's transform is Ts sinc(pi f Ts) sinc(pi f EDGE)
+    for frequency in (7.125e9, 25e9):
+        expected = model.SAMPLE_SPACING * model.sinc(math.pi * frequency * model.SAMPLE_SPACING) \
+            * model.sinc(math.pi * frequency * EDGE)
+        assert float(values.window_transform(frequency, 2)) == pytest.approx(abs(expected), rel=2e-3)
+
+
+@pytest.mark.parametrize("widths", [(1.0, 1.04, 1.0, 1.0), (1.04, 1.0, 1.0, 1.0)])
+def test_a_wider_window_gets_its_own_share_in_either_order(tmp_path, widths):
+    devices = write_lines(tmp_path / "lines.raw", widths=widths)
+    window = extract.window(extract.lines_run(tmp_path / "lines.raw", devices), T0)
+    values = parameters(window=None, window_shape=window.shape)
+    wide = widths.index(1.04)
+    gains = [float(model.window_gain(values, 1e9, channel=channel)) for channel in range(4)]
+    assert int(np.argmax(gains)) == wide
+    assert values.window_widths[wide] / values.window_widths[(wide + 1) % 4] == pytest.approx(1.04, rel=2e-3)
+
+
+def test_injection_gives_capacitance_and_residue(tmp_path):
     # 10 fC into one node and out of the other, 80 mV apart on 250 fF each
-    t0, read = hold_record(tmp_path / "hold.txt", 0.08, 0.02, 0.98, 0.025)
-    result = extract.injection(tmp_path / "hold.txt", t0, read, 10e-15)
+    devices = write_lines(tmp_path / "lines.raw", jump=0.08, residue=0.02)
+    result = extract.injection(extract.lines_run(tmp_path / "lines.raw", devices), T0, READ, 10e-15)
     assert result.hold_capacitance == pytest.approx(250e-15, rel=1e-9)
     assert result.residue == pytest.approx(0.02, rel=1e-9)
-    assert result.carry == pytest.approx(0.025, rel=1e-9)
+
+
+@pytest.mark.parametrize("cubic", [0.6, 0.0, -0.3])
+def test_compression_of_a_cubic_hold(tmp_path, cubic):
+    devices = write_lines(tmp_path / "lines.raw", slope=0.6, cubic=cubic)
+    run = extract.lines_run(tmp_path / "lines.raw", devices)
+
+    # describing function of y = a1 x - a3 x^3 at 0.2 V over its gain at 20 mV
+    expected = (0.6 - 0.75 * cubic * 0.2 ** 2) / (0.6 - cubic * 0.02 ** 2)
+    assert extract.compression(run, T0, READ, 0.02, 0.2) == pytest.approx(expected, abs=2e-4)
+
+
+def test_compression_without_a_held_level_fails(tmp_path):
+    devices = write_lines(tmp_path / "lines.raw", slope=0.0, cubic=0.0)
+    with pytest.raises(ValueError, match="did not hold the small DC levels"):
+        extract.compression(extract.lines_run(tmp_path / "lines.raw", devices), T0, READ, 0.02, 0.2)
 
 
 def test_injection_that_lowers_the_node_fails(tmp_path):
-    t0, read = hold_record(tmp_path / "hold.txt", -0.04, 0.02, 0.98, 0.025)
+    devices = write_lines(tmp_path / "lines.raw", jump=-0.04)
     with pytest.raises(ValueError, match="did not raise the hold node"):
-        extract.injection(tmp_path / "hold.txt", t0, read, 10e-15)
+        extract.injection(extract.lines_run(tmp_path / "lines.raw", devices), T0, READ, 10e-15)
 
 
-def step_records(folder, hold_gain, read_gain):
-    t0, read = 562.5e-12, 48e-12
-    time = np.linspace(0, 1.6e-9, 6401)
+def test_a_missing_collector_or_hold_node_fails(tmp_path):
+    devices = write_lines(tmp_path / "lines.raw", drop="xdut.xcore.xq2n1")
+    with pytest.raises(ValueError, match="no collector current"):
+        extract.lines_run(tmp_path / "lines.raw", devices)
+    devices = write_lines(tmp_path / "lines.raw")
+    partial = {name: key for name, key in devices.items() if key != (3, "p")}
+    with pytest.raises(ValueError, match="no quad device on hold node"):
+        extract.lines_run(tmp_path / "lines.raw", partial)
+    with pytest.raises(ValueError, match="no raw file"):
+        extract.lines_run(tmp_path / "absent.raw", devices)
+    (tmp_path / "garbled.raw").write_bytes(b"Title: x\nNo. Variables: 2\n")
+    with pytest.raises(ValueError, match="Binary"):
+        extract.lines_run(tmp_path / "garbled.raw", devices)
 
-    def level(period):
-        return np.where(period < 4, 0.0, np.where(period < 10, 0.05, -0.05))
 
-    pins = level(periods(time, t0))
-    held = [hold_gain * (1 + 0.01 * channel) * level(periods(time, t0, channel)) for channel in range(4)]
-    reads = [read_gain * value for value in held]
-    write_columns(folder / "step.txt", time, pins, *reads)
-    write_columns(folder / "nodes.txt", time, pins, *held)
-    return t0, read
+def test_a_share_cut_by_its_period_fails(tmp_path):
+    devices = write_lines(tmp_path / "lines.raw", widths=(1.0, 1.0, 3.5, 1.0))
+    with pytest.raises(ValueError, match="at the ends of its period"):
+        extract.window(extract.lines_run(tmp_path / "lines.raw", devices), T0)
 
 
-def test_step_gives_hold_gain_and_read_gain(tmp_path):
-    t0, read = step_records(tmp_path, 0.7, 0.98)
-    result = extract.step(tmp_path / "step.txt", tmp_path / "nodes.txt", t0, read)
-    assert result.hold_gain == pytest.approx(0.7 * 1.015, rel=1e-9)
-    assert result.k_read == pytest.approx(0.98, rel=1e-9)
+def test_read_share_and_drive(tmp_path):
+    time = np.linspace(0, 360e-12, 3601)
+    held = np.clip((time - 305e-12) / 15e-12, 0, 1) * 0.13
+    read = 0.97 * np.clip((time - 310e-12) / 15e-12, 0, 1) * 0.13
+    write_columns(tmp_path / "read.txt", time, 1.7 + held / 2, 1.7 - held / 2, 0.9 + read / 2, 0.9 - read / 2)
+    assert extract.read_share(tmp_path / "read.txt", 348e-12) == pytest.approx(0.97, rel=1e-9)
+    write_columns(tmp_path / "flat.txt", time, *(np.full_like(time, 1.0),) * 4)
+    with pytest.raises(ValueError, match="no held difference"):
+        extract.read_share(tmp_path / "flat.txt", 348e-12)
+    with pytest.raises(ValueError, match="truncated"):
+        extract.read_share(tmp_path / "read.txt", 400e-12)
 
-    injection = extract.Injection(hold_capacitance=250e-15, residue=0.02, carry=0.0294)
-    assert extract.window(result, 12e-3, injection) == pytest.approx(0.7 * 1.015 * 0.98 * 250e-15 / 12e-3)
-    assert extract.memory(result, injection) == pytest.approx(0.03)
+    devices = write_lines(tmp_path / "lines.raw")
+    run = extract.lines_run(tmp_path / "lines.raw", devices)
+    window = extract.window(run, T0)
+    opening = extract.opening(window.shape)
+    assert opening == pytest.approx(CENTRE - model.SAMPLE_SPACING / 2 - EDGE / 2 + 0.01 * EDGE, abs=0.15e-12)
+    currents, level = extract.read_drive(run, window.shape, T0, opening)
+    assert level == pytest.approx(1.7, abs=1e-9)
+    peak = np.argmax(window.shape[:, 1])
+    assert currents["n"][peak] - currents["p"][peak] == pytest.approx(SIGNAL + 3e-6, rel=1e-6)
+    assert currents["n"][peak] + currents["p"][peak] == pytest.approx(2 * BIAS, rel=1e-6)
 
 
 @pytest.mark.parametrize("case", ["missing", "empty.txt", "non_numeric.txt", "nan_value.txt", "short_row.txt"])
 def test_missing_or_garbled_block_results_fail(tmp_path, case):
     source = CASES / case
-    for name in ("gm.txt", "hold.txt", "step.txt", "nodes.txt", "gm_ac.txt", "noise.txt"):
+    for name in ("gm.txt", "read.txt", "gm_ac.txt", "noise.txt", "input.txt"):
         if source.exists():
             (tmp_path / name).write_text(source.read_text())
     with pytest.raises(ValueError):
-        extract.transfer(tmp_path / "gm.txt", 0.05, 0.2)
+        extract.transfer(tmp_path / "gm.txt", 0.02, 0.2)
     with pytest.raises(ValueError):
-        extract.injection(tmp_path / "hold.txt", 562.5e-12, 48e-12, 10e-15)
-    with pytest.raises(ValueError):
-        extract.step(tmp_path / "step.txt", tmp_path / "nodes.txt", 562.5e-12, 48e-12)
+        extract.read_share(tmp_path / "read.txt", 348e-12)
     with pytest.raises(ValueError):
         extract.gm_response(tmp_path / "gm_ac.txt")
     with pytest.raises(ValueError):
         extract.noise_spectrum(tmp_path / "noise.txt")
+    with pytest.raises(ValueError):
+        model_bench.return_loss(tmp_path / "input.txt")
+
+
+# Quad devices from the netlist
+
+QUAD_NETLIST = """\
+* a core whose quad and reset followers are flat, as extracted
+.subckt core inp inn vicm vbn s0 s1 s2 s3 r0 r1 r2 r3 h0p h0n h1p h1n h2p h2n h3p h3n vcc vss
+""" + "".join(f"X{channel}{side} h{channel}{side} s{channel} x{side} vss npn13g2 nx=1\n"
+              f"X{channel}{side}r vcc r{channel} h{channel}{side} vss npn13g2 nx=1\n"
+              for channel in range(4) for side in "pn") + ".ends core\n"
+
+
+def test_quad_devices_are_found_by_their_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(QUAD_NETLIST)
+    devices = model_bench.quad_devices(netlist)
+    assert devices == {f"xdut.xcore.x{channel}{side}": (channel, side) for channel in range(4) for side in "pn"}
+
+    netlist.write_text(QUAD_NETLIST.replace("X2n h2n s2 xn", "X2n xn s2 xn"))
+    with pytest.raises(ValueError, match="not a hold node"):
+        model_bench.quad_devices(netlist)
+    netlist.write_text(QUAD_NETLIST.replace(" s1 ", " r1 "))
+    with pytest.raises(ValueError, match="quad devices found"):
+        model_bench.quad_devices(netlist)
 
 
 def test_saved_parameters_read_back(tmp_path):
@@ -319,8 +465,10 @@ def test_saved_parameters_read_back(tmp_path):
 
 
 def test_model_bench_without_its_runs_fails(tmp_path):
-    with pytest.raises(ValueError, match="missing"):
-        model_bench.figures(tmp_path, "tt", 27.0)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(QUAD_NETLIST)
+    with pytest.raises(ValueError, match="no raw file"):
+        model_bench.figures(tmp_path, "tt", 27.0, netlist)
 
 
 # Model bench
@@ -365,8 +513,8 @@ def test_garbled_spice_number_fails():
 
 
 def test_deck_parameters_come_from_the_committed_decks(tmp_path):
-    assert model_bench.deck_parameter(model_bench.DECKS / "step.sp", "vstep") == pytest.approx(0.05)
-    assert model_bench.deck_parameter(model_bench.DECKS / "hold.sp", "qinject") == pytest.approx(12.5e-15)
+    assert model_bench.deck_parameter(model_bench.DECKS / "lines.sp", "vdc") == pytest.approx(0.02)
+    assert model_bench.deck_parameter(model_bench.DECKS / "lines.sp", "qinject") == pytest.approx(12.5e-15)
     (tmp_path / "twice.sp").write_text("title\n.param vstep=0.05\n.param vstep=0.1 tedge=2p\n")
     with pytest.raises(ValueError, match="set 2 times"):
         model_bench.deck_parameter(tmp_path / "twice.sp", "vstep")
@@ -399,3 +547,41 @@ def test_bench_outside_signoff_exits_non_zero(tmp_path):
     assert result.returncode == 1
     assert "SIGNOFF_CORNER is not set" in result.stderr
     assert "gain_error_db" not in result.stdout
+
+
+# Jitter budget from a run folder
+
+def write_model_run(folder, gains):
+    from test_datasheet import write_held_record
+
+    work = folder / "spec" / "model" / "tt"
+    work.mkdir(parents=True)
+    values = parameters(gm_noise=np.array([[1e6, 3e-11], [1e12, 3e-11]]))
+    model_bench.save_parameters(values, work / "parameters.json")
+    spread = model_bench.post.bench_arguments("mismatch")
+    for seed in model_bench.SEEDS:
+        write_held_record(work / f"seed{seed}" / "record.txt", spread.freq, gains=gains)
+    return values
+
+
+def test_jitter_budget_meets_the_closed_form(tmp_path):
+    gain = 0.7
+    values = write_model_run(tmp_path, (gain,) * 4)
+    lines = model_bench.jitter_budget(tmp_path, ["tt"], 28.0)
+    assert len(lines) == 2 + len(model_bench.SEEDS)
+
+    # signal over jitter and noise at 28 dB, with the jitter current from the model's own Gm and C_H
+    signal = gain * AMPLITUDE / math.sqrt(2)
+    error = signal / 10 ** (28 / 20)
+    per_second = model.jitter_rms(values, AMPLITUDE, TONE, 1.0)
+    expected = math.sqrt(error ** 2 - model.noise_rms(values) ** 2) / per_second
+    found = [float(line.split("|")[5]) for line in lines[2:]]
+    assert found == pytest.approx([expected * 1e15] * len(found), rel=0.05)
+
+
+def test_jitter_budget_says_when_the_target_is_out_of_reach(tmp_path):
+    write_model_run(tmp_path, (0.7, 0.6, 0.7, 0.7))
+    lines = model_bench.jitter_budget(tmp_path, ["tt"], 60.0)
+    assert all("not reached with no jitter" in line for line in lines[2:])
+    with pytest.raises(ValueError, match="missing"):
+        model_bench.jitter_budget(tmp_path, ["slow_hot"], 28.0)

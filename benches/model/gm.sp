@@ -29,6 +29,12 @@ wrdata gm.txt v(inp)-v(inn) v(iout)
 ac dec 20 100e6 100e9
 let gm_ac = mag(v(iout))/mag(v(inp)-v(inn))
 wrdata gm_ac.txt gm_ac
+
+* differential input impedance at the pins, for the return loss
+let zdiff = (v(inp)-v(inn))/((v(einp)-v(inp))/50)
+let zdiff_re = real(zdiff)
+let zdiff_im = imag(zdiff)
+wrdata input.txt zdiff_re zdiff_im
 noise v(iout) Vdiff dec 20 10e6 500e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
