@@ -1,5 +1,7 @@
 """Tests of the model's equations, its calibration and the block results it reads."""
 
+import dataclasses
+import json
 import math
 import os
 import subprocess
@@ -585,3 +587,32 @@ def test_jitter_budget_says_when_the_target_is_out_of_reach(tmp_path):
     assert all("not reached with no jitter" in line for line in lines[2:])
     with pytest.raises(ValueError, match="missing"):
         model_bench.jitter_budget(tmp_path, ["slow_hot"], 28.0)
+
+
+# One corner's block figures against its transistors
+
+def case_error_db(values, case):
+    predicted = [float(model.sampled_gain_db(values, case["tone_hz"], channel)) for channel in range(4)]
+    return max(abs(model_gain - gain) for model_gain, gain in zip(predicted, case["transistor_gain_db"]))
+
+
+@pytest.fixture(scope="module")
+def block_case():
+    case = json.loads((CASES / "model_tt.json").read_text())
+    return model.Parameters(**case["parameters"]), case
+
+
+def test_block_figures_hold_the_transistors_within_the_limit(block_case):
+    values, case = block_case
+    assert case_error_db(values, case) < 0.5
+
+
+@pytest.mark.parametrize("change", [dict(factor=2.0, name="gm"), dict(factor=0.5, name="hold_capacitance")])
+def test_a_doubled_gm_or_a_halved_hold_capacitance_fails_model_gain(block_case, change):
+    values, case = block_case
+    if change["name"] == "gm":
+        wrong = dataclasses.replace(values, gm=2 * values.gm, gm_signal=2 * values.gm_signal)
+    else:
+        wrong = dataclasses.replace(values, hold_capacitance=values.hold_capacitance / 2)
+    assert case_error_db(wrong, case) > 0.5
+    assert case_error_db(wrong, case) == pytest.approx(case_error_db(values, case) + 6.02, abs=0.3)
