@@ -74,12 +74,12 @@ offsets: setup
 	$(SIGNOFF) sim signoff/disquad.toml mismatch --corner tt --samples 16 --schematic -j 2 --out $(OFFSET_RUNS); test $$? -le 1
 	$(PYTHON) -m disquad.offsets --runs $(OFFSET_RUNS) --sample worst --sample 3 --out build/offsets
 
-# datasheet plots from the last full sign-off run, next to the drawn core
+# datasheet plots and characteristics table from the last full sign-off run, next to the drawn core
 SIGNOFF_RUN := build/signoff/disquad
 
 # listed first, so that a missing run stops make before the core is redrawn
 datasheet: signoff-run setup layout-png
-	$(PYTHON) -m disquad.datasheet $(SIGNOFF_RUN) doc
+	$(PYTHON) -m disquad.datasheet $(SIGNOFF_RUN) doc --sheet doc/datasheet.md
 
 # clock jitter at each window edge that keeps the model's SNDR at its limit, per corner and seed,
 # from the model bench's folders of the last full sign-off run

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from PIL import Image  # noqa: E402
 
-from . import measure, model, model_bench, plots, post  # noqa: E402
+from . import characteristics, measure, model, model_bench, plots, post  # noqa: E402
 
 TYPICAL = "tt"
 SIZE = (8, 4)
@@ -165,6 +165,18 @@ def model_figures(run, reference=1e9, top=None, agreement_db=0.5):
     return lines
 
 
+def parameter_table(run):
+    """The model's block-run parameters at each corner, as markdown rows for the datasheet."""
+    lines = ["| Corner | Gm (mS) | C_H (fF) | Δt (ps) | k_read | μ | kT/C (mV rms) | Gm noise (mV rms) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, values in run.models.items():
+        widths = values.window_widths * 1e12
+        lines.append(f"| {corner} | {values.gm * 1e3:.2f} | {values.hold_capacitance * 1e15:.1f} | "
+                     f"{widths.min():.2f} to {widths.max():.2f} | {values.k_read:.3f} | {values.memory * 100:.2f} % | "
+                     f"{model.reset_noise_rms(values) * 1e3:.2f} | {model.gm_noise_rms(values) * 1e3:.2f} |")
+    return lines
+
+
 def model_curves(run):
     """The model's sampled gain at each corner, on a fine grid over the bench's tones."""
     def overlay(corner, frequencies, gains_db):
@@ -298,17 +310,38 @@ def save(drawn, out_folder):
     return [out_folder / name for name in drawn]
 
 
+# Characteristics table
+
+TABLE_START = "<!-- electrical characteristics: written by `make datasheet` from the final run's folder -->"
+TABLE_END = "<!-- end of electrical characteristics -->"
+
+
+def write_characteristics(run_folder, sheet):
+    """Put the run's characteristics table between the sheet's two marker lines."""
+    text = Path(sheet).read_text()
+    if text.count(TABLE_START) != 1 or text.count(TABLE_END) != 1 or text.index(TABLE_START) > text.index(TABLE_END):
+        raise ValueError(f"{sheet}: needs one '{TABLE_START}' line followed by one '{TABLE_END}' line")
+    table = characteristics.characteristics(run_folder)
+    head, rest = text.split(TABLE_START)
+    _, tail = rest.split(TABLE_END)
+    Path(sheet).write_text(f"{head}{TABLE_START}\n{table}{TABLE_END}{tail}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m disquad.datasheet", allow_abbrev=False)
     parser.add_argument("run_folder", help="folder left by `signoff run signoff/disquad.toml`")
     parser.add_argument("out_folder", help="folder for the PNGs")
+    parser.add_argument("--sheet", help="datasheet whose characteristics table is written from the run")
     args = parser.parse_args(argv)
 
     try:
         run = load_run(args.run_folder)
-        summary = model_figures(run)
+        summary = model_figures(run) + parameter_table(run)
         written = save(figures(run), args.out_folder)
-    except (ValueError, np.linalg.LinAlgError, OSError) as error:
+        if args.sheet:
+            write_characteristics(args.run_folder, args.sheet)
+            written.append(Path(args.sheet))
+    except (ValueError, np.linalg.LinAlgError, OSError, characteristics.CharacteristicsError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
 

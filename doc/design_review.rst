@@ -12,7 +12,9 @@ is the same command in a clean clone at commit 8060761, which added the model be
 same circuit figures. "Restart run" is `.ci/run` in a clean clone at commit 61a1102, after the
 clock input stages were changed for stopped clocks. Cases 30 to 34 and 38 came from a review of
 the drawn core, and "layout run" is `.ci/run` in a clean clone at commit 25c12b1, after the core
-was redrawn for them and the output follower was drawn.
+was redrawn for them and the output follower was drawn. Cases 35 to 37 came from the same
+review, on the model, and "integration run" is `.ci/run` in a clean clone at commit
+INTEGRATION_COMMIT, after the model took its parameters from block runs.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +317,32 @@ was redrawn for them and the output follower was drawn.
      - The fault takes the hold drop's plate column at index 0.5 instead of 1.5.
      - the fault entry of `signoff/core.toml`
      - caught by LVS (layout run)
+   * - 35
+     - The model's window width is fitted on the circuit that it is compared with, so Gm and C_H
+       cancel in its gain and the agreement tests the sinc term alone.
+     - serious
+     - Every parameter from a block run at the bench's corner: Gm(f) and its noise from the Gm
+       stage alone, each channel's window share from the quad's collector currents in the core
+       on the clock buffer's lines with a DC input, C_H and μ from a charge on a hold node in the
+       same run, k_read from the output followers alone driven by the measured window current.
+     - model_gain at every corner; a unit test on one corner's block figures
+     - built; model_gain 0.02 to 0.49 dB over the corners (integration run); a doubled Gm or a
+       halved C_H misses by about 6 dB in the unit test
+   * - 36
+     - The jitter term scales the edge current with the low-frequency Gm, and no bench prints
+       the noise-only SNDR.
+     - medium
+     - The edge current takes Gm(f) at the tone, and the window's transform replaces the sinc
+       in the jitter and noise terms. The model bench prints the noise-only SNDR.
+     - the model bench's note lines
+     - built; noise-only SNDR printed at every corner (integration run)
+   * - 37
+     - No planted fault moves a figure of the model.
+     - medium
+     - The model prints its own gain at 1 GHz (own row, −6 to 0 dB at every corner), and the
+       degeneration fault has a second entry on that row.
+     - the fault entry half_degeneration_model
+     - built; caught (integration run)
    * - 38
      - The common-centroid hold-capacitor array that the specification names is not built.
      - medium

@@ -54,7 +54,8 @@ def write_run(folder):
     for corner in datasheet.corners(datasheet.limits()):
         (spec / "model" / corner).mkdir(parents=True)
         values = model.Parameters(gm=12e-3, gm_signal=12e-3, hold_capacitance=250e-15, window=15e-12,
-                                  k_read=0.98, memory=0.02, temperature=27.0)
+                                  k_read=0.98, memory=0.02, temperature=27.0,
+                                  gm_noise=np.array([[1e6, 3e-11], [1e12, 3e-11]]))
         model_bench.save_parameters(values, spec / "model" / corner / "parameters.json")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
     return folder
@@ -206,3 +207,18 @@ def test_mismatch_spread_shows_the_skewed_channel(synthetic_run):
     for spread in spreads:
         assert spread.gains_db == pytest.approx([0] * 4, abs=0.01)
         assert spread.errors_ps == pytest.approx([-0.1, -0.1, 0.3, -0.1], abs=0.01)
+
+
+def test_characteristics_go_between_the_markers_only(tmp_path, monkeypatch):
+    sheet = tmp_path / "sheet.md"
+    sheet.write_text(f"# Sheet\n\nbefore\n{datasheet.TABLE_START}\nold table\n{datasheet.TABLE_END}\nafter\n")
+    monkeypatch.setattr(datasheet.characteristics, "characteristics", lambda folder: "| new |\n")
+    datasheet.write_characteristics(tmp_path, sheet)
+    assert sheet.read_text() == f"# Sheet\n\nbefore\n{datasheet.TABLE_START}\n| new |\n{datasheet.TABLE_END}\nafter\n"
+
+    sheet.write_text(f"# Sheet\n{datasheet.TABLE_END}\n{datasheet.TABLE_START}\n")
+    with pytest.raises(ValueError, match="needs one"):
+        datasheet.write_characteristics(tmp_path, sheet)
+    sheet.write_text("# Sheet\n")
+    with pytest.raises(ValueError, match="needs one"):
+        datasheet.write_characteristics(tmp_path, sheet)

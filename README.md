@@ -62,30 +62,32 @@ The benches in `benches/` are plain ngspice decks that include `benches/fixture.
 | feedthrough | 20 GHz, read at the output pins | `feedthrough_db` |
 | core (`signoff/core.toml`) | 1 GHz into the core alone, lines from 50 Ω sources | `core_gain_db` per channel at the hold nodes |
 | output_buffer (`signoff/output_buffer.toml`) | a full-scale held step on two 250 fF hold nodes into the follower alone | `k_read`, the smaller share of a rising and a falling step at the sub-ADC capacitor 28 ps after the window centre |
-| model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` per channel and `sndr_db` per seed, both from the model |
+| model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` and `gain_1g_db` per channel and `sndr_db` per seed, all from the model |
 
 The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in the extracted run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
 
 ## Model
 
-`disquad/model.py` is the model of errors and noise, written after equations (4) to (12) of the current-mode sampler paper (A 200–256-GS/s Current-Mode 4-Way Interleaved Sampling Front-End With Over 67-GHz Bandwidth Using a Slew-Rate Insensitive Clocking Scheme, Section III). Channel m holds g_m times the window-weighted integral of the input, plus its offset and a share μ of its previous held value, so its gain at a tone f is
+`disquad/model.py` is the model of errors and noise, written after equations (4) to (12) of the current-mode sampler paper (A 200–256-GS/s Current-Mode 4-Way Interleaved Sampling Front-End With Over 67-GHz Bandwidth Using a Slew-Rate Insensitive Clocking Scheme, Section III). Channel m holds Gm times the integral of the input weighted by its window w_m(t), its share of the Gm stage's current, plus its offset and a share μ of its previous held value. Its gain at a tone f is
 
-    G(f) = k_read · Gm(f) · Δt / C_H · sinc(π f Δt) / |1 − μ exp(−j 2π f T)|
+    G_m(f) = k_read · Gm(f) · |W_m(f)| / C_H / |1 − μ exp(−j 2π f T)|
 
-with T = 62.5 ps. Clock jitter adds the signal current at each window edge times t_j over C_H, with t_j = 100 fs rms at each edge assumed because no jitter is simulated. kT/C on both hold nodes and the Gm stage's current noise from `.noise`, weighted by one window, are added as an estimate. After a least-squares gain and skew calibration, which moves each channel to its nominal instant by a Taylor step and leaves offsets alone, the four streams are recombined and their SNDR is fitted.
+with T = 62.5 ps and W_m(f) the transform of w_m(t). For a rectangular window of width Δt, |W(f)| is Δt · sinc(π f Δt). Clock jitter adds the signal current at each window edge, with Gm(f) at the tone, times t_j over C_H, with t_j = 100 fs rms at each edge assumed because no jitter is simulated. kT/C on both hold nodes and the Gm stage's current noise from `.noise`, weighted by |W(f)|², are added as an estimate. After a least-squares gain and skew calibration, which moves each channel to its nominal instant by a Taylor step and leaves offsets alone, the four streams are recombined and their SNDR is fitted.
 
-The model bench (`python3 -m disquad.model_bench`, a command bench in `signoff/disquad.toml`) takes every parameter from runs that it makes itself at the corner that signoff gives it, through the run's own header and netlists, so the core is the extracted one:
+The model bench (`python3 -m disquad.model_bench`, a command bench in `signoff/disquad.toml`) takes every parameter from block runs that it makes itself at the corner that signoff gives it, through the run's own header and netlists, so the core and the output followers are the extracted ones. None of them is the whole circuit with a signal that the model is compared with:
 
-| Parameter | Run (deck) | How |
+| Parameter | Block run (deck) | How |
 |---|---|---|
-| Gm and its frequency response | `gm_stage` with the bias mirror (`benches/model/gm.sp`) | AC sweep, 0.1 to 100 GHz, collectors held 0.85 V under VS; the DC sweep gives the compression of a 400 mVppd sine |
-| Gm noise | the same deck | `.noise` of the differential collector current, source resistors noiseless |
-| C_H, μ | whole circuit, no input (`benches/model/hold.sp`) | ±12.5 fC into h0p and h0n after the window; the jump gives C_H, the next period's read at the sub-ADC gives μ |
-| Δt, k_read | whole circuit, ±50 mV DC steps at the pins (`benches/model/step.sp`) | settled held steps at the hold nodes and at the sub-ADC |
-| transistor gain | whole circuit at 7.125 GHz (`benches/hd3.sp`) | sine fits, as in the other benches |
-| channel gain, skew, offset | whole circuit at 15.125 GHz with the kit's mismatch sections, seeds 1 to 4 (`benches/mismatch.sp`) | sine fits per channel |
+| Gm(f), its noise, the compression of a full-scale sine | `gm_stage` with the bias mirror (`benches/model/gm.sp`) | AC sweep from 0.1 to 100 GHz with the collectors held 0.85 V under VS, `.noise` of the differential collector current with noiseless source resistors, DC sweep for the compression; the same AC sweep gives the input return loss |
+| w_m(t) and Δt | the core on the clock buffer's lines with the output followers as its load and ±20 mV DC at the pins (`benches/model/lines.sp`) | each channel's differential quad collector current over one period at +20 mV less that at −20 mV, over the period mean of the four, so the four shares add up to one; Δt is its integral |
+| C_H, μ | the same run | ±12.5 fC into h0p and h0n after channel 0's window: the jump at the hold node gives C_H and the next period's residue gives μ |
+| k_read | the output followers alone into the sub-ADC load (`benches/model/read.sp`) | two hold nodes of C_H driven by channel 0's measured collector currents, the signal share scaled to full scale, read at the benches' read instant |
+| transistor gain | whole circuit at 7.125 GHz (`benches/hd3.sp`) | sine fits, as in the other benches; this run is compared, never fitted |
+| channel gain, skew, offset | whole circuit at 15.125 GHz with the kit's mismatch sections, seeds 1 to 4 (`benches/mismatch.sp`) | sine fits per channel; these are measurements, not predictions |
 
-It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), and one `sndr_db` per seed, with the parameters and the noise terms in note lines, and it writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
+The lines run finds the quad's HBTs in the netlist by their nets (a steering line on the base and a hold node on the collector) and saves each one's collector current, because the extracted core renumbers its devices. It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), `gain_1g_db`, the model's own gain at 1 GHz for each channel (own row model_gain_1g, −6 to 0 dB), and one `sndr_db` per seed. Note lines give the parameters, the noise terms with the noise-only SNDR, and the input return loss. It writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
+
+The model is high against the transistors at every corner, by up to 0.49 dB at slow_hot at 7.125 GHz. The design notes follow the difference to a loss at low frequency that no block run shows.
 
 ## Simulation time
 

@@ -392,3 +392,17 @@ The first drawing had a dummy HBT at each end of each row, with every terminal o
 ## Hold window at slow_hot with the drawn cells
 
 In the final run (`.ci/run` in a clean clone at commit 25c12b1) the hold window at slow_hot fell from 11.86 to 3.15 ps, while the other corners moved by less than 0.5 ps (fast_cold 2.01, fast_hot 2.86, tt 4.90 and slow_cold 8.42 ps). The read at 48 ps after the window centre at the clock pins lay on the edge of slow_hot's valley before (a read 0.05 ps earlier gave 4.93 ps at commit 61a1102), and the drop came with the hold array (3.98 ps in `signoff sim signoff/disquad.toml demux --corner slow_hot` at commit 76fae88, with the follower still a schematic). Its wiring changes the hold node's capacitance and its common-mode fall a little, and at slow_hot the capacitor is now still settling at that read. The row was already missed at fast_cold and stays in `signoff/pending`. The read clock that follows the clock buffer's delay is the fix that the row waits for.
+
+## Model parameters from block runs
+
+The model's window width used to come from a whole-circuit DC step at the same corner, Δt = hold gain · (1 − residue) · C_H / Gm, so Gm and C_H cancelled in its gain and a doubled Gm moved the prediction by 0.12 dB only. Each parameter now comes from a run of its own block at the bench's corner. The Gm stage alone gives Gm(f), its noise and the compression of a full-scale sine. The core on the clock buffer's lines with a DC input of ±20 mV gives each channel's share of the quad's differential collector current over one period, whose integral is Δt and whose transform replaces the sinc, and in the same run ±12.5 fC on h0p and h0n gives C_H and the memory μ. The output followers alone, driven by channel 0's measured collector currents with a full-scale signal share into a hold capacitance of C_H, give k_read at the benches' read instant.
+
+The quad's collector currents are the kit device's `[ic]` output, which leaves out the collector's junction charging current. It is nearly the same on P and N, and over a whole period its integral is zero, so Δt is not affected. The shares add up to one period, and each channel's Δt came out 15.62 to 15.63 ps at every corner, with the window centre 13.7 ps (fast_cold) to 21.6 ps (slow_hot) after the window centre at the clock pins. The quad passed 96 to 103 % of the Gm stage's AC current in that run.
+
+In the first run of this model (`signoff sim signoff/disquad.toml model` at all five corners, the tree of commit 4a14648) it was within 0.02 to 0.10 dB of the transistors at 7.125 GHz at tt, slow_cold and fast_cold, 0.18 to 0.20 dB at fast_hot and 0.44 to 0.49 dB at slow_hot, against the limit of 0.5 dB. The model is high at every corner, and at 1 GHz it is high by 0.20 dB at tt and 0.38 dB at slow_hot (gain_1g_db −3.24 and −5.19 dB against −3.44 and −5.57 dB from the demux bench). We looked for the cause:
+
+- The held gain does not depend on the level. The demux bench at tt gave −3.42 dB with a quarter of full scale and −3.44 dB at full scale (`signoff sim ... demux --corner tt --at vpin=0.05,0.2`). A variant of the model that took the compression of the whole sampler from held DC levels of ±20 mV and ±200 mV in the lines run (a cubic turned into a sine's) found almost none (−0.02 dB at tt), so its prediction rose and slow_hot missed at 0.54 to 0.58 dB. That variant was run once and not kept. The lines run still prints that compression as a note.
+- Self-heating takes 0.04 dB. With every HBT's self-heating switched off (`selft=0` on each instance of a demux run folder at tt), the gain at 1 GHz was −3.40 dB against −3.44 dB.
+- A fast DC step of ±50 mV in the whole circuit held 0.6986 V/V at the hold nodes at tt, within 0.5 % of the model's Gm · Δt / (C_H · (1 − μ)), while the same hold nodes held 0.2 dB less for the 1 GHz sine. The transistors' gain then rises from 1 to 13.125 GHz by 0.13 dB at tt and 0.17 dB at fast_cold, where the model falls.
+
+So the transistors lose 0.2 to 0.4 dB at low frequency that no block run shows, and the loss has a frequency shape of its own. The hold-phase feedthrough of the input into the held value, which the model leaves out, behaves that way: it adds to the held value with a phase that turns over about 30 ps between the window and the read, against the sample at low frequency and with it near 16 GHz, and it is largest at slow_hot (−31.4 dB at 20 GHz in the layout run). It is not measured by any block run yet. The model is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
