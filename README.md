@@ -36,7 +36,14 @@ Two commands set everything up on a fresh machine and run it:
 | `make demo` | installs the Python packages, draws the core and the output follower, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input); `signoff sim` reports the pending hold_window row as missed at tt, and the demo goes on |
 | `make test` | installs the Python packages, draws the core and the output follower (`make layout`), runs the unit tests, which include the current-density check of both drawn cells, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make datasheet` draws the datasheet's plots into `doc/` from the run folder that `make test` leaves in `build/signoff/disquad`: sampled gain against frequency at every corner with the model's curves, the four held streams at 1 GHz, the gain and instant spread over the 16 mismatch samples, and the drawn core.
+`make datasheet` draws the datasheet's plots into `doc/` from the run folder that `make test` leaves in `build/signoff/disquad`: sampled gain against frequency at every corner with the model's curves, the four held streams at 1 GHz, the gain and instant spread over the 16 mismatch samples, and the drawn core. It also writes the electrical characteristics table into `doc/datasheet.md` (`python3 -m disquad.characteristics`, every figure that the benches print, with its minimum, typical and maximum over the corners), and prints the model's parameters per corner and how far up the bench's tones the model follows the transistors. `make jitter` reads the same folder and finds, for each corner and mismatch seed, the clock jitter at each window edge that keeps the model's SNDR at 28 dB.
+
+The make targets below are run by hand and never in CI. Each records its figures, misses too, in a table under `build/`, and the datasheet names the target and the commit that gave each figure.
+
+| Target | What it runs | Time |
+|---|---|---|
+| `make power` | the whole circuit under the demux bench's conditions with the bias mirror, clock buffer, core and the eight output followers each on its own supply (`benches/power/power.sp` through `benches/power/power.toml`), each block's average power over the record and their sum, which must equal the demux bench's `power_mw` within 0.1 % | about 2 minutes on one core at tt; `POWER_CORNERS="tt slow_cold fast_hot slow_hot fast_cold"` runs every corner in about 12 |
+| `make area` | the drawn sizes of the core and the output follower, and estimates for the clock buffer and the bias mirror from their device lists and the drawn core's packing, with a floorplan of the macro | seconds |
 
 `make em` prints every DC path of the two drawn cells with its drawn width or cuts, its current and its margin against the kit's limits (Layout, below).
 
@@ -87,7 +94,7 @@ The model bench (`python3 -m disquad.model_bench`, a command bench in `signoff/d
 
 The lines run finds the quad's HBTs in the netlist by their nets (a steering line on the base and a hold node on the collector) and saves each one's collector current, because the extracted core renumbers its devices. It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), `gain_1g_db`, the model's own gain at 1 GHz for each channel (own row model_gain_1g, −6 to 0 dB), and one `sndr_db` per seed. Note lines give the parameters, the noise terms with the noise-only SNDR, and the input return loss. It writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
 
-The model is high against the transistors at every corner, by up to 0.49 dB at slow_hot at 7.125 GHz. The design notes follow the difference to a loss at low frequency that no block run shows.
+The model is high against the transistors at every corner, by up to 0.49 dB at slow_hot at 7.125 GHz. The design notes trace the difference to a loss of 0.2 to 0.4 dB at low frequency in the whole circuit that no block run shows, whose cause is not found yet.
 
 ## Simulation time
 

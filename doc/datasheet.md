@@ -11,7 +11,7 @@ The core (Gm stage, quad and reset followers with their common-centroid array of
 | Pin | Direction | Level and load |
 |---|---|---|
 | INP, INN | analog input | 50 Ω on chip from each pin to VICM; 400 mVppd differential full scale, driven from 50 Ω referenced to VICM |
-| CKIP, CKIN | clock input | 16 GHz sine, 600 mVppd differential, 50 Ω on chip from each pin to VCKCM (the I clock); may stop at its mean or at either peak and start again |
+| CKIP, CKIN | clock input | 16 GHz sine, 600 mVppd differential, 50 Ω on chip from each pin to VCKCM (the I clock); may rest at its mean or at either peak before it starts (Clock requirements) |
 | CKQP, CKQN | clock input | as CKIP, CKIN, lagging them by 90° (the Q clock) |
 | VICM | output | input common mode from the bias mirror, 1.23 V (slow_hot) to 1.37 V (fast_cold), 1.30 V at tt |
 | VCKCM | output | clock common mode from the bias mirror, 1.90 V at tt |
@@ -19,7 +19,7 @@ The core (Gm stage, quad and reset followers with their common-centroid array of
 | VCC | supply | 2.5 V ± 5 % |
 | VSS | ground | |
 
-Channel m takes the input while its steering line is the highest of the four, in the order I+, Q+, I−, Q−, so its window is centred m × 15.625 ps after the peak of CKIP − CKIN, plus 16 to 21 ps of clock buffer delay. Each output is read by its sub-ADC 48 ps after the window centre as seen at the clock pins, ahead of the next reset. After that read, each sub-ADC capacitor stays within 4 mV (1 % of full scale) of its read value for 2.01 ps at fast_cold, 2.86 ps at fast_hot, 3.15 ps at slow_hot, 4.90 ps at tt and 8.42 ps at slow_cold. The differential value holds longer, because the first thing that moves is the common mode of both capacitors. The VICM and held output levels are the demux bench's `vicm_v` and `output_cm_v`, and the peak is the stress bench's `output_peak_v`, all from the final run (see Performance). VCKCM is from the bias mirror testbench (`make blocks`) at tt.
+Channel m takes the input while its steering line is the highest of the four, in the order I+, Q+, I−, Q−, so its window is centred m × 15.625 ps after the peak of CKIP − CKIN, plus the clock buffer's delay. That delay is 13.7 ps at fast_cold, 15.3 ps at fast_hot, 17.7 ps at tt, 19.8 ps at slow_cold and 21.6 ps at slow_hot, the centroid of each channel's share of the quad's current in the model bench's lines run of the final run. Each output is read by its sub-ADC 48 ps after the window centre as seen at the clock pins, ahead of the next reset (Output). The VICM and held output levels are the demux bench's `vicm_v` and `output_cm_v`, and the peak is the stress bench's `output_peak_v`, all from the final run (see Performance). VCKCM is from the bias mirror testbench (`make blocks`) at tt.
 
 ## Conditions
 
@@ -33,40 +33,96 @@ Channel m takes the input while its steering line is the highest of the four, in
 | Load on every output pin | 30 fF of wiring, then 100 Ω (rppd) into a 50 fF sampling capacitor (cap_cmim) |
 | Rated voltage | every device within its rating with VCC at 2.625 V |
 
+## Electrical characteristics
+
+Every figure that the benches print, over the five corners, from the final run: `.ci/run` in a clean clone at commit INTEGRATION_COMMIT, with the core and the output followers drawn and extracted and the clock buffer and bias mirror as schematics. Typical is tt. A figure printed once per channel (or once per mismatch seed, for the model's `sndr_db`) gives its range over the four at tt. The mismatch bench runs 16 samples at tt only, and its lines give the smallest, median and largest sample. The table is written by `make datasheet` from that run's folder.
+
+<!-- electrical characteristics: written by `make datasheet` from the final run's folder -->
+<!-- end of electrical characteristics -->
+
 ## Performance
 
-The extracted and model columns come from one run of `.ci/run` in a clean clone at commit 25c12b1, the final run, with the core and the output followers drawn and extracted. The schematic column is the run at commit da38c63, before the core was drawn, when the core had 6.0 µm MIM units and one Nx=4 instance per Gm device. Each figure is the worst over the corners (or the mismatch samples) unless a range is given.
+The extracted and model columns come from the final run. The schematic column is the run at commit da38c63, before the core was drawn, when the core had 6.0 µm MIM units and one Nx=4 instance per Gm device. Each figure is the worst over the corners (or the mismatch samples) unless a range is given.
 
-| Row | Limit | Schematic (da38c63) | Extracted (25c12b1) | Model (25c12b1) | Status |
+| Row | Limit | Schematic (da38c63) | Extracted (final run) | Model (final run) | Status |
 |---|---|---|---|---|---|
 | Recombined SNDR at 1 GHz, tt | ≥ 30 dB | 50.0 dB | 50.1 dB | not modelled | met |
 | Recombined SNDR at 1 GHz | ≥ 30 dB | 42.2 dB (slow_hot) | 41.9 dB (slow_hot) | not modelled | met |
-| Gain at 1 GHz, each channel | −6 to 0 dB | −5.73 to −1.74 dB | −5.58 (slow_hot) to −1.58 dB (fast_cold) | −5.61 to −1.57 dB | met |
-| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 33.7 GHz (slow_hot), 37.8 GHz at tt | 39.0 GHz (slow_hot), 40.0 GHz at tt | met |
+| Gain at 1 GHz, each channel | −6 to 0 dB | −5.73 to −1.74 dB | −5.58 (slow_hot) to −1.58 dB (fast_cold) | −5.19 (slow_hot) to −1.40 dB (fast_cold), own row model_gain_1g | met |
+| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 33.7 GHz (slow_hot), 37.8 GHz at tt | MODEL_BW | met |
 | HD3 at 7.125 GHz | ≤ −30 dBc | −38.4 dBc (slow_hot) | −36.6 dBc (slow_hot) | not modelled | met |
 | Channel gain mismatch at 15.125 GHz, 16 samples | ≤ 0.3 dB | 0.24 dB | 0.21 dB | taken from the circuit | met |
 | Sampling-instant error at 15.125 GHz, 16 samples | ≤ 1.5 ps | 0.09 ps | 0.08 ps | taken from the circuit | met |
 | Supply power, tt | ≤ 240 mW | 206.8 mW | 206.0 mW | not modelled | met |
 | Rated-voltage margin at VCC = 2.625 V | ≥ 0 V | 0.055 V (fast_cold, clocks at their mean) | 0.068 V (fast_cold, clocks stopped at a peak) | not modelled | met |
-| Model against transistors, gain at 7.125 GHz | ≤ 0.5 dB | not run | whole circuit at 7.125 GHz, every corner | 0.01 to 0.18 dB over the corners | met |
-| Model SNDR at 15.125 GHz after gain and skew calibration (stretch) | ≥ 28 dB | not run | seeds 1 to 4 give each channel's gain, instant and offset | 28.2 dB (slow_hot, worst seed), 30.6 dB or more at the other corners | met |
+| Model against transistors, gain at 7.125 GHz | ≤ 0.5 dB | not run | whole circuit at 7.125 GHz, every corner | 0.49 dB (slow_hot), 0.02 to 0.20 dB at the other corners | met |
+| Model SNDR at 15.125 GHz after gain and skew calibration (stretch) | ≥ 28 dB | not run | seeds 1 to 4 give each channel's gain, instant and offset | 28.1 dB (slow_hot, worst seed), 30.6 dB or more at the other corners | met |
 | Hold-phase feedthrough at 20 GHz (stretch) | ≤ −30 dB | −35.6 dB (slow_hot) | −31.4 dB (slow_hot) | not modelled | met |
 | Output pin peak at 2.625 V (own row) | ≤ 1.32 V | 1.24 V (fast_cold, clocks at their mean) | 1.280 V (fast_cold, clocks stopped at a peak) | not modelled | met |
 | Channel offset spread at 15.125 GHz, 16 samples (own row) | ≤ 5 mV | 8.9 mV | 11.0 mV (sample 11), median 5.4 mV | taken from the circuit | missed |
 | Hold window after the read (own row) | ≥ 5 ps | not run | 2.01 ps (fast_cold), 4.90 ps at tt | not modelled | missed |
 | Forward Vbc of the signal-path HBTs (own row) | ≤ 0.5 V | not run | 0.462 V (quad, fast_cold) | not modelled | met |
-| Share of a held step at the sub-ADC at the read, output follower alone (own row) | ≥ 0.95 | not run | 0.968 (slow_cold), 0.981 at tt, 0.990 at fast_hot | 0.946 at slow_hot from the model's whole-circuit step, not judged | met |
+| Share of a held step at the sub-ADC at the read, output follower alone (own row) | ≥ 0.95 | not run | 0.968 (slow_cold), 0.981 at tt, 0.990 at fast_hot | 0.946 (slow_hot) to 0.997 (fast_cold) from the model's block run, not judged | met |
 
-The drawn core alone is held by `signoff run signoff/core.toml` in the same final run: the kit's DRC gives no error, LVS matches, and its held gain at 1 GHz is −3.87 (slow_cold) to −1.47 dB (fast_hot) against −6 to 0 dB. The output follower alone is held by `signoff run signoff/output_buffer.toml` in the same way. The k_read row judges tt, slow_cold and fast_hot, the corners of that configuration. The model's k_read, taken from a whole-circuit step, is 0.946 at slow_hot, so the share at slow_hot is below 0.95.
+The drawn core alone is held by `signoff run signoff/core.toml` in the same final run: the kit's DRC gives no error, LVS matches, and its held gain at 1 GHz is −3.87 (slow_cold) to −1.47 dB (fast_hot) against −6 to 0 dB. The output follower alone is held by `signoff run signoff/output_buffer.toml` in the same way. The k_read row judges tt, slow_cold and fast_hot, the corners of that configuration. The model's own run of the followers, driven by the measured window current and read at the benches' read instant, gives 0.946 at slow_hot, so the share at slow_hot is below 0.95.
+
+Every planted fault is caught in the final run. The halved degeneration resistor fails both gain_1g and the model's own gain at 1 GHz, because the model takes its Gm from the Gm stage alone.
 
 The model's gain and bandwidth are read off its curves by `make datasheet` from the final run's model parameters. The mismatch rows of the model column are not predictions: the model takes each seed's channel gains, instants and offsets from its own whole-circuit runs and adds jitter and noise to them.
 
-## Layout
+## Input
 
-| Cell | Size | Area | Run |
+The input pins are terminated on chip by 50 Ω (rppd) from each pin to VICM, which the bias mirror stacks from ground. VICM is 1.30 V at tt and 1.23 (slow_hot) to 1.37 V (fast_cold) over the corners (`vicm_v`). The driver is expected to be DC-coupled to VICM, or AC-coupled with its own bias on VICM. The return loss of the terminations and the Gm stage against 100 Ω differential, from the AC sweep in the model bench's Gm run of the final run (the Gm stage as a schematic, with no pad or ESD), is:
+
+| Corner | 1 GHz | 10 GHz | 20 GHz | 30 GHz | 40 GHz |
+|---|---|---|---|---|---|
+RETURN_LOSS
+
+## Output
+
+Each output pin is an emitter follower of at least 3 mA, and each is loaded in every bench by the sub-ADC model below. The held common mode at the read is 0.84 V at tt and 0.68 (slow_cold) to 0.93 V (fast_hot) over the corners, and the four channels agree within 1 mV (`output_cm_v`). No output pin rises above 1.280 V with VCC at 2.625 V, with the clocks at their mean or resting at a peak before they start (`output_peak_v`, fast_cold).
+
+The sub-ADC reads channel m 48 ps after the window centre at the clock pins. After that read, each sub-ADC capacitor stays within 4 mV (1 % of full scale) of its read value for the hold window below (`hold_window_ps`, lowest channel). The differential value holds longer, because the first thing that moves is the common mode of both capacitors, lifted by the reset line through the reset followers' junctions.
+
+| Corner | tt | slow_cold | fast_hot | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| hold window after the read (ps) | 4.90 | 8.42 | 2.86 | 3.15 | 2.01 |
+
+The window is short of the 5 ps that our own row asks at three corners, because the fixed read from the clock pins lands at a different point of each corner's valley (Not met, and not run).
+
+## Clock requirements
+
+CLOCK_REQUIREMENTS
+
+## Power
+
+The macro draws 206.0 mW at tt with a 1 GHz, 400 mVppd input and the clocks running, and 169.0 (slow_hot) to 246.2 mW (fast_cold) over the corners (`power_mw`, final run). The 240 mW limit applies at tt. `make power` at commit ee9f4de ran the same bench with each block on its own supply, and its sum equals `power_mw` within 0.001 %:
+
+| Block | Power at tt (mW) | Share |
+|---|---|---|
+| clock buffer | 143.9 | 70 % |
+| output followers (eight) | 39.7 | 19 % |
+| core | 13.9 | 7 % |
+| bias mirror | 8.5 | 4 % |
+| total | 206.0 | |
+
+## Receiver requirements
+
+The channel offsets are static, so gain and skew calibration leave them in the recombined stream. In the 16 mismatch samples at tt the spread between channels is up to 11.0 mV against our own limit of 5 mV (median 5.4 mV). As long as that row is missed, the sub-ADC back-end must subtract each channel's offset, for example from a quiet-input average, before the four streams are recombined.
+
+The sub-ADC must sample within the hold window above, and its clock must follow the clock buffer's delay, which moves by 7.9 ps over the corners (Pins).
+
+## Layout and area
+
+| Cell | Size | Area | Source |
 |---|---|---|---|
-| core (Gm stage, quad, reset followers, hold array) | 165.3 × 80.1 µm | 13242 µm² | `signoff run signoff/core.toml`, final run |
-| output follower, one of eight | 38.2 × 30.6 µm | 1169 µm² | `signoff run signoff/output_buffer.toml`, final run |
+| core (Gm stage, quad, reset followers, hold array) | 165.3 × 80.1 µm | 13242 µm² | drawn; `signoff run signoff/core.toml`, final run |
+| output follower, one of eight | 38.2 × 30.6 µm | 1169 µm² each, 9348 µm² for eight | drawn; `signoff run signoff/output_buffer.toml`, final run |
+| clock buffer | about 328 × 147 µm | about 48300 µm² | estimate, `make area` at commit ee9f4de |
+| bias mirror | about 165 × 90 µm | about 14900 µm² | estimate, `make area` at commit ee9f4de |
+| macro outline | about 328 × 328 µm | about 0.108 mm² | estimate, `make area` at commit ee9f4de |
+
+The clock buffer and the bias mirror are not drawn yet. Each estimate is the block's device area, summed from the kit's device outlines over its netlist, over the drawn core's packing factor (0.46 of its cell). In the floorplan of the estimate the clock buffer spans the macro over the core's top edge, where the eight lines leave, two by two followers sit at each end of the core beside the hold-node joins, and the bias mirror lies under the core, with 5 µm between blocks. Both undrawn blocks are mostly MIM capacitors, which pack more densely than the core's HBTs (the clock buffer would need about 37700 µm² with its MIMs as abutting arrays), so the drawn macro is expected to come out smaller.
 
 Both cells pass the kit's DRC deck with no error and match their schematics in LVS. Every DC path in them is drawn within the kit's current-density limits at fast_cold's currents, by the project's own check (`make em`), which signoff does not make. Every HBT ring is contacted and tied to vss.
 
@@ -78,7 +134,7 @@ The kit's no-fill marker covers each cell on every level (Activ, GatPoly, Metal1
 
 The plots are drawn by `disquad/datasheet.py`, which `make datasheet` runs, from the final run's folder, and `doc/core_layout.png` by `make layout-png`.
 
-Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed). In the final run the model stays within 0.5 dB of the mean of the four channels at the bench's tones up to 21.125 GHz at every corner, and up to 25.125 GHz at every corner but slow_hot, where it is 0.69 dB high. Above that it falls more slowly than they do at four corners and a little more quickly at fast_cold, so its bandwidth is 2.1 to 5.3 GHz higher than the circuit's at four corners and 1.0 GHz lower at fast_cold.
+Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed), whose window is each channel's measured share of the quad's current in place of the sinc. CURVE_AGREEMENT
 
 ![Gain against frequency](gain_frequency.png)
 
@@ -92,26 +148,24 @@ Each channel's gain against the mean of the four and its sampling-instant error,
 
 ## Model
 
-The model (`disquad/model.py`) gives channel m the gain k_read · Gm(f) · Δt / C_H · sinc(π f Δt) / |1 − μ exp(−j 2π f T)|, with T = 62.5 ps, and adds each channel's offset and skew, the jitter error of the signal current at both window edges, kT/C and the Gm stage's noise. Its parameters come from block runs that the model bench makes at each corner of the final run:
+The model (`disquad/model.py`) gives channel m the gain k_read · Gm(f) · |W_m(f)| / C_H / |1 − μ exp(−j 2π f T)|, with T = 62.5 ps and W_m(f) the transform of the channel's measured window, and adds each channel's offset and skew, the jitter error of the signal current at both window edges (with Gm(f) at the tone), kT/C and the Gm stage's noise. Every parameter comes from a block run that the model bench makes at each corner of the final run, never from the whole-circuit run that it is compared with: Gm(f) and its noise from the Gm stage alone, each channel's window from the quad's collector currents in the core on the clock buffer's lines with a DC input, C_H and μ from a charge on a hold node in the same run, and k_read from the output followers alone, driven by the measured window current. Δt is each channel's window integral:
 
-| Corner | Gm (mS) | C_H (fF) | Δt (ps) | k_read | μ | kT/C (mV rms) | Gm noise (mV rms) | Jitter, 100 fs (mV rms) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11.91 | 266.3 | 15.16 | 0.983 | 0.66 % | 0.17 | 0.35 | 0.88 |
-| slow_cold | 11.07 | 284.9 | 15.32 | 0.965 | 1.25 % | 0.15 | 0.29 | 0.77 |
-| fast_hot | 12.77 | 247.9 | 15.00 | 0.993 | 0.57 % | 0.20 | 0.40 | 0.98 |
-| slow_hot | 10.41 | 288.8 | 14.75 | 0.946 | 5.51 % | 0.18 | 0.30 | 0.69 |
-| fast_cold | 13.52 | 246.3 | 15.34 | 0.995 | −0.16 % | 0.17 | 0.38 | 1.06 |
+PARAMETER_TABLE
 
-The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by one window, and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. In the run at commit 8060761, with these terms alone the recombined SNDR at 15.125 GHz would have been 39.6 to 40.1 dB over the corners, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 28.2 to 35.4 dB over the corners and seeds of the final run.
+The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by |W(f)|², and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. With these terms alone the model's SNDR at 15.125 GHz (the noise-only SNDR that the model bench prints) is NOISE_ONLY over the corners of the final run, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 28.1 to 35.2 dB over the corners and seeds.
+
+The model is high against the transistors at every corner, by 0.49 dB at 7.125 GHz and 0.38 dB at 1 GHz at slow_hot. The transistors hold 0.2 to 0.4 dB less at low frequency than a DC step in the whole circuit gives, which no block run shows, and their gain rises from 1 to 13.125 GHz at tt and fast_cold where the model's falls. The cause is not found yet (design notes).
 
 ## Not met, and not run
 
 - The channel offset spread, a row of our own that gives offsets half of the error power that a 28 dB recombined SNDR allows, is missed at 11.0 mV against 5 mV, with a median of 5.4 mV. Three attempts on the followers and three on the steering quad are recorded in the design notes. The quad's junction-capacitance draws couple its neighbours' line swings into XP, and that share does not fall with more instances. The offsets are static, so the receiver's back-end must subtract each channel's offset as long as this row is missed.
 - The hold window after the read, a row of our own, is missed at 2.01 ps (fast_cold) against 5 ps. In the run at commit 61a1102 each corner kept its capacitors within 4 mV for 9.2 to 11.9 ps after its own best read, but those reads lay from 39.0 ps (fast_cold) to 48.0 ps (slow_hot) after the window centre at the clock pins. With the drawn follower and hold array the 48 ps read at slow_hot now falls on the capacitor's settling edge (3.15 ps, against 11.86 ps before). A sub-ADC clock that follows the clock buffer's delay would meet the row. Three attempts are recorded in the design notes.
-- The model's SNDR (a stretch row) is met at 28.2 dB at slow_hot with the final run's draws.
+- The model's SNDR (a stretch row) is met at 28.1 dB at slow_hot with the final run's draws.
+- The model's agreement (model_gain) is met with 0.014 dB to spare at slow_hot. The transistors lose 0.2 to 0.4 dB at low frequency that the block runs do not show, and its cause is not found yet (design notes).
+- A clock that stops while it runs is not covered: a review of the clock work found that it carries the lines past their running peaks (design review case 39). The datasheet covers a clock that rests at its mean or at a peak before it starts.
 - The clock buffer and bias mirror are not drawn, so signoff labels every row "on the schematic" although the core and the output followers in it are extracted.
 - The extraction is capacitance only. Magic's resistance extraction leaves parts of vss unconnected in these cells (design notes), so the wiring resistance of the core and the follower, among it the XP and XN feed, is not simulated.
 - The mismatch rows run at tt only. The crossed corners (each supply end against the other corner sections, and the passives against the transistors) were run once outside CI with the block testbenches, the demux bench and the stress bench, and no row was missed there (design notes, at commit 9e84709, before the clock input stages were changed for stopped clocks). The bandwidth, HD3, feedthrough and mismatch benches were not run at the crossings, and the crossings were not run again after that change.
 - No transient noise or clock jitter was simulated, and the model's noise terms are estimates.
-- The model is held to the transistors on the gain at 7.125 GHz only. Above 21 GHz it departs from them by more than 0.5 dB at some corners, so its bandwidth is not a substitute for the bandwidth row.
+- The model is held to the transistors on the gain at 7.125 GHz only. Its bandwidth is not a substitute for the bandwidth row (Curves).
 - Pads, ESD protection and the supply network are not part of the macro and were not simulated.

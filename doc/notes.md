@@ -403,6 +403,9 @@ In the first run of this model (`signoff sim signoff/disquad.toml model` at all 
 
 - The held gain does not depend on the level. The demux bench at tt gave −3.42 dB with a quarter of full scale and −3.44 dB at full scale (`signoff sim ... demux --corner tt --at vpin=0.05,0.2`). A variant of the model that took the compression of the whole sampler from held DC levels of ±20 mV and ±200 mV in the lines run (a cubic turned into a sine's) found almost none (−0.02 dB at tt), so its prediction rose and slow_hot missed at 0.54 to 0.58 dB. That variant was run once and not kept. The lines run still prints that compression as a note.
 - Self-heating takes 0.04 dB. With every HBT's self-heating switched off (`selft=0` on each instance of a demux run folder at tt), the gain at 1 GHz was −3.40 dB against −3.44 dB.
-- A fast DC step of ±50 mV in the whole circuit held 0.6986 V/V at the hold nodes at tt, within 0.5 % of the model's Gm · Δt / (C_H · (1 − μ)), while the same hold nodes held 0.2 dB less for the 1 GHz sine. The transistors' gain then rises from 1 to 13.125 GHz by 0.13 dB at tt and 0.17 dB at fast_cold, where the model falls.
+- A fast DC step of ±50 mV in the whole circuit held 0.6986 V/V at the hold nodes at tt (the old model's step run, layout run), within 0.5 % of the model's Gm · Δt / (C_H · (1 − μ)), while the same hold nodes held 0.2 dB less for the 1 GHz sine.
+- The loss is not a slow settling of the record. The 1 GHz demux run at tt extended to 3.66 ns gave −3.443, −3.444 and −3.442 dB from records that start at 0.56, 1.56 and 2.56 ns.
+- The output followers' collector node (about 190 Ω bypassed by 1 pF) takes 0.04 dB: with its resistor shorted the gain at 1 GHz was −3.40 dB.
+- The transistors' gain at tt is flat from 1 to 7.125 GHz (−3.44, −3.45, −3.46, −3.48 and −3.46 dB at 1, 2, 3, 5 and 7.125 GHz, demux runs with the tone changed), and rises to −3.31 dB at 13.125 GHz, where the model falls by 0.13 dB from 1 to 7.125 GHz and by 0.2 dB to 13.125 GHz.
 
-So the transistors lose 0.2 to 0.4 dB at low frequency that no block run shows, and the loss has a frequency shape of its own. The hold-phase feedthrough of the input into the held value, which the model leaves out, behaves that way: it adds to the held value with a phase that turns over about 30 ps between the window and the read, against the sample at low frequency and with it near 16 GHz, and it is largest at slow_hot (−31.4 dB at 20 GHz in the layout run). It is not measured by any block run yet. The model is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
+These runs were made in copies of the demux bench's run folder at tt with one change each, outside signoff. So the whole circuit holds 0.2 to 0.4 dB less for a sine than for a DC step, flat over frequency up to 7 GHz, which no block run shows, and its cause is not found yet. A capacitive hold-phase feedthrough cannot make it, because it vanishes at low frequency. The model is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
