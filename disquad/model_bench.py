@@ -150,25 +150,26 @@ def write_window_drive(folder, currents, shares, level, capacitance, opening, ce
 def block_runs(work, header, netlist, amplitude):
     """The block runs in order, each from the results of the one before, then the whole-circuit runs."""
     t0, read_delay, _ = post.bench_timing("hd3")
+    devices = quad_devices(netlist)
     for name in ("gm", "lines"):
         write_deck(work / name, DECKS / f"{name}.sp", header, netlist)
-    write_collectors(work / "lines", quad_devices(netlist))
+    write_collectors(work / "lines", devices)
     simulate(work / "gm")
     simulate(work / "lines")
 
     # the follower's drive: the quad's common-mode current with a full-scale signal share
     gm, _ = extract.gm_response(work / "gm" / "gm_ac.txt")
     compression = gm_transfer(work, amplitude).compression
-    run = extract.lines_run(work / "lines" / "lines.raw", quad_devices(netlist))
+    run = extract.lines_run(work / "lines" / "lines.raw", devices)
     window = extract.window(run, t0)
     injection = extract.injection(run, t0, read_delay, deck_parameter(DECKS / "lines.sp", "qinject"))
-    currents, level = extract.read_drive(run, window.shape, t0, extract.opening(window.shape))
+    opening = extract.opening(window.shape)
+    currents, level = extract.read_drive(run, window.shape, t0, opening)
     common = (currents["p"] + currents["n"]) / 2
     signal = gm * compression * amplitude * window.shape[:, 1]
     drive = {"p": common - signal / 2, "n": common + signal / 2}
     write_deck(work / "read", DECKS / "read.sp", header, netlist)
-    write_window_drive(work / "read", drive, window.shape, level, injection.hold_capacitance,
-                       extract.opening(window.shape), READ_CENTRE)
+    write_window_drive(work / "read", drive, window.shape, level, injection.hold_capacitance, opening, READ_CENTRE)
     simulate(work / "read")
 
     write_deck(work / "tone", ROOT / "benches" / "hd3.sp", header, netlist)
