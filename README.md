@@ -94,7 +94,7 @@ The model bench (`python3 -m disquad.model_bench`, a command bench in `signoff/d
 
 The lines run finds the quad's HBTs in the netlist by their nets (a steering line on the base and a hold node on the collector) and saves each one's collector current, because the extracted core renumbers its devices. It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), `gain_1g_db`, the model's own gain at 1 GHz for each channel (own row model_gain_1g, −6 to 0 dB), and one `sndr_db` per seed. Note lines give the parameters, the noise terms with the noise-only SNDR, and the input return loss. It writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
 
-The model is high against the transistors at every corner, by up to 0.49 dB at slow_hot at 7.125 GHz. The design notes trace the difference to a loss of 0.2 to 0.4 dB at low frequency in the whole circuit that no block run shows, whose cause is not found yet.
+The model is high against the transistors at every corner, by up to 0.49 dB at slow_hot at 7.125 GHz. The design notes trace the difference to 2.5 to 3.3 % of the window's charge that the quad delivers but the hold node never shows, most likely absorbed by the reset followers as the window opens.
 
 ## Simulation time
 

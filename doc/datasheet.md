@@ -154,14 +154,14 @@ PARAMETER_TABLE
 
 The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by |W(f)|², and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. With these terms alone the model's SNDR at 15.125 GHz (the noise-only SNDR that the model bench prints) is NOISE_ONLY over the corners of the final run, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 28.1 to 35.2 dB over the corners and seeds.
 
-The model is high against the transistors at every corner, by 0.49 dB at 7.125 GHz and 0.38 dB at 1 GHz at slow_hot. The transistors hold 0.2 to 0.4 dB less at low frequency than a DC step in the whole circuit gives, which no block run shows, and their gain rises from 1 to 13.125 GHz at tt and fast_cold where the model's falls. The cause is not found yet (design notes).
+The model is high against the transistors at every corner, by 0.49 dB at 7.125 GHz and 0.38 dB at 1 GHz at slow_hot. About 2.5 % (tt) to 3.3 % (slow_hot) of the window's charge that the quad delivers never shows on the hold node, most likely because the reset followers still clamp the node as the window opens. The model does not carry that loss yet (design notes).
 
 ## Not met, and not run
 
 - The channel offset spread, a row of our own that gives offsets half of the error power that a 28 dB recombined SNDR allows, is missed at 11.0 mV against 5 mV, with a median of 5.4 mV. Three attempts on the followers and three on the steering quad are recorded in the design notes. The quad's junction-capacitance draws couple its neighbours' line swings into XP, and that share does not fall with more instances. The offsets are static, so the receiver's back-end must subtract each channel's offset as long as this row is missed.
 - The hold window after the read, a row of our own, is missed at 2.01 ps (fast_cold) against 5 ps. In the run at commit 61a1102 each corner kept its capacitors within 4 mV for 9.2 to 11.9 ps after its own best read, but those reads lay from 39.0 ps (fast_cold) to 48.0 ps (slow_hot) after the window centre at the clock pins. With the drawn follower and hold array the 48 ps read at slow_hot now falls on the capacitor's settling edge (3.15 ps, against 11.86 ps before). A sub-ADC clock that follows the clock buffer's delay would meet the row. Three attempts are recorded in the design notes.
 - The model's SNDR (a stretch row) is met at 28.1 dB at slow_hot with the final run's draws.
-- The model's agreement (model_gain) is met with 0.014 dB to spare at slow_hot. The transistors lose 0.2 to 0.4 dB at low frequency that the block runs do not show, and its cause is not found yet (design notes).
+- The model's agreement (model_gain) is met with 0.014 dB to spare at slow_hot. The model leaves out the 2.5 to 3.3 % of the window's charge that never shows on the hold node (design notes).
 - A clock that stops while it runs is not covered: a review of the clock work found that it carries the lines past their running peaks (design review case 39). The datasheet covers a clock that rests at its mean or at a peak before it starts.
 - The clock buffer and bias mirror are not drawn, so signoff labels every row "on the schematic" although the core and the output followers in it are extracted.
 - The extraction is capacitance only. Magic's resistance extraction leaves parts of vss unconnected in these cells (design notes), so the wiring resistance of the core and the follower, among it the XP and XN feed, is not simulated.

@@ -402,10 +402,8 @@ The quad's collector currents are the kit device's `[ic]` output, which leaves o
 In the first run of this model (`signoff sim signoff/disquad.toml model` at all five corners, the tree of commit 4a14648) it was within 0.02 to 0.10 dB of the transistors at 7.125 GHz at tt, slow_cold and fast_cold, 0.18 to 0.20 dB at fast_hot and 0.44 to 0.49 dB at slow_hot, against the limit of 0.5 dB. The model is high at every corner, and at 1 GHz it is high by 0.20 dB at tt and 0.38 dB at slow_hot (gain_1g_db −3.24 and −5.19 dB against −3.44 and −5.57 dB from the demux bench). We looked for the cause:
 
 - The held gain does not depend on the level. The demux bench at tt gave −3.42 dB with a quarter of full scale and −3.44 dB at full scale (`signoff sim ... demux --corner tt --at vpin=0.05,0.2`). A variant of the model that took the compression of the whole sampler from held DC levels of ±20 mV and ±200 mV in the lines run (a cubic turned into a sine's) found almost none (−0.02 dB at tt), so its prediction rose and slow_hot missed at 0.54 to 0.58 dB. That variant was run once and not kept. The lines run still prints that compression as a note.
-- Self-heating takes 0.04 dB. With every HBT's self-heating switched off (`selft=0` on each instance of a demux run folder at tt), the gain at 1 GHz was −3.40 dB against −3.44 dB.
-- A fast DC step of ±50 mV in the whole circuit held 0.6986 V/V at the hold nodes at tt (the old model's step run, layout run), within 0.5 % of the model's Gm · Δt / (C_H · (1 − μ)), while the same hold nodes held 0.2 dB less for the 1 GHz sine.
-- The loss is not a slow settling of the record. The 1 GHz demux run at tt extended to 3.66 ns gave −3.443, −3.444 and −3.442 dB from records that start at 0.56, 1.56 and 2.56 ns.
-- The output followers' collector node (about 190 Ω bypassed by 1 pF) takes 0.04 dB: with its resistor shorted the gain at 1 GHz was −3.40 dB.
-- The transistors' gain at tt is flat from 1 to 7.125 GHz (−3.44, −3.45, −3.46, −3.48 and −3.46 dB at 1, 2, 3, 5 and 7.125 GHz, demux runs with the tone changed), and rises to −3.31 dB at 13.125 GHz, where the model falls by 0.13 dB from 1 to 7.125 GHz and by 0.2 dB to 13.125 GHz.
+- The held gain does not depend on frequency below 7 GHz either. At tt the demux bench holds −3.44, −3.45, −3.46, −3.48 and −3.46 dB at 1, 2, 3, 5 and 7.125 GHz, a ±50 mV square wave at 1 GHz holds 0.684 V/V at the hold nodes (the mean of its two levels), and the lines run's own ±20 mV levels hold 0.685 V/V. The model falls by 0.13 dB from 1 to 7.125 GHz, so it meets the transistors better at 7.125 GHz than at 1 GHz.
+- The record has settled. The 1 GHz demux run at tt extended to 3.66 ns gave −3.443, −3.444 and −3.442 dB from records that start at 0.56, 1.56 and 2.56 ns.
+- Self-heating and the output followers' collector node take 0.04 dB each. With every HBT's self-heating switched off (`selft=0` on each instance) the gain at 1 GHz was −3.40 dB, and with the followers' collector resistor shorted also −3.40 dB, against −3.44 dB.
 
-These runs were made in copies of the demux bench's run folder at tt with one change each, outside signoff. So the whole circuit holds 0.2 to 0.4 dB less for a sine than for a DC step, flat over frequency up to 7 GHz, which no block run shows, and its cause is not found yet. A capacitive hold-phase feedthrough cannot make it, because it vanishes at low frequency. The model is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
+These runs were made in copies of the demux bench's or the model bench's run folder at tt with one change each, outside signoff. The gap is between the model's own parameters and the lines run that gave them: Gm · Δt / (C_H · (1 − μ)) is 0.702 V/V at tt and 0.590 V/V at slow_hot, while the same lines run holds 0.685 and 0.571 V/V at the hold nodes. About 2.5 % (tt) and 3.3 % (slow_hot) of the window's charge, which the quad's collectors deliver, never shows on the hold node. The likely place is the start of the window: R_m has the phase of S_(m−1), so the reset follower is still near its peak current when channel m's share begins to rise, and charge that arrives while it clamps the node is absorbed. A test that pushed ±12.5 fC into a hold node at the window's start kept 0.78 of the jump that the same charge gives after the window, but the charge also lifted the P node above the reset level, where the follower cannot pull it back, so that test gives no clean figure. Measuring the share that the hold node keeps is the next step for the model. Until then it is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
