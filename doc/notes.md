@@ -406,4 +406,4 @@ In the first run of this model (`signoff sim signoff/disquad.toml model` at all 
 - The record has settled. The 1 GHz demux run at tt extended to 3.66 ns gave −3.443, −3.444 and −3.442 dB from records that start at 0.56, 1.56 and 2.56 ns.
 - Self-heating and the output followers' collector node take 0.04 dB each. With every HBT's self-heating switched off (`selft=0` on each instance) the gain at 1 GHz was −3.40 dB, and with the followers' collector resistor shorted also −3.40 dB, against −3.44 dB.
 
-These runs were made in copies of the demux bench's or the model bench's run folder at tt with one change each, outside signoff. The gap is between the model's own parameters and the lines run that gave them: Gm · Δt / (C_H · (1 − μ)) is 0.702 V/V at tt and 0.590 V/V at slow_hot, while the same lines run holds 0.685 and 0.571 V/V at the hold nodes. About 2.5 % (tt) and 3.3 % (slow_hot) of the window's charge, which the quad's collectors deliver, never shows on the hold node. The likely place is the start of the window: R_m has the phase of S_(m−1), so the reset follower is still near its peak current when channel m's share begins to rise, and charge that arrives while it clamps the node is absorbed. A test that pushed ±12.5 fC into a hold node at the window's start kept 0.78 of the jump that the same charge gives after the window, but the charge also lifted the P node above the reset level, where the follower cannot pull it back, so that test gives no clean figure. Measuring the share that the hold node keeps is the next step for the model. Until then it is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
+These runs were made in copies of the demux bench's or the model bench's run folder at tt with one change each, outside signoff. The gap is between the model's own parameters and the lines run that gave them: Gm · Δt / (C_H · (1 − μ)) is 0.702 V/V at tt and 0.590 V/V at slow_hot, while the same lines run holds 0.685 and 0.571 V/V at the hold nodes. About 2.5 % (tt) and 3.3 % (slow_hot) of the window's charge, which the quad's collectors deliver, never shows on the hold node. The likely place is the start of the window: R_m has the phase of S_(m−1), so the reset follower is still near its peak current when channel m's share begins to rise, and charge that arrives while it clamps the node is absorbed. A test that pushed ±12.5 fC into a hold node at the window's start kept 0.78 of the jump that the same charge gives after the window, but the charge also lifted the P node above the reset level, where the follower cannot pull it back, so that test gives no clean figure. We also tried to measure that share in the lines run itself, from the reset followers' emitter currents (the kit device's `[ie]`) in channel 0's first window after the input flips, where the held value before it is the same as a period earlier. The followers' current came out as 10 % (tt) to 14 % (slow_hot) of the quad's over the whole window, in proportion to the share at every instant, so it carries their junction charging current, which C_H already holds, and it was not used (lines run at tt, slow_hot and fast_cold on the tree of commit 9032d75, not committed). Measuring the share that the hold node keeps, without the junction currents, is the next step for the model. Until then it is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
