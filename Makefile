@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed power area jitter clean
+.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed power area clock-requirements jitter clean
 
 all: test
 
@@ -114,6 +114,17 @@ power: setup layout
 # drawn sizes of the core and follower, the clock buffer and bias mirror estimated from their netlists
 area: setup layout
 	$(PYTHON) -m disquad.area --out build/area/table.md
+
+# I/Q phase error, clock amplitude range and time from clock start, tabulated in build/clock/table.md
+# Run by hand, never in CI: about 95 minutes on two cores, 190 core-minutes, over half of it the
+# clock-start bench. Missed rows go into the table. A run that gives no figures reads 'failed' there
+# and stops make after the table is written. python3 -m disquad.clocking table --out build/clock
+# writes the table again from the runs.
+CLOCK_CONFIG := benches/clock/clock.toml
+
+clock-requirements: setup layout
+	$(SIGNOFF) validate $(CLOCK_CONFIG)
+	$(PYTHON) -m disquad.clocking run --config $(CLOCK_CONFIG) --out build/clock --jobs 2 --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build
