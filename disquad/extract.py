@@ -44,7 +44,7 @@ class Transfer:
 @dataclass
 class LinesRun:
     time: np.ndarray
-    collectors: dict    # (channel, "p" or "n"): summed quad collector current into that hold node (A)
+    collectors: dict    # (channel, "p" or "n"): summed quad collector current, out of that hold node (A)
     nodes: dict         # (channel, "p" or "n"): hold node voltage (V)
     path: Path
 

@@ -14,7 +14,7 @@ clock input stages were changed for stopped clocks. Cases 30 to 34 and 38 came f
 the drawn core, and "layout run" is `.ci/run` in a clean clone at commit 25c12b1, after the core
 was redrawn for them and the output follower was drawn. Cases 35 to 37 came from the same
 review, on the model, and "integration run" is `.ci/run` in a clean clone at commit
-INTEGRATION_COMMIT, after the model took its parameters from block runs.
+7565f61, after the model took its parameters from block runs.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, the drawn cells, and every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, each naming its run, with the main curves. In the final run, `.ci/run` in a clean clone at commit 25c12b1, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted, the stress and output_peak rows hold with the clocks frozen at a peak before they start, and the model's gain at 7.125 GHz is within 0.01 to 0.18 dB of the transistors'. Two rows of our own stay open. The channel offset spread is 11.0 mV against 5 mV (median 5.4 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 2.01 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints, with the parts of the specification that are not built yet. `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
+The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, an electrical characteristics table of every printed figure over the corners, every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, the input, output, clock, power and area figures that a receiver designer integrates from, and the main curves, each naming its run. In the final run, `.ci/run` in a clean clone at commit 7565f61, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted, and the stress and output_peak rows hold with the clocks frozen at a peak before they start. The model now takes every parameter from block runs at its corner, and its gain at 7.125 GHz is within 0.02 to 0.49 dB of the transistors' (0.49 dB at slow_hot, against 0.5 dB). Its own gain at 1 GHz is −5.19 to −1.40 dB over the corners, and the halved degeneration resistor takes it out of range. Two rows of our own stay open. The channel offset spread is 11.0 mV against 5 mV (median 5.4 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 2.01 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints. `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
 
 ## Getting started
 
@@ -44,6 +44,7 @@ The make targets below are run by hand and never in CI. Each records its figures
 |---|---|---|
 | `make power` | the whole circuit under the demux bench's conditions with the bias mirror, clock buffer, core and the eight output followers each on its own supply (`benches/power/power.sp` through `benches/power/power.toml`), each block's average power over the record and their sum, which must equal the demux bench's `power_mw` within 0.1 % | about 2 minutes on one core at tt; `POWER_CORNERS="tt slow_cold fast_hot slow_hot fast_cold"` runs every corner in about 12 |
 | `make area` | the drawn sizes of the core and the output follower, and estimates for the clock buffer and the bias mirror from their device lists and the drawn core's packing, with a floorplan of the macro | seconds |
+| `make clock-requirements` | the mismatch bench at tt with Q's phase error (`phase_q`, degrees, positive when Q lags) on the nominal netlist and over 16 samples, every bench at its rows' worst corner with the clock amplitude (`vclock`) at −3 to +3 dB, and the clock-start bench (`benches/clock_start.sp` through `benches/clock/clock.toml`: a DC input of each sign, the clocks started from their mean and from a stop, 12 ns records) at every corner; `build/clock/table.md` | about 95 minutes on two cores, 187 core-minutes |
 
 `make em` prints every DC path of the two drawn cells with its drawn width or cuts, its current and its margin against the kit's limits (Layout, below).
 
@@ -57,7 +58,7 @@ The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PD
 
 ## Testbenches
 
-The benches in `benches/` are plain ngspice decks that include `benches/fixture.inc`. It drives every input and clock pin from a 50 Ω source referenced to VICM or VCKCM, with the sources at their mean for the operating point and ramped in over 0.25 ns, and loads every output with the sub-ADC model (30 fF of pin wiring, then 100 Ω of rppd into a 50 fF cap_cmim). Records start at 0.5625 ns and hold 16 samples per channel. Every channel is read at the sub-ADC capacitor 48 ps after its window centre as seen at the clock pins, which is about +180° after the real window because the clock buffer delays it by 16 to 21 ps. The post scripts in `disquad/post.py` fit sines at the known tone to those samples. The demux bench also records both sub-ADC capacitors of every channel for one period past the last read. Its hold window is the shortest time from a read until either capacitor leaves its read value by 1 % of the 400 mVppd full scale. Its forward Vbc is taken over the record for the Gm pair, quad, reset followers and output followers, found by the nets on their bases, and a note names the group that reaches it.
+The benches in `benches/` are plain ngspice decks that include `benches/fixture.inc`. It drives every input and clock pin from a 50 Ω source referenced to VICM or VCKCM, with the sources at their mean for the operating point and ramped in over 0.25 ns, and loads every output with the sub-ADC model (30 fF of pin wiring, then 100 Ω of rppd into a 50 fF cap_cmim). Records start at 0.5625 ns and hold 16 samples per channel. Every channel is read at the sub-ADC capacitor 48 ps after its window centre as seen at the clock pins, which is about +180° after the real window because the clock buffer delays it by 13.7 (fast_cold) to 21.6 ps (slow_hot), the centroid of the quad's current share in the model bench's lines run. The post scripts in `disquad/post.py` fit sines at the known tone to those samples. The demux bench also records both sub-ADC capacitors of every channel for one period past the last read. Its hold window is the shortest time from a read until either capacitor leaves its read value by 1 % of the 400 mVppd full scale. Its forward Vbc is taken over the record for the Gm pair, quad, reset followers and output followers, found by the nets on their bases, and a note names the group that reaches it.
 
 | Bench | Input | Figures |
 |---|---|---|
@@ -98,7 +99,11 @@ The model is high against the transistors at every corner, by up to 0.49 dB at s
 
 ## Simulation time
 
-The whole sign-off simulates about 215 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 10.7 ns at each corner (1.6 ns of DC steps, 1.05 ns of charge injection, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the three planted circuit faults, of which the restart fault reruns the stress bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run. In the final run, a fresh clone with an empty HOME on this 8-core machine, `.ci/run` took 1232 s in all (1229 s for `make demo` and `make test`), within the 30-minute aim, and its ngspice runs added up to about 114 core-minutes, from each run folder's deck to its log: 41.5 for the bandwidth bench (7.8 to 8.8 minutes per corner), 30.1 for the model bench (5.4 to 6.8 minutes per corner), 14.0 for the 16 mismatch samples, 9.8 for the planted faults, 16.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 1.0 for the drawn cells' own benches. ngspice ran about 2.5 times faster per simulated nanosecond here than in the run recorded before (2081 s and about 211 core-minutes at commit 61a1102 on another machine of this kind), so the wall time moves with the machine. A 2-core machine of this speed would need about 60 minutes, and one of the earlier speed about 110. A second clean-clone run at commit 92fe188, after the layout scripts were tidied with every layer's geometry unchanged, printed the same figures in every row and took 1476 s and about 136 core-minutes, so the wall time moves by about 20 % between runs on this machine too.
+The whole sign-off simulates about 255 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 9.4 ns at each corner (the 1.41 ns lines run, the short read run of the followers alone, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the four planted circuit faults. Of those, the restart fault reruns the stress bench at every corner and the model's degeneration fault reruns the whole model bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run.
+
+The final run, `.ci/run` in a fresh clone with an empty HOME at commit 7565f61 on this 8-core machine, took 2858 s, and its ngspice runs added up to about 213 core-minutes, from each run folder's deck to its log. Both are over the 30-minute aim and the 180 core-minutes that we hold the sign-off to, but this machine was slow during that run: the demo's lone demux run took 90 s, against 47 s in the layout run at commit 25c12b1 and in the same run repeated alone after it. `.ci/run` was therefore run once more in a fresh clone at the same commit, and it printed the same figure in every row (`spec/values.csv` identical). It took 1788 s, within the 30-minute aim by 12 s, and about 117 core-minutes: 34.1 for the bandwidth bench (6.4 to 7.3 minutes per corner), 21.7 for the model bench (3.8 to 5.0 minutes per corner), 10.6 for the 16 mismatch samples, 33.3 for the planted faults (25.5 of it the model's degeneration fault), 16.0 for demux, stress, hd3 and feedthrough, 0.7 for the demo and 0.9 for the drawn cells' own benches. A 2-core machine of this speed would need about 60 minutes, and at the speed of the slow run about 110.
+
+In the faults, signoff gives each of the four faults a quarter of the cores, so the model's fault runs its five corners two at a time and ends the run. The bandwidth bench (nine tones, each with its own ramp and settling) is the largest share and the first place to save, with one transient that steps from tone to tone.
 
 ## Layout
 

@@ -15,7 +15,7 @@ The core (Gm stage, quad and reset followers with their common-centroid array of
 | CKQP, CKQN | clock input | as CKIP, CKIN, lagging them by 90° (the Q clock) |
 | VICM | output | input common mode from the bias mirror, 1.23 V (slow_hot) to 1.37 V (fast_cold), 1.30 V at tt |
 | VCKCM | output | clock common mode from the bias mirror, 1.90 V at tt |
-| OUT0P … OUT3N | analog output | held differential streams, one pair per channel; held common mode 0.68 to 0.93 V at the read over the corners, at most 1.28 V at any instant with VCC at 2.625 V, clocks at their mean, stopped at a peak or running |
+| OUT0P … OUT3N | analog output | held differential streams, one pair per channel; held common mode 0.68 to 0.93 V at the read over the corners, at most 1.28 V at any instant with VCC at 2.625 V, clocks at their mean, resting at a peak before they start, or running |
 | VCC | supply | 2.5 V ± 5 % |
 | VSS | ground | |
 
@@ -35,9 +35,36 @@ Channel m takes the input while its steering line is the highest of the four, in
 
 ## Electrical characteristics
 
-Every figure that the benches print, over the five corners, from the final run: `.ci/run` in a clean clone at commit INTEGRATION_COMMIT, with the core and the output followers drawn and extracted and the clock buffer and bias mirror as schematics. Typical is tt. A figure printed once per channel (or once per mismatch seed, for the model's `sndr_db`) gives its range over the four at tt. The mismatch bench runs 16 samples at tt only, and its lines give the smallest, median and largest sample. The table is written by `make datasheet` from that run's folder.
+Every figure that the benches print, over the five corners, from the final run: `.ci/run` in a clean clone at commit 7565f61, with the core and the output followers drawn and extracted and the clock buffer and bias mirror as schematics. Typical is tt. A figure printed once per channel (or once per mismatch seed, for the model's `sndr_db`) gives its range over the four at tt. The mismatch bench runs 16 samples at tt only, and its lines give the smallest, median and largest sample. The table is written by `make datasheet` from that run's folder.
 
 <!-- electrical characteristics: written by `make datasheet` from the final run's folder -->
+| Figure | Unit | Minimum | Typical (tt) | Maximum | Bench | View |
+|---|---|---|---|---|---|---|
+| supply_w | W | 0.16902 (slow_hot) | 0.20597 | 0.24623 (fast_cold) | demux | extracted core, output_buffer |
+| power_mw | mW | 169.02 (slow_hot) | 205.97 | 246.23 (fast_cold) | demux | extracted core, output_buffer |
+| vicm_v | V | 1.232 (slow_hot) | 1.3039 | 1.3675 (fast_cold) | demux | extracted core, output_buffer |
+| vs_v | V | 1.6027 (slow_hot) | 1.7043 | 1.7923 (fast_cold) | demux | extracted core, output_buffer |
+| vrb_v | V | 2.2455 (slow_hot) | 2.3739 | 2.49 (fast_cold) | demux | extracted core, output_buffer |
+| sndr_db | dB | 41.919 (slow_hot) | 50.074 | 55.519 (fast_cold) | demux | extracted core, output_buffer |
+| gain_db (4 per run) | dB | -5.577 (slow_hot) | -3.4422 to -3.4355 | -1.5824 (fast_cold) | demux | extracted core, output_buffer |
+| spread_gain_db | dB | 0.0041145 (fast_cold) | 0.0067498 | 0.0079951 (slow_hot) | demux | extracted core, output_buffer |
+| spread_instant_ps | ps | 0.01733 (slow_hot) | 0.023896 | 0.027602 (fast_cold) | demux | extracted core, output_buffer |
+| output_cm_v (2 per run) | V | 0.68081 (slow_cold) | 0.83813 to 0.83854 | 0.93196 (fast_hot) | demux | extracted core, output_buffer |
+| hold_window_ps | ps | 2.0128 (fast_cold) | 4.899 | 8.4223 (slow_cold) | demux | extracted core, output_buffer |
+| vbc_forward_v | V | 0.32929 (fast_hot) | 0.36539 | 0.4622 (fast_cold) | demux | extracted core, output_buffer |
+| bw_ghz (4 per run) | GHz | 33.654 (slow_hot) | 37.806 to 37.911 | 40.018 (fast_cold) | bandwidth | extracted core, output_buffer |
+| hd3_dbc (4 per run) | dBc | -47.504 (fast_cold) | -42.553 to -42.46 | -36.556 (slow_hot) | hd3 | extracted core, output_buffer |
+| stress_margin_v | V | 0.0681 (fast_cold_vdd_2.625) | 0.1557 | 0.2088 (fast_hot_vdd_2.625) | stress | extracted core, output_buffer |
+| output_peak_v | V | 1.2239 (slow_hot_vdd_2.625) | 1.2495 | 1.28 (fast_cold_vdd_2.625) | stress | extracted core, output_buffer |
+| vbc_forward_v | V | 0.4641 (fast_hot_vdd_2.625) | 0.5719 | 0.6836 (slow_cold_vdd_2.625) | stress | extracted core, output_buffer |
+| feedthrough_db | dB | -56.575 (fast_cold) | -39.707 | -31.354 (slow_hot) | feedthrough | extracted core, output_buffer |
+| gain_error_db (4 per run) | dB | 0.020982 (fast_cold) | 0.080011 to 0.10407 | 0.4862 (slow_hot) | model | model, extracted core, output_buffer |
+| gain_1g_db (4 per run) | dB | -5.1948 (slow_hot) | -3.2448 to -3.2415 | -1.3966 (fast_cold) | model | model, extracted core, output_buffer |
+| sndr_db (4 per run) | dB | 28.137 (slow_hot) | 31.225 to 33.742 | 35.178 (fast_cold) | model | model, extracted core, output_buffer |
+| gain_mismatch_db | dB | 0.033036 (sample 13) | median 0.13062 | 0.20849 (sample 1) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| skew_ps | ps | 0.010191 (sample 16) | median 0.040437 | 0.078381 (sample 12) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| offset_spread_mv | mV | 2.0135 (sample 15) | median 5.4142 | 11.02 (sample 11) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| line_spread_mv | mV | 0.078318 (sample 15) | median 0.30415 | 0.40398 (sample 3) | mismatch, 16 samples at tt | extracted core, output_buffer |
 <!-- end of electrical characteristics -->
 
 ## Performance
@@ -49,7 +76,7 @@ The extracted and model columns come from the final run. The schematic column is
 | Recombined SNDR at 1 GHz, tt | ≥ 30 dB | 50.0 dB | 50.1 dB | not modelled | met |
 | Recombined SNDR at 1 GHz | ≥ 30 dB | 42.2 dB (slow_hot) | 41.9 dB (slow_hot) | not modelled | met |
 | Gain at 1 GHz, each channel | −6 to 0 dB | −5.73 to −1.74 dB | −5.58 (slow_hot) to −1.58 dB (fast_cold) | −5.19 (slow_hot) to −1.40 dB (fast_cold), own row model_gain_1g | met |
-| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 33.7 GHz (slow_hot), 37.8 GHz at tt | MODEL_BW | met |
+| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 33.7 GHz (slow_hot), 37.8 GHz at tt | 34.4 GHz (slow_hot), 38.0 GHz at tt | met |
 | HD3 at 7.125 GHz | ≤ −30 dBc | −38.4 dBc (slow_hot) | −36.6 dBc (slow_hot) | not modelled | met |
 | Channel gain mismatch at 15.125 GHz, 16 samples | ≤ 0.3 dB | 0.24 dB | 0.21 dB | taken from the circuit | met |
 | Sampling-instant error at 15.125 GHz, 16 samples | ≤ 1.5 ps | 0.09 ps | 0.08 ps | taken from the circuit | met |
@@ -76,11 +103,17 @@ The input pins are terminated on chip by 50 Ω (rppd) from each pin to VICM, whi
 
 | Corner | 1 GHz | 10 GHz | 20 GHz | 30 GHz | 40 GHz |
 |---|---|---|---|---|---|
-RETURN_LOSS
+| tt | 51.3 dB | 32.6 dB | 26.3 dB | 22.3 dB | 19.3 dB |
+| slow_cold | 29.1 dB | 27.1 dB | 23.6 dB | 20.5 dB | 17.9 dB |
+| fast_hot | 27.6 dB | 26.7 dB | 24.5 dB | 22.0 dB | 19.5 dB |
+| slow_hot | 32.3 dB | 27.9 dB | 22.9 dB | 19.3 dB | 16.4 dB |
+| fast_cold | 30.9 dB | 29.6 dB | 27.0 dB | 24.2 dB | 21.6 dB |
+
+The terminations' rppd moves by about 10 % at the extreme corners, which sets the return loss at low frequency there, and the Gm pair's input capacitance sets it at the top.
 
 ## Output
 
-Each output pin is an emitter follower of at least 3 mA, and each is loaded in every bench by the sub-ADC model below. The held common mode at the read is 0.84 V at tt and 0.68 (slow_cold) to 0.93 V (fast_hot) over the corners, and the four channels agree within 1 mV (`output_cm_v`). No output pin rises above 1.280 V with VCC at 2.625 V, with the clocks at their mean or resting at a peak before they start (`output_peak_v`, fast_cold).
+Each output pin is an emitter follower that draws about 2 mA at tt (the followers' share of the power, below), and each is loaded in every bench by the sub-ADC model under Conditions. The held common mode at the read is 0.84 V at tt and 0.68 (slow_cold) to 0.93 V (fast_hot) over the corners, and the four channels agree within 1 mV (`output_cm_v`). No output pin rises above 1.280 V with VCC at 2.625 V, with the clocks at their mean or resting at a peak before they start (`output_peak_v`, fast_cold).
 
 The sub-ADC reads channel m 48 ps after the window centre at the clock pins. After that read, each sub-ADC capacitor stays within 4 mV (1 % of full scale) of its read value for the hold window below (`hold_window_ps`, lowest channel). The differential value holds longer, because the first thing that moves is the common mode of both capacitors, lifted by the reset line through the reset followers' junctions.
 
@@ -88,11 +121,21 @@ The sub-ADC reads channel m 48 ps after the window centre at the clock pins. Aft
 |---|---|---|---|---|---|
 | hold window after the read (ps) | 4.90 | 8.42 | 2.86 | 3.15 | 2.01 |
 
-The window is short of the 5 ps that our own row asks at three corners, because the fixed read from the clock pins lands at a different point of each corner's valley (Not met, and not run).
+The window is short of the 5 ps that our own row asks at four corners, because the fixed read from the clock pins lands at a different point of each corner's valley (Not met, and not run).
 
 ## Clock requirements
 
-CLOCK_REQUIREMENTS
+The clocks are two 16 GHz sines in quadrature, 600 mVppd differential at each pair's pins, Q lagging I by 90°. The figures below come from `make clock-requirements`, run outside CI on the tree of commit 22b86fb with the Q phase-error parameter and the clock-start bench added (committed in 4a14648 and 7565f61, with the circuit unchanged up to the final run), and from `make jitter` on the final run. Every figure is from the extracted core and output followers.
+
+| Requirement | Value | How it was found |
+|---|---|---|
+| Clock amplitude | 424 to 848 mVppd (−3 to +3 dB) | every row at its worst corner held at −3, −1.5, +1.5 and +3 dB; at +3 dB the output pin peak at fast_cold reaches 1.319 V against 1.32 V, so the clock must not be larger; at −3 dB the gain at slow_hot is −5.79 dB against −6 dB; the bandwidth ran at −3 dB only, and the gain mismatch and skew over the mismatch samples at 600 mVppd only |
+| I/Q phase error | Q within 0.8° early to 1.2° late of quadrature | the worst of the 16 mismatch samples at tt reaches 0.3 dB of gain mismatch there, interpolated between 0° and the 16-sample runs at +1.5° (0.319 dB) and −2° (0.429 dB) |
+| Gain mismatch and skew per degree of phase error | 0.10 to 0.11 dB/° and up to 0.014 ps/° (nominal netlist); 0.074 (late) to 0.111 dB/° (early) and up to 0.015 ps/° in the worst of 16 samples | mismatch bench at tt, 15.125 GHz, phase error from −2° to +2° |
+| Clock jitter at each window edge | 122 fs rms at slow_hot (the worst of the four seeds, whose offsets leave 28.4 dB with no jitter), 287 fs rms or more at the other corners; the model assumes 100 fs | `make jitter`: the model's SNDR at 15.125 GHz after calibration, each corner and mismatch seed of the final run, against 28 dB |
+| Time from clock start until every channel's gain is within 0.05 dB of its settled value | 3.4 ns from a clock at its mean and 5.1 ns from a stopped clock, both at fast_cold; 0.25 to 3.0 ns at the other corners | clock-start bench, DC input of each sign, 12 ns records from the start |
+
+A clock source may rest at its mean or at either peak before it starts, as the stress bench's transients show (the start row above and the rated-voltage row under Performance). The gain that remains to settle after a start is HBT self-heating, at most 0.1 dB with a time constant near 5 ns, so gain calibration should begin about 5 ns after the clock starts. A clock that stops while it runs and restarts is not covered (Not met, and not run).
 
 ## Power
 
@@ -134,7 +177,7 @@ The kit's no-fill marker covers each cell on every level (Activ, GatPoly, Metal1
 
 The plots are drawn by `disquad/datasheet.py`, which `make datasheet` runs, from the final run's folder, and `doc/core_layout.png` by `make layout-png`.
 
-Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed), whose window is each channel's measured share of the quad's current in place of the sinc. CURVE_AGREEMENT
+Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed), whose window is each channel's measured share of the quad's current in place of the sinc. In the final run the model stays within 0.5 dB of the mean of the four channels at every bench tone up to 25.125 GHz at every corner. Above 25 GHz it stays within 0.5 dB up to 41.125 GHz at tt and fast_hot, 37.125 GHz at slow_cold and 29.125 GHz at slow_hot, where it is 0.36 to 0.40 dB high from 25 to 29 GHz. At fast_cold it is 0.46 to 0.56 dB low from 25 to 33 GHz. Its bandwidth is within 1.7 GHz of the circuit's at every corner (34.4 against 33.7 GHz at slow_hot).
 
 ![Gain against frequency](gain_frequency.png)
 
@@ -150,9 +193,17 @@ Each channel's gain against the mean of the four and its sampling-instant error,
 
 The model (`disquad/model.py`) gives channel m the gain k_read · Gm(f) · |W_m(f)| / C_H / |1 − μ exp(−j 2π f T)|, with T = 62.5 ps and W_m(f) the transform of the channel's measured window, and adds each channel's offset and skew, the jitter error of the signal current at both window edges (with Gm(f) at the tone), kT/C and the Gm stage's noise. Every parameter comes from a block run that the model bench makes at each corner of the final run, never from the whole-circuit run that it is compared with: Gm(f) and its noise from the Gm stage alone, each channel's window from the quad's collector currents in the core on the clock buffer's lines with a DC input, C_H and μ from a charge on a hold node in the same run, and k_read from the output followers alone, driven by the measured window current. Δt is each channel's window integral:
 
-PARAMETER_TABLE
+| Corner | Gm (mS) | C_H (fF) | Δt (ps) | k_read | μ | kT/C (mV rms) | Gm noise (mV rms) |
+|---|---|---|---|---|---|---|---|
+| tt | 11.91 | 266.3 | 15.62 to 15.63 | 0.985 | 0.49 % | 0.17 | 0.33 |
+| slow_cold | 11.07 | 284.8 | 15.62 to 15.63 | 0.967 | 0.86 % | 0.15 | 0.28 |
+| fast_hot | 12.77 | 247.9 | 15.62 to 15.63 | 0.995 | 0.46 % | 0.20 | 0.38 |
+| slow_hot | 10.41 | 288.8 | 15.62 to 15.63 | 0.946 | 4.51 % | 0.18 | 0.27 |
+| fast_cold | 13.52 | 246.3 | 15.62 to 15.63 | 0.997 | -0.18 % | 0.17 | 0.38 |
 
-The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by |W(f)|², and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. With these terms alone the model's SNDR at 15.125 GHz (the noise-only SNDR that the model bench prints) is NOISE_ONLY over the corners of the final run, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 28.1 to 35.2 dB over the corners and seeds.
+Each channel's window is centred 17.7 ps (tt), 19.8 ps (slow_cold), 15.3 ps (fast_hot), 21.6 ps (slow_hot) and 13.7 ps (fast_cold) after its window centre at the clock pins, the clock buffer's delay. The quad passes 96 to 103 % of the Gm stage's AC current in the lines run.
+
+The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by |W(f)|², and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. With these terms alone the model's SNDR at 15.125 GHz (the noise-only SNDR that the model bench prints) is 39.35 to 39.47 dB over the corners of the final run, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 28.1 to 35.2 dB over the corners and seeds.
 
 The model is high against the transistors at every corner, by 0.49 dB at 7.125 GHz and 0.38 dB at 1 GHz at slow_hot. About 2.5 % (tt) to 3.3 % (slow_hot) of the window's charge that the quad delivers never shows on the hold node, most likely because the reset followers still clamp the node as the window opens. The model does not carry that loss yet (design notes).
 

@@ -203,7 +203,7 @@ The power row judges tt only, so fast_cold's figure is printed but not judged, a
 
 A sub-ADC needs to know how long its input stays put after the read instant. The demux bench now records both sub-ADC capacitors of every channel one period past the last read and prints `hold_window_ps`, the shortest time from a read until either capacitor of a channel leaves its read value by more than 1 % of the 400 mVppd full scale (4 mV). The own row asks for at least 5 ps at every corner. The first runs (`signoff sim signoff/disquad.toml demux --corner CORNER` at commit ae274ba, extracted core, read 48 ps after the window centre at the clock pins) gave 5.03 ps at tt, 7.33 ps at slow_cold, 10.42 ps at slow_hot, 3.46 ps at fast_hot and 2.52 ps at fast_cold.
 
-The differential value at the sub-ADC stays within 4 mV for about 9 ps after the read at fast_cold on the schematic. Each capacitor on its own does not. We saved every node of a demux run at fast_cold on the schematic. Both hold nodes of channel 0 rise by 16 mV together in the 8 ps before the read, while r0 climbs 270 mV out of its trough. The reset followers are off at that point, so this is their junction capacitance, which couples about 6 % of the reset line into the node, the same on P and N. The window's common-mode fall (0.2 to 0.3 V) then meets that rise near the read. Sweeping the read instant in post-processing shows the limit from both sides. An earlier read is still settling from the fall, and a later one meets the rise and then the reset. At the best read for each corner the window would be 7 to 10 ps, but those best reads lie 7 ps apart between fast_cold (41 ps) and slow_hot (48 ps), because the clock buffer's delay (16 to 21 ps) and the sub-ADC's settling both change with the corner. No single read delay gives 5 ps at every corner.
+The differential value at the sub-ADC stays within 4 mV for about 9 ps after the read at fast_cold on the schematic. Each capacitor on its own does not. We saved every node of a demux run at fast_cold on the schematic. Both hold nodes of channel 0 rise by 16 mV together in the 8 ps before the read, while r0 climbs 270 mV out of its trough. The reset followers are off at that point, so this is their junction capacitance, which couples about 6 % of the reset line into the node, the same on P and N. The window's common-mode fall (0.2 to 0.3 V) then meets that rise near the read. Sweeping the read instant in post-processing shows the limit from both sides. An earlier read is still settling from the fall, and a later one meets the rise and then the reset. At the best read for each corner the window would be 7 to 10 ps, but those best reads lie 7 ps apart between fast_cold (41 ps) and slow_hot (48 ps), because the clock buffer's delay (13.7 to 21.6 ps, as the model's lines run later measured it) and the sub-ADC's settling both change with the corner. No single read delay gives 5 ps at every corner.
 
 Three attempts, each run at the corners named (windows at a 48 ps read unless given):
 
@@ -407,3 +407,13 @@ In the first run of this model (`signoff sim signoff/disquad.toml model` at all 
 - Self-heating and the output followers' collector node take 0.04 dB each. With every HBT's self-heating switched off (`selft=0` on each instance) the gain at 1 GHz was −3.40 dB, and with the followers' collector resistor shorted also −3.40 dB, against −3.44 dB.
 
 These runs were made in copies of the demux bench's or the model bench's run folder at tt with one change each, outside signoff. The gap is between the model's own parameters and the lines run that gave them: Gm · Δt / (C_H · (1 − μ)) is 0.702 V/V at tt and 0.590 V/V at slow_hot, while the same lines run holds 0.685 and 0.571 V/V at the hold nodes. About 2.5 % (tt) and 3.3 % (slow_hot) of the window's charge, which the quad's collectors deliver, never shows on the hold node. The likely place is the start of the window: R_m has the phase of S_(m−1), so the reset follower is still near its peak current when channel m's share begins to rise, and charge that arrives while it clamps the node is absorbed. A test that pushed ±12.5 fC into a hold node at the window's start kept 0.78 of the jump that the same charge gives after the window, but the charge also lifted the P node above the reset level, where the follower cannot pull it back, so that test gives no clean figure. We also tried to measure that share in the lines run itself, from the reset followers' emitter currents (the kit device's `[ie]`) in channel 0's first window after the input flips, where the held value before it is the same as a period earlier. The followers' current came out as 10 % (tt) to 14 % (slow_hot) of the quad's over the whole window, in proportion to the share at every instant, so it carries their junction charging current, which C_H already holds, and it was not used (lines run at tt, slow_hot and fast_cold on the tree of commit 9032d75, not committed). Measuring the share that the hold node keeps, without the junction currents, is the next step for the model. Until then it is kept as it is, and model_gain holds at 0.49 dB at slow_hot with 0.014 dB to spare.
+
+## Clock requirements and power per block outside CI
+
+`signoff sim --at phase_q=...` first refused the mismatch bench with "the deck of bench mismatch never uses {phase_q}". signoff finds a parameter only in braces, as the first word after `=`, or in a device value, and `phase_q` sat bare inside the B-source expression of the Q clocks. It is now written `pi*({phase_q})/180` there. The demux bench's record at tt was byte-identical before and after.
+
+`signoff sim --corner fast_cold` judges every row at that corner, the tt-only power row too, which reads 246 mW there and "missed". The first table of `make clock-requirements` took that as the bound of the clock amplitude on both sides. The target now reads each row's corners from the configuration and shows such cells without letting them bound anything, and the table was written again from the same runs.
+
+The clock-start bench takes the settled gain as the mean of the last 2 ns of a 12 ns record, plus the rest of a 5 ns exponential tail fitted to the change from the 2 ns before. At tt that correction reached 0.009 dB, so the check that the record has settled was set to 0.02 dB before the full run. At 0.01 dB fast_hot (0.0105 dB) and fast_cold (0.0159 dB) would have failed it.
+
+The power deck (`benches/power/power.sp`) repeats the demux fixture's sources line for line, with only the supply split per block. When the Q phase-error parameter went into `benches/circuit.inc`, the deck's check of those lines flagged the three changed lines, and the deck was brought in line. `make power` and its unit test hold the two equal, so any later change to the fixture stops `make power` until the deck follows.
