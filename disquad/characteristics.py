@@ -5,8 +5,10 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
+
+from . import crossed
+from .crossed import CrossedError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATION = ROOT / "signoff" / "disquad.toml"
@@ -36,30 +38,14 @@ class CharacteristicsError(Exception):
 
 # Configuration
 
-def read_config(path, root=ROOT, seen=None):
-    """Corners, benches and rows of a configuration and of the files it includes."""
-    path = Path(path)
-    seen = set() if seen is None else seen
-    if path.resolve() in seen:
-        raise CharacteristicsError(f"{path} includes itself")
-    seen.add(path.resolve())
+def read_config(path, root=ROOT):
+    """Corner names, benches and rows of a configuration and of the files it includes."""
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharacteristicsError(f"{path}: {error}") from None
-
-    config = {"corners": [], "benches": {}, "rows": []}
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        inner = read_config(Path(root) / include, root, seen)
-        config["corners"] += inner["corners"]
-        config["benches"].update(inner["benches"])
-        config["rows"] += inner["rows"]
-    config["corners"] += [corner["name"] for corner in data.get("corner", [])]
-    for bench in data.get("bench", []):
-        config["benches"][bench["name"]] = bench
-    config["rows"] += data.get("spec", [])
-    return config
+        config = crossed.read_config(path, root=root)
+    except CrossedError as error:
+        raise CharacteristicsError(str(error)) from None
+    return {"corners": [corner["name"] for corner in config["corners"]], "benches": config["benches"],
+            "rows": list(config["rows"].values())}
 
 
 def row_units(rows):

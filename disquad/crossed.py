@@ -37,8 +37,11 @@ class CrossedError(Exception):
 
 # Configuration
 
-def read_config(path, seen=None):
-    """Corners, rows and kit of a configuration and the files it includes, each corner marked by its file."""
+def read_config(path, seen=None, root=ROOT):
+    """Corners, rows, benches and kit of a configuration and the files it includes, each corner marked by its file.
+
+    Includes are found from root, the project's folder.
+    """
     path = Path(path)
     seen = set() if seen is None else seen
     if path.resolve() in seen:
@@ -49,19 +52,22 @@ def read_config(path, seen=None):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CrossedError(f"{path}: {error}") from None
 
-    config = {"kit": None, "corners": [], "rows": {}}
+    config = {"kit": None, "corners": [], "rows": {}, "benches": {}}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        inner = read_config(ROOT / include, seen)
+        inner = read_config(Path(root) / include, seen, root)
         config["kit"] = config["kit"] or inner["kit"]
         config["corners"] += inner["corners"]
         config["rows"].update(inner["rows"])
+        config["benches"].update(inner["benches"])
 
     config["kit"] = data.get("kit", config["kit"])
     for corner in data.get("corner", []):
         config["corners"].append({**corner, "file": path})
     for row in data.get("spec", []):
         config["rows"][row["name"]] = row
+    for bench in data.get("bench", []):
+        config["benches"][bench["name"]] = bench
 
     names = [corner["name"] for corner in config["corners"]]
     if len(set(names)) != len(names):
