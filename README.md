@@ -101,7 +101,7 @@ The model is high against the transistors at every corner, by up to 0.49 dB at s
 
 The whole sign-off simulates about 255 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 9.4 ns at each corner (the 1.41 ns lines run, the short read run of the followers alone, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the four planted circuit faults. Of those, the restart fault reruns the stress bench at every corner and the model's degeneration fault reruns the whole model bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run.
 
-The final run, `.ci/run` in a fresh clone with an empty HOME at commit 7565f61 on this 8-core machine, took 2858 s, and its ngspice runs added up to about 213 core-minutes, from each run folder's deck to its log. Both are over the 30-minute aim and the 180 core-minutes that we hold the sign-off to, but this machine was slow during that run: the demo's lone demux run took 90 s, against 47 s in the layout run at commit 25c12b1 and in the same run repeated alone after it. `.ci/run` was therefore run once more in a fresh clone at the same commit, and it printed the same figure in every row (`spec/values.csv` identical). It took 1788 s, within the 30-minute aim by 12 s, and about 117 core-minutes: 34.1 for the bandwidth bench (6.4 to 7.3 minutes per corner), 21.7 for the model bench (3.8 to 5.0 minutes per corner), 10.6 for the 16 mismatch samples, 33.3 for the planted faults (25.5 of it the model's degeneration fault), 16.0 for demux, stress, hd3 and feedthrough, 0.7 for the demo and 0.9 for the drawn cells' own benches. A 2-core machine of this speed would need about 60 minutes, and at the speed of the slow run about 110.
+The final run, `.ci/run` in a fresh clone with an empty HOME at commit 7565f61 on this 8-core machine, took 2858 s, and its ngspice runs added up to about 213 core-minutes, from each run folder's deck to its log. Both are over the 30-minute aim and the 180 core-minutes that we hold the sign-off to, but this machine was slow during that run: the demo's lone demux run took 90 s, against 47 s in the layout run at commit 25c12b1 and in the same run repeated alone after it. `.ci/run` was therefore run once more in a fresh clone at the same commit, and it printed the same figure in every row (`spec/values.csv` identical). It took 1788 s, within the 30-minute aim by 12 s, and about 117 core-minutes: 34.1 for the bandwidth bench (6.4 to 7.3 minutes per corner), 21.7 for the model bench (3.8 to 5.0 minutes per corner), 10.6 for the 16 mismatch samples, 33.3 for the planted faults (25.5 of it the model's degeneration fault), 16.0 for demux, stress, hd3 and feedthrough, 0.7 for the demo and 0.9 for the drawn cells' own benches. A 2-core machine of this speed would need about 60 minutes, and at the speed of the slow run about 110. After the second reading, which changed only how the characteristics table reads its configuration, `.ci/run` in a fresh clone at commit 7f53925 printed the same figure in every row again and took 1695 s and about 120 core-minutes.
 
 In the faults, signoff gives each of the four faults a quarter of the cores, so the model's fault runs its five corners two at a time and ends the run. The bandwidth bench (nine tones, each with its own ramp and settling) is the largest share and the first place to save, with one transient that steps from tone to tone.
 
