@@ -55,16 +55,21 @@ build/blocks/%.log: benches/blocks/%.sp spice/*.sp benches/blocks/kit_tt.inc
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# always redrawn (2 s), so that a patched script is never hidden by an older GDS
+# always redrawn (2 s), so that a patched script is never hidden by an older GDS. The kit's PCell
+# library writes a preprocessed module under the temporary folder and removes it after loading, so
+# two builds at once (signoff builds its faults side by side) race on one file in /tmp: each build
+# gets its own temporary folder.
+LAYOUT_TMP := $(CURDIR)/build/layout/tmp
+
 layout:
-	mkdir -p build/layout
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/output_buffer.py
+	mkdir -p build/layout $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/core.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/output_buffer.py
 
 layout-png: layout
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+	TMPDIR=$(LAYOUT_TMP) $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 	CORE_GDS=build/layout/output_buffer.gds CORE_PNG=doc/output_buffer_layout.png CORE_PNG_SIZE=700x450 \
-		$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+		TMPDIR=$(LAYOUT_TMP) $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 # each device group's share of the held channel offsets, in the worst mismatch sample and in sample 3
 OFFSET_RUNS := build/offsets/signoff

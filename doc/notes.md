@@ -417,3 +417,7 @@ These runs were made in copies of the demux bench's or the model bench's run fol
 The clock-start bench takes the settled gain as the mean of the last 2 ns of a 12 ns record, plus the rest of a 5 ns exponential tail fitted to the change from the 2 ns before. At tt that correction reached 0.009 dB, so the check that the record has settled was set to 0.02 dB before the full run. At 0.01 dB fast_hot (0.0105 dB) and fast_cold (0.0159 dB) would have failed it.
 
 The power deck (`benches/power/power.sp`) repeats the demux fixture's sources line for line, with only the supply split per block. When the Q phase-error parameter went into `benches/circuit.inc`, the deck's check of those lines flagged the three changed lines, and the deck was brought in line. `make power` and its unit test hold the two equal, so any later change to the fixture stops `make power` until the deck follows.
+
+## Layout builds that raced on one temporary file
+
+A clean-clone CI run at d875cf9 failed in its fault stage: the build of `half_degeneration_model` stopped with `FileNotFoundError: /tmp/pnpMPA_code_pre.py`. The kit's PCell library preprocesses some device modules into a file of a fixed name under the temporary folder and removes that file once loaded, and signoff builds its faults side by side, so one build removed the file that another was loading. No circuit was at fault. `make layout` now gives KLayout a temporary folder under its own build folder, so builds of separate copies no longer share the file.
