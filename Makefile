@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO_RUN := build/signoff/disquad.sim.demux/spec/demux/tt
 
-.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed power area clock-requirements jitter clean
+.PHONY: all setup unit em test demo blocks layout layout-png offsets datasheet signoff-run crossed power area clock-requirements jitter stop-states supply-ramp clean
 
 all: test
 
@@ -130,6 +130,34 @@ CLOCK_CONFIG := benches/clock/clock.toml
 clock-requirements: setup layout
 	$(SIGNOFF) validate $(CLOCK_CONFIG)
 	$(PYTHON) -m disquad.clocking run --config $(CLOCK_CONFIG) --out build/clock --jobs 2 --signoff $(SIGNOFF)
+
+# A clock that stops while it runs, run by hand (about 35 core-minutes): the four stopped states at
+# the two fast corners, then the stress bench over 16 mismatch samples at fast_cold and with the
+# weakest and strongest clocks of the datasheet's range. The stress bench keeps the worst state.
+# signoff sim exits 1 on a missed row, so only a higher status stops here.
+STOPS_CONFIG := benches/clock/stops.toml
+
+stop-states: setup layout
+	$(SIGNOFF) validate $(STOPS_CONFIG)
+	$(SIGNOFF) sim $(STOPS_CONFIG) stop_states --corner fast_cold --out build/stops/fast_cold
+	$(SIGNOFF) sim $(STOPS_CONFIG) stop_states --corner fast_hot --out build/stops/fast_hot
+	$(SIGNOFF) sim signoff/disquad.toml stress --corner fast_cold --samples 16 -j 2 --out build/stops/samples; test $$? -le 1
+	$(SIGNOFF) sim signoff/disquad.toml stress --corner fast_cold --at vclock=0.212,0.424 --out build/stops/amplitude; test $$? -le 1
+
+# VCC ramped from 0 with the clocks running, at the two fast corners, run by hand and never in CI.
+# RAMP_TIMES are in seconds, the slowest first, so that the longest runs start first (about 2 hours
+# on three cores). A run that gives no figures reads 'failed' in the table and stops make after the
+# table is written to build/ramp/table.md.
+RAMP_CONFIG := benches/clock/ramp.toml
+RAMP_TIMES ?= 300e-9,100e-9,30e-9,10e-9,3e-9,1e-9
+RAMP_RUNS := build/ramp/signoff
+
+supply-ramp: setup layout
+	$(SIGNOFF) validate $(RAMP_CONFIG)
+	$(SIGNOFF) sim $(RAMP_CONFIG) supply_ramp --corner fast_cold,fast_hot --at tsupply=$(RAMP_TIMES) -j 3 \
+		--out $(RAMP_RUNS); status=$$?; \
+		$(PYTHON) -m disquad.ramp table $(RAMP_RUNS) --corners fast_cold,fast_hot --ramps $(RAMP_TIMES) \
+		--out build/ramp/table.md && exit $$status
 
 clean:
 	rm -rf build

@@ -333,8 +333,9 @@ def start_tasks():
     return [Task(f"start_{corner}", "start", "clock_start", corner) for corner in START_CORNERS]
 
 
-# the bandwidth bench runs nine tones, the stress bench two transients, the start bench four long ones
-WEIGHTS = {"clock_start": 30, "bandwidth": 9, "stress": 2}
+# simulated time against the demux bench's 1.6 ns: bandwidth 11.1 ns, stress three transients of
+# 3.2 ns in all, clock start four of 12.5 ns
+WEIGHTS = {"clock_start": 30, "bandwidth": 7, "stress": 2}
 
 
 def weight(task):

@@ -90,15 +90,10 @@ def tone_fits(record, frequency, timing):
     return channel_fits, input_fit
 
 
-def gain_table(folder, frequencies, files, timing):
-    """Sampled gain in dB, one row per tone and one column per channel."""
-    if len(frequencies) != len(files):
-        raise ValueError(f"{len(frequencies)} tones but {len(files)} record files")
-    rows = []
-    for frequency, name in zip(frequencies, files):
-        record = measure.read_record(Path(folder) / name)
-        rows.append(measure.channel_gains_db(*tone_fits(record, frequency, timing)))
-    return finite(rows, f"{folder}: gain table")
+def gain_table(folder, bandwidth):
+    """Sampled gain in dB, one row per tone and one column per channel, from the records that the
+    bandwidth bench's post line `bandwidth` names."""
+    return finite(post.bandwidth_gains(folder, bandwidth), f"{folder}: gain table")
 
 
 def channel_spread(record, frequency, timing):
@@ -115,10 +110,9 @@ def load_run(run_folder):
     table = limits()
 
     bandwidth = post.bench_arguments("bandwidth")
-    timing = post.bench_timing("bandwidth")
     frequencies = np.array(bandwidth.freqs)
     curves = [
-        Curve(corner, frequencies, gain_table(bench_folder(spec, "bandwidth", corner), frequencies, bandwidth.files, timing))
+        Curve(corner, frequencies, gain_table(bench_folder(spec, "bandwidth", corner), bandwidth))
         for corner in corners(table)
     ]
 

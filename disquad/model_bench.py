@@ -147,8 +147,9 @@ def write_window_drive(folder, currents, shares, level, capacitance, opening, ce
 
 # Bench
 
-def block_runs(work, header, netlist, amplitude):
-    """The block runs in order, each from the results of the one before, then the whole-circuit runs."""
+def block_runs(work, header, netlist, amplitude, whole_circuit=True):
+    """The block runs in order, each from the results of the one before, then the whole-circuit runs
+    unless whole_circuit is false."""
     t0, read_delay, _ = post.bench_timing("hd3")
     devices = quad_devices(netlist)
     for name in ("gm", "lines"):
@@ -171,6 +172,8 @@ def block_runs(work, header, netlist, amplitude):
     write_deck(work / "read", DECKS / "read.sp", header, netlist)
     write_window_drive(work / "read", drive, window.shape, level, injection.hold_capacitance, opening, READ_CENTRE)
     simulate(work / "read")
+    if not whole_circuit:
+        return
 
     write_deck(work / "tone", ROOT / "benches" / "hd3.sp", header, netlist)
     simulate(work / "tone")
@@ -232,20 +235,11 @@ def load_parameters(path):
         raise ValueError(f"{path}: model parameters are garbled ({error})") from None
 
 
-def figures(work, corner, temperature, netlist):
-    tone = post.bench_arguments("hd3")
-    spread = post.bench_arguments("mismatch")
-    values, window, compression = parameters(work, temperature, netlist)
-    save_parameters(values, work / "parameters.json")
-    fits, pins = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
-    measured = measure.channel_gains_db(fits, pins)
-    predicted = np.array([float(model.sampled_gain_db(values, tone.freq, channel)) for channel in range(measure.CHANNELS)])
-    reference = [float(model.sampled_gain_db(values, GAIN_REFERENCE, channel)) for channel in range(measure.CHANNELS)]
+def parameter_lines(values, window, compression, corner, tone):
+    """Note lines on the parameters of the block runs."""
     widths = values.window_widths
     gm_block = values.gm * 2 * deck_parameter(DECKS / "lines.sp", "vdc")
-    loss = return_loss(work / "gm" / "input.txt")
-
-    lines = [
+    return [
         f"note: model parameters at {corner} from its block runs: Gm {values.gm * 1e3:.2f} mS "
         f"({values.gm_signal * 1e3:.2f} mS for the full-scale sine, "
         f"{20 * math.log10(values.gm_at(tone.freq) / values.gm):+.2f} dB at {tone.freq / 1e9:g} GHz), "
@@ -255,9 +249,38 @@ def figures(work, corner, temperature, netlist):
         f"note: the quad passed {window.current / gm_block * 100:.1f} % of the Gm stage's AC current at DC in the lines run, "
         f"and a full-scale sine held from its DC levels would be compressed {20 * math.log10(compression):+.3f} dB "
         f"(not used; the Gm stage's own {20 * math.log10(values.gm_signal / values.gm):+.3f} dB is)",
-        f"note: model gain at {tone.freq / 1e9:g} GHz {predicted.min():.3f} to {predicted.max():.3f} dB, "
-        f"whole-circuit transient {measured.min():.3f} to {measured.max():.3f} dB",
     ]
+
+
+def reference_gains(values):
+    """The model's own gain of each channel at 1 GHz, from its block runs alone."""
+    return [float(model.sampled_gain_db(values, GAIN_REFERENCE, channel)) for channel in range(measure.CHANNELS)]
+
+
+def block_figures(work, corner, temperature, netlist):
+    """The model's gain at 1 GHz from the block runs alone (bench model_blocks)."""
+    tone = post.bench_arguments("hd3")
+    values, window, compression = parameters(work, temperature, netlist)
+    lines = parameter_lines(values, window, compression, corner, tone)
+    lines += [("gain_1g_db", gain) for gain in reference_gains(values)]
+    lines.append("note: gain_1g_db comes from the model, disquad/model.py, fed by this corner's block runs alone")
+    return lines
+
+
+def figures(work, corner, temperature, netlist):
+    tone = post.bench_arguments("hd3")
+    spread = post.bench_arguments("mismatch")
+    values, window, compression = parameters(work, temperature, netlist)
+    save_parameters(values, work / "parameters.json")
+    fits, pins = extract.tone(work / "tone" / "record.txt", tone.freq, tone.t0, tone.read, tone.samples)
+    measured = measure.channel_gains_db(fits, pins)
+    predicted = np.array([float(model.sampled_gain_db(values, tone.freq, channel)) for channel in range(measure.CHANNELS)])
+    reference = reference_gains(values)
+    loss = return_loss(work / "gm" / "input.txt")
+
+    lines = parameter_lines(values, window, compression, corner, tone)
+    lines.append(f"note: model gain at {tone.freq / 1e9:g} GHz {predicted.min():.3f} to {predicted.max():.3f} dB, "
+                 f"whole-circuit transient {measured.min():.3f} to {measured.max():.3f} dB")
     lines += [("gain_error_db", abs(model_gain - gain)) for model_gain, gain in zip(predicted, measured)]
     lines += [("gain_1g_db", gain) for gain in reference]
     lines.append(
@@ -377,13 +400,21 @@ def main():
             return 2
         write_case(*sys.argv[2:])
         return 0
+    # "blocks" runs the block runs alone and prints the model's gain at 1 GHz (bench model_blocks),
+    # so that a fault judged on that row does not wait for the whole-circuit runs
+    whole_circuit = sys.argv[1:] != ["blocks"]
+    if sys.argv[1:] and whole_circuit:
+        print(f"model: unknown arguments {' '.join(sys.argv[1:])}; give none, 'blocks', 'jitter' or 'case'",
+              file=sys.stderr)
+        return 2
     try:
         corner = environment("SIGNOFF_CORNER")
         temperature = float(environment("SIGNOFF_TEMP"))
         work = Path(environment("SIGNOFF_DIR"))
         netlist = environment("SIGNOFF_NETLIST")
-        block_runs(work, environment("SIGNOFF_HEADER"), netlist, FULL_SCALE)
-        lines = post.require_finite(figures(work, corner, temperature, netlist))
+        block_runs(work, environment("SIGNOFF_HEADER"), netlist, FULL_SCALE, whole_circuit)
+        produce = figures if whole_circuit else block_figures
+        lines = post.require_finite(produce(work, corner, temperature, netlist))
     except (SimulationError, ValueError, np.linalg.LinAlgError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

@@ -30,11 +30,14 @@ def number_list(text):
     return values
 
 
-def name_list(text):
-    names = [item.strip() for item in text.split(",")]
-    if not all(names):
-        raise argparse.ArgumentTypeError(f"'{text}' has an empty file name")
-    return names
+def positive_number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
 
 
 def positive_integer(text):
@@ -77,15 +80,41 @@ def demux(args):
     return lines
 
 
-def bandwidth(args):
-    if len(args.freqs) != len(args.files):
-        raise ValueError(f"{len(args.freqs)} tones but {len(args.files)} record files")
+def tone_gains(record, frequency, t0, read_delay, samples):
+    _, _, channel_fits, input_fit = measure.tone_fits(record, frequency, t0, read_delay, samples)
+    return measure.channel_gains_db(channel_fits, input_fit)
 
-    gains = []
-    for frequency, file_name in zip(args.freqs, args.files):
-        _, _, channel_fits, input_fit = sampled(args, file_name, frequency)
-        gains.append(measure.channel_gains_db(channel_fits, input_fit))
-    gains = np.array(gains)
+
+def stepped_gains(record, frequencies, step, t0, read_delay, samples):
+    """Sampled gain in dB of a record whose tone steps every `step`, one row per tone and one
+    column per channel. Tone k is fitted from t0 + k*step."""
+    periods = step / measure.CLOCK_PERIOD
+    if not step > 0 or abs(periods - round(periods)) > 1e-6:
+        raise ValueError(f"tone step {step * 1e12:.4f} ps is not a whole number of {measure.CLOCK_PERIOD * 1e12:g} ps clock periods")
+
+    # A tone's last read must come before the next tone's first window opens, or the records overlap.
+    last_read = measure.nominal_instants(t0, samples).max() + read_delay
+    if last_read >= t0 + step - measure.SAMPLE_SPACING / 2:
+        raise ValueError(
+            f"tone step {step * 1e12:.4f} ps is shorter than a record of {samples} samples read "
+            f"{read_delay * 1e12:g} ps after the window centre"
+        )
+    measure.require_span(record, t0 - measure.SAMPLE_SPACING / 2, last_read + (len(frequencies) - 1) * step)
+
+    return np.array([
+        tone_gains(record, frequency, t0 + index * step, read_delay, samples)
+        for index, frequency in enumerate(frequencies)
+    ])
+
+
+def bandwidth_gains(folder, args):
+    """Gain table of the bandwidth bench's stepped record in `folder`."""
+    record = measure.read_record(Path(folder) / args.file)
+    return stepped_gains(record, args.freqs, args.step, args.t0, args.read, args.samples)
+
+
+def bandwidth(args):
+    gains = bandwidth_gains(record_path("."), args)
 
     lines = []
     for channel in range(measure.CHANNELS):
@@ -164,7 +193,8 @@ def parser():
         bench = benches.add_parser(name, allow_abbrev=False)
         if name == "bandwidth":
             bench.add_argument("--freqs", type=number_list, required=True, help="tones in Hz, the lowest is the gain reference")
-            bench.add_argument("--files", type=name_list, required=True, help="one record per tone, in $SIGNOFF_DIR")
+            bench.add_argument("--file", required=True, help="one record whose tone steps every --step, in $SIGNOFF_DIR")
+            bench.add_argument("--step", type=positive_number, required=True, help="time from one tone's record start to the next in s")
         elif name == "output_buffer":
             bench.add_argument("--file", required=True, help="record of the hold nodes and sub-ADC capacitors in $SIGNOFF_DIR")
         else:

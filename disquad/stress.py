@@ -16,7 +16,14 @@ HBT_MODELS = {"npn13g2"}
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 
 # the deck's transients and their raw files
-RUNS = (("clocks at their mean", "mean.raw"), ("clocks frozen", "frozen.raw"))
+RUNS = (("clocks at their mean", "mean.raw"), ("clocks frozen", "frozen.raw"),
+        ("clocks stopped while running", "stopped.raw"))
+
+# the four stopped states of benches/stop_states.sp
+STOP_STATES = (("I and Q stopped at their positive peaks", "stop_pp.raw"),
+               ("I stopped at its positive, Q at its negative peak", "stop_pm.raw"),
+               ("I stopped at its negative, Q at its positive peak", "stop_mp.raw"),
+               ("I and Q stopped at their negative peaks", "stop_mm.raw"))
 
 
 @dataclass
@@ -276,12 +283,12 @@ def vbc_figure_lines(worst):
     return [("vbc_forward_v", peak), f"note: forward Vbc highest in the {group} ({device}); by group (V): {groups}"]
 
 
-def main(folder, pins):
+def main(folder, pins, raws=RUNS):
     devices = run_devices(folder)
-    runs = [(label, *read_raw(Path(folder) / raw)) for label, raw in RUNS]
+    runs = [(label, *read_raw(Path(folder) / raw)) for label, raw in raws]
     results, worst, highest = judge_runs(devices, runs, pins)
 
-    # forward Vbc over both whole runs, stopped clocks included
+    # forward Vbc over every whole run, stopped clocks included
     vbc = {}
     for _, names, values in runs:
         for group, found in forward_vbc(devices, names, values).items():
@@ -299,11 +306,27 @@ def main(folder, pins):
     print(f"{figure[0]} = {figure[1]:.4f}")
 
 
+def restart_main(folder, pins, lines):
+    """Pin peak of the frozen restart, with the reset lines' peaks as a note."""
+    names, values = read_raw(Path(folder) / "restart.raw")
+    peaks = ", ".join(f"{line} {pin_peak(names, values, [line]):.3f}" for line in lines)
+    print(f"note: reset line peaks (V): {peaks}")
+    print(f"output_peak_v = {pin_peak(names, values, pins):.4f}")
+
+
 if __name__ == "__main__":
     import os
     output_pins = [f"out{channel}{side}" for channel in range(4) for side in "pn"]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."), output_pins)
+        if sys.argv[1:] == ["restart"]:
+            restart_main(folder, output_pins, [f"xdut.r{channel}" for channel in range(4)])
+        elif sys.argv[1:] == ["states"]:
+            main(folder, output_pins, STOP_STATES)
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}; give none, 'restart' or 'states'")
+        else:
+            main(folder, output_pins)
     except ValueError as error:
         print(f"stress: {error}", file=sys.stderr)
         sys.exit(1)

@@ -42,7 +42,7 @@ for name, (net, current) in dc_paths.items():
 # Kit cells
 
 NPN = pcell("npn13G2", Nx=1)
-R_COLLECTOR = pcell("rppd", w="4u", l="4.44u")
+R_COLLECTOR = pcell("rppd", w="4u", l="5.1u")
 R_SINK = pcell("rppd", w="1u", l="0.5u")
 BYPASS = pcell("cmim", w="25.8u", l="25.8u")
 TAP = pcell("ptap1", w="0.78u", l="0.78u")

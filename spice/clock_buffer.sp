@@ -159,43 +159,65 @@ XRs2_1 vcc ds2 vss rppd w=1u l=1.41u
 XRs2_2 vcc ds2 vss rppd w=1u l=1.41u
 XRs2_3 vcc ds2 vss rppd w=1u l=1.41u
 XRs2_4 vcc ds2 vss rppd w=1u l=1.41u
+* collector clamp
+* A stopped clock leaves this pair switched for up to 0.2 ns, and its off collector then rises
+* to VCC, about 0.18 V past its running peak at fast_cold, carrying the lines with it. Two
+* diode-connected HBTs each way between the collectors hold their difference near one VBE,
+* about the running peak (0.89 V at fast_cold, 9 % under the unclamped swing), and follow it
+* over temperature as the running swing does. The clamp is differential, so the collectors' mean
+* and with it the line means do not move. One diode's reverse Veb is the other's forward drop,
+* and with one diode each way it reached 0.97 V at slow_cold, against a BVEBO of 1.0 V.
+XQist_c0a ds0 ds0 ds2 vss npn13G2 Nx=1
+XQist_c0b ds0 ds0 ds2 vss npn13G2 Nx=1
+XQist_c2a ds2 ds2 ds0 vss npn13G2 Nx=1
+XQist_c2b ds2 ds2 ds0 vss npn13G2 Nx=1
 
 * I reset driver
 * A common tail is used here because the split tail's emitters would follow the base
 * troughs below the sink's Vbc limit at slow_cold. 11 mA into 122 ohm per side is the
 * largest swing that keeps this pair's forward Vbc under 0.4 V at the collector trough.
-XQirs_a1 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a2 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a3 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a4 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a5 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a6 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a7 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a8 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a9 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a10 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a11 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a12 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a13 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a14 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a15 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_a16 irs_p ibuf_n irs_e vss npn13G2 Nx=1
-XQirs_b1 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b2 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b3 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b4 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b5 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b6 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b7 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b8 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b9 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b10 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b11 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b12 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b13 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b14 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b15 irs_n ibuf_p irs_e vss npn13G2 Nx=1
-XQirs_b16 irs_n ibuf_p irs_e vss npn13G2 Nx=1
+XQirs_a1 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a2 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a3 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a4 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a5 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a6 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a7 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a8 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a9 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a10 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a11 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a12 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a13 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a14 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a15 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_a16 irs_p ibuf_n irs_ea vss npn13G2 Nx=1
+XQirs_b1 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b2 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b3 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b4 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b5 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b6 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b7 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b8 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b9 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b10 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b11 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b12 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b13 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b14 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b15 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+XQirs_b16 irs_n ibuf_p irs_eb vss npn13G2 Nx=1
+* About 10 ohm in each emitter leg above the common tail gives the pair a static gain of
+* about 8 instead of about 23, so that a mismatch draw of the input stage, the loads and the
+* pair itself cannot switch it when the clock is frozen. The 2 pF between the leg emitters (5 ohm at
+* 16 GHz) bypasses the legs while the clock runs, so the pair still switches fully and the
+* reset swing is kept at the cold corners.
+XRirs_la1 irs_ea irs_e vss rppd w=10u l=0.5u
+XRirs_la2 irs_ea irs_e vss rppd w=10u l=0.5u
+XRirs_lb1 irs_eb irs_e vss rppd w=10u l=0.5u
+XRirs_lb2 irs_eb irs_e vss rppd w=10u l=0.5u
+XCirs_deg irs_ea irs_eb cap_cmim w=36.5u l=36.5u
 XQirs_t1 irs_e vbt irs_u1 vss npn13G2 Nx=1
 XRirs_t1 irs_u1 vss vss rppd w=1u l=0.5u
 XQirs_t2 irs_e vbt irs_u2 vss npn13G2 Nx=1
@@ -227,6 +249,18 @@ XRirs_n1 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n2 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n3 vcc irs_n vss rppd w=1u l=1.62u
 XRirs_n4 vcc irs_n vss rppd w=1u l=1.62u
+* collector clamp
+* A stopped clock leaves this pair switched until the input stage rebalances (about 0.15 ns),
+* and its off collector then rises to VCC, 0.26 V past its running peak at fast_cold, which took
+* the reset lines 0.16 V over their running peak and the pins to 1.41 V. Two diode-connected
+* HBTs each way between the collectors hold their difference near one VBE, about the running
+* peak (0.81 V at fast_cold, 6 % under the unclamped swing), and follow it over temperature as
+* the running swing does. Two in parallel keep the forward drop, which is the other side's
+* reverse Veb, at 0.94 V or less in the stress bench.
+XQirs_cp1 irs_p irs_p irs_n vss npn13G2 Nx=1
+XQirs_cp2 irs_p irs_p irs_n vss npn13G2 Nx=1
+XQirs_cn1 irs_n irs_n irs_p vss npn13G2 Nx=1
+XQirs_cn2 irs_n irs_n irs_p vss npn13G2 Nx=1
 * coupling to the follower bases, which rest on VRB through 2k
 XCr1 irs_p r1 cap_cmim w=25.8u l=25.8u
 XRr1_bias r1 vrb vss rppd w=0.5u l=3.6u
@@ -374,43 +408,54 @@ XRs3_1 vcc ds3 vss rppd w=1u l=1.41u
 XRs3_2 vcc ds3 vss rppd w=1u l=1.41u
 XRs3_3 vcc ds3 vss rppd w=1u l=1.41u
 XRs3_4 vcc ds3 vss rppd w=1u l=1.41u
+* collector clamp, as the I steering driver's
+XQqst_c1a ds1 ds1 ds3 vss npn13G2 Nx=1
+XQqst_c1b ds1 ds1 ds3 vss npn13G2 Nx=1
+XQqst_c3a ds3 ds3 ds1 vss npn13G2 Nx=1
+XQqst_c3b ds3 ds3 ds1 vss npn13G2 Nx=1
 
 * Q reset driver
 * A common tail is used here because the split tail's emitters would follow the base
 * troughs below the sink's Vbc limit at slow_cold. 11 mA into 122 ohm per side is the
 * largest swing that keeps this pair's forward Vbc under 0.4 V at the collector trough.
-XQqrs_a1 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a2 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a3 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a4 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a5 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a6 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a7 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a8 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a9 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a10 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a11 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a12 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a13 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a14 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a15 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_a16 qrs_p qbuf_n qrs_e vss npn13G2 Nx=1
-XQqrs_b1 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b2 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b3 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b4 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b5 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b6 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b7 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b8 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b9 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b10 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b11 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b12 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b13 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b14 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b15 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
-XQqrs_b16 qrs_n qbuf_p qrs_e vss npn13G2 Nx=1
+XQqrs_a1 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a2 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a3 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a4 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a5 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a6 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a7 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a8 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a9 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a10 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a11 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a12 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a13 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a14 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a15 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_a16 qrs_p qbuf_n qrs_ea vss npn13G2 Nx=1
+XQqrs_b1 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b2 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b3 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b4 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b5 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b6 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b7 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b8 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b9 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b10 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b11 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b12 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b13 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b14 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b15 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+XQqrs_b16 qrs_n qbuf_p qrs_eb vss npn13G2 Nx=1
+* emitter legs and their bypass, as the I reset driver's
+XRqrs_la1 qrs_ea qrs_e vss rppd w=10u l=0.5u
+XRqrs_la2 qrs_ea qrs_e vss rppd w=10u l=0.5u
+XRqrs_lb1 qrs_eb qrs_e vss rppd w=10u l=0.5u
+XRqrs_lb2 qrs_eb qrs_e vss rppd w=10u l=0.5u
+XCqrs_deg qrs_ea qrs_eb cap_cmim w=36.5u l=36.5u
 XQqrs_t1 qrs_e vbt qrs_u1 vss npn13G2 Nx=1
 XRqrs_t1 qrs_u1 vss vss rppd w=1u l=0.5u
 XQqrs_t2 qrs_e vbt qrs_u2 vss npn13G2 Nx=1
@@ -442,6 +487,11 @@ XRqrs_n1 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n2 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n3 vcc qrs_n vss rppd w=1u l=1.62u
 XRqrs_n4 vcc qrs_n vss rppd w=1u l=1.62u
+* collector clamp, as the I reset driver's
+XQqrs_cp1 qrs_p qrs_p qrs_n vss npn13G2 Nx=1
+XQqrs_cp2 qrs_p qrs_p qrs_n vss npn13G2 Nx=1
+XQqrs_cn1 qrs_n qrs_n qrs_p vss npn13G2 Nx=1
+XQqrs_cn2 qrs_n qrs_n qrs_p vss npn13G2 Nx=1
 * coupling to the follower bases, which rest on VRB through 2k
 XCr2 qrs_p r2 cap_cmim w=25.8u l=25.8u
 XRr2_bias r2 vrb vss rppd w=0.5u l=3.6u

@@ -1,11 +1,14 @@
 * Disquad output follower, one per hold node
 .subckt output_buffer in out vbt vcc vss
 
-* collector resistor, 300 ohm
-* The pin follows the stacked levels while the collector follows VCC, so Vce is largest at
-* fast_hot with the clocks stopped. 0.6 V of drop keeps it under 1.6 V there. The 1 pF
-* bypass holds the collector up while a reset edge recharges the sub-ADC capacitor.
-XRc vcc col vss rppd w=4u l=4.44u
+* collector resistor, 350 ohm
+* The pin follows the stacked levels while the collector follows VCC, so Vce is largest when
+* the pin is lowest. A clock that stops while it runs can leave one channel's window open for
+* about 40 ps with its reset line low, which took the pin to 0.42 V and Vce to 1.63 V at
+* fast_cold with 300 ohm. 0.7 V of drop keeps it under 1.6 V there and with the clocks frozen
+* at fast_hot. The 1 pF bypass holds the collector up while a reset edge recharges the sub-ADC
+* capacitor.
+XRc vcc col vss rppd w=4u l=5.1u
 XCc vcc col cap_cmim w=25.8u l=25.8u
 
 * follower

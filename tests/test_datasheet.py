@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from disquad import datasheet, measure, model, model_bench, post
+from test_bandwidth import write_stepped_record
 
 CASES = Path(__file__).with_name("cases")
 PLOTS = ["gain_frequency.png", "held_streams.png", "mismatch_spread.png"]
@@ -35,12 +36,19 @@ def write_held_record(path, frequency, gains=(GAIN,) * 4, skews=(0,) * 4):
     return path
 
 
+def write_bandwidth_record(path, frequencies, gains=(GAIN,) * 4):
+    """One stepped record at the bandwidth bench's timing, the same gains at every tone."""
+    bandwidth = post.bench_arguments("bandwidth")
+    gains_db = np.tile(20 * np.log10(gains), (len(frequencies), 1))
+    return write_stepped_record(path, frequencies, gains_db, bandwidth.t0, bandwidth.read, bandwidth.samples,
+                                bandwidth.step)
+
+
 def write_run(folder):
     spec = folder / "spec"
     bandwidth = post.bench_arguments("bandwidth")
     for corner in datasheet.corners(datasheet.limits()):
-        for frequency, name in zip(bandwidth.freqs, bandwidth.files):
-            write_held_record(spec / "bandwidth" / corner / name, frequency)
+        write_bandwidth_record(spec / "bandwidth" / corner / bandwidth.file, bandwidth.freqs)
 
     demux = post.bench_arguments("demux")
     write_held_record(spec / "demux" / datasheet.TYPICAL / demux.file, demux.freq)
@@ -88,7 +96,8 @@ def test_missing_run_folder_fails_with_one_line(tmp_path, capsys, layout):
 
 
 @pytest.mark.parametrize("target, case", [
-    ("bandwidth/slow_hot/record4.txt", "short_row.txt"),
+    ("bandwidth/slow_hot/record.txt", "short_row.txt"),
+    ("bandwidth/tt/record.txt", None),
     ("demux/tt/record.txt", None),
     ("mismatch/tt_sample_16/record.txt", "nan_value.txt"),
 ])
@@ -114,10 +123,11 @@ def test_garbled_record_fails_and_writes_no_plot(tmp_path, capsys, synthetic_run
 def test_plotted_gains_put_a_lower_channel_in_its_place(tmp_path):
     frequencies = [1e9, 13.125e9]
     gains = (GAIN, GAIN * 10 ** (-LOWER_DB / 20), GAIN, GAIN)
-    files = [write_held_record(tmp_path / f"record{index}.txt", frequency, gains).name
-             for index, frequency in enumerate(frequencies)]
+    bandwidth = post.bench_arguments("bandwidth")
+    bandwidth.freqs = frequencies
+    write_bandwidth_record(tmp_path / bandwidth.file, frequencies, gains)
 
-    table = datasheet.gain_table(tmp_path, frequencies, files, post.bench_timing("bandwidth"))
+    table = datasheet.gain_table(tmp_path, bandwidth)
     figure = datasheet.gain_frequency_figure([datasheet.Curve("tt", np.array(frequencies), table)], 20)
     plotted = {line.get_gid(): line.get_ydata() for line in figure.axes[0].lines if line.get_gid()}
 

@@ -107,12 +107,15 @@ def test_missing_net_fails(tmp_path):
         stress.margins(devices, [names[index] for index in keep], values[:, keep])
 
 
-def two_runs(vb_mean, vb_frozen, vcc_mean=2.3, vcc_frozen=2.3, va_mean=1.9, va_frozen=1.9):
+def bench_runs(vb_mean, vb_frozen, vcc_mean=2.3, vcc_frozen=2.3, va_mean=1.9, va_frozen=1.9,
+               vb_stopped=1.0, vcc_stopped=2.3, va_stopped=1.9):
+    """The bench's three runs (mean, frozen, stopped while running), in the order of stress.RUNS."""
     # X2's HBT sees Vce = vcc - b; a is only X1's HBT base, so it can peak without stress
     names = ["time", "vcc", "a", "b", "xdut.mid", "xdut.nb"]
     runs = []
-    for label, vb, vcc, va in (("mean", vb_mean, vcc_mean, va_mean), ("frozen", vb_frozen, vcc_frozen, va_frozen)):
-        values = np.column_stack([np.linspace(0, 1e-9, 5), np.full(5, vcc), np.broadcast_to(va, 5), vb,
+    for label, vb, vcc, va in (("mean", vb_mean, vcc_mean, va_mean), ("frozen", vb_frozen, vcc_frozen, va_frozen),
+                               ("stopped", vb_stopped, vcc_stopped, va_stopped)):
+        values = np.column_stack([np.linspace(0, 1e-9, 5), np.full(5, vcc), np.broadcast_to(va, 5), np.broadcast_to(vb, 5),
                                   np.full(5, 1.1), np.full(5, 0.6)])
         runs.append((label, names, values))
     subcircuits, top = stress.parse_netlist(NETLIST)
@@ -123,29 +126,30 @@ def two_runs(vb_mean, vb_frozen, vcc_mean=2.3, vcc_frozen=2.3, va_mean=1.9, va_f
 def test_worst_margin_from_either_run(worse):
     # the worse run has b down to 0.6 V (Vce 1.7 V), the other down to 0.9 V (Vce 1.4 V)
     low, mild = np.array([1.0, 0.6, 1.0, 1.0, 1.0]), np.array([1.0, 0.9, 1.0, 1.0, 1.0])
-    devices, runs = two_runs(*((low, mild) if worse == "mean" else (mild, low)))
+    devices, runs = bench_runs(*((low, mild) if worse == "mean" else (mild, low)))
     results, worst, highest = stress.judge_runs(devices, runs, ["a", "b"])
     assert worst[0] == worse
     assert worst[1][1:3] == ("xdut.x2.xqa", "Vce")
     assert worst[1][0] == pytest.approx(1.6 - 1.7)
+    # the stopped run keeps b at 1.0 V (Vce 1.3 V), so its worst is X1's nmos at 1.1 V of Vds
     assert [result[1][0] for result in results] == pytest.approx(
-        [-0.1, 0.2] if worse == "mean" else [0.2, -0.1])
+        [-0.1, 0.2, 0.22] if worse == "mean" else [0.2, -0.1, 0.22])
 
 
 @pytest.mark.parametrize("higher", ["mean", "frozen"])
 def test_highest_pin_from_either_run(higher):
     # pin b peaks at 2.05 V in one run and 1.95 V in the other; pin a stays at 1.9 V
     high, low = np.array([1.0, 2.05, 1.0, 1.0, 1.0]), np.array([1.0, 1.95, 1.0, 1.0, 1.0])
-    devices, runs = two_runs(*((high, low) if higher == "mean" else (low, high)))
+    devices, runs = bench_runs(*((high, low) if higher == "mean" else (low, high)))
     results, worst, highest = stress.judge_runs(devices, runs, ["a", "b"])
     assert highest[0] == higher
     assert highest[2] == pytest.approx(2.05)
-    assert sorted(result[2] for result in results) == pytest.approx([1.95, 2.05])
+    assert sorted(result[2] for result in results) == pytest.approx([1.9, 1.95, 2.05])
 
 
 def test_margin_and_pin_from_different_runs():
     # the frozen run holds the worst margin (vcc higher), the mean run the highest pin (a)
-    devices, runs = two_runs(np.full(5, 1.2), np.full(5, 1.0), vcc_mean=2.3, vcc_frozen=2.7, va_mean=2.0)
+    devices, runs = bench_runs(np.full(5, 1.2), np.full(5, 1.0), vcc_mean=2.3, vcc_frozen=2.7, va_mean=2.0)
     results, worst, highest = stress.judge_runs(devices, runs, ["a", "b"])
     assert (worst[0], highest[0]) == ("frozen", "mean")
     assert worst[1][0] == pytest.approx(1.6 - 1.7)
@@ -153,7 +157,7 @@ def test_margin_and_pin_from_different_runs():
 
 
 def test_missing_pin_fails():
-    devices, runs = two_runs(np.full(5, 1.0), np.full(5, 1.0))
+    devices, runs = bench_runs(np.full(5, 1.0), np.full(5, 1.0))
     with pytest.raises(ValueError, match="out0p"):
         stress.judge_runs(devices, runs, ["b", "out0p"])
     with pytest.raises(ValueError, match="no runs"):
@@ -170,12 +174,12 @@ XQout col h0p o vss npn13G2 Nx=1
 SIGNAL_NETS = {"inp": 1.3, "xdut.xn": 1.2, "xdut.e": 0.5, "xdut.h0p": 1.6, "xdut.r0": 2.5, "xdut.col": 1.9, "xdut.o": 0.8}
 
 
-def run_folder(tmp_path, vb_mean, vb_frozen, quad_vbc=(0.3, 0.3), **levels):
-    """Both runs of the stress bench; the quad's base sits quad_vbc over its collector in each."""
+def run_folder(tmp_path, vb_mean, vb_frozen, quad_vbc=(0.3, 0.3, 0.3), **levels):
+    """The three runs of the stress bench; the quad's base sits quad_vbc over its collector in each."""
     netlist = NETLIST.replace(".subckt top a b vcc vss\n", ".subckt top a b inp vcc vss\n" + SIGNAL_PATH)
     (tmp_path / "cells.spice").write_text("")
     (tmp_path / "run.sp").write_text(netlist.replace("Xdut a b vcc 0 top", "Xdut a b inp vcc 0 top"))
-    devices, runs = two_runs(vb_mean, vb_frozen, **levels)
+    devices, runs = bench_runs(vb_mean, vb_frozen, **levels)
     for (label, names, values), (_, raw), vbc in zip(runs, stress.RUNS, quad_vbc):
         path_levels = dict(SIGNAL_NETS, **{"xdut.s0": SIGNAL_NETS["xdut.h0p"] + vbc})
         columns = [np.full(values.shape[0], level) for level in path_levels.values()]
@@ -183,7 +187,7 @@ def run_folder(tmp_path, vb_mean, vb_frozen, quad_vbc=(0.3, 0.3), **levels):
     return tmp_path
 
 
-def test_main_prints_worst_over_both_runs(tmp_path, capsys):
+def test_main_prints_worst_over_every_run(tmp_path, capsys):
     # frozen: b dips to 0.8 V (Vce 1.5 V); mean: pin a rises to 1.95 V
     folder = run_folder(tmp_path, np.full(5, 1.0), np.array([1.0, 0.8, 1.0, 1.0, 1.0]),
                         va_mean=np.array([1.9, 1.9, 1.95, 1.9, 1.9]))
@@ -193,15 +197,26 @@ def test_main_prints_worst_over_both_runs(tmp_path, capsys):
     assert "worst xdut.x2.xqa Vce = 1.500 V with the clocks frozen" in lines[0]
 
 
-@pytest.mark.parametrize("quad_vbc", [(0.45, 0.35), (0.35, 0.45)])
-def test_main_prints_forward_vbc_over_both_runs(tmp_path, capsys, quad_vbc):
-    # the reset follower sits 0.2 V forward (r0 2.5 V, vcc 2.3 V) in both runs, under the quad
+@pytest.mark.parametrize("quad_vbc", [(0.45, 0.35, 0.3), (0.35, 0.45, 0.3), (0.3, 0.35, 0.45)])
+def test_main_prints_forward_vbc_over_every_run(tmp_path, capsys, quad_vbc):
+    # the reset follower sits 0.2 V forward (r0 2.5 V, vcc 2.3 V) in every run, under the quad
     folder = run_folder(tmp_path, np.full(5, 1.0), np.full(5, 1.0), quad_vbc=quad_vbc)
     stress.main(folder, ["a", "b"])
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1] == "vbc_forward_v = 0.4500"
     assert "highest in the quad (xdut.xqquad)" in lines[-2]
     assert "reset_follower 0.200" in lines[-2]
+
+
+def test_main_takes_the_stop_while_running(tmp_path, capsys):
+    # stopped: b dips to 0.75 V (Vce 1.55 V) and pin a rises to 1.97 V; frozen: b at 0.8 V (Vce 1.5 V)
+    folder = run_folder(tmp_path, np.full(5, 1.0), np.array([1.0, 0.8, 1.0, 1.0, 1.0]),
+                        vb_stopped=np.array([1.0, 1.0, 0.75, 1.0, 1.0]),
+                        va_stopped=np.array([1.9, 1.97, 1.9, 1.9, 1.9]))
+    stress.main(folder, ["a", "b"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-4:-2] == ["stress_margin_v = 0.0500", "output_peak_v = 1.9700"]
+    assert "worst xdut.x2.xqa Vce = 1.550 V with the clocks stopped while running" in lines[0]
 
 
 @pytest.mark.parametrize("raw", [raw for _, raw in stress.RUNS])
@@ -216,3 +231,61 @@ def test_main_fails_on_a_missing_or_garbled_run(tmp_path, raw):
         (folder / raw).write_bytes(blob[:-cut])
         with pytest.raises(ValueError, match="truncated"):
             stress.main(folder, ["a", "b"])
+
+
+# Restart deck and the four stopped states
+
+PINS = [f"out{channel}{side}" for channel in range(4) for side in "pn"]
+LINES = [f"xdut.r{channel}" for channel in range(4)]
+
+
+def restart_raw(path, peaks):
+    """A restart record whose pins rest at 1.0 V and each peak once at the given level."""
+    names = ["time"] + PINS + LINES
+    time = np.linspace(0, 1e-9, 6)
+    columns = [time]
+    for index, name in enumerate(PINS + LINES):
+        wave = np.full(6, 1.0 if name in PINS else 2.5)
+        wave[1 + index % 5] = peaks.get(name, wave[0])
+        columns.append(wave)
+    write_raw(path, names, np.column_stack(columns))
+
+
+@pytest.mark.parametrize("high, low", [("out3n", "out0p"), ("out0p", "out3n")])
+def test_restart_prints_the_highest_pin(tmp_path, capsys, high, low):
+    restart_raw(tmp_path / "restart.raw", {high: 1.31, low: 1.27, "xdut.r2": 2.95})
+    stress.restart_main(tmp_path, PINS, LINES)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "output_peak_v = 1.3100"
+    assert "xdut.r2 2.950" in lines[0] and "xdut.r0 2.500" in lines[0]
+
+
+def test_restart_fails_on_a_missing_pin_or_record(tmp_path):
+    with pytest.raises(ValueError, match="no raw file"):
+        stress.restart_main(tmp_path, PINS, LINES)
+    restart_raw(tmp_path / "restart.raw", {})
+    with pytest.raises(ValueError, match="out9p"):
+        stress.restart_main(tmp_path, PINS + ["out9p"], LINES)
+    blob = (tmp_path / "restart.raw").read_bytes()
+    (tmp_path / "restart.raw").write_bytes(blob[:-12])
+    with pytest.raises(ValueError, match="truncated"):
+        stress.restart_main(tmp_path, PINS, LINES)
+
+
+@pytest.mark.parametrize("worst", range(4))
+def test_states_take_the_worst_stopped_state(tmp_path, capsys, worst):
+    # each state dips b to its own level; the worst state dips it to 0.75 V (Vce 1.55 V)
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(NETLIST.replace(".subckt top a b vcc vss\n", ".subckt top a b inp vcc vss\n"
+                                                     + SIGNAL_PATH).replace("Xdut a b vcc 0 top", "Xdut a b inp vcc 0 top"))
+    names, _ = bench_runs(np.full(5, 1.0), np.full(5, 1.0))[1][0][1:]
+    for index, (_, raw) in enumerate(stress.STOP_STATES):
+        dip = 0.75 if index == worst else 0.9 - 0.02 * index
+        values = np.column_stack([np.linspace(0, 1e-9, 5), np.full(5, 2.3), np.full(5, 1.9),
+                                  np.array([1.0, dip, 1.0, 1.0, 1.0]), np.full(5, 1.1), np.full(5, 0.6)]
+                                 + [np.full(5, level) for level in SIGNAL_NETS.values()] + [np.full(5, 1.9)])
+        write_raw(tmp_path / raw, names + list(SIGNAL_NETS) + ["xdut.s0"], values)
+    stress.main(tmp_path, ["a", "b"], stress.STOP_STATES)
+    lines = capsys.readouterr().out.splitlines()
+    assert "stress_margin_v = 0.0500" in lines
+    assert f"with the {stress.STOP_STATES[worst][0]}" in lines[0]

@@ -52,6 +52,7 @@ save i(vclk) v(vcc) v(vbt) ckip ckin ckqp ckqn s0 s1 s2 s3 r0 r1 r2 r3
 + xclk.iin_ba xclk.iin_bb xclk.qin_ba xclk.qin_bb xclk.iin_ea xclk.iin_eb xclk.qin_ea xclk.qin_eb
 + xclk.ist_ea xclk.ist_eb xclk.qst_ea xclk.qst_eb xclk.ds0 xclk.ds1 xclk.ds2 xclk.ds3
 + xclk.irs_p xclk.irs_n xclk.qrs_p xclk.qrs_n xclk.irs_e xclk.qrs_e
++ xclk.irs_ea xclk.irs_eb xclk.qrs_ea xclk.qrs_eb
 + xclk.iin_ua1 xclk.iin_ub1 xclk.qin_ua1 xclk.qin_ub1 xclk.ist_ua1 xclk.ist_ub1 xclk.qst_ua1 xclk.qst_ub1 xclk.irs_u1 xclk.qrs_u1
 tran 0.25p 1n 0 0.5p
 
@@ -221,12 +222,12 @@ let u = v(xclk.qst_eb) - v(xclk.qbuf_p)
 let w = (w + u + abs(w - u))/2
 let veb_steer = vecmax(w)
 echo "veb_steer = $&veb_steer"
-let w = v(xclk.irs_p) - v(xclk.irs_e)
-let u = v(xclk.irs_n) - v(xclk.irs_e)
+let w = v(xclk.irs_p) - v(xclk.irs_ea)
+let u = v(xclk.irs_n) - v(xclk.irs_eb)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qrs_p) - v(xclk.qrs_e)
+let u = v(xclk.qrs_p) - v(xclk.qrs_ea)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qrs_n) - v(xclk.qrs_e)
+let u = v(xclk.qrs_n) - v(xclk.qrs_eb)
 let w = (w + u + abs(w - u))/2
 let vce_reset = vecmax(w)
 echo "vce_reset = $&vce_reset"
@@ -239,12 +240,12 @@ let u = v(xclk.qbuf_p) - v(xclk.qrs_n)
 let w = (w + u + abs(w - u))/2
 let vbc_reset = vecmax(w)
 echo "vbc_reset = $&vbc_reset"
-let w = v(xclk.irs_e) - v(xclk.ibuf_n)
-let u = v(xclk.irs_e) - v(xclk.ibuf_p)
+let w = v(xclk.irs_ea) - v(xclk.ibuf_n)
+let u = v(xclk.irs_eb) - v(xclk.ibuf_p)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qrs_e) - v(xclk.qbuf_n)
+let u = v(xclk.qrs_ea) - v(xclk.qbuf_n)
 let w = (w + u + abs(w - u))/2
-let u = v(xclk.qrs_e) - v(xclk.qbuf_p)
+let u = v(xclk.qrs_eb) - v(xclk.qbuf_p)
 let w = (w + u + abs(w - u))/2
 let veb_reset = vecmax(w)
 echo "veb_reset = $&veb_reset"

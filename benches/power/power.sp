@@ -40,6 +40,7 @@ Cw_o3n h3n vss 5f
 * The rest follows benches/circuit.inc and benches/fixture.inc line for line, with the one VCC
 * source split into four. tests/test_power.py checks that every other line is here.
 .param fclock=16e9 tramp=0.25n vclock=0.3 tclock=0 frozen_i=0 frozen_q=0 phase_q=0
+.param tstop=1 trestart=2 tblend=25p stop_i=0 stop_q=0
 
 * supplies, one for each block, all at {vdd}
 VCC_BIAS vcc_bias 0 {vdd}
@@ -48,11 +49,20 @@ VCC_CORE vcc_core 0 {vdd}
 VCC_OUT vcc_out 0 {vdd}
 Xdut inp inn ckip ckin ckqp ckqn out0p out0n out1p out1n out2p out2n out3p out3n vicm vckcm vcc_bias vcc_clock vcc_core vcc_out 0 disquad_blocks
 
-* quadrature clocks, Q lags I by 90 degrees
-Bckip eckip vckcm V = vclock*frozen_i*(1 - min(max((time-tclock)/tramp, 0), 1)) + vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
-Bckin eckin vckcm V = -vclock*frozen_i*(1 - min(max((time-tclock)/tramp, 0), 1)) - vclock*min(max((time-tclock)/tramp, 0), 1)*cos(2*pi*fclock*time)
-Bckqp eckqp vckcm V = vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1)) + vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time - pi*({phase_q})/180)
-Bckqn eckqn vckcm V = -vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1)) - vclock*min(max((time-tclock)/tramp, 0), 1)*sin(2*pi*fclock*time - pi*({phase_q})/180)
+* quadrature clocks, Q lags I by 90 degrees. In each source the first term is the level held
+* before the start, the second the running sine and the third the level held in a stop.
+Bckip eckip vckcm V = vclock*frozen_i*(1 - min(max((time-tclock)/tramp, 0), 1))
++ + vclock*min(max((time-tclock)/tramp, 0), 1)*(1 - min(max((time-tstop)/tblend, 0), 1) + min(max((time-trestart)/tblend, 0), 1))*cos(2*pi*fclock*time)
++ + vclock*stop_i*min(max((time-tclock)/tramp, 0), 1)*(min(max((time-tstop)/tblend, 0), 1) - min(max((time-trestart)/tblend, 0), 1))
+Bckin eckin vckcm V = -vclock*frozen_i*(1 - min(max((time-tclock)/tramp, 0), 1))
++ - vclock*min(max((time-tclock)/tramp, 0), 1)*(1 - min(max((time-tstop)/tblend, 0), 1) + min(max((time-trestart)/tblend, 0), 1))*cos(2*pi*fclock*time)
++ - vclock*stop_i*min(max((time-tclock)/tramp, 0), 1)*(min(max((time-tstop)/tblend, 0), 1) - min(max((time-trestart)/tblend, 0), 1))
+Bckqp eckqp vckcm V = vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1))
++ + vclock*min(max((time-tclock)/tramp, 0), 1)*(1 - min(max((time-tstop)/tblend, 0), 1) + min(max((time-trestart)/tblend, 0), 1))*sin(2*pi*fclock*time - pi*({phase_q})/180)
++ + vclock*stop_q*min(max((time-tclock)/tramp, 0), 1)*(min(max((time-tstop)/tblend, 0), 1) - min(max((time-trestart)/tblend, 0), 1))
+Bckqn eckqn vckcm V = -vclock*frozen_q*(1 - min(max((time-tclock)/tramp, 0), 1))
++ - vclock*min(max((time-tclock)/tramp, 0), 1)*(1 - min(max((time-tstop)/tblend, 0), 1) + min(max((time-trestart)/tblend, 0), 1))*sin(2*pi*fclock*time - pi*({phase_q})/180)
++ - vclock*stop_q*min(max((time-tclock)/tramp, 0), 1)*(min(max((time-tstop)/tblend, 0), 1) - min(max((time-trestart)/tblend, 0), 1))
 Rsckip eckip ckip 50
 Rsckin eckin ckin 50
 Rsckqp eckqp ckqp 50

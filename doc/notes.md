@@ -421,3 +421,56 @@ The power deck (`benches/power/power.sp`) repeats the demux fixture's sources li
 ## Layout builds that raced on one temporary file
 
 A clean-clone CI run at d875cf9 failed in its fault stage: the build of `half_degeneration_model` stopped with `FileNotFoundError: /tmp/pnpMPA_code_pre.py`. The kit's PCell library preprocesses some device modules into a file of a fixed name under the temporary folder and removes that file once loaded, and signoff builds its faults side by side, so one build removed the file that another was loading. No circuit was at fault. `make layout` now gives KLayout a temporary folder under its own build folder, so builds of separate copies no longer share the file.
+
+## Clocks that stop while they run
+
+The frozen start holds the clocks in one state from the operating point, where every pair has already rebalanced, so it never sees the moment a running clock stops. The stress bench now has a third transient for it. The clocks run from the start, blend in 25 ps into one stopped state at 0.5 ns, when I is at its positive peak, and run again at 0.875 ns. The stop and restart are in `benches/circuit.inc` (`tstop`, `trestart`, `tblend`, `stop_i`, `stop_q`), and every other bench keeps running clocks.
+
+On the circuit of 48d25be, with the stop in `benches/circuit.inc`, a scratch deck at fast_cold that stopped I at its positive and Q at its negative peak for 2 ns reproduced the figures that the review gave. The reset lines r0 and r1 reached 3.05 and 3.06 V just after the stop (2.90 V running), r3 3.08 V after the restart, the pins 1.408 V, and a steering driver 1.656 V of Vce. The peaks came within 0.1 ns of the stop and of the restart, and the input stages had rebalanced 0.2 ns after the stop, so a stop of 0.5 ns gave the same peaks (1.414 V, 1.657 V). The same deck with each of the four stopped states gave this (margin in V, pin peak in V, worst device):
+
+| I | Q | fast_cold margin | fast_cold peak | fast_cold worst | fast_hot margin | fast_hot peak | fast_hot worst |
+|---|---|---|---|---|---|---|---|
+| + | + | −0.064 | 1.418 | steering driver, Vce 1.664 V | 0.045 | 1.420 | output follower, Vce 1.555 V |
+| + | − | −0.057 | 1.414 | steering driver, Vce 1.657 V | 0.062 | 1.412 | output follower, Vce 1.538 V |
+| − | + | −0.035 | 1.390 | output follower, Vce 1.635 V | −0.015 | 1.389 | output follower, Vce 1.615 V |
+| − | − | −0.142 | 1.398 | output follower, Vce 1.742 V | −0.071 | 1.397 | output follower, Vce 1.671 V |
+
+Two things go wrong. Every driver is switched fully by the clock, and its static swing is larger than the swing that its load passes at 16 GHz (the reset drivers' collectors 1.34 V apart when switched, 0.87 V at the running peak at fast_cold). A stop leaves each pair switched until its input stage rebalances, about 0.15 ns, so the off collector rises to VCC and the line follows it past its running peak. The reset lines then lift the hold nodes and the pins. The second is new. With I and Q both stopped at their negative peaks, s2 stays the highest line for about 40 ps while r2 sits at its trough, so channel 2 integrates for more than two windows with nothing to reset it. Its hold node falls until the reset follower catches it at the reset line's trough less a VBE, its pin reaches 0.32 V, and the output follower's collector, which follows VCC, leaves it 1.742 V of Vce. The review had kept the state with Q at its negative peak, which is not the worst.
+
+The fix was built in steps, each run with the scratch deck of the four states at both fast corners:
+
+| Step | fast_cold margin (V), worst device | fast_cold pin peak (V) | fast_hot margin (V) |
+|---|---|---|---|
+| One diode-connected npn13G2 each way between every driver's collectors, and the reset pairs' emitter legs below | −0.029, output follower Vce 1.629 V (I −, Q −) | 1.278 | 0.040 |
+| Output follower's collector resistor from 300 to 350 Ω | 0.049, reset clamp reverse Veb 0.951 V | 1.278 | 0.122 |
+| Two diodes each way in the reset clamps | 0.055, steering clamp reverse Veb 0.946 V | 1.262 | 0.126 |
+| Two diodes each way in the steering clamps | 0.086, reset clamp reverse Veb 0.914 V | 1.262 | 0.127 |
+
+The clamp holds the collectors' difference near one VBE, which sits at about the running peak and follows it over temperature as the running swing does. Because it is differential, the collectors' mean and with it the line means do not move, unlike the clamps to VCC of quad attempt 3. One diode's reverse Veb is the other's forward drop, so the clamp lives within about 0.1 V of the 1.0 V BVEBO. With one diode each way the steering clamp reached 0.966 V of reverse Veb at slow_cold and 2.625 V (stress bench), which is why each direction has two. The clamps take 6 % off the reset collectors' running swing and 9 % off the steering collectors' at fast_cold. The larger collector resistor of the output follower lowers its collector by 0.1 V, which its forward Vbc affords (0.06 V in the demux bench before the change).
+
+With the final clamps, `make stop-states` gave the four states as follows (the same deck, stop from 0.5 to 0.875 ns):
+
+| I | Q | fast_cold margin | fast_cold peak | fast_hot margin | fast_hot peak |
+|---|---|---|---|---|---|
+| + | + | 0.079 | 1.260 | 0.132 | 1.263 |
+| + | − | 0.086 | 1.262 | 0.142 | 1.262 |
+| − | + | 0.078 | 1.254 | 0.127 | 1.254 |
+| − | − | 0.062 | 1.260 | 0.131 | 1.260 |
+
+I and Q at their negative peaks leave the least margin at fast_cold (the output follower of h2p, 1.538 V of Vce), and the pin peaks lie within 8 mV of each other, so the stress bench keeps that state. The same target runs the stress bench over 16 mismatch samples at fast_cold, which gave margins of 0.024 to 0.076 V (the worst is the same output follower at 1.576 V) and pin peaks of 1.251 to 1.278 V, and with the weakest and strongest clocks of the datasheet's range (424 and 848 mVppd), which gave 0.068 and 0.057 V with pin peaks of 1.245 and 1.267 V.
+
+The planted fault `tests/faults/unclamped_drivers.patch` leaves the clamps out. On a patched copy with single-diode steering clamps, the stress bench gave −0.056 V at fast_cold and pin peaks of 1.339 to 1.387 V at the five corners.
+
+## Reset pairs in mismatch draws
+
+The reset drivers have a common tail, so a mismatch draw of the input stage, the loads or the pair itself meets the pair's whole static gain when the clocks are frozen. Each reset pair now has two 20 Ω rppd in parallel (10 Ω) in each emitter leg above the common tail, which takes its static gain (load over emitter resistance, 122 Ω over about 5 Ω) from about 23 to about 8, and 2 pF between the leg emitters, 5 Ω at 16 GHz, so the running clock still switches it fully. The legs lower the common tail by about 55 mV, and the tail sinks' forward Vbc reached 0.45 V at slow_cold in the stress bench's stop, at 2.625 V.
+
+`benches/restart.sp` runs the frozen start alone for 1 ns (clocks ramped in from 0.1 ns), and its row holds the pin peak over 16 mismatch samples at fast_cold. On the circuit of 48d25be it gave 1.247 to 1.312 V, sample 15 the highest, and the same deck at the stress bench's old length (held to 0.4 ns, 1.4 ns in all) gave 1.248 to 1.311 V. The review had 1.255 to 1.321 V from the whole stress bench, sample 15 the highest too. With the reset pairs' legs and the clamps, it gave 1.195 to 1.223 V at the same step as the second line of the table above.
+
+## Stress bench length
+
+The mean and frozen transients hold the clocks for 0.1 ns and run 1.0 ns, where they held them for 0.4 ns and ran 1.4 ns, and the stop restarts at 0.875 ns and ends at 1.2 ns. On the circuit with single-diode steering clamps, both lengths gave the same figures within 2 mV at tt, slow_cold and fast_cold (for example 0.0361 against 0.0345 V and 1.2588 against 1.2587 V at slow_cold).
+
+## Faults at one core each
+
+signoff runs every fault at once and gives each the machine's cores divided by their number. With five faults on eight cores each had one core, and the degeneration fault on the model's row would have run the whole model bench, about 4 minutes a corner, five corners in a row. The model's gain at 1 GHz comes from its block runs alone, so the bench `model_blocks` runs those alone (about a minute a corner) and the row model_gain_1g reads it. The model bench still runs the same block runs for its own figures.
