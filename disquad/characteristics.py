@@ -29,6 +29,7 @@ UNITS = {
     "demux.spread_instant_ps": "ps",
     "mismatch.line_spread_mv": "mV",
     "stress.vbc_forward_v": "V",
+    "model.gain_1g_db": "dB",
 }
 
 
