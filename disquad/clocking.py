@@ -688,7 +688,7 @@ def parser():
     start.add_argument("--read", type=float, required=True, help="read delay after each window centre in s")
     run = commands.add_parser("run", allow_abbrev=False, help="every clock run, then the table")
     run.add_argument("--out", required=True, help="work folder")
-    run.add_argument("--jobs", type=int, default=2, help="simulations at a time, at most 2")
+    run.add_argument("--jobs", type=int, default=2, help="simulations at a time, each on one core")
     run.add_argument("--signoff", default="signoff")
     run.add_argument("--config", default=CONFIG)
     run.add_argument("--ends-with-samples", action="store_true",
@@ -769,7 +769,7 @@ def run_all(args):
     # The nominal phase sweep goes first, because it sets the phase errors of the 16-sample runs.
     nominal = phase_tasks()
     other = start_tasks() + amplitude_tasks(args.ends_with_samples)
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         list(pool.map(work, nominal))
         sampled = phase_sample_tasks(sample_points(phase_slopes(nominal)))
         queue = sorted(sampled + other, key=weight, reverse=True)
