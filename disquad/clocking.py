@@ -296,7 +296,8 @@ def collect(task, out):
         if task.exit not in (None, 0) or errors:
             raise ValueError(f"signoff sim exit {task.exit}: " + ("; ".join(errors) or f"see {log_path.relative_to(ROOT)}"))
         return
-    missed = [name for name, row in rows.items() if row["status"] == "missed"]
+    # a missed stretch row gates nothing, so signoff sim still exits 0 on it
+    missed = [name for name, row in rows.items() if row["status"] == "missed" and name not in STRETCH]
     if task.exit is not None and bool(missed) != (task.exit == 1):
         raise ValueError(f"signoff sim exit {task.exit}, rows missed: {', '.join(missed) or 'none'}")
 

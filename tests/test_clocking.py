@@ -190,3 +190,33 @@ def test_rows_of_one_corner_are_judged_only_there():
     assert clocking.judged(rows, "power", "tt")
     assert not clocking.judged(rows, "power", "fast_cold")
     assert clocking.judged(rows, "gain_1g", "fast_cold")
+
+
+def amplitude_run(out, bench, row_line, exit_status):
+    """One finished amplitude run at slow_hot, its log and its run folder."""
+    task = clocking.Task("amplitude_run", "amplitude", bench, "slow_hot", (("vclock", 0.424),))
+    point = out / "runs" / task.name / "spec" / bench / "slow_hot_vclock_0.424"
+    point.mkdir(parents=True)
+    (point / "run.log").write_text("")
+    (point / "post.log").write_text("feedthrough_db = -29.4\n")
+    (out / "logs").mkdir()
+    (out / "logs" / f"{task.name}.txt").write_text(row_line + "\n")
+    task.exit = exit_status
+    return task
+
+
+def test_missed_stretch_row_with_exit_zero_is_a_result(tmp_path):
+    task = amplitude_run(tmp_path, "feedthrough",
+                         "row feedthrough, missed on the schematic: -29.4 dB (at most -30) at slow_hot vclock=0.424", 0)
+    clocking.collect(task, tmp_path)
+    assert task.result["rows"]["feedthrough"]["status"] == "missed"
+
+
+@pytest.mark.parametrize("exit_status", [0, 1])
+def test_exit_that_disagrees_with_the_rows_fails(tmp_path, exit_status):
+    # a missed binding row must come with exit 1, a met one with exit 0
+    line = ("row hd3, missed on the schematic: -29.4 dBc (at most -30) at slow_hot vclock=0.424" if exit_status == 0
+            else "row hd3, met on the schematic: -35.0 dBc (at most -30) at slow_hot vclock=0.424")
+    task = amplitude_run(tmp_path, "hd3", line, exit_status)
+    with pytest.raises(ValueError, match="rows missed"):
+        clocking.collect(task, tmp_path)
