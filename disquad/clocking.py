@@ -45,9 +45,12 @@ PHASE_SWEEP = (-2, -1, 0, 1, 2)
 MISMATCH_LIMIT_DB = 0.3
 SAMPLES = 16
 
-# the 16-sample figures at zero phase error and nominal amplitude, from the last full run
+# The 16-sample figures at zero phase error that the phase runs are measured from, and that place
+# their phase errors. They are from the full run at 7f53925, before the clock drivers were clamped.
+# The final run gives 0.190 dB and 0.094 ps, which would put the phase limits about 0.1 degree wider.
 REFERENCE_MISMATCH_DB = 0.208
 REFERENCE_SKEW_PS = 0.078
+REFERENCE_OFFSET_MV = 11.0
 
 RUN_MINUTES = 90
 FAILED = "failed"
@@ -410,7 +413,8 @@ def phase_section(nominal, sampled):
              "Mismatch bench at tt, 15.125 GHz, with Q's phase error phase_q (positive when Q lags I by "
              "more than 90 degrees) on both Q sources. Nominal netlist first, then 16 mismatch samples "
              f"at one phase error of each sign. The 16-sample figures at zero phase error ({REFERENCE_MISMATCH_DB} dB "
-             f"and {REFERENCE_SKEW_PS} ps) are reused from the last full run and were not rerun.", "",
+             f"and {REFERENCE_SKEW_PS} ps) are from the full run at commit 7f53925, before the clock drivers were "
+             f"clamped, and were not rerun; the final run gives 0.190 dB and 0.094 ps.", "",
              "| Phase error (deg) | Netlist | Gain mismatch (dB) | Skew (ps) | Offset spread (mV) | Rows missed |",
              "|---|---|---|---|---|---|"]
     for task in nominal + sampled:
@@ -423,7 +427,7 @@ def phase_section(nominal, sampled):
         lines.append(f"| {signed(task.value('phase_q'))} | {kind} | {max(figures['gain_mismatch_db']):.4f} | "
                      f"{max(figures['skew_ps']):.4f} | {max(figures['offset_spread_mv']):.3f} | "
                      f"{', '.join(missed) or 'none'} |")
-    lines.append(f"| 0 | worst of 16 samples, last full run | {REFERENCE_MISMATCH_DB} | {REFERENCE_SKEW_PS} | 11.0 | offset_spread |")
+    lines.append(f"| 0 | worst of 16 samples, full run at 7f53925 | {REFERENCE_MISMATCH_DB} | {REFERENCE_SKEW_PS} | {REFERENCE_OFFSET_MV} | offset_spread |")
 
     slopes = phase_slopes(nominal)
     lines += ["", "| Figure | Q late (phase_q > 0) | Q early (phase_q < 0) |", "|---|---|---|"]
@@ -478,12 +482,12 @@ def row_value(task, name):
 
 # worst figures at nominal amplitude in the last full run (Disquad datasheet, Performance, and the
 # open items), which the target does not rerun
-LAST_RUN = {("gain_1g", "slow_hot"): "-5.58", ("gain_1g", "fast_cold"): "-1.58", ("demux", "slow_hot"): "41.9",
-            ("bandwidth", "slow_hot"): "33.7", ("hd3", "slow_hot"): "-36.6", ("feedthrough", "slow_hot"): "-31.4",
-            ("stress", "fast_cold"): "0.068", ("output_peak", "fast_cold"): "1.280",
-            ("vbc_forward", "fast_cold"): "0.462", ("hold_window", "slow_hot"): "3.15 MISSED",
-            ("hold_window", "fast_cold"): "2.01 MISSED", ("gain_mismatch", "tt"): "0.208", ("skew", "tt"): "0.078",
-            ("offset_spread", "tt"): "11.0 MISSED"}
+LAST_RUN = {("gain_1g", "slow_hot"): "-5.50", ("gain_1g", "fast_cold"): "-1.42", ("demux", "slow_hot"): "42.1",
+            ("demux", "fast_cold"): "55.9", ("bandwidth", "slow_hot"): "33.1", ("hd3", "slow_hot"): "-36.3",
+            ("feedthrough", "slow_hot"): "-30.0", ("stress", "fast_cold"): "0.062", ("output_peak", "fast_cold"): "1.260",
+            ("vbc_forward", "fast_cold"): "0.442", ("vbc_forward", "slow_hot"): "0.382",
+            ("hold_window", "slow_hot"): "2.99 MISSED", ("hold_window", "fast_cold"): "1.62 MISSED",
+            ("gain_mismatch", "tt"): "0.190", ("skew", "tt"): "0.094", ("offset_spread", "tt"): "10.0 MISSED"}
 
 ROW_ORDER = ("gain_1g", "demux", "demux_tt", "power", "bandwidth", "hd3", "feedthrough", "stress", "output_peak",
              "vbc_forward", "gain_mismatch", "skew", "offset_spread", "hold_window")
