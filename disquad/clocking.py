@@ -640,9 +640,10 @@ def start_section(tasks):
 def write_table(out, sections, tasks, record, config):
     failed = [task for task in tasks if task.error]
     core_minutes = sum(task.seconds for task in tasks) / 60
+    at_a_time = f", {record['jobs']} at a time" if "jobs" in record else ""
     lines = ["# Clock requirements", "",
              f"From `make clock-requirements` at {record['commit']}, configuration {config}. "
-             f"{len(tasks)} signoff sim runs, one core each, two at a time: {record['wall'] / 60:.1f} minutes of wall time "
+             f"{len(tasks)} signoff sim runs, one core each{at_a_time}: {record['wall'] / 60:.1f} minutes of wall time "
              f"and {core_minutes:.1f} core-minutes of simulation. The runs read the working tree, in which these "
              f"files that they use differ from the commit: {', '.join(record['changed']) or 'none'}. Every figure is "
              "from the extracted core and output followers with the schematic clock buffer and bias mirror, as in "
@@ -780,7 +781,7 @@ def run_all(args):
         queue = sorted(sampled + other, key=weight, reverse=True)
         list(pool.map(work, queue))
 
-    record = {"wall": time.monotonic() - begin, "commit": commit, "changed": changed,
+    record = {"wall": time.monotonic() - begin, "commit": commit, "changed": changed, "jobs": max(1, args.jobs),
               "tasks": [{"name": task.name, "seconds": task.seconds, "exit": task.exit,
                          "error": task.error if not task.result or task.bench == "clock_start" else ""}
                         for task in nominal + sampled + other]}
