@@ -154,6 +154,7 @@ RAMP_RUNS := build/ramp/signoff
 
 supply-ramp: setup layout
 	$(SIGNOFF) validate $(RAMP_CONFIG)
+	$(SIGNOFF) sim $(RAMP_CONFIG) supply_sweep --corner fast_cold,fast_hot -j 2 --out build/ramp/sweep; test $$? -le 1
 	$(SIGNOFF) sim $(RAMP_CONFIG) supply_ramp --corner fast_cold,fast_hot --at tsupply=$(RAMP_TIMES) -j 3 \
 		--out $(RAMP_RUNS); status=$$?; \
 		$(PYTHON) -m disquad.ramp table $(RAMP_RUNS) --corners fast_cold,fast_hot --ramps $(RAMP_TIMES) \

@@ -19,6 +19,9 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 RUNS = (("clocks at their mean", "mean.raw"), ("clocks frozen", "frozen.raw"),
         ("clocks stopped while running", "stopped.raw"))
 
+# the operating points of benches/supply_sweep.sp
+SUPPLY_SWEEP = (("supply swept from 0.5 V", "sweep.raw"),)
+
 # the four stopped states of benches/stop_states.sp
 STOP_STATES = (("I and Q stopped at their positive peaks", "stop_pp.raw"),
                ("I stopped at its positive, Q at its negative peak", "stop_pm.raw"),
@@ -323,8 +326,10 @@ if __name__ == "__main__":
             restart_main(folder, output_pins, [f"xdut.r{channel}" for channel in range(4)])
         elif sys.argv[1:] == ["states"]:
             main(folder, output_pins, STOP_STATES)
+        elif sys.argv[1:] == ["sweep"]:
+            main(folder, output_pins, SUPPLY_SWEEP)
         elif sys.argv[1:]:
-            raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}; give none, 'restart' or 'states'")
+            raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}; give none, 'restart', 'states' or 'sweep'")
         else:
             main(folder, output_pins)
     except ValueError as error:

@@ -289,3 +289,22 @@ def test_states_take_the_worst_stopped_state(tmp_path, capsys, worst):
     lines = capsys.readouterr().out.splitlines()
     assert "stress_margin_v = 0.0500" in lines
     assert f"with the {stress.STOP_STATES[worst][0]}" in lines[0]
+
+
+def test_supply_sweep_has_no_time_vector(tmp_path, capsys):
+    # a DC sweep's raw file starts with the swept source, not time; b dips to 0.7 V (Vce 1.6 V) at one point
+    (tmp_path / "cells.spice").write_text("")
+    (tmp_path / "run.sp").write_text(NETLIST.replace(".subckt top a b vcc vss\n", ".subckt top a b inp vcc vss\n"
+                                                     + SIGNAL_PATH).replace("Xdut a b vcc 0 top", "Xdut a b inp vcc 0 top"))
+    names = ["v(v-sweep)", "vcc", "a", "b", "xdut.mid", "xdut.nb"] + list(SIGNAL_NETS) + ["xdut.s0"]
+    values = np.column_stack([np.linspace(0.5, 2.3, 5), np.full(5, 2.3), np.full(5, 1.9),
+                              np.array([1.0, 1.0, 0.7, 1.0, 1.0]), np.full(5, 1.1), np.full(5, 0.6)]
+                             + [np.full(5, level) for level in SIGNAL_NETS.values()] + [np.full(5, 1.9)])
+    write_raw(tmp_path / "sweep.raw", names, values)
+    stress.main(tmp_path, ["a", "b"], stress.SUPPLY_SWEEP)
+    lines = capsys.readouterr().out.splitlines()
+    assert "stress_margin_v = 0.0000" in lines
+    assert "with the supply swept from 0.5 V" in lines[0]
+    (tmp_path / "sweep.raw").unlink()
+    with pytest.raises(ValueError, match="no raw file"):
+        stress.main(tmp_path, ["a", "b"], stress.SUPPLY_SWEEP)
