@@ -6,9 +6,10 @@ Disquad supply-ramp testbench, VCC from 0 to vdd with the clocks running from th
 * margin and the pins peaked up to 5 mV lower, and the clock buffer and output followers were
 * within 1 mV (1 ns ramp at fast_cold and fast_hot).
 
-* VCC ramps linearly from 0 to vdd over tsupply and then holds for tsettle. The device stress
-* peaked within 2 ns of the ramp's end, and the reset lines and pins then rose to their running
-* levels from below with about 2.4 ns, so 15 ns leaves the pins a few mV short of them.
+* VCC ramps linearly from 0 to vdd over tsupply and then holds for tsettle. The worst device
+* stress came before the ramp's end, or within 0.12 ns of it for a 1 ns ramp, and the reset lines
+* then settled with about 2.4 ns. The pins were highest 0.2 to 13 ns after the ramp, so 15 ns
+* more covers them.
 .param tsupply=10n tsettle=15n
 Vramp ramp 0 pwl(0 0 {tsupply} {vdd} {tsupply + tsettle} {vdd})
 

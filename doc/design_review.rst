@@ -14,7 +14,10 @@ clock input stages were changed for stopped clocks. Cases 30 to 34 and 38 came f
 the drawn core, and "layout run" is `.ci/run` in a clean clone at commit 25c12b1, after the core
 was redrawn for them and the output follower was drawn. Cases 35 to 37 came from the same
 review, on the model, and "integration run" is `.ci/run` in a clean clone at commit
-7565f61, after the model took its parameters from block runs.
+7565f61, after the model took its parameters from block runs. Cases 39, 40, 45, 47 and 49 came
+from a review of the clock work and of the revised clock plan, and "stop run" is `.ci/run` in a
+clean clone at commit 58bac22, after the clock drivers were clamped for clocks that stop while
+they run.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +54,7 @@ review, on the model, and "integration run" is `.ci/run` in a clean clone at com
      - About 150 Ω of rppd in each output follower's collector. The stress bench starts with the
        clocks stopped.
      - stress row
-     - built; now 300 Ω at 2 mA with a 1 pF bypass (case 22)
+     - built; now 350 Ω at 2 mA with a 1 pF bypass (cases 22 and 39)
    * - 4
      - Quadrature sine sources cannot both start at their mean, so the reset coupling capacitors
        start 0.4 V off and recover over about 1.2 ns, while records started at 0.3 ns.
@@ -352,3 +355,57 @@ review, on the model, and "integration run" is `.ci/run` in a clean clone at com
      - DRC, LVS and every row on the extracted core; gain_mismatch, 16 samples
      - built; about 55 fF more wiring per node and 6.2 fF between P and N, channels within
        0.23 fF; the comparison with the per-node blocks is in the design notes
+   * - 39
+     - A clock that stops while it runs leaves every driver switched until its input stage
+       rebalances, and each driver's static swing is larger than the swing that its load passes
+       at 16 GHz. At fast_cold the reset lines passed their running peak by 0.16 V, the pins
+       reached 1.418 V and a steering driver 1.661 V of Vce. The stress bench never saw it.
+     - serious
+     - Two diode-connected HBTs each way between every driver's collectors hold the swing near
+       its running peak. The stress bench runs the clocks, stops them and runs them again. With
+       I and Q stopped at their negative peaks one channel holds its window for about 40 ps with
+       its reset line low, so the output follower's collector resistor went from 300 to 350 Ω.
+     - stress and output_peak at five corners with three starts; the fault unclamped_drivers
+     - built; 0.062 V and 1.264 V at worst (stop run); the four stopped states at both fast
+       corners, 16 samples and both clock amplitude ends at fast_cold by `make stop-states`
+       (design notes); the fault takes the pins to 1.36 V
+   * - 40
+     - The reset pairs have a common tail and no degeneration, so a mismatch draw switches them
+       when the clocks are frozen. Over 16 samples at fast_cold the frozen start took the pins to
+       1.255 to 1.321 V.
+     - serious
+     - About 10 Ω in each emitter leg above the common tail, a 1 ns deck of the frozen start
+       alone, and an own row on its pin peak over 16 samples at fast_cold.
+     - restart_peak, 16 samples at fast_cold
+     - built; 1.200 to 1.223 V (stop run), against 1.247 to 1.312 V from the same deck on the
+       circuit before the change
+   * - 45
+     - A supply that ramps from 0 to 2.625 V in 10 ns at fast_cold overstresses an output
+       follower, and no figure says how slow a ramp is safe.
+     - minor
+     - The datasheet states the supply ramp condition from a run at each ramp.
+     - `make supply-ramp`, recorded in the datasheet
+     - built; at fast_hot ramps of 10 ns and slower stay within every rating; at fast_cold none
+       does, because the output followers sit cut off with 1.602 V of Vce while VCC passes
+       about 1.65 V, 2 mV over the limit even in the operating points (`make supply-ramp` at
+       508758f and 58bac22); the datasheet states both
+   * - 47
+     - 10 Ω per reset-pair leg alone cuts the share of time that the pair is fully switched, the
+       reset swing and the hold nodes' start, and takes the quad's forward Vbc to 0.50 to 0.52 V
+       at fast_cold.
+     - serious
+     - 2 pF between the two leg emitters bypasses the legs at 16 GHz (5 Ω), as on the steering
+       drivers.
+     - vbc_forward, gain_1g and demux at the cold corners; restart_peak
+     - built; vbc_forward 0.442 V at fast_cold and 0.429 V at slow_cold, gain_1g −4.67 dB at
+       slow_cold (stop run); the reset line's amplitude at tt fell from 0.315 to 0.289 V, 3 % from
+       the legs and 6 % from the clamps (clock buffer testbench)
+   * - 49
+     - The stop, the restart row and the read clock would take the sign-off from 162 to 195 to
+       250 core-minutes.
+     - serious
+     - A 1 ns frozen-only deck for the restart row, a stop of 0.375 ns, the bandwidth tones in one
+       stepped transient, and the model's block runs as their own bench for the degeneration
+       fault, which signoff runs on one core once there are five faults.
+     - the core-minutes and wall time in the README
+     - built; 109 core-minutes and 1111 s on 8 cores (stop run)

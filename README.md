@@ -12,20 +12,22 @@ Disquad is a 1-to-4 current-mode analog demultiplexer macro on IHP SG13G2 for an
 
 Channel m takes the current while its steering line S_m is the highest of the four (S0 = I+, S1 = Q+, S2 = I−, S3 = Q−, and Q lags I by 90°). Its reset line R_m has the phase of S_(m−1), so the hold node is recharged a quarter period before its window opens and stays untouched through the hold.
 
-Each window's width, and so each channel's gain, is set by where its steering line crosses its neighbours. The four lines are therefore AC-coupled through 1 pF onto one shared node VS through equal 2 kΩ units, so every line has the same mean whatever the clock drivers' offsets do. The drivers limit, and their split emitters are joined by a capacitor and no resistor, so each side's mean current is its own tail's with the clocks running or stopped and the lines do not step when the clocks start. The clock input stages are built the same way, so a clock source that stops at one of its peaks leaves every pair behind it balanced and charges none of the coupling capacitors. VICM, VS and VRB (the reset lines' rest level) are multiples of one VBE stacked from ground, so the hold nodes and output pins follow the devices below them rather than VCC. The design is described in `doc/`: the review of the plan is in `doc/design_review.rst` and the failures met on the way, with their cause and fix, are in `doc/notes.md`.
+Each window's width, and so each channel's gain, is set by where its steering line crosses its neighbours. The four lines are therefore AC-coupled through 1 pF onto one shared node VS through equal 2 kΩ units, so every line has the same mean whatever the clock drivers' offsets do. The drivers limit, and their split emitters are joined by a capacitor and no resistor, so each side's mean current is its own tail's with the clocks running or stopped and the lines do not step when the clocks start. The clock input stages are built the same way, so a clock source that stops at one of its peaks leaves every pair behind it balanced and charges none of the coupling capacitors. Two diode-connected HBTs each way between every driver's collectors hold each driver's swing near its running peak when a clock that runs stops or restarts, and the common-tail reset pairs have about 10 Ω in each emitter leg, bypassed by 2 pF, so that a mismatch draw cannot switch them while the clocks are frozen. VICM, VS and VRB (the reset lines' rest level) are multiples of one VBE stacked from ground, so the hold nodes and output pins follow the devices below them rather than VCC. The design is described in `doc/`: the review of the plan is in `doc/design_review.rst` and the failures met on the way, with their cause and fix, are in `doc/notes.md`.
 
 | Level | tt | slow_cold | fast_hot | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | VICM (V) | 1.30 | 1.31 | 1.28 | 1.23 | 1.37 |
-| VS (V) | 1.70 | 1.69 | 1.67 | 1.60 | 1.79 |
+| VS (V) | 1.70 | 1.68 | 1.67 | 1.60 | 1.79 |
 | VRB (V) | 2.37 | 2.32 | 2.33 | 2.25 | 2.49 |
-| held output common mode at the read (V) | 0.84 | 0.68 | 0.93 | 0.77 | 0.91 |
+| held output common mode at the read (V) | 0.82 | 0.67 | 0.91 | 0.76 | 0.90 |
 
-The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from the final run below. The four channels agree within 1 mV. Over the corners it spans 0.68 to 0.93 V. With VCC at 2.625 V no pin rises above 1.28 V, with the clocks at their mean, frozen at a peak or running.
+The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the record) and the held common mode of the output pins at the read instants (`output_cm_v`, lowest and highest channel), here from the final run below. The four channels agree within 1 mV. Over the corners it spans 0.67 to 0.91 V. With VCC at 2.625 V no pin rises above 1.27 V, with the clocks at their mean, frozen at a peak, running, or stopping while they run and starting again.
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, an electrical characteristics table of every printed figure over the corners, every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, the input, output, clock, power and area figures that a receiver designer integrates from, and the main curves, each naming its run. In the final run, `.ci/run` in a clean clone at commit 7565f61, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted, and the stress and output_peak rows hold with the clocks frozen at a peak before they start. The model now takes every parameter from block runs at its corner, and its gain at 7.125 GHz is within 0.02 to 0.49 dB of the transistors' (0.49 dB at slow_hot, against 0.5 dB). Its own gain at 1 GHz is −5.19 to −1.40 dB over the corners, and the halved degeneration resistor takes it out of range. Two rows of our own stay open. The channel offset spread is 11.0 mV against 5 mV (median 5.4 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 2.01 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints. `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
+The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, an electrical characteristics table of every printed figure over the corners, every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, the input, output, clock, supply, power and area figures that a receiver designer integrates from, and the main curves, each naming its run. In the final run, `.ci/run` in a clean clone at commit 58bac22, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted. The stress and output_peak rows hold with the clocks at their mean, frozen at a peak before they start, and stopping while they run and starting again (0.062 V of margin and 1.264 V at worst), and the frozen restart keeps the pins at or below 1.223 V over 16 mismatch samples at fast_cold. The model takes every parameter from block runs at its corner, and its gain at 7.125 GHz is within 0.04 to 0.30 dB of the transistors'. Its own gain at 1 GHz is −5.30 to −1.41 dB over the corners, and the halved degeneration resistor takes it out of range.
+
+Two rows of our own stay open. The channel offset spread is 10.0 mV against 5 mV (median 5.6 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 1.62 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints. The model's SNDR, a stretch row that gates nothing, is missed at 25.1 dB at slow_hot, where mismatch seed 3 now holds 10.8 mV of offset spread (datasheet, Not met). `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
 
 ## Getting started
 
@@ -44,7 +46,9 @@ The make targets below are run by hand and never in CI. Each records its figures
 |---|---|---|
 | `make power` | the whole circuit under the demux bench's conditions with the bias mirror, clock buffer, core and the eight output followers each on its own supply (`benches/power/power.sp` through `benches/power/power.toml`), each block's average power over the record and their sum, which must equal the demux bench's `power_mw` within 0.1 % | about 2 minutes on one core at tt; `POWER_CORNERS="tt slow_cold fast_hot slow_hot fast_cold"` runs every corner in about 12 |
 | `make area` | the drawn sizes of the core and the output follower, and estimates for the clock buffer and the bias mirror from their device lists and the drawn core's packing, with a floorplan of the macro | seconds |
-| `make clock-requirements` | the mismatch bench at tt with Q's phase error (`phase_q`, degrees, positive when Q lags) on the nominal netlist and over 16 samples, every bench at its rows' worst corner with the clock amplitude (`vclock`) at −3 to +3 dB, and the clock-start bench (`benches/clock_start.sp` through `benches/clock/clock.toml`: a DC input of each sign, the clocks started from their mean and from a stop, 12 ns records) at every corner; `build/clock/table.md` | about 95 minutes on two cores, 187 core-minutes |
+| `make clock-requirements` | the mismatch bench at tt with Q's phase error (`phase_q`, degrees, positive when Q lags) on the nominal netlist and over 16 samples, every bench at its rows' worst corner with the clock amplitude (`vclock`) at −3 to +3 dB, and the clock-start bench (`benches/clock_start.sp` through `benches/clock/clock.toml`: a DC input of each sign, the clocks started from their mean and from a stop, 12 ns records) at every corner; `build/clock/table.md` | about 177 core-minutes: 95 minutes on the target's two cores, 37 minutes with `python3 -m disquad.clocking run --config benches/clock/clock.toml --out build/clock --jobs 6` |
+| `make stop-states` | a clock that stops while it runs in each of its four stopped states at fast_cold and fast_hot (`benches/stop_states.sp` through `benches/clock/stops.toml`), then the stress bench over 16 mismatch samples at fast_cold and with 424 and 848 mVppd clocks; the figures are in each run's folder under `build/stops/` | about 35 core-minutes, 15 minutes with the samples on two cores |
+| `make supply-ramp` | VCC ramped from 0 to 2.625 V with the clocks running (`benches/supply_ramp.sp` through `benches/clock/ramp.toml`) at fast_cold and fast_hot for each ramp time in `RAMP_TIMES` (1, 3, 10 and 30 ns by default), every device's margin to its rating and the pin peak over the run, and a DC sweep of VCC through its operating points (`benches/supply_sweep.sp`), which bounds every slower ramp; `build/ramp/table.md` | about 76 core-minutes for the eight ramps, 25 to 30 minutes on three cores; the sweep takes seconds |
 
 `make em` prints every DC path of the two drawn cells with its drawn width or cuts, its current and its margin against the kit's limits (Layout, below).
 
@@ -58,19 +62,21 @@ The project needs ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PD
 
 ## Testbenches
 
-The benches in `benches/` are plain ngspice decks that include `benches/fixture.inc`. It drives every input and clock pin from a 50 Ω source referenced to VICM or VCKCM, with the sources at their mean for the operating point and ramped in over 0.25 ns, and loads every output with the sub-ADC model (30 fF of pin wiring, then 100 Ω of rppd into a 50 fF cap_cmim). Records start at 0.5625 ns and hold 16 samples per channel. Every channel is read at the sub-ADC capacitor 48 ps after its window centre as seen at the clock pins, which is about +180° after the real window because the clock buffer delays it by 13.7 (fast_cold) to 21.6 ps (slow_hot), the centroid of the quad's current share in the model bench's lines run. The post scripts in `disquad/post.py` fit sines at the known tone to those samples. The demux bench also records both sub-ADC capacitors of every channel for one period past the last read. Its hold window is the shortest time from a read until either capacitor leaves its read value by 1 % of the 400 mVppd full scale. Its forward Vbc is taken over the record for the Gm pair, quad, reset followers and output followers, found by the nets on their bases, and a note names the group that reaches it.
+The benches in `benches/` are plain ngspice decks that include `benches/fixture.inc`. It drives every input and clock pin from a 50 Ω source referenced to VICM or VCKCM, with the sources at their mean for the operating point and ramped in over 0.25 ns, and loads every output with the sub-ADC model (30 fF of pin wiring, then 100 Ω of rppd into a 50 fF cap_cmim). Records start at 0.5625 ns and hold 16 samples per channel. Every channel is read at the sub-ADC capacitor 48 ps after its window centre as seen at the clock pins, which is about +180° after the real window because the clock buffer delays it by 14.7 (fast_cold) to 22.7 ps (slow_hot), the centroid of the quad's current share in the model bench's lines run. The post scripts in `disquad/post.py` fit sines at the known tone to those samples. The demux bench also records both sub-ADC capacitors of every channel for one period past the last read. Its hold window is the shortest time from a read until either capacitor leaves its read value by 1 % of the 400 mVppd full scale. Its forward Vbc is taken over the record for the Gm pair, quad, reset followers and output followers, found by the nets on their bases, and a note names the group that reaches it.
 
 | Bench | Input | Figures |
 |---|---|---|
 | demux | 1 GHz | `sndr_db`, `gain_db` per channel, `power_mw`, `spread_gain_db`, `spread_instant_ps`, `output_cm_v`, `vicm_v`, `vs_v`, `vrb_v`, `hold_window_ps`, `vbc_forward_v` |
-| bandwidth | 1, 13.125, 21.125, 25.125, 29.125, 33.125, 37.125, 41.125, 45.125 GHz | `bw_ghz` per channel, the first −3 dB crossing interpolated between tones (the top tone, with a note, if none crosses) |
+| bandwidth | 1, 13.125, 21.125, 25.125, 29.125, 33.125, 37.125, 41.125, 45.125 GHz in one transient: each tone is recorded for 16 periods, 19 periods (1.1875 ns) after the one before, and the phase is carried over at every step | `bw_ghz` per channel, the first −3 dB crossing interpolated between tones (the top tone, with a note, if none crosses) |
 | hd3 | 7.125 GHz | `hd3_dbc` per channel |
 | mismatch | 15.125 GHz | `gain_mismatch_db`, `skew_ps`, `offset_spread_mv`, `line_spread_mv` |
-| stress | 1 GHz, VCC 2.625 V, two transients: clocks at their mean for 0.4 ns, and clocks frozen from the operating point with I at its positive and Q at its negative peak for 0.4 ns, each then running | `stress_margin_v`, `output_peak_v`, `vbc_forward_v` (over both whole records, no row) |
+| stress | 1 GHz, VCC 2.625 V, three transients: clocks at their mean for 0.1 ns, and clocks frozen from the operating point with I at its positive and Q at its negative peak for 0.1 ns, each then running to 1 ns; clocks running from the start, stopped at 0.5 ns with I and Q at their negative peaks (25 ps blend) and running again at 0.875 ns, to 1.2 ns | `stress_margin_v`, `output_peak_v`, `vbc_forward_v` (over every whole record, no row) |
+| restart | the stress bench's frozen start alone, clocks ramped in from 0.1 ns, 1 ns, at fast_cold over 16 mismatch samples | `output_peak_v` (own row restart_peak), with the reset lines' peaks in a note |
 | feedthrough | 20 GHz, read at the output pins | `feedthrough_db` |
 | core (`signoff/core.toml`) | 1 GHz into the core alone, lines from 50 Ω sources | `core_gain_db` per channel at the hold nodes |
 | output_buffer (`signoff/output_buffer.toml`) | a full-scale held step on two 250 fF hold nodes into the follower alone | `k_read`, the smaller share of a rising and a falling step at the sub-ADC capacitor 28 ps after the window centre |
 | model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` and `gain_1g_db` per channel and `sndr_db` per seed, all from the model |
+| model_blocks | the model bench's block runs alone (`python3 -m disquad.model_bench blocks`) | `gain_1g_db` per channel (own row model_gain_1g) |
 
 The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in the extracted run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
 
@@ -93,17 +99,17 @@ The model bench (`python3 -m disquad.model_bench`, a command bench in `signoff/d
 | transistor gain | whole circuit at 7.125 GHz (`benches/hd3.sp`) | sine fits, as in the other benches; this run is compared, never fitted |
 | channel gain, skew, offset | whole circuit at 15.125 GHz with the kit's mismatch sections, seeds 1 to 4 (`benches/mismatch.sp`) | sine fits per channel; these are measurements, not predictions |
 
-The lines run finds the quad's HBTs in the netlist by their nets (a steering line on the base and a hold node on the collector) and saves each one's collector current, because the extracted core renumbers its devices. It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), `gain_1g_db`, the model's own gain at 1 GHz for each channel (own row model_gain_1g, −6 to 0 dB), and one `sndr_db` per seed. Note lines give the parameters, the noise terms with the noise-only SNDR, and the input return loss. It writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
+The lines run finds the quad's HBTs in the netlist by their nets (a steering line on the base and a hold node on the collector) and saves each one's collector current, because the extracted core renumbers its devices. It prints `gain_error_db`, the model's gain at 7.125 GHz less each channel's transistor gain (magnitude), `gain_1g_db`, the model's own gain at 1 GHz for each channel, and one `sndr_db` per seed. The bench `model_blocks` makes the same block runs alone and prints `gain_1g_db` for the own row model_gain_1g (−6 to 0 dB), so that the degeneration fault, which is judged on that row, does not wait for the whole-circuit runs. Note lines give the parameters, the noise terms with the noise-only SNDR, and the input return loss. It writes the parameters to `parameters.json` in its run folder for the datasheet's curves. Any ngspice error, missing result or non-finite figure makes it exit with status 1.
 
-The model is high against the transistors at every corner, by up to 0.49 dB at slow_hot at 7.125 GHz. The design notes trace the difference to 2.5 to 3.3 % of the window's charge that the quad delivers but the hold node never shows, most likely absorbed by the reset followers as the window opens.
+The model is high against the transistors at every corner, by up to 0.30 dB at slow_hot at 7.125 GHz. The design notes traced the difference, before the clock drivers were clamped, to 2.5 to 3.3 % of the window's charge that the quad delivers but the hold node never shows, most likely absorbed by the reset followers as the window opens.
 
 ## Simulation time
 
-The whole sign-off simulates about 255 ns: five corners of demux, bandwidth, hd3, feedthrough and the stress bench's two 1.4 ns transients, 16 mismatch samples, the model bench's 9.4 ns at each corner (the 1.41 ns lines run, the short read run of the followers alone, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another), and the four planted circuit faults. Of those, the restart fault reruns the stress bench at every corner and the model's degeneration fault reruns the whole model bench at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run.
+The whole sign-off simulates about 250 ns: five corners of demux, hd3, feedthrough, the bandwidth bench's one 11.1 ns transient and the stress bench's three transients (3.2 ns), 16 mismatch samples at tt, the restart deck's 1 ns over 16 samples at fast_cold, the model bench's 9.4 ns at each corner (the 1.41 ns lines run, the short read run of the followers alone, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another) with its block runs again in `model_blocks`, and the five planted circuit faults. Of those, the two clock faults rerun the stress bench at every corner, and the degeneration faults rerun demux and `model_blocks` at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run.
 
-The final run, `.ci/run` in a fresh clone with an empty HOME at commit 7565f61 on this 8-core machine, took 2858 s, and its ngspice runs added up to about 213 core-minutes, from each run folder's deck to its log. Both are over the 30-minute aim and the 180 core-minutes that we hold the sign-off to, but this machine was slow during that run: the demo's lone demux run took 90 s, against 47 s in the layout run at commit 25c12b1 and in the same run repeated alone after it. `.ci/run` was therefore run once more in a fresh clone at the same commit, and it printed the same figure in every row (`spec/values.csv` identical). It took 1788 s, within the 30-minute aim by 12 s, and about 117 core-minutes: 34.1 for the bandwidth bench (6.4 to 7.3 minutes per corner), 21.7 for the model bench (3.8 to 5.0 minutes per corner), 10.6 for the 16 mismatch samples, 33.3 for the planted faults (25.5 of it the model's degeneration fault), 16.0 for demux, stress, hd3 and feedthrough, 0.7 for the demo and 0.9 for the drawn cells' own benches. A 2-core machine of this speed would need about 60 minutes, and at the speed of the slow run about 110. After the second reading, which changed only how the characteristics table reads its configuration, `.ci/run` in a fresh clone at commit 7f53925 printed the same figure in every row again and took 1695 s and about 120 core-minutes.
+The final run, `.ci/run` in a fresh clone with an empty HOME at commit 58bac22 on this 8-core machine, took 1111 s, and its ngspice runs added up to about 109 core-minutes, from each run folder's deck to its log: 25.1 for the bandwidth bench, 22.6 for the model bench and 3.1 for `model_blocks`, 16.2 for the 16 mismatch samples, 4.2 for the restart row's 16 samples, 18.8 for the planted faults, 17.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 0.6 for the drawn cells' own benches. Its `spec/values.csv` is identical to that of `signoff run signoff/disquad.toml` run on the same tree before the commit. A 2-core machine of this speed would need about 60 minutes.
 
-In the faults, signoff gives each of the four faults a quarter of the cores, so the model's fault runs its five corners two at a time and ends the run. The bandwidth bench (nine tones, each with its own ramp and settling) is the largest share and the first place to save, with one transient that steps from tone to tone.
+signoff gives each fault the machine's cores divided by the number of faults, which is one core each with five faults on eight cores. The degeneration fault on the model's row therefore runs `model_blocks` (about 40 s a corner) rather than the whole model bench (about 4.5 minutes a corner), and the faults took 260 s.
 
 ## Layout
 

@@ -448,7 +448,7 @@ The fix was built in steps, each run with the scratch deck of the four states at
 
 The clamp holds the collectors' difference near one VBE, which sits at about the running peak and follows it over temperature as the running swing does. Because it is differential, the collectors' mean and with it the line means do not move, unlike the clamps to VCC of quad attempt 3. One diode's reverse Veb is the other's forward drop, so the clamp lives within about 0.1 V of the 1.0 V BVEBO. With one diode each way the steering clamp reached 0.966 V of reverse Veb at slow_cold and 2.625 V (stress bench), which is why each direction has two. The clamps take 6 % off the reset collectors' running swing and 9 % off the steering collectors' at fast_cold. The larger collector resistor of the output follower lowers its collector by 0.1 V, which its forward Vbc affords (0.06 V in the demux bench before the change).
 
-With the final clamps, `make stop-states` gave the four states as follows (the same deck, stop from 0.5 to 0.875 ns):
+With the final clamps, `make stop-states` at commit 508758f gave the four states as follows (the same deck, stop from 0.5 to 0.875 ns):
 
 | I | Q | fast_cold margin | fast_cold peak | fast_hot margin | fast_hot peak |
 |---|---|---|---|---|---|
@@ -459,13 +459,13 @@ With the final clamps, `make stop-states` gave the four states as follows (the s
 
 I and Q at their negative peaks leave the least margin at fast_cold (the output follower of h2p, 1.538 V of Vce), and the pin peaks lie within 8 mV of each other, so the stress bench keeps that state. The same target runs the stress bench over 16 mismatch samples at fast_cold, which gave margins of 0.024 to 0.076 V (the worst is the same output follower at 1.576 V) and pin peaks of 1.251 to 1.278 V, and with the weakest and strongest clocks of the datasheet's range (424 and 848 mVppd), which gave 0.068 and 0.057 V with pin peaks of 1.245 and 1.267 V.
 
-The planted fault `tests/faults/unclamped_drivers.patch` leaves the clamps out. On a patched copy with single-diode steering clamps, the stress bench gave −0.056 V at fast_cold and pin peaks of 1.339 to 1.387 V at the five corners.
+The planted fault `tests/faults/unclamped_drivers.patch` leaves the clamps out. In `signoff run signoff/disquad.toml` at commit 508758f it took the pins to 1.335 to 1.364 V at the five corners. The older fault `clock_restart_slip`, the 30 Ω between the clock input stages' emitters, is now caught by only 5 mV of stress margin at fast_cold (−0.0046 V), against 0.13 V before, because the clamps and the reset pairs' legs absorb most of what it does.
 
 ## Reset pairs in mismatch draws
 
 The reset drivers have a common tail, so a mismatch draw of the input stage, the loads or the pair itself meets the pair's whole static gain when the clocks are frozen. Each reset pair now has two 20 Ω rppd in parallel (10 Ω) in each emitter leg above the common tail, which takes its static gain (load over emitter resistance, 122 Ω over about 5 Ω) from about 23 to about 8, and 2 pF between the leg emitters, 5 Ω at 16 GHz, so the running clock still switches it fully. The legs lower the common tail by about 55 mV, and the tail sinks' forward Vbc reached 0.45 V at slow_cold in the stress bench's stop, at 2.625 V.
 
-`benches/restart.sp` runs the frozen start alone for 1 ns (clocks ramped in from 0.1 ns), and its row holds the pin peak over 16 mismatch samples at fast_cold. On the circuit of 48d25be it gave 1.247 to 1.312 V, sample 15 the highest, and the same deck at the stress bench's old length (held to 0.4 ns, 1.4 ns in all) gave 1.248 to 1.311 V. The review had 1.255 to 1.321 V from the whole stress bench, sample 15 the highest too. With the reset pairs' legs and the clamps, it gave 1.195 to 1.223 V at the same step as the second line of the table above.
+`benches/restart.sp` runs the frozen start alone for 1 ns (clocks ramped in from 0.1 ns), and its row holds the pin peak over 16 mismatch samples at fast_cold. On the circuit of 48d25be it gave 1.247 to 1.312 V, sample 15 the highest, and the same deck at the stress bench's old length (held to 0.4 ns, 1.4 ns in all) gave 1.248 to 1.311 V. The review had 1.255 to 1.321 V from the whole stress bench, sample 15 the highest too. With the reset pairs' legs and the clamps it gives 1.200 to 1.223 V in the final run.
 
 ## Stress bench length
 
@@ -474,3 +474,33 @@ The mean and frozen transients hold the clocks for 0.1 ns and run 1.0 ns, where 
 ## Faults at one core each
 
 signoff runs every fault at once and gives each the machine's cores divided by their number. With five faults on eight cores each had one core, and the degeneration fault on the model's row would have run the whole model bench, about 4 minutes a corner, five corners in a row. The model's gain at 1 GHz comes from its block runs alone, so the bench `model_blocks` runs those alone (about a minute a corner) and the row model_gain_1g reads it. The model bench still runs the same block runs for its own figures.
+
+## What the clamps cost elsewhere
+
+`signoff run signoff/disquad.toml` at commit 508758f, against the clean-clone run at 7f53925 before the clamps, moved these figures:
+
+| Figure | Before | With the clamps |
+|---|---|---|
+| bandwidth at slow_hot (GHz) | 33.65 | 33.13 |
+| gain_1g (dB) | −5.58 to −1.58 | −5.50 to −1.42 |
+| feedthrough at slow_hot (dB, stretch, ≤ −30) | −31.35 | −30.01 |
+| hold window at fast_cold (ps) | 2.01 | 1.62 |
+| model_gain, worst (dB) | 0.486 (slow_hot) | 0.303 (slow_hot) |
+| model SNDR, worst (dB, stretch, ≥ 28) | 28.14 (slow_hot) | 25.13 (slow_hot) |
+| gain mismatch, worst of 16 (dB) | 0.208 | 0.190 |
+| skew, worst of 16 (ps) | 0.078 | 0.094 |
+| offset spread, worst of 16 and median (mV) | 11.02, 5.41 | 9.96, 5.63 |
+
+The clock buffer testbench at tt explains the first four. The steering lines' amplitude fell from 0.322 to 0.311 V and their crossing slope from 44.5 to 42.8 mV/ps, the steering delay grew from 14.5 to 15.8 ps and the reset delay fell from 19.5 to 18.4 ps. The read stays 48 ps after the window centre at the clock pins, so it now lies 1.3 ps nearer the real window, the next reset comes 1.1 ps sooner after it, and the feedthrough fit and the hold window see more of the reset. The feedthrough row still holds, by 0.007 dB.
+
+The mismatch figures cannot be compared sample by sample. The clamps' devices sit in the clock buffer, which comes before the core in the netlist, so every later device draws a new value for the same seed. The medians moved by less than the spread between samples, but the skew's worst grew by a fifth, which the 4 % lower crossing slope explains only in part. The model SNDR is set by the offsets that calibration leaves in, and its seed 3 now holds 10.8 mV of offset spread at slow_hot and gives 25.1 dB (27.9 dB at slow_cold). Over the 16 samples at tt the offsets did not grow, so this follows the draws of four seeds and the open offset row. At fast_cold the model now stays within 0.5 dB of the bandwidth bench only up to 13.125 GHz and is 0.60 to 0.81 dB low from 25 to 41 GHz (0.46 to 0.56 dB before). That was not traced further.
+
+## Bandwidth tones in one transient
+
+The bandwidth bench ran each of its nine tones as its own 1.6 ns transient, with its own clock ramp and settling, and took a third of the sign-off's core-minutes. It now runs one transient in which the input steps from tone to tone. Tone k is recorded from 562.5 ps + k × 1.1875 ns (19 clock periods), and the input changes tone 1.04 ns after the record starts, 7.6 ps after its last read, which leaves 2.2 periods before the next record opens. The phase is carried over at each step, so the input never jumps. At tt and slow_hot, on the same netlist, the stepped run agreed with the old per-tone runs within 0.03 dB at every tone, and within 0.007 dB when each old run started its tone at the phase that the stepped run reaches there. The rest is the 16-sample fit's dependence on the tone's starting phase, which moves the old runs by up to 0.021 dB when their record is shifted by one clock period. More settling (21 periods) changed nothing. A corner took 287 s against 414 s at tt and 369 s against 483 s at slow_hot, with other runs on the machine. In the final run the bench took 25.1 core-minutes against 34.1 before.
+
+## Supply ramp
+
+`make supply-ramp` at commit 508758f ramped VCC from 0 to 2.625 V with the clocks running and a full-scale input, at fast_cold and fast_hot, over 1, 3, 10 and 30 ns, each followed by 15 ns at 2.625 V. With the input at rest the core kept about 50 mV more Vce margin in a 1 ns ramp, and the clock buffer and output followers moved by less than 1 mV, so the input runs at full scale. Only the nets on the terminals of the kit's devices are saved, at every computed point. A 1 ns ramp overstresses the clock input stages (2.06 V of Vce at fast_cold), and from 3 ns on the worst device is an output follower. At fast_hot 10 ns leaves 0.074 V of margin and 30 ns 0.181 V. At fast_cold 30 ns still gives 1.667 V, and the runs of 100 and 300 ns were stopped before they ended, because they would have taken hours, once a DC sweep of VCC at commit 58bac22 (`benches/supply_sweep.sp`, part of the same target) showed the slow limit. In the operating points alone the output follower reaches 1.602 V of Vce at fast_cold while VCC passes about 1.6 to 1.7 V. Its base is the hold node, which waits for VRB and a VBE, so the follower is cut off while its collector, with no current in the 350 Ω, follows VCC. At fast_hot the smaller VBEs bring the stack up earlier and the sweep leaves 0.255 V.
+
+The excess is 2 mV in a device that carries almost no current, where the relevant breakdown is higher than BVCEO, but our check holds every HBT to 1.6 V. Two changes would remove it: a bleed from each output follower's collector to its pin, about 5 kΩ, which pulls the collector down by a tenth of a volt while the pin is low and costs about 4 mW, or a reset bias that comes up with VCC rather than with the stack. Neither was tried here. The datasheet states the ramp condition with this exception.
