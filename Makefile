@@ -145,11 +145,11 @@ stop-states: setup layout
 	$(SIGNOFF) sim signoff/disquad.toml stress --corner fast_cold --at vclock=0.212,0.424 --out build/stops/amplitude; test $$? -le 1
 
 # VCC ramped from 0 with the clocks running, at the two fast corners, run by hand and never in CI.
-# RAMP_TIMES are in seconds, the slowest first, so that the longest runs start first (about 2 hours
-# on three cores). A run that gives no figures reads 'failed' in the table and stops make after the
+# RAMP_TIMES are in seconds, the slowest first, so that the longest runs start first (27 minutes on
+# three cores). A run that gives no figures reads 'failed' in the table and stops make after the
 # table is written to build/ramp/table.md.
 RAMP_CONFIG := benches/clock/ramp.toml
-RAMP_TIMES ?= 300e-9,100e-9,30e-9,10e-9,3e-9,1e-9
+RAMP_TIMES ?= 60e-9,30e-9,10e-9,3e-9,1e-9
 RAMP_RUNS := build/ramp/signoff
 
 supply-ramp: setup layout

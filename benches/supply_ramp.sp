@@ -8,8 +8,8 @@ Disquad supply-ramp testbench, VCC from 0 to vdd with the clocks running from th
 
 * VCC ramps linearly from 0 to vdd over tsupply and then holds for tsettle. The worst device
 * stress came before the ramp's end, or within 0.12 ns of it for a 1 ns ramp, and the reset lines
-* then settled with about 2.4 ns. The pins were highest 0.2 to 13 ns after the ramp, so 15 ns
-* more covers them.
+* then settled with about 2.4 ns. The pins were highest between 0.13 ns before and 13.3 ns after
+* the ramp's end, so 15 ns more covers them.
 .param tsupply=10n tsettle=15n
 Vramp ramp 0 pwl(0 0 {tsupply} {vdd} {tsupply + tsettle} {vdd})
 

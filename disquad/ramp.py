@@ -179,11 +179,12 @@ def collect(runs, corners, ramps):
     return table
 
 
-def passing_from(table, ramps, holds):
-    """The fastest ramp from which every slower ramp run holds at every corner, or None."""
+def passing_from(table, ramps, holds, corners=None):
+    """The fastest ramp from which every slower ramp run holds at the given corners (all by default), or None."""
     fastest = None
     for ramp in sorted(ramps, reverse=True):
-        runs = [summary for (_, time), summary in table.items() if time == ramp]
+        runs = [summary for (corner, time), summary in table.items()
+                if time == ramp and (corners is None or corner in corners)]
         if not all(summary is not None and holds(summary) for summary in runs):
             break
         fastest = ramp
@@ -201,15 +202,21 @@ def format_table(table, ramps):
                      f"{summary['volts']:.3f} V | {summary['margin_time'] * 1e9:.3f} | {summary['peak']:.4f} | "
                      f"{summary['pin']} | {summary['peak_time'] * 1e9:.3f} |")
 
-    def words(ramp, what):
-        if ramp is None:
-            return f"{what} at none of the ramps run."
-        return f"{what} for every ramp of {ramp * 1e9:g} ns or slower."
+    # fastest ramp from which every slower one holds
+    def fastest(holds, corners):
+        ramp = passing_from(table, ramps, holds, corners)
+        return "none" if ramp is None else f"{ramp * 1e9:g}"
 
-    devices = passing_from(table, ramps, lambda summary: summary["margin"] >= 0)
-    pins = passing_from(table, ramps, lambda summary: summary["peak"] <= PIN_MAX)
-    lines += ["", words(devices, "Every device stays within its rating at every corner"),
-              words(pins, f"The output pins stay at or below {PIN_MAX} V at every corner")]
+    def devices(summary):
+        return summary["margin"] >= 0
+
+    def pins(summary):
+        return summary["peak"] <= PIN_MAX
+
+    lines += ["", f"| Corner | Devices within rating from (ns) | Pins at or below {PIN_MAX} V from (ns) |", "|---|---|---|"]
+    for corner in dict.fromkeys(corner for corner, _ in table):
+        lines.append(f"| {corner} | {fastest(devices, [corner])} | {fastest(pins, [corner])} |")
+    lines.append(f"| every corner | {fastest(devices, None)} | {fastest(pins, None)} |")
     return lines
 
 

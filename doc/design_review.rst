@@ -387,8 +387,8 @@ they run.
      - `make supply-ramp`, recorded in the datasheet
      - built; at fast_hot ramps of 10 ns and slower stay within every rating; at fast_cold none
        does, because the output followers sit cut off with 1.602 V of Vce while VCC passes
-       about 1.65 V, 2 mV over the limit even in the operating points (`make supply-ramp` at
-       508758f and 58bac22); the datasheet states both
+       about 1.65 V, 2 mV over the limit even in the operating points and 1.631 V at a 60 ns ramp
+       (`make supply-ramp` on 508758f and 58bac22); the datasheet states both
    * - 47
      - 10 Ω per reset-pair leg alone cuts the share of time that the pair is fully switched, the
        reset swing and the hold nodes' start, and takes the quad's forward Vbc to 0.50 to 0.52 V

@@ -175,8 +175,9 @@ def test_table_finds_the_fastest_passing_ramp(tmp_path):
     table = ramp.collect(tmp_path, ["fast_cold", "fast_hot"], RAMPS)
     text = "\n".join(ramp.format_table(table, RAMPS))
     assert "| fast_cold | 1 | -0.1000 | x1.xq Vce 1.700 V |" in text
-    assert "within its rating at every corner for every ramp of 3 ns or slower" in text
-    assert f"at or below {ramp.PIN_MAX} V at every corner for every ramp of 10 ns or slower" in text
+    assert "| fast_cold | 3 | 1 |" in text
+    assert "| fast_hot | 1 | 10 |" in text
+    assert "| every corner | 3 | 10 |" in text
 
 
 def test_table_judges_from_the_slowest_ramp_down(tmp_path):
@@ -187,8 +188,9 @@ def test_table_judges_from_the_slowest_ramp_down(tmp_path):
         summary("fast_cold", 10e-9, 0.1, 1.2), summary("fast_hot", 10e-9, -0.01, 1.4),
     ])
     text = "\n".join(ramp.format_table(ramp.collect(tmp_path, ["fast_cold", "fast_hot"], RAMPS), RAMPS))
-    assert "within its rating at every corner at none of the ramps run" in text
-    assert "V at every corner at none of the ramps run" in text
+    assert "| fast_cold | 1 | 1 |" in text
+    assert "| fast_hot | none | none |" in text
+    assert "| every corner | none | none |" in text
 
 
 def test_table_with_a_missing_run_fails(tmp_path, capsys):

@@ -48,7 +48,7 @@ The make targets below are run by hand and never in CI. Each records its figures
 | `make area` | the drawn sizes of the core and the output follower, and estimates for the clock buffer and the bias mirror from their device lists and the drawn core's packing, with a floorplan of the macro | seconds |
 | `make clock-requirements` | the mismatch bench at tt with Q's phase error (`phase_q`, degrees, positive when Q lags) on the nominal netlist and over 16 samples, every bench at its rows' worst corner with the clock amplitude (`vclock`) at −3 to +3 dB, and the clock-start bench (`benches/clock_start.sp` through `benches/clock/clock.toml`: a DC input of each sign, the clocks started from their mean and from a stop, 12 ns records) at every corner; `build/clock/table.md` | about 177 core-minutes: 95 minutes on the target's two cores, 37 minutes with `python3 -m disquad.clocking run --config benches/clock/clock.toml --out build/clock --jobs 6` |
 | `make stop-states` | a clock that stops while it runs in each of its four stopped states at fast_cold and fast_hot (`benches/stop_states.sp` through `benches/clock/stops.toml`), then the stress bench over 16 mismatch samples at fast_cold and with 424 and 848 mVppd clocks; the figures are in each run's folder under `build/stops/` | about 35 core-minutes, 15 minutes with the samples on two cores |
-| `make supply-ramp` | VCC ramped from 0 to 2.625 V with the clocks running (`benches/supply_ramp.sp` through `benches/clock/ramp.toml`) at fast_cold and fast_hot for each ramp time in `RAMP_TIMES` (1, 3, 10 and 30 ns by default), every device's margin to its rating and the pin peak over the run, and a DC sweep of VCC through its operating points (`benches/supply_sweep.sp`), which bounds every slower ramp; `build/ramp/table.md` | about 76 core-minutes for the eight ramps, 25 to 30 minutes on three cores; the sweep takes seconds |
+| `make supply-ramp` | VCC ramped from 0 to 2.625 V with the clocks running (`benches/supply_ramp.sp` through `benches/clock/ramp.toml`) at fast_cold and fast_hot for each ramp time in `RAMP_TIMES` (60, 30, 10, 3 and 1 ns by default), every device's margin to its rating and the pin peak over the run, and a DC sweep of VCC through its operating points (`benches/supply_sweep.sp`), which bounds every slower ramp; `build/ramp/table.md` | 27 minutes on three cores for the ten ramps; the sweep takes seconds |
 
 `make em` prints every DC path of the two drawn cells with its drawn width or cuts, its current and its margin against the kit's limits (Layout, below).
 

@@ -151,9 +151,10 @@ The supply is 2.5 V ± 5 %, and every device stays within its rating at 2.625 V 
 | 3 ns | −0.364 | output follower, Vce 1.964 V | −0.116 | output follower, Vce 1.716 V |
 | 10 ns | −0.161 | output follower, Vce 1.761 V | 0.074 | output follower, Vce 1.526 V |
 | 30 ns | −0.067 | output follower, Vce 1.667 V | 0.181 | output follower, Vce 1.420 V |
+| 60 ns | −0.031 | output follower, Vce 1.631 V | 0.213 | output follower, Vce 1.387 V |
 | operating points (slow limit) | −0.002 | output follower, Vce 1.602 V | 0.255 | output follower, Vce 1.345 V |
 
-The ramps are from the target at commit 508758f, and the operating points from its supply sweep at commit 58bac22. At fast_hot every device stays within its rating for ramps of 10 ns and slower. At fast_cold no ramp does. Near VCC = 1.65 V the output followers are still cut off, because their bases wait for the stack of VBEs that is slowest to come up at −20 °C, and their collectors follow VCC, which leaves 1.602 V of Vce on a device that carries almost no current, 2 mV over the 1.6 V BVCEO. A faster ramp adds the lag of the reset lines' coupling. The pins stay at or below 1.20 V in every ramp. A receiver must therefore ramp the supply over 10 ns or more, and at −20 °C the output followers see up to 1.6 V of Vce for the time that VCC spends between about 1.6 and 1.7 V (design notes).
+The ramps are from the target on the circuit and deck of commit 508758f (the 60 ns ramp with the target's table code as committed after it), and the operating points from its supply sweep at commit 58bac22. At fast_hot every device stays within its rating for ramps of 10 ns and slower. At fast_cold no ramp does. Near VCC = 1.65 V the output followers are still cut off, because their bases wait for the stack of VBEs that is slowest to come up at −20 °C, and their collectors follow VCC, which leaves 1.602 V of Vce on a device that carries almost no current, 2 mV over the 1.6 V BVCEO. A faster ramp adds the lag of the reset lines' coupling, and the 60 ns ramp (1.631 V) is already close to the slow limit. The pins stay at or below 1.20 V in every ramp. A receiver must therefore ramp the supply over 10 ns or more, and at −20 °C the output followers see up to 1.6 V of Vce for the time that VCC spends between about 1.6 and 1.7 V (design notes).
 
 ## Power
 
@@ -232,7 +233,7 @@ The model is high against the transistors at every corner, by 0.30 dB at 7.125 G
 - The model's SNDR (a stretch row) is missed at 25.1 dB at slow_hot and 27.9 dB at slow_cold, both with seed 3, against 28 dB. The offsets that calibration leaves in set it. The clamps' devices come before the core in the netlist, so every later device draws a new value for the same seed, and seed 3 now holds 10.8 mV of offset spread at slow_hot. Over the 16 samples at tt the offsets did not grow (worst 10.0 mV against 11.0 mV before, median 5.6 against 5.4 mV), and the row was met at 28.1 dB before with the old draws.
 - The model's agreement (model_gain) is met with 0.20 dB to spare at slow_hot. The model leaves out the share of the window's charge that never shows on the hold node (design notes), and at fast_cold it is 0.6 to 0.8 dB low from 25 to 41 GHz (Curves).
 - A clock that stops while it runs is covered at every corner in one stopped state, I and Q at their negative peaks, the one that left the least margin at fast_cold. The other three states, the mismatch samples and the clock amplitude's ends were run at the fast corners only (Clock requirements).
-- The supply ramp at fast_cold: no ramp speed keeps every device within its rating, because the output followers sit cut off with 1.602 V of Vce while VCC passes about 1.65 V (Supply). The 100 and 300 ns ramps of the target were stopped before they ended, because the supply sweep bounds them.
+- The supply ramp at fast_cold: no ramp speed keeps every device within its rating, because the output followers sit cut off with 1.602 V of Vce while VCC passes about 1.65 V (Supply). Ramps of 100 and 300 ns were stopped before they ended, because the supply sweep bounds them.
 - The clock buffer and bias mirror are not drawn, so signoff labels every row "on the schematic" although the core and the output followers in it are extracted.
 - The extraction is capacitance only. Magic's resistance extraction leaves parts of vss unconnected in these cells (design notes), so the wiring resistance of the core and the follower, among it the XP and XN feed, is not simulated.
 - The mismatch rows run at tt only. The crossed corners (each supply end against the other corner sections, and the passives against the transistors) were run once outside CI with the block testbenches, the demux bench and the stress bench, and no row was missed there (design notes, at commit 9e84709, before the clock input stages were changed for stopped clocks). The bandwidth, HD3, feedthrough and mismatch benches were not run at the crossings, and the crossings were not run again after that change or after the clock drivers were clamped.
