@@ -62,13 +62,8 @@ def ramp_time(names, values, vdd):
 
 def rated_voltage(device, check, names, values):
     """The voltage that stress.margins holds to the rating, for one device and check, over time."""
-    if device.model in stress.HBT_MODELS:
-        collector, base, emitter = (wave(names, values, net) for net in device.nets[:3])
-        voltages = {"Vce": collector - emitter, "Veb": emitter - base}
-    else:
-        drain, gate, source = (wave(names, values, net) for net in device.nets[:3])
-        voltages = {"Vgs": np.abs(gate - source), "Vgd": np.abs(gate - drain), "Vds": np.abs(drain - source)}
-    return voltages[check]
+    voltage, _ = stress.rated_voltages(device, lambda net: wave(names, values, net))[check]
+    return voltage
 
 
 # Worst device and pin

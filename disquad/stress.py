@@ -159,6 +159,16 @@ def columns(names):
     return index
 
 
+def rated_voltages(device, wave):
+    """Each rated voltage of a kit device over the run, with its rating; wave(net) gives a net's voltage."""
+    if device.model in HBT_MODELS:
+        collector, base, emitter = (wave(net) for net in device.nets[:3])
+        return {"Vce": (collector - emitter, HBT_VCE_MAX), "Veb": (emitter - base, HBT_VEB_MAX)}
+    drain, gate, source = (wave(net) for net in device.nets[:3])
+    return {"Vgs": (np.abs(gate - source), MOS_MAX), "Vgd": (np.abs(gate - drain), MOS_MAX),
+            "Vds": (np.abs(drain - source), MOS_MAX)}
+
+
 def margins(devices, names, values):
     """Smallest margin to each rating per device over the whole run, worst first."""
     index = columns(names)
@@ -172,14 +182,7 @@ def margins(devices, names, values):
 
     results = []
     for device in devices:
-        if device.model in HBT_MODELS:
-            collector, base, emitter = (wave(net) for net in device.nets[:3])
-            checks = {"Vce": (collector - emitter, HBT_VCE_MAX), "Veb": (emitter - base, HBT_VEB_MAX)}
-        else:
-            drain, gate, source = (wave(net) for net in device.nets[:3])
-            checks = {"Vgs": (np.abs(gate - source), MOS_MAX), "Vgd": (np.abs(gate - drain), MOS_MAX),
-                      "Vds": (np.abs(drain - source), MOS_MAX)}
-        for label, (voltage, limit) in checks.items():
+        for label, (voltage, limit) in rated_voltages(device, wave).items():
             results.append((limit - float(np.max(voltage)), device.name, label, float(np.max(voltage))))
     if not results:
         raise ValueError("no kit HBT or MOS found in the netlist")
