@@ -409,3 +409,10 @@ they run.
        fault, which signoff runs on one core once there are five faults.
      - the core-minutes and wall time in the README
      - built; 109 core-minutes and 1111 s on 8 cores (stop run)
+   * - 50
+     - A 10 ns supply ramp takes the output followers over 1.6 V at tt, slow_cold and
+       slow_hot, which the ramp table left out.
+     - minor
+     - The datasheet states each corner's result.
+     - datasheet, Supply
+     - stated, not fixed (runs at 9e61323)

@@ -32,7 +32,7 @@ Channel m takes the input while its steering line is the highest of the four, in
 | Input | 400 mVppd differential at the pins |
 | Load on every output pin | 30 fF of wiring, then 100 Ω (rppd) into a 50 fF sampling capacitor (cap_cmim) |
 | Rated voltage | every device within its rating with VCC at 2.625 V |
-| Supply ramp | 10 ns or slower from 0 to 2.625 V; at −20 °C the output followers pass 1.6 V of Vce by up to 2 mV at any ramp speed (Supply) |
+| Supply ramp | 10 ns or slower from 0 to 2.625 V. Every device is within its rating once VCC has reached 2.625 V. While VCC ramps, the output followers pass 1.6 V of Vce at every corner but fast_hot (Supply) |
 
 ## Electrical characteristics
 
@@ -103,7 +103,7 @@ The model's gain and bandwidth are read off its curves by `make datasheet` from 
 
 ## Input
 
-The input pins are terminated on chip by 50 Ω (rppd) from each pin to VICM, which the bias mirror stacks from ground. VICM is 1.30 V at tt and 1.23 (slow_hot) to 1.37 V (fast_cold) over the corners (`vicm_v`). The driver is expected to be DC-coupled to VICM, or AC-coupled with its own bias on VICM. The return loss of the terminations and the Gm stage against 100 Ω differential, from the AC sweep in the model bench's Gm run of the final run (the Gm stage as a schematic, with no pad or ESD), is:
+The input pins are terminated on chip by 50 Ω (rppd) from each pin to VICM, which the bias mirror stacks from ground. VICM is 1.30 V at tt and 1.23 (slow_hot) to 1.37 V (fast_cold) over the corners (`vicm_v`). The driver is expected to be DC-coupled to VICM, or AC-coupled with its own bias on VICM. The return loss of the terminations and the Gm stage against 100 Ω differential, from the AC sweep in the model bench's Gm run of the final run (the Gm stage as a schematic, with no pad or ESD), is given below. The drawn core's input wiring, which this run leaves out, lowers the return loss from 10 GHz up.
 
 | Corner | 1 GHz | 10 GHz | 20 GHz | 30 GHz | 40 GHz |
 |---|---|---|---|---|---|
@@ -154,7 +154,17 @@ The supply is 2.5 V ± 5 %, and every device stays within its rating at 2.625 V 
 | 60 ns | −0.031 | output follower, Vce 1.631 V | 0.213 | output follower, Vce 1.387 V |
 | operating points (slow limit) | −0.002 | output follower, Vce 1.602 V | 0.255 | output follower, Vce 1.345 V |
 
-The ramps are from the target on the circuit and deck of commit 508758f (the 60 ns ramp with the target's table code as committed after it), and the operating points from its supply sweep at commit 58bac22. At fast_hot every device stays within its rating for ramps of 10 ns and slower. At fast_cold no ramp does. Near VCC = 1.65 V the output followers are still cut off, because their bases wait for the stack of VBEs that is slowest to come up at −20 °C, and their collectors follow VCC, which leaves 1.602 V of Vce on a device that carries almost no current, 2 mV over the 1.6 V BVCEO. A faster ramp adds the lag of the reset lines' coupling, and the 60 ns ramp (1.631 V) is already close to the slow limit. The pins stay at or below 1.20 V in every ramp. A receiver must therefore ramp the supply over 10 ns or more, and at −20 °C the output followers see up to 1.6 V of Vce for the time that VCC spends between about 1.6 and 1.7 V (design notes).
+The ramps are from the target on the circuit and deck of commit 508758f (the 60 ns ramp with the target's table code as committed after it), and the operating points from its supply sweep at commit 58bac22. At fast_hot every device stays within its rating for ramps of 10 ns and slower. At fast_cold no ramp does. Near VCC = 1.65 V the output followers are still cut off, because their bases wait for the stack of VBEs that is slowest to come up at −20 °C, and their collectors follow VCC, which leaves 1.602 V of Vce on a device that carries almost no current, 2 mV over the 1.6 V BVCEO. A faster ramp adds the lag of the reset lines' coupling, and the 60 ns ramp (1.631 V) is already close to the slow limit.
+
+The two fast corners are not the worst. The same bench at the other three corners, a 10 ns ramp to 2.625 V and the supply sweep on the circuit of commit 9e61323 (`signoff sim benches/clock/ramp.toml supply_ramp --corner tt,slow_cold,slow_hot --at vdd=2.625 --at tsupply=10e-9`, and `supply_sweep` with the same corners), gives:
+
+| Corner | 10 ns ramp, worst device | VCC at its peak | operating points (slow limit), worst device |
+|---|---|---|---|
+| tt | output follower, Vce 1.706 V | 1.81 V | output follower, Vce 1.499 V at VCC = 1.55 V |
+| slow_cold | output follower, Vce 1.850 V | 1.97 V | output follower, Vce 1.617 V at VCC = 1.675 V |
+| slow_hot | output follower, Vce 1.616 V | 1.93 V | output follower, Vce 1.367 V at VCC = 1.425 V |
+
+A 10 ns ramp therefore takes the output followers over 1.6 V at tt, slow_cold and slow_hot as well, and at slow_cold, as at fast_cold, no ramp speed keeps them within it, because the operating points alone pass it. At tt and slow_hot the operating points stay within 1.6 V, but no ramp slower than 10 ns was run there, so no safe ramp time is known at those corners. In these runs each peak comes while VCC is still ramping up, and every device is back within its rating once VCC has reached 2.625 V, at slow_cold with 0.018 V to spare. The pins stay at or below 1.20 V in every ramp. Only at fast_hot does a ramp of 10 ns or slower keep every device within its rating.
 
 ## Power
 
@@ -233,7 +243,7 @@ The model is high against the transistors at every corner, by 0.30 dB at 7.125 G
 - The model's SNDR (a stretch row) is missed at 25.1 dB at slow_hot and 27.9 dB at slow_cold, both with seed 3, against 28 dB. The offsets that calibration leaves in set it. The clamps' devices come before the core in the netlist, so every later device draws a new value for the same seed, and seed 3 now holds 10.8 mV of offset spread at slow_hot. Over the 16 samples at tt the offsets did not grow (worst 10.0 mV against 11.0 mV before, median 5.6 against 5.4 mV), and the row was met at 28.1 dB before with the old draws.
 - The model's agreement (model_gain) is met with 0.20 dB to spare at slow_hot. The model leaves out the share of the window's charge that never shows on the hold node (design notes), and at fast_cold it is 0.6 to 0.8 dB low from 25 to 41 GHz (Curves).
 - A clock that stops while it runs is covered at every corner in one stopped state, I and Q at their negative peaks, the one that left the least margin at fast_cold. The other three states, the mismatch samples and the clock amplitude's ends were run at the fast corners only (Clock requirements).
-- The supply ramp at fast_cold: no ramp speed keeps every device within its rating, because the output followers sit cut off with 1.602 V of Vce while VCC passes about 1.65 V (Supply). Ramps of 100 and 300 ns were stopped before they ended, because the supply sweep bounds them.
+- The supply ramp: at fast_cold and slow_cold no ramp speed keeps every device within its rating, and a 10 ns ramp fails at tt and slow_hot as well. From 3 ns on, each peak comes in an output follower while VCC is still ramping up (Supply). Ramps slower than 10 ns were run at the fast corners only, and the ramps of 100 and 300 ns at fast_cold were stopped before they ended, because the supply sweep bounds them.
 - The clock buffer and bias mirror are not drawn, so signoff labels every row "on the schematic" although the core and the output followers in it are extracted.
 - The extraction is capacitance only. Magic's resistance extraction leaves parts of vss unconnected in these cells (design notes), so the wiring resistance of the core and the follower, among it the XP and XN feed, is not simulated.
 - The mismatch rows run at tt only. The crossed corners (each supply end against the other corner sections, and the passives against the transistors) were run once outside CI with the block testbenches, the demux bench and the stress bench, and no row was missed there (design notes, at commit 9e84709, before the clock input stages were changed for stopped clocks). The bandwidth, HD3, feedthrough and mismatch benches were not run at the crossings, and the crossings were not run again after that change or after the clock drivers were clamped.
