@@ -164,7 +164,7 @@ The two fast corners are not the worst. The same bench at the other three corner
 | slow_cold | output follower, Vce 1.850 V | 1.97 V | output follower, Vce 1.617 V at VCC = 1.675 V |
 | slow_hot | output follower, Vce 1.616 V | 1.93 V | output follower, Vce 1.367 V at VCC = 1.425 V |
 
-A 10 ns ramp therefore takes the output followers over 1.6 V at tt, slow_cold and slow_hot as well, and at slow_cold, as at fast_cold, no ramp speed keeps them within it, because the operating points alone pass it. At tt and slow_hot the operating points stay within 1.6 V, but no ramp slower than 10 ns was run there, so no safe ramp time is known at those corners. In these runs each peak comes while VCC is still ramping up, and every device is back within its rating once VCC has reached 2.625 V, at slow_cold with 0.018 V to spare. The pins stay at or below 1.20 V in every ramp. Only at fast_hot does a ramp of 10 ns or slower keep every device within its rating.
+A 10 ns ramp therefore takes the output followers over 1.6 V at tt, slow_cold and slow_hot as well, and at slow_cold, as at fast_cold, no ramp speed keeps them within it, because the operating points alone pass it. At tt and slow_hot the operating points stay within 1.6 V, but no ramp slower than 10 ns was run there, so no safe ramp time is known at those corners. In these runs, and in a 10 ns ramp at fast_cold run again on the same circuit, each peak comes while VCC is still ramping up, and every device is back within its rating once VCC has reached 2.625 V, at slow_cold with 0.018 V to spare. The pins stay at or below 1.20 V in every ramp. Only at fast_hot does a ramp of 10 ns or slower keep every device within its rating.
 
 ## Power
 

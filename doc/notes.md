@@ -503,4 +503,4 @@ The bandwidth bench ran each of its nine tones as its own 1.6 ns transient, with
 
 `make supply-ramp` at commit 508758f ramped VCC from 0 to 2.625 V with the clocks running and a full-scale input, at fast_cold and fast_hot, over 1, 3, 10, 30 and 60 ns, each followed by 15 ns at 2.625 V (the 60 ns ramp with the table code committed after it). With the input at rest the core kept about 50 mV more Vce margin in a 1 ns ramp, and the clock buffer and output followers moved by less than 1 mV, so the input runs at full scale. Only the nets on the terminals of the kit's devices are saved, at every computed point. A 1 ns ramp overstresses the clock input stages (2.06 V of Vce at fast_cold), and from 3 ns on the worst device is an output follower. At fast_hot 10 ns leaves 0.074 V of margin and 30 ns 0.181 V. At fast_cold 30 ns still gives 1.667 V and 60 ns 1.631 V, and the runs of 100 and 300 ns were stopped before they ended, because they would have taken hours, once a DC sweep of VCC at commit 58bac22 (`benches/supply_sweep.sp`, part of the same target) showed the slow limit. In the operating points alone the output follower reaches 1.602 V of Vce at fast_cold while VCC passes about 1.6 to 1.7 V. Its base is the hold node, which waits for VRB and a VBE, so the follower is cut off while its collector, with no current in the 350 Ω, follows VCC. At fast_hot the smaller VBEs bring the stack up earlier and the sweep leaves 0.255 V.
 
-The excess is 2 mV in a device that carries almost no current, where the relevant breakdown is higher than BVCEO, but our check holds every HBT to 1.6 V. Two changes would remove it: a bleed from each output follower's collector to its pin, about 5 kΩ, which pulls the collector down by a tenth of a volt while the pin is low and costs about 4 mW, or a reset bias that comes up with VCC rather than with the stack. Neither was tried here. The same cause takes the followers over 1.6 V in a 10 ns ramp at tt, slow_cold and slow_hot, and at slow_cold in the operating points too (datasheet, Supply).
+The excess is 2 mV in a device that carries almost no current, where the relevant breakdown is higher than BVCEO, but our check holds every HBT to 1.6 V. Two changes would remove it: a bleed from each output follower's collector to its pin, about 5 kΩ, which pulls the collector down by a tenth of a volt while the pin is low and costs about 4 mW, or a reset bias that comes up with VCC rather than with the stack. Neither was tried here. The same cause takes the followers over 1.6 V in a 10 ns ramp at tt, slow_cold and slow_hot, and at slow_cold in the operating points too (datasheet, Supply). At slow_cold the 10 ns ramp passes the rating by more than the tenth of a volt that the bleed would take off, so a bleed alone would have to be sized again there.
