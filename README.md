@@ -107,7 +107,7 @@ The model is high against the transistors at every corner, by up to 0.30 dB at s
 
 The whole sign-off simulates about 250 ns: five corners of demux, hd3, feedthrough, the bandwidth bench's one 11.1 ns transient and the stress bench's three transients (3.2 ns), 16 mismatch samples at tt, the restart deck's 1 ns over 16 samples at fast_cold, the model bench's 9.4 ns at each corner (the 1.41 ns lines run, the short read run of the followers alone, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another) with its block runs again in `model_blocks`, and the five planted circuit faults. Of those, the two clock faults rerun the stress bench at every corner, and the degeneration faults rerun demux and `model_blocks` at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run.
 
-The final run, `.ci/run` in a fresh clone with an empty HOME at commit 58bac22 on this 8-core machine, took 1111 s, and its ngspice runs added up to about 109 core-minutes, from each run folder's deck to its log: 25.1 for the bandwidth bench, 22.6 for the model bench and 3.1 for `model_blocks`, 16.2 for the 16 mismatch samples, 4.2 for the restart row's 16 samples, 18.8 for the planted faults, 17.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 0.6 for the drawn cells' own benches. Its `spec/values.csv` is identical to that of `signoff run signoff/disquad.toml` run on the same tree before the commit. A 2-core machine of this speed would need about 60 minutes. After the supply-ramp target's table and default ramp times changed, `.ci/run` in a fresh clone at commit b7da909 printed the same figure in every row and took 1039 s and about 104 core-minutes. The rated voltages were then moved into one function that the stress check and the supply-ramp table share, and `.ci/run` at commit feac7d1 printed the same figures again in 1116 s. At commit a1a27c3, which changed only the documents, `.ci/run` in a fresh clone again wrote the same characteristics table, but took 2692 s and about 276 core-minutes, because the machine ran slower per core that day: the bandwidth bench at tt alone took 481 s, against 287 s with other runs beside it in the run that the design notes give (Bandwidth tones in one transient). At that speed the run is over both the 30-minute and the 180 core-minute budget, and a 2-core machine would need about 140 minutes.
+The final run, `.ci/run` in a fresh clone with an empty HOME at commit 58bac22 on this 8-core machine, took 1111 s, and its ngspice runs added up to about 109 core-minutes, from each run folder's deck to its log: 25.1 for the bandwidth bench, 22.6 for the model bench and 3.1 for `model_blocks`, 16.2 for the 16 mismatch samples, 4.2 for the restart row's 16 samples, 18.8 for the planted faults, 17.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 0.6 for the drawn cells' own benches. Its `spec/values.csv` is identical to that of `signoff run signoff/disquad.toml` run on the same tree before the commit. A 2-core machine of this speed would need about 60 minutes. After the supply-ramp target's table and default ramp times changed, `.ci/run` in a fresh clone at commit b7da909 printed the same figure in every row and took 1039 s and about 104 core-minutes. The rated voltages were then moved into one function that the stress check and the supply-ramp table share, and `.ci/run` at commit feac7d1 printed the same figures again in 1116 s. At commit a1a27c3, which changed only the documents, `.ci/run` in a fresh clone again wrote the same characteristics table, but took 2692 s and about 276 core-minutes, because the machine ran slower per core that day: the bandwidth bench at tt alone took 481 s, against 287 s with other runs beside it in the run that the design notes give (Bandwidth tones in one transient). At commit 597d454, also documents only, the same run took 2522 s and about 250 core-minutes with the same table. At that speed the run is over both the 30-minute and the 180 core-minute budget, and a 2-core machine would need about 130 to 140 minutes.
 
 signoff gives each fault the machine's cores divided by the number of faults, which is one core each with five faults on eight cores. The degeneration fault on the model's row therefore runs `model_blocks` (about 40 s a corner) rather than the whole model bench (about 4.5 minutes a corner), and the faults took 260 s.
 
