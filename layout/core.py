@@ -104,7 +104,8 @@ VCC_GAP = 0.86                            # collector bar to the vcc strap's cen
 BAR_REACH = 0.62
 STUB_WIDTH = 0.39
 XP_WIDTH = 1.2
-BRIDGE_Y = 0.55
+WIDE_SPACE = 0.24                         # Mn.e: space beside a line wider than 0.39 um over a run above 1 um
+BRIDGE_Y = (drawing.width("xp_bridge", 3) + WIDE_SPACE) / 2    # XP and XN bridges about the axis
 
 COLUMN_WIDTH = SLOTS * RING_PITCH
 MIM_PITCH_X = COLUMN_WIDTH / 2
@@ -273,6 +274,7 @@ Y_BASE_CROSS = 5.75
 X_CROSS = 6.5
 GM_ARRAY = (3, 2)
 GM_ROW = (5, 1)                           # along a collector bar or a bridge
+RISER_OFFSET = (drawing.width("gm_collector", 2) + WIDE_SPACE) / 2   # crossing collector risers
 GM_BAR_Y = Y_QUAD - GM_COLLECTOR.center().y
 
 for side in (1, -1):
@@ -300,7 +302,7 @@ for side in (1, -1):
     # The two crossing risers pass each other on Metal2 beside the axis, each landing on the far
     # bridge away from the other.
     x_bar = GM_X[1] + GM_COLLECTOR.center().x
-    x_riser = x_bar + side * 0.55
+    x_riser = x_bar + side * RISER_OFFSET
     cuts("gm_collector", 1, x_bar, side * GM_BAR_Y, *GM_ROW)
     strap("gm_collector", 2, x_riser - riser / 2, side * GM_BAR_Y, x_riser + riser / 2, -side * BRIDGE_Y)
     cuts("gm_collector", 2, x_bar + side * 1.55, -side * BRIDGE_Y, *GM_ROW)

@@ -1,0 +1,79 @@
+"""Space beside wide metal lines in a drawn cell, the kit's rules M1.e and Mn.e."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+from disquad.em import GDS_LAYERS, EMError, read_layout
+
+# SG13G2 Layout Rules 5.16 and 5.17, as numbered in the kit's DRC deck: a line wider than the width
+# needs the space beside it wherever another line runs alongside for more than the run (um)
+RULES = {
+    "Metal1": ("M1.e", 0.30, 0.22, 1.0),
+    "Metal2": ("M2.e", 0.39, 0.24, 1.0),
+    "Metal3": ("M3.e", 0.39, 0.24, 1.0),
+    "Metal4": ("M4.e", 0.39, 0.24, 1.0),
+    "Metal5": ("M5.e", 0.39, 0.24, 1.0),
+}
+
+
+@dataclass
+class Miss:
+    rule: str
+    space_um: float
+    x: float
+    y: float
+
+
+def check(gds_path, cell_name):
+    """Every place in the cell where a line is closer to a wide line than its rule allows."""
+    import klayout.db as db
+
+    try:
+        layout, top = read_layout(gds_path, cell_name)
+    except EMError as error:
+        raise ValueError(str(error)) from None
+    misses = []
+    drawn = 0
+    for layer, (rule, wide, space, run) in RULES.items():
+        index = layout.find_layer(*GDS_LAYERS[layer])
+        if index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(index)).merged()
+        drawn += metal.count()
+        half = round(wide / 2 / layout.dbu)
+        wide_parts = metal.sized(-half).sized(half)
+
+        # The kit's deck measures with shielding, which hides two wide lines that face each other
+        # (each one's wide copy shields the other), so we measure without it.
+        pairs = metal.separation_check(wide_parts, round(space / layout.dbu), False, db.Metrics.Euclidian, None,
+                                       round(run / layout.dbu) + 1, None, False)
+        for pair in pairs.each():
+            centre = pair.bbox().center()
+            misses.append(Miss(rule, pair.distance() * layout.dbu, centre.x * layout.dbu, centre.y * layout.dbu))
+    if not drawn:
+        raise ValueError(f"{gds_path}: cell {cell_name} has no Metal1 to Metal5")
+    # each pair is found from both lines where both are wide
+    unique = {(m.rule, round(m.space_um, 4), round(m.x, 4), round(m.y, 4)): m for m in misses}
+    return sorted(unique.values(), key=lambda m: (m.rule, m.x, m.y))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m disquad.wide_space", allow_abbrev=False,
+                                     description="space beside wide metal lines (rules M1.e and Mn.e)")
+    parser.add_argument("gds", help="GDS file")
+    parser.add_argument("cell", help="cell to check, with its subcells")
+    args = parser.parse_args(argv)
+    try:
+        misses = check(args.gds, args.cell)
+    except ValueError as error:
+        print(f"{args.gds}: FAIL {error}")
+        return 1
+    for miss in misses:
+        print(f"{args.cell}: {miss.rule} space {miss.space_um:.3f} um at ({miss.x:.3f}, {miss.y:.3f})")
+    print(f"{args.gds}: {len(misses)} spaces under the rule, " + ("FAIL" if misses else "pass"))
+    return int(bool(misses))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -29,6 +29,10 @@ The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditio
 
 Two rows of our own stay open. The channel offset spread is 10.0 mV against 5 mV (median 5.6 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 1.62 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints. The model's SNDR, a stretch row that gates nothing, is missed at 25.1 dB at slow_hot, where mismatch seed 3 now holds 10.8 mV of offset spread (datasheet, Not met). `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
 
+## Known issues
+
+- tool: signoff's DRC runs the kit's deck, which does not report two lines wider than the rule's width that face each other closer than rules M1.e and Mn.e allow (section Layout). The project's own check in the unit tests stands in for that case.
+
 ## Getting started
 
 Two commands set everything up on a fresh machine and run it:
@@ -36,7 +40,7 @@ Two commands set everything up on a fresh machine and run it:
 | Command | What it does |
 |---|---|
 | `make demo` | installs the Python packages, draws the core and the output follower, simulates the 1 GHz case at tt and writes `build/demo/demux_tt.png` (the four held outputs with the input); `signoff sim` reports the pending hold_window row as missed at tt, and the demo goes on |
-| `make test` | installs the Python packages, draws the core and the output follower (`make layout`), runs the unit tests, which include the current-density check of both drawn cells, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | installs the Python packages, draws the core and the output follower (`make layout`), runs the unit tests, which include the current-density check and the wide-line space check of both drawn cells, then runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `make datasheet` draws the datasheet's plots into `doc/` from the run folder that `make test` leaves in `build/signoff/disquad`: sampled gain against frequency at every corner with the model's curves, the four held streams at 1 GHz, the gain and instant spread over the 16 mismatch samples, and the drawn core. It also writes the electrical characteristics table into `doc/datasheet.md` (`python3 -m disquad.characteristics`, every figure that the benches print, with its minimum, typical and maximum over the corners), and prints the model's parameters per corner and how far up the bench's tones the model follows the transistors. `make jitter` reads the same folder and finds, for each corner and mismatch seed, the clock jitter at each window edge that keeps the model's SNDR at 28 dB.
 
@@ -114,6 +118,8 @@ signoff gives each fault the machine's cores divided by the number of faults, wh
 ## Layout
 
 The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py` and one output follower by `layout/output_buffer.py`. Each is one KLayout script that places the kit's PCells (npn13G2, nmos, rppd, cmim, ptap1) and wires them with straight strips and vias, using the few drawing primitives in `layout/draw.py`. `make layout` writes `build/layout/core.gds` and `build/layout/output_buffer.gds`, and `make layout-png` redraws `doc/core_layout.png` and `doc/output_buffer_layout.png` from them. The GDS is never committed. `signoff/core.toml` and `signoff/output_buffer.toml` run the kit's DRC deck, LVS, capacitance extraction and one row on each cell alone, and `signoff/disquad.toml` gives both cells their layout key, so every row above simulates the extracted core and the extracted follower at all eight outputs.
+
+The kit's rules M1.e and Mn.e ask for 0.22 µm beside a Metal1 line wider than 0.30 µm and 0.24 µm beside a Metal2 to Metal5 line wider than 0.39 µm, wherever another line runs alongside for more than 1.0 µm. The kit's deck measures that space from the wide lines with shielding, so it reports a narrow line too close to a wide one but passes two wide lines that face each other too close. We measure those spaces without shielding in `disquad/wide_space.py`, and a unit test in `make test` holds both drawn cells to them (`python3 -m disquad.wide_space build/layout/core.gds core` lists any that fall short).
 
 ![Drawn core](doc/core_layout.png)
 

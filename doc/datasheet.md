@@ -196,7 +196,7 @@ The sub-ADC must sample within the hold window above, and its clock must follow 
 
 The clock buffer and the bias mirror are not drawn yet. Each estimate is the block's device area, summed from the kit's device outlines over its netlist, over the drawn core's packing factor (0.46 of its cell). In the floorplan of the estimate the clock buffer spans the macro over the core's top edge, where the eight lines leave, two by two followers sit at each end of the core beside the hold-node joins, and the bias mirror lies under the core, with 5 µm between blocks. Both undrawn blocks are mostly MIM capacitors, which pack more densely than the core's HBTs (the clock buffer would need about 42500 µm² with its MIMs as abutting arrays), so the drawn macro is expected to come out smaller.
 
-Both cells pass the kit's DRC deck with no error and match their schematics in LVS. Every DC path in them is drawn within the kit's current-density limits at fast_cold's currents, by the project's own check (`make em`), which signoff does not make. Every HBT ring is contacted and tied to vss.
+Both cells pass the kit's DRC deck with no error and match their schematics in LVS. That deck passes two wide lines that face each other closer than its rules M1.e and Mn.e allow (0.22 µm on Metal1, 0.24 µm on Metal2 to Metal5), so the project's own check, a unit test in `.ci/run`, measures those spaces, and both cells keep them. Every DC path in them is drawn within the kit's current-density limits at fast_cold's currents, by the project's own check (`make em`), which signoff does not make. Every HBT ring is contacted and tied to vss.
 
 The kit's no-fill marker covers each cell on every level (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), so chip-level fill stays out of the core and the followers, and no fill is drawn in them. The marker sits in a wrapper cell (`core_nofill`, `output_buffer_nofill`) that places the signed-off cell, and the chip places the wrapper. The extraction reads the signed-off cell without the marker, because Magic reads the marker as an obstruction that hides the layers under it.
 
