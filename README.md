@@ -25,9 +25,9 @@ The demux bench prints the levels (`vicm_v`, `vs_v`, `vrb_v`, averaged over the 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, an electrical characteristics table of every printed figure over the corners, every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, the input, output, clock, supply, power and area figures that a receiver designer integrates from, and the main curves, each naming its run. In the final run, `.ci/run` in a clean clone at commit 58bac22, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted. The stress and output_peak rows hold with the clocks at their mean, frozen at a peak before they start, and stopping while they run and starting again (0.062 V of margin and 1.264 V at worst), and the frozen restart keeps the pins at or below 1.223 V over 16 mismatch samples at fast_cold. The model takes every parameter from block runs at its corner, and its gain at 7.125 GHz is within 0.04 to 0.30 dB of the transistors'. Its own gain at 1 GHz is −5.30 to −1.41 dB over the corners, and the halved degeneration resistor takes it out of range.
+The datasheet (`doc/datasheet.md`) gives the pins and their levels, the conditions, an electrical characteristics table of every printed figure over the corners, every row of the specification with its limit and its figures from the schematic, the extracted core and output followers, and the model, the input, output, clock, supply, power and area figures that a receiver designer integrates from, and the main curves, each naming its run. In the final run, `.ci/run` in a clean clone at commit d0d6db7, every binding row is met at all five corners with the core (its common-centroid hold array included) and the output follower drawn and extracted. The stress and output_peak rows hold with the clocks at their mean, frozen at a peak before they start, and stopping while they run and starting again (0.062 V of margin and 1.264 V at worst), and the frozen restart keeps the pins at or below 1.223 V over 16 mismatch samples at fast_cold. The model takes every parameter from block runs at its corner, and its gain at 7.125 GHz is within 0.04 to 0.30 dB of the transistors'. Its own gain at 1 GHz is −5.30 to −1.41 dB over the corners, and the halved degeneration resistor takes it out of range.
 
-Two rows of our own stay open. The channel offset spread is 10.0 mV against 5 mV (median 5.6 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 1.62 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints. The model's SNDR, a stretch row that gates nothing, is missed at 25.1 dB at slow_hot, where mismatch seed 3 now holds 10.8 mV of offset spread (datasheet, Not met). `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
+Two rows of our own stay open. The channel offset spread is 10.0 mV against 5 mV (median 5.6 mV), after three recorded attempts on the followers and three on the steering quad. The hold window after the read is 1.62 ps at fast_cold against 5 ps, after three recorded attempts, because the best read instant moves by 9 ps over the corners while the read is a fixed delay from the clock pins. Both are listed with their reasons in `signoff/pending`, which `make test` prints. The model's SNDR, a stretch row that gates nothing, is missed at 25.1 dB at slow_hot, where mismatch seed 3 now holds 10.8 mV of offset spread, and the hold-phase feedthrough, also a stretch row, at −29.99 dB at slow_hot against −30 dB (datasheet, Not met). `signoff run signoff/core.toml` and `signoff run signoff/output_buffer.toml` end SIGNOFF PASS, and every planted fault is caught.
 
 ## Known issues
 
@@ -82,7 +82,7 @@ The benches in `benches/` are plain ngspice decks that include `benches/fixture.
 | model | block runs, 7.125 GHz, and 15.125 GHz for mismatch seeds 1 to 4 | `gain_error_db` and `gain_1g_db` per channel and `sndr_db` per seed, all from the model |
 | model_blocks | the model bench's block runs alone (`python3 -m disquad.model_bench blocks`) | `gain_1g_db` per channel (own row model_gain_1g) |
 
-The nominal spread between channels in the demux bench (below 0.005 dB and 0.008 ps at every corner in the extracted run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
+The nominal spread between channels in the demux bench (at most 0.008 dB and 0.03 ps at every corner in the final run) shows that the coupling capacitors and the self-heating have settled before the record starts and that the drawn channels are alike.
 
 ## Model
 
@@ -111,9 +111,9 @@ The model is high against the transistors at every corner, by up to 0.30 dB at s
 
 The whole sign-off simulates about 250 ns: five corners of demux, hd3, feedthrough, the bandwidth bench's one 11.1 ns transient and the stress bench's three transients (3.2 ns), 16 mismatch samples at tt, the restart deck's 1 ns over 16 samples at fast_cold, the model bench's 9.4 ns at each corner (the 1.41 ns lines run, the short read run of the followers alone, the 1.6 ns tone and four 1.6 ns mismatch seeds, run one after another) with its block runs again in `model_blocks`, and the five planted circuit faults. Of those, the two clock faults rerun the stress bench at every corner, and the degeneration faults rerun demux and `model_blocks` at every corner. The two drawn cells' configurations add their DRC, LVS and extraction, the core bench at three corners and the layout fault, about a minute in all. `make demo` adds one demux run.
 
-The final run, `.ci/run` in a fresh clone with an empty HOME at commit 58bac22 on this 8-core machine, took 1111 s, and its ngspice runs added up to about 109 core-minutes, from each run folder's deck to its log: 25.1 for the bandwidth bench, 22.6 for the model bench and 3.1 for `model_blocks`, 16.2 for the 16 mismatch samples, 4.2 for the restart row's 16 samples, 18.8 for the planted faults, 17.8 for demux, stress, hd3 and feedthrough, 0.8 for the demo and 0.6 for the drawn cells' own benches. Its `spec/values.csv` is identical to that of `signoff run signoff/disquad.toml` run on the same tree before the commit. A 2-core machine of this speed would need about 60 minutes. After the supply-ramp target's table and default ramp times changed, `.ci/run` in a fresh clone at commit b7da909 printed the same figure in every row and took 1039 s and about 104 core-minutes. The rated voltages were then moved into one function that the stress check and the supply-ramp table share, and `.ci/run` at commit feac7d1 printed the same figures again in 1116 s. At commit a1a27c3, which changed only the documents, `.ci/run` in a fresh clone again wrote the same characteristics table, but took 2692 s and about 276 core-minutes, because the machine ran slower per core that day: the bandwidth bench at tt alone took 481 s, against 287 s with other runs beside it in the run that the design notes give (Bandwidth tones in one transient). At commit 597d454, also documents only, the same run took 2522 s and about 250 core-minutes with the same table. At that speed the run is over both the 30-minute and the 180 core-minute budget, and a 2-core machine would need about 130 to 140 minutes.
+The final run, `.ci/run` in a fresh clone with an empty HOME at commit d0d6db7 on this 8-core machine, took 998 s, and its ngspice runs added up to about 98 core-minutes, from each run folder's deck to its log: 22.2 for the bandwidth bench, 18.2 for the model bench and 2.9 for `model_blocks`, 15.3 for the 16 mismatch samples, 3.8 for the restart row's 16 samples, 21.1 for the planted faults, 13.0 for demux, stress, hd3 and feedthrough, 0.5 for the demo and 0.7 for the drawn cells' own benches. A 2-core machine of this speed would need about 55 minutes. The speed per core varies from day to day. At commits a1a27c3 and 597d454 the same run took 2692 and 2522 s (about 276 and 250 core-minutes) for the same figures, and at that speed it is over both the 30-minute and the 180 core-minute budget, and a 2-core machine would need about 130 to 140 minutes.
 
-signoff gives each fault the machine's cores divided by the number of faults, which is one core each with five faults on eight cores. The degeneration fault on the model's row therefore runs `model_blocks` (about 40 s a corner) rather than the whole model bench (about 4.5 minutes a corner), and the faults took 260 s.
+signoff gives each fault the machine's cores divided by the number of faults, which is one core each with five faults on eight cores. The degeneration fault on the model's row therefore runs `model_blocks` (about 40 s a corner) rather than the whole model bench (about 4.5 minutes a corner), and the faults took 285 s in the final run.
 
 ## Layout
 
@@ -132,7 +132,7 @@ Every npn13G2 ring is contacted on three sides (quad and reset followers) or fou
 | Net | Extracted wiring (fF) |
 |---|---|
 | each hold node | 73.3 to 74.5, with 6.2 to its channel's other node |
-| XP, XN | 44.2, with 11.9 between them |
+| XP, XN | 43.2 to 43.3, with 11.1 between them |
 | each steering line | 17.0 to 17.1 |
 | each reset line | 27.4 |
 
@@ -142,9 +142,9 @@ These are sums over the extracted netlist of the final run, and the four channel
 
 | Corner | core_gain_db, four channels |
 |---|---|
-| tt | −2.689 to −2.684 dB |
-| slow_cold | −3.872 to −3.867 dB |
-| fast_hot | −1.475 to −1.470 dB |
+| tt | −2.694 to −2.689 dB |
+| slow_cold | −3.877 to −3.872 dB |
+| fast_hot | −1.479 to −1.475 dB |
 
 The planted layout fault (`tests/faults/hold_drop_wrong_column.patch`) takes the hold drop's plate column at index 0.5 of its column instead of 1.5, so each drop misses its own node's tracks, and LVS catches it.
 
@@ -152,7 +152,7 @@ The planted layout fault (`tests/faults/hold_drop_wrong_column.patch`) takes the
 
 ![Drawn output follower](doc/output_buffer_layout.png)
 
-One follower cell serves all eight outputs. Its eight followers sit in two rows of four, each row with a contacted p+ ring in the slot at either end, and its two sinks side by side in a third row, mirror images of each other, with their emitter resistors in the end slots. The 1 pF bypass covers the middle of the cell, and its bottom plate carries the collector current down to the rows. Every HBT ring is contacted on all four sides and tied to vss. The cell measures 38.2 × 30.6 µm (1169 µm²). Its own row, `k_read`, is the share of a full-scale held step that the sub-ADC capacitor reaches 28 ps after the window centre, with the follower driven from a 250 fF hold node and loaded by the sub-ADC model (`benches/output_buffer.sp`), at least 0.95. The final run gave 0.981 at tt, 0.968 at slow_cold and 0.990 at fast_hot. The model bench's whole-circuit step gives 0.946 at slow_hot, a corner that this row does not run.
+One follower cell serves all eight outputs. Its eight followers sit in two rows of four, each row with a contacted p+ ring in the slot at either end, and its two sinks side by side in a third row, mirror images of each other, with their emitter resistors in the end slots. The 1 pF bypass covers the middle of the cell, and its bottom plate carries the collector current down to the rows. Every HBT ring is contacted on all four sides and tied to vss. The cell measures 38.2 × 30.6 µm (1169 µm²). Its own row, `k_read`, is the share of a full-scale held step that the sub-ADC capacitor reaches 28 ps after the window centre, with the follower driven from a 250 fF hold node and loaded by the sub-ADC model (`benches/output_buffer.sp`), at least 0.95. The final run gave 0.981 at tt, 0.968 at slow_cold and 0.990 at fast_hot. The model bench's own run of the followers gives 0.938 at slow_hot, a corner that this row does not run.
 
 ### Current density
 

@@ -36,7 +36,7 @@ Channel m takes the input while its steering line is the highest of the four, in
 
 ## Electrical characteristics
 
-Every figure that the benches print, over the five corners, from the final run: `.ci/run` in a clean clone at commit 58bac22, with the core and the output followers drawn and extracted and the clock buffer and bias mirror as schematics. Typical is tt. A figure printed once per channel (or once per mismatch seed, for the model's `sndr_db`) gives its range over the four at tt. The mismatch bench runs 16 samples at tt and the restart bench 16 samples at fast_cold, and their lines give the smallest, median and largest sample. The table is written by `make datasheet` from that run's folder.
+Every figure that the benches print, over the five corners, from the final run: `.ci/run` in a clean clone at commit d0d6db7, with the core and the output followers drawn and extracted and the clock buffer and bias mirror as schematics. Typical is tt. A figure printed once per channel (or once per mismatch seed, for the model's `sndr_db`) gives its range over the four at tt. The mismatch bench runs 16 samples at tt and the restart bench 16 samples at fast_cold, and their lines give the smallest, median and largest sample. The table is written by `make datasheet` from that run's folder.
 
 <!-- electrical characteristics: written by `make datasheet` from the final run's folder -->
 | Figure | Unit | Minimum | Typical (tt) | Maximum | Bench | View |
@@ -46,27 +46,27 @@ Every figure that the benches print, over the five corners, from the final run: 
 | vicm_v | V | 1.2319 (slow_hot) | 1.3038 | 1.3674 (fast_cold) | demux | extracted core, output_buffer |
 | vs_v | V | 1.6025 (slow_hot) | 1.7041 | 1.792 (fast_cold) | demux | extracted core, output_buffer |
 | vrb_v | V | 2.2455 (slow_hot) | 2.3739 | 2.49 (fast_cold) | demux | extracted core, output_buffer |
-| sndr_db | dB | 42.065 (slow_hot) | 50.634 | 55.905 (fast_cold) | demux | extracted core, output_buffer |
-| gain_db (4 per run) | dB | -5.5037 (slow_hot) | -3.3029 to -3.2969 | -1.4224 (fast_cold) | demux | extracted core, output_buffer |
-| spread_gain_db | dB | 0.0033991 (fast_cold) | 0.0059766 | 0.0071391 (slow_hot) | demux | extracted core, output_buffer |
-| spread_instant_ps | ps | 0.016206 (slow_hot) | 0.023006 | 0.026403 (fast_cold) | demux | extracted core, output_buffer |
+| sndr_db | dB | 42.077 (slow_hot) | 50.642 | 55.908 (fast_cold) | demux | extracted core, output_buffer |
+| gain_db (4 per run) | dB | -5.5037 (slow_hot) | -3.303 to -3.297 | -1.4224 (fast_cold) | demux | extracted core, output_buffer |
+| spread_gain_db | dB | 0.0034154 (fast_cold) | 0.0059773 | 0.0071195 (slow_hot) | demux | extracted core, output_buffer |
+| spread_instant_ps | ps | 0.016203 (slow_hot) | 0.022999 | 0.026478 (fast_cold) | demux | extracted core, output_buffer |
 | output_cm_v (2 per run) | V | 0.66598 (slow_cold) | 0.82072 to 0.82111 | 0.91205 (fast_hot) | demux | extracted core, output_buffer |
-| hold_window_ps | ps | 1.6221 (fast_cold) | 4.9356 | 8.4743 (slow_cold) | demux | extracted core, output_buffer |
-| vbc_forward_v | V | 0.33582 (fast_hot) | 0.37496 | 0.44247 (fast_cold) | demux | extracted core, output_buffer |
-| bw_ghz (4 per run) | GHz | 33.127 (slow_hot) | 37.185 to 37.221 | 39.255 (fast_cold) | bandwidth | extracted core, output_buffer |
-| hd3_dbc (4 per run) | dBc | -46.445 (fast_cold) | -42.076 to -41.975 | -36.254 (slow_hot) | hd3 | extracted core, output_buffer |
+| hold_window_ps | ps | 1.6222 (fast_cold) | 4.9357 | 8.4744 (slow_cold) | demux | extracted core, output_buffer |
+| vbc_forward_v | V | 0.33579 (fast_hot) | 0.37493 | 0.44244 (fast_cold) | demux | extracted core, output_buffer |
+| bw_ghz (4 per run) | GHz | 33.196 (slow_hot) | 37.253 to 37.289 | 39.311 (fast_cold) | bandwidth | extracted core, output_buffer |
+| hd3_dbc (4 per run) | dBc | -46.467 (fast_cold) | -42.095 to -41.994 | -36.282 (slow_hot) | hd3 | extracted core, output_buffer |
 | stress_margin_v | V | 0.0619 (fast_cold_vdd_2.625) | 0.113 | 0.1498 (slow_hot_vdd_2.625) | stress | extracted core, output_buffer |
 | output_peak_v | V | 1.2557 (slow_cold_vdd_2.625) | 1.2639 | 1.2639 (tt_vdd_2.625) | stress | extracted core, output_buffer |
 | vbc_forward_v | V | 0.6967 (fast_hot_vdd_2.625) | 0.7177 | 0.8369 (slow_cold_vdd_2.625) | stress | extracted core, output_buffer |
-| feedthrough_db | dB | -55.911 (fast_cold) | -38.389 | -30.007 (slow_hot) | feedthrough | extracted core, output_buffer |
-| gain_error_db (4 per run) | dB | 0.041717 (fast_hot) | 0.073524 to 0.10046 | 0.3034 (slow_hot) | model | model, extracted core, output_buffer |
-| gain_1g_db (4 per run) | dB | -5.3032 (slow_hot) | -3.2827 to -3.2795 | -1.4134 (fast_cold) | model | model, extracted core, output_buffer |
-| sndr_db (4 per run) | dB | 25.127 (slow_hot) | 28.467 to 31.86 | 32.852 (slow_hot) | model | model, extracted core, output_buffer |
-| gain_1g_db (4 per run) | dB | -5.3032 (slow_hot) | -3.2827 to -3.2795 | -1.4134 (fast_cold) | model_blocks | model, extracted core, output_buffer |
-| gain_mismatch_db | dB | 0.045185 (sample 10) | median 0.10961 | 0.19027 (sample 16) | mismatch, 16 samples at tt | extracted core, output_buffer |
-| skew_ps | ps | 0.021049 (sample 9) | median 0.044225 | 0.09444 (sample 8) | mismatch, 16 samples at tt | extracted core, output_buffer |
-| offset_spread_mv | mV | 1.7185 (sample 14) | median 5.6322 | 9.955 (sample 9) | mismatch, 16 samples at tt | extracted core, output_buffer |
-| line_spread_mv | mV | 0.051177 (sample 14) | median 0.26421 | 0.38343 (sample 8) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| feedthrough_db | dB | -55.903 (fast_cold) | -38.376 | -29.989 (slow_hot) | feedthrough | extracted core, output_buffer |
+| gain_error_db (4 per run) | dB | 0.042618 (fast_hot) | 0.074543 to 0.1014 | 0.3014 (slow_hot) | model | model, extracted core, output_buffer |
+| gain_1g_db (4 per run) | dB | -5.3032 (slow_hot) | -3.2828 to -3.2796 | -1.4134 (fast_cold) | model | model, extracted core, output_buffer |
+| sndr_db (4 per run) | dB | 25.146 (slow_hot) | 28.483 to 31.778 | 32.806 (slow_hot) | model | model, extracted core, output_buffer |
+| gain_1g_db (4 per run) | dB | -5.3032 (slow_hot) | -3.2828 to -3.2796 | -1.4134 (fast_cold) | model_blocks | model, extracted core, output_buffer |
+| gain_mismatch_db | dB | 0.044417 (sample 10) | median 0.10885 | 0.19021 (sample 16) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| skew_ps | ps | 0.020957 (sample 9) | median 0.044088 | 0.094048 (sample 8) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| offset_spread_mv | mV | 1.6964 (sample 14) | median 5.6486 | 9.9941 (sample 9) | mismatch, 16 samples at tt | extracted core, output_buffer |
+| line_spread_mv | mV | 0.051234 (sample 14) | median 0.2643 | 0.3835 (sample 8) | mismatch, 16 samples at tt | extracted core, output_buffer |
 | output_peak_v | V | 1.2004 (sample 16) | median 1.2142 | 1.2231 (sample 12) | restart, 16 samples at fast_cold | extracted core, output_buffer |
 <!-- end of electrical characteristics -->
 
@@ -79,7 +79,7 @@ The extracted and model columns come from the final run. The schematic column is
 | Recombined SNDR at 1 GHz, tt | ≥ 30 dB | 50.0 dB | 50.6 dB | not modelled | met |
 | Recombined SNDR at 1 GHz | ≥ 30 dB | 42.2 dB (slow_hot) | 42.1 dB (slow_hot) | not modelled | met |
 | Gain at 1 GHz, each channel | −6 to 0 dB | −5.73 to −1.74 dB | −5.50 (slow_hot) to −1.42 dB (fast_cold) | −5.30 (slow_hot) to −1.41 dB (fast_cold), own row model_gain_1g | met |
-| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 33.1 GHz (slow_hot), 37.2 GHz at tt | 33.8 GHz (slow_hot), 37.5 GHz at tt | met |
+| 3-dB bandwidth, each channel | ≥ 20 GHz | 32.5 GHz (slow_hot) | 33.2 GHz (slow_hot), 37.3 GHz at tt | 33.8 GHz (slow_hot), 37.4 GHz at tt | met |
 | HD3 at 7.125 GHz | ≤ −30 dBc | −38.4 dBc (slow_hot) | −36.3 dBc (slow_hot) | not modelled | met |
 | Channel gain mismatch at 15.125 GHz, 16 samples | ≤ 0.3 dB | 0.24 dB | 0.19 dB | taken from the circuit | met |
 | Sampling-instant error at 15.125 GHz, 16 samples | ≤ 1.5 ps | 0.09 ps | 0.09 ps | taken from the circuit | met |
@@ -87,7 +87,7 @@ The extracted and model columns come from the final run. The schematic column is
 | Rated-voltage margin at VCC = 2.625 V | ≥ 0 V | 0.055 V (fast_cold, clocks at their mean) | 0.062 V (fast_cold, clocks stopped while running) | not modelled | met |
 | Model against transistors, gain at 7.125 GHz | ≤ 0.5 dB | not run | whole circuit at 7.125 GHz, every corner | 0.30 dB (slow_hot), 0.04 to 0.17 dB at the other corners | met |
 | Model SNDR at 15.125 GHz after gain and skew calibration (stretch) | ≥ 28 dB | not run | seeds 1 to 4 give each channel's gain, instant and offset | 25.1 dB (slow_hot, seed 3), 27.9 dB (slow_cold, seed 3), 28.5 dB or more at the other corners | missed |
-| Hold-phase feedthrough at 20 GHz (stretch) | ≤ −30 dB | −35.6 dB (slow_hot) | −30.0 dB (slow_hot) | not modelled | met |
+| Hold-phase feedthrough at 20 GHz (stretch) | ≤ −30 dB | −35.6 dB (slow_hot) | −29.99 dB (slow_hot) | not modelled | missed |
 | Output pin peak at 2.625 V (own row) | ≤ 1.32 V | 1.24 V (fast_cold, clocks at their mean) | 1.264 V (tt, clocks stopped while running) | not modelled | met |
 | Output pin peak in the frozen restart, 16 samples at fast_cold (own row) | ≤ 1.32 V | not run | 1.223 V (sample 12), 1.200 V at the lowest | not modelled | met |
 | Channel offset spread at 15.125 GHz, 16 samples (own row) | ≤ 5 mV | 8.9 mV | 10.0 mV (sample 9), median 5.6 mV | taken from the circuit | missed |
@@ -95,7 +95,7 @@ The extracted and model columns come from the final run. The schematic column is
 | Forward Vbc of the signal-path HBTs (own row) | ≤ 0.5 V | not run | 0.442 V (quad, fast_cold) | not modelled | met |
 | Share of a held step at the sub-ADC at the read, output follower alone (own row) | ≥ 0.95 | not run | 0.968 (slow_cold), 0.981 at tt, 0.990 at fast_hot | 0.938 (slow_hot) to 0.997 (fast_cold) from the model's block run, not judged | met |
 
-The drawn core alone is held by `signoff run signoff/core.toml` in the same final run: the kit's DRC gives no error, LVS matches, and its held gain at 1 GHz is −3.87 (slow_cold) to −1.47 dB (fast_hot) against −6 to 0 dB. The output follower alone is held by `signoff run signoff/output_buffer.toml` in the same way. The k_read row judges tt, slow_cold and fast_hot, the corners of that configuration. The model's own run of the followers, driven by the measured window current and read at the benches' read instant, gives 0.938 at slow_hot, so the share at slow_hot is below 0.95.
+The drawn core alone is held by `signoff run signoff/core.toml` in the same final run: the kit's DRC gives no error, LVS matches, and its held gain at 1 GHz is −3.88 (slow_cold) to −1.47 dB (fast_hot) against −6 to 0 dB. The output follower alone is held by `signoff run signoff/output_buffer.toml` in the same way. The k_read row judges tt, slow_cold and fast_hot, the corners of that configuration. The model's own run of the followers, driven by the measured window current and read at the benches' read instant, gives 0.938 at slow_hot, so the share at slow_hot is below 0.95.
 
 Every planted fault is caught in the final run. The halved degeneration resistor fails both gain_1g and the model's own gain at 1 GHz, because the model takes its Gm from the Gm stage alone. Leaving out the clock drivers' collector clamps takes the pins to 1.34 to 1.36 V in the stop while running at every corner. The 30 Ω between the clock input stages' emitters, which the frozen start used to fail by 0.13 V, now fails it by only 5 mV at fast_cold, because the clamps and the reset pairs' emitter legs absorb most of what it does.
 
@@ -129,14 +129,14 @@ The window is short of the 5 ps that our own row asks at four corners, because t
 
 ## Clock requirements
 
-The clocks are two 16 GHz sines in quadrature, 600 mVppd differential at each pair's pins, Q lagging I by 90°. The figures below come from `make clock-requirements`, run outside CI on the tree of commit 4ff9345 (the circuit of the final run) with its table's code as committed in ead574b, and from `make jitter` on the final run. Every figure is from the extracted core and output followers.
+The clocks are two 16 GHz sines in quadrature, 600 mVppd differential at each pair's pins, Q lagging I by 90°. The figures below come from `make clock-requirements`, run outside CI on the tree of commit 4ff9345 with its table's code as committed in ead574b, and from `make jitter` on the final run. Every figure is from the extracted core and output followers. The core of commit 4ff9345 differs from the final run's only in its XP and XN bridges and crossed Gm collector risers, 0.22 µm apart there and 0.24 µm in the final run.
 
 | Requirement | Value | How it was found |
 |---|---|---|
 | Clock amplitude | 424 to 848 mVppd (−3 to +3 dB) | every binding row at its worst corner held at −3, −1.5, +1.5 and +3 dB; at +3 dB the output pin peak at fast_cold is 1.267 V and the stress margin 0.057 V, at −3 dB the gain at slow_hot is −5.66 dB and the bandwidth there 31.6 GHz; the hold-phase feedthrough (a stretch row) at slow_hot is −29.7 dB at +1.5 dB and −29.4 dB at +3 dB, against −30 dB; the bandwidth ran at −3 dB only, and the gain mismatch and skew over the mismatch samples at 600 mVppd only |
 | I/Q phase error | Q within 1.2° early to 1.3° late of quadrature | the worst of the 16 mismatch samples at tt reaches 0.3 dB of gain mismatch there, interpolated between 0° (0.208 dB, from the run before the clock drivers were clamped, where the final run gives 0.190 dB) and the 16-sample runs at +2.5° (0.385 dB) and −2.5° (0.400 dB) |
 | Gain mismatch and skew per degree of phase error | 0.072 (early) to 0.082 dB/° and up to 0.008 ps/° (nominal netlist); 0.071 (late) to 0.077 dB/° (early) and up to 0.016 ps/° in the worst of 16 samples | mismatch bench at tt, 15.125 GHz, phase error from −2.5° to +2.5° |
-| Clock jitter at each window edge | 85 fs rms at slow_cold and 109 fs at slow_hot in the seeds whose offsets leave 28.2 and 28.3 dB with no jitter, 163 fs rms or more in the other seeds; seed 3 at slow_hot gives 25.3 dB with no jitter, so no jitter meets 28 dB there; the model assumes 100 fs | `make jitter`: the model's SNDR at 15.125 GHz after calibration, each corner and mismatch seed of the final run, against 28 dB |
+| Clock jitter at each window edge | 88 fs rms at slow_cold and 108 fs at slow_hot in the seeds whose offsets leave 28.2 and 28.3 dB with no jitter, 164 fs rms or more in the other seeds; seed 3 at slow_hot gives 25.3 dB with no jitter, so no jitter meets 28 dB there; the model assumes 100 fs | `make jitter`: the model's SNDR at 15.125 GHz after calibration, each corner and mismatch seed of the final run, against 28 dB |
 | Time from clock start until every channel's gain is within 0.05 dB of its settled value | 3.1 ns from a clock at its mean and 3.9 ns from a stopped clock, both at fast_cold; 0.28 to 2.3 ns at the other corners | clock-start bench, DC input of each sign, 12 ns records from the start |
 
 A clock source may rest at its mean or at either peak before it starts, and it may stop while it runs, at either peak of I and of Q, and start again. The stress bench runs all three at every corner with VCC at 2.625 V: the clocks at their mean, frozen at a peak from the operating point, and stopped for 0.375 ns with I and Q at their negative peaks, the stopped state that left the least margin at fast_cold. The restart row repeats the frozen start over 16 mismatch samples at fast_cold. `make stop-states` at commit 508758f ran the four stopped states at fast_cold and fast_hot, the stress bench over 16 mismatch samples at fast_cold, and the stress bench at fast_cold with 424 and 848 mVppd clocks. Every device stayed within its rating and every pin at or below 1.278 V in all of them, with 0.024 V of margin in the worst mismatch sample (design notes). The gain that remains to settle after a start is HBT self-heating, at most 0.1 dB with a time constant near 5 ns, so gain calibration should begin about 5 ns after the clock starts.
@@ -206,7 +206,7 @@ The kit's no-fill marker covers each cell on every level (Activ, GatPoly, Metal1
 
 The plots are drawn by `disquad/datasheet.py`, which `make datasheet` runs, from the final run's folder, and `doc/core_layout.png` by `make layout-png`.
 
-Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed), whose window is each channel's measured share of the quad's current in place of the sinc. In the final run the model stays within 0.5 dB of the mean of the four channels at every bench tone up to 41.125 GHz at tt, up to 45.125 GHz at fast_hot, 37.125 GHz at slow_cold and 33.125 GHz at slow_hot. At fast_cold it stays within 0.5 dB only up to 13.125 GHz and is 0.60 to 0.81 dB low from 25 to 41 GHz, against 0.46 to 0.56 dB low before the clock drivers were clamped. Its bandwidth is within 2.5 GHz of the circuit's at every corner (33.8 against 33.1 GHz at slow_hot, 36.7 against 39.2 GHz at fast_cold).
+Sampled gain against frequency at every corner, from the bandwidth bench (solid, one marker per channel) and from the model (dashed), whose window is each channel's measured share of the quad's current in place of the sinc. In the final run the model stays within 0.5 dB of the mean of the four channels at every bench tone up to 41.125 GHz at tt, up to 45.125 GHz at fast_hot, 37.125 GHz at slow_cold and 33.125 GHz at slow_hot. At fast_cold it stays within 0.5 dB only up to 13.125 GHz and is 0.63 to 0.82 dB low from 25 to 41 GHz, against 0.46 to 0.56 dB low before the clock drivers were clamped. Its bandwidth is within 2.6 GHz of the circuit's at every corner (33.8 against 33.2 GHz at slow_hot, 36.7 against 39.3 GHz at fast_cold).
 
 ![Gain against frequency](gain_frequency.png)
 
@@ -232,7 +232,7 @@ The model (`disquad/model.py`) gives channel m the gain k_read · Gm(f) · |W_m(
 
 Each channel's window is centred 18.8 ps (tt), 20.9 ps (slow_cold), 16.2 ps (fast_hot), 22.7 ps (slow_hot) and 14.7 ps (fast_cold) after its window centre at the clock pins, the clock buffer's delay. The quad passes 96 to 103 % of the Gm stage's AC current in the lines run.
 
-The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by |W(f)|², and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. With these terms alone the model's SNDR at 15.125 GHz (the noise-only SNDR that the model bench prints) is 39.31 to 39.44 dB over the corners of the final run, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 25.1 to 32.9 dB over the corners and seeds.
+The noise terms are an estimate, because ngspice's devices are silent in a transient and it has no periodic noise analysis. The Gm noise is the stage's `.noise` output current weighted by |W(f)|², and the 100 fs of jitter at each window edge is assumed, because no clock source with jitter was simulated. With these terms alone the model's SNDR at 15.125 GHz (the noise-only SNDR that the model bench prints) is 39.31 to 39.44 dB over the corners of the final run, and the jitter term sets most of it. The channel offsets that calibration leaves in bring it to 25.1 to 32.8 dB over the corners and seeds.
 
 The model is high against the transistors at every corner, by 0.30 dB at 7.125 GHz at slow_hot and 0.15 to 0.17 dB at fast_cold. Before the clock drivers were clamped, about 2.5 % (tt) to 3.3 % (slow_hot) of the window's charge that the quad delivered never showed on the hold node, most likely because the reset followers still clamp the node as the window opens (design notes, at commit 7565f61). The model does not carry that loss, and it was not measured again on the clamped drivers.
 
@@ -241,6 +241,7 @@ The model is high against the transistors at every corner, by 0.30 dB at 7.125 G
 - The channel offset spread, a row of our own that gives offsets half of the error power that a 28 dB recombined SNDR allows, is missed at 10.0 mV against 5 mV, with a median of 5.6 mV. Three attempts on the followers and three on the steering quad are recorded in the design notes. The quad's junction-capacitance draws couple its neighbours' line swings into XP, and that share does not fall with more instances. The offsets are static, so the receiver's back-end must subtract each channel's offset as long as this row is missed.
 - The hold window after the read, a row of our own, is missed at 1.62 ps (fast_cold) against 5 ps. The clamped clock drivers delay the steering lines by 1.3 ps more and the reset lines by 1.1 ps less (clock buffer testbench at tt), which took 0.4 ps off fast_cold's window (2.01 ps before). In the run at commit 61a1102 each corner kept its capacitors within 4 mV for 9.2 to 11.9 ps after its own best read, but those reads lay from 39.0 ps (fast_cold) to 48.0 ps (slow_hot) after the window centre at the clock pins. With the drawn follower and hold array the 48 ps read at slow_hot now falls on the capacitor's settling edge (3.15 ps, against 11.86 ps before). A sub-ADC clock that follows the clock buffer's delay would meet the row. Three attempts are recorded in the design notes.
 - The model's SNDR (a stretch row) is missed at 25.1 dB at slow_hot and 27.9 dB at slow_cold, both with seed 3, against 28 dB. The offsets that calibration leaves in set it. The clamps' devices come before the core in the netlist, so every later device draws a new value for the same seed, and seed 3 now holds 10.8 mV of offset spread at slow_hot. Over the 16 samples at tt the offsets did not grow (worst 10.0 mV against 11.0 mV before, median 5.6 against 5.4 mV), and the row was met at 28.1 dB before with the old draws.
+- The hold-phase feedthrough at 20 GHz (a stretch row) is missed at −29.99 dB at slow_hot against −30 dB. The other corners give −34.8 dB (slow_cold) or less.
 - The model's agreement (model_gain) is met with 0.20 dB to spare at slow_hot. The model leaves out the share of the window's charge that never shows on the hold node (design notes), and at fast_cold it is 0.6 to 0.8 dB low from 25 to 41 GHz (Curves).
 - A clock that stops while it runs is covered at every corner in one stopped state, I and Q at their negative peaks, the one that left the least margin at fast_cold. The other three states, the mismatch samples and the clock amplitude's ends were run at the fast corners only (Clock requirements).
 - The supply ramp: at fast_cold and slow_cold no ramp speed keeps every device within its rating, and a 10 ns ramp fails at tt and slow_hot as well. From 3 ns on, each peak comes in an output follower while VCC is still ramping up (Supply). Ramps slower than 10 ns were run at the fast corners only, and the ramps of 100 and 300 ns at fast_cold were stopped before they ended, because the supply sweep bounds them.
