@@ -7,6 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Drawing, ring_strips  # noqa: E402
+from disquad.wide_space import rules  # noqa: E402
 
 # sizes that may still change
 R_DEG_LENGTH = 0.8
@@ -104,8 +105,8 @@ VCC_GAP = 0.86                            # collector bar to the vcc strap's cen
 BAR_REACH = 0.62
 STUB_WIDTH = 0.39
 XP_WIDTH = 1.2
-WIDE_SPACE = 0.24                         # Mn.e: space beside a line wider than 0.39 um over a run above 1 um
-BRIDGE_Y = (drawing.width("xp_bridge", 3) + WIDE_SPACE) / 2    # XP and XN bridges about the axis
+WIDE_LINE_RULES = rules()
+BRIDGE_Y = (drawing.width("xp_bridge", 3) + WIDE_LINE_RULES["Metal3"].space) / 2   # XP and XN bridges
 
 COLUMN_WIDTH = SLOTS * RING_PITCH
 MIM_PITCH_X = COLUMN_WIDTH / 2
@@ -274,7 +275,7 @@ Y_BASE_CROSS = 5.75
 X_CROSS = 6.5
 GM_ARRAY = (3, 2)
 GM_ROW = (5, 1)                           # along a collector bar or a bridge
-RISER_OFFSET = (drawing.width("gm_collector", 2) + WIDE_SPACE) / 2   # crossing collector risers
+RISER_OFFSET = (drawing.width("gm_collector", 2) + WIDE_LINE_RULES["Metal2"].space) / 2   # crossing risers
 GM_BAR_Y = Y_QUAD - GM_COLLECTOR.center().y
 
 for side in (1, -1):

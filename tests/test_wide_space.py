@@ -86,6 +86,24 @@ def test_other_cell_name_fails(tmp_path):
         wide_space.check(two_lines(tmp_path, "Metal3", 0.88, 0.88, 0.30), "core")
 
 
+def test_rules_are_the_kits():
+    table = wide_space.rules()
+    assert (table["Metal1"].wide, table["Metal1"].space, table["Metal1"].run) == (0.30, 0.22, 1.0)
+    assert [(table[f"Metal{n}"].name, table[f"Metal{n}"].space) for n in range(2, 6)] == \
+        [("M2.e", 0.24), ("M3.e", 0.24), ("M4.e", 0.24), ("M5.e", 0.24)]
+
+
+@pytest.mark.parametrize("content", [None, "{not json", '{"drc_rules": {"Mn_e": 0.24}}', '{"drc_rules": {"M1_e": "x"}}'])
+def test_missing_or_garbled_kit_rules_fail(tmp_path, content):
+    if content is not None:
+        path = tmp_path / wide_space.KIT_RULES
+        path.parent.mkdir(parents=True)
+        path.write_text(content)
+    gds = two_lines(tmp_path, "Metal3", 0.88, 0.88, 0.30)
+    with pytest.raises(ValueError, match="no wide-line rules"):
+        wide_space.check(gds, "cell", pdk_root=tmp_path)
+
+
 def test_cell_without_metal_fails(tmp_path):
     with pytest.raises(ValueError, match="no Metal1 to Metal5"):
         wide_space.check(draw(tmp_path, [("TopMetal1", 0, 0, 5, 2)]), "cell")

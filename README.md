@@ -119,7 +119,7 @@ signoff gives each fault the machine's cores divided by the number of faults, wh
 
 The core (`gm_stage`, `steer_quad` and `reset_hold`) is drawn by `layout/core.py` and one output follower by `layout/output_buffer.py`. Each is one KLayout script that places the kit's PCells (npn13G2, nmos, rppd, cmim, ptap1) and wires them with straight strips and vias, using the few drawing primitives in `layout/draw.py`. `make layout` writes `build/layout/core.gds` and `build/layout/output_buffer.gds`, and `make layout-png` redraws `doc/core_layout.png` and `doc/output_buffer_layout.png` from them. The GDS is never committed. `signoff/core.toml` and `signoff/output_buffer.toml` run the kit's DRC deck, LVS, capacitance extraction and one row on each cell alone, and `signoff/disquad.toml` gives both cells their layout key, so every row above simulates the extracted core and the extracted follower at all eight outputs.
 
-The kit's rules M1.e and Mn.e ask for 0.22 µm beside a Metal1 line wider than 0.30 µm and 0.24 µm beside a Metal2 to Metal5 line wider than 0.39 µm, wherever another line runs alongside for more than 1.0 µm. The kit's deck measures that space from the wide lines with shielding, so it reports a narrow line too close to a wide one but passes two wide lines that face each other too close. We measure those spaces without shielding in `disquad/wide_space.py`, and a unit test in `make test` holds both drawn cells to them (`python3 -m disquad.wide_space build/layout/core.gds core` lists any that fall short).
+The kit's rules M1.e and Mn.e ask for 0.22 µm beside a Metal1 line wider than 0.30 µm and 0.24 µm beside a Metal2 to Metal5 line wider than 0.39 µm, wherever another line runs alongside for more than 1.0 µm. The kit's deck measures that space from the wide lines with shielding, so it reports a narrow line too close to a wide one but passes two wide lines that face each other too close. We measure those spaces without shielding in `disquad/wide_space.py`, with the values that the kit's deck reads from its rule file, and `layout/core.py` spaces the XP and XN bridges and the crossed Gm collector risers from the same values. A unit test in `make test` holds both drawn cells to them (`python3 -m disquad.wide_space build/layout/core.gds core` lists any that fall short).
 
 ![Drawn core](doc/core_layout.png)
 
